@@ -1,0 +1,52 @@
+PYTHON ?= python3
+CORNERS ?=
+CELLS ?=
+SELECT = $(if $(CORNERS),--corners "$(CORNERS)") $(if $(CELLS),--cells "$(CELLS)")
+UFLEAK = $(PYTHON) -m ufleak
+
+RELEASE_CORNERS = tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 tt_100C_1v80 ss_n40C_1v60 ff_100C_1v95
+
+.PHONY: all cells leakage validate fit timing vt lib check signoff signoff-hot test release clean
+
+all: lib
+
+cells:
+	$(UFLEAK) cells $(SELECT)
+
+leakage: cells
+	$(UFLEAK) leakage $(SELECT)
+
+validate: leakage
+	$(UFLEAK) validate $(SELECT)
+
+fit: leakage
+	$(UFLEAK) fit $(SELECT)
+
+timing: cells
+	$(UFLEAK) timing $(SELECT)
+
+lib: fit validate timing
+	$(UFLEAK) lib $(SELECT)
+
+check: lib
+	$(UFLEAK) check $(SELECT)
+
+vt:
+	@echo "make vt: the threshold-voltage sweeps are not built yet (signoff/pending)"; exit 1
+
+signoff:
+	signoff run signoff/ufleak.toml
+
+signoff-hot:
+	signoff run signoff/ufleak_hot.toml
+
+test:
+	$(PYTHON) -m pytest -q
+
+# A release builds and checks every release corner, then signs off.
+release:
+	$(MAKE) check CORNERS="$(RELEASE_CORNERS)" CELLS=
+	signoff run signoff/ufleak_release.toml --release
+
+clean:
+	rm -rf build

@@ -1,0 +1,101 @@
+import math
+
+import pytest
+
+from ufleak import cells, checks
+
+
+@pytest.fixture(scope="module")
+def nand3():
+    return cells.load(["sky130_fd_sc_hd__nand3_1"])[0]
+
+
+def whens(cell):
+    return [state.when for state in cells.states(cell)]
+
+
+def test_states_once(nand3):
+    assert checks.states_once(nand3, whens(nand3)).passed
+    assert checks.states_once(nand3, list(reversed(whens(nand3)))).passed
+
+
+def test_state_missing_twice_or_garbled_fails(nand3):
+    names = whens(nand3)
+    assert not checks.states_once(nand3, names[1:]).passed
+    assert not checks.states_once(nand3, names + [names[0]]).passed
+    assert not checks.states_once(nand3, names[:-1] + ["A&B"]).passed
+    assert not checks.states_once(nand3, names[:-1] + ["A&B&C&D"]).passed
+    assert not checks.states_once(nand3, []).passed
+
+
+def test_high_impedance_states_counted():
+    cell = cells.Cell("t", ["A", "TE"], ["Z"], "A", 1.0, "", [], [], three_state="!TE")
+    result = checks.states_once(cell, ["!A&!TE", "!A&TE", "A&TE"])
+    assert not result.passed
+    assert [row[0] for row in result.failures()] == ["A&!TE (high impedance)"]
+
+
+def test_weighted_between_least_and_greatest():
+    assert checks.weighted_between("c", [1.0, 3.0], 2.0).passed
+    assert checks.weighted_between("c", [3.0, 1.0], 1.0).passed
+    assert checks.weighted_between("c", [1.0, 3.0], 3.0).passed
+    assert not checks.weighted_between("c", [1.0, 3.0], 3.0000001).passed
+    assert not checks.weighted_between("c", [3.0, 1.0], 0.9999999).passed
+    assert not checks.weighted_between("c", [1.0, 3.0], math.nan).passed
+    assert not checks.weighted_between("c", [1.0, math.nan], 2.0).passed
+    assert not checks.weighted_between("c", [], 0.0).passed
+
+
+def point(rails):
+    return {"vdd": 1.8, "temp": 25.0, "k": 1.0, "states": {"A": rails}}
+
+
+def rails(vpwr, vpb, vgnd, vnb):
+    return {"VPWR": vpwr, "VPB": vpb, "VGND": vgnd, "VNB": vnb}
+
+
+def test_balance_percent_and_floor():
+    assert checks.supply_balance("x", [point(rails(100e-12, 0, 99.01e-12, 0))]).passed
+    assert not checks.supply_balance("x", [point(rails(100e-12, 0, 98.99e-12, 0))]).passed
+    assert checks.supply_balance("x", [point(rails(10e-15, 0, 9.01e-15, 0))]).passed
+    assert not checks.supply_balance("x", [point(rails(10e-15, 0, 8.98e-15, 0))]).passed
+
+
+def test_balance_worst_in_both_orders():
+    small = point(rails(1e-12, 0, 1e-12, 0))
+    large = point(rails(1e-12, 0, 0.995e-12, 0))
+    for order in ([small, large], [large, small]):
+        result = checks.supply_balance("x", order)
+        assert result.rows[-1][1].startswith("0.5 of the bound")
+
+
+def test_balance_fails_on_nan_missing_and_empty():
+    assert not checks.supply_balance("x", [point(rails(math.nan, 0, 1e-12, 0))]).passed
+    with pytest.raises(KeyError):
+        checks.supply_balance("x", [point({"VPWR": 1e-12, "VGND": 1e-12})])
+    assert not checks.supply_balance("x", []).passed
+
+
+def test_ground_rail_with_no_current_fails():
+    """DR-11: a ground rail that reads zero (shorted to node 0) breaks the balance."""
+    assert not checks.supply_balance("x", [point(rails(0, 4.5e-12, 0.0, 0.0))]).passed
+
+
+def test_temperature_limits():
+    assert checks.temperature("c", -40).passed and checks.temperature("c", 125).passed
+    assert not checks.temperature("c", 125.01).passed
+    assert not checks.temperature("c", -40.01).passed
+    assert not checks.temperature("c", math.nan).passed
+
+
+def test_compare_states_bound_and_worst():
+    assert checks.compare_states("s", [("a", 100e-12, 104.9e-12)]).passed
+    assert not checks.compare_states("s", [("a", 100e-12, 105.1e-12)]).passed
+    assert checks.compare_states("s", [("a", 0.1e-12, 1.09e-12)]).passed
+    assert not checks.compare_states("s", [("a", 0.1e-12, 1.11e-12)]).passed
+    assert not checks.compare_states("s", [("a", math.nan, 1e-12)]).passed
+    assert not checks.compare_states("s", []).passed
+    pairs = [("a", 100e-12, 102e-12), ("b", 100e-12, 104e-12)]
+    assert checks.worst_ratio(pairs) == pytest.approx(0.8)
+    assert checks.worst_ratio(list(reversed(pairs))) == pytest.approx(0.8)
+    assert checks.worst_ratio([]) == math.inf

@@ -1,0 +1,160 @@
+import functools
+
+import pytest
+
+from conftest import CASES, ROOT
+from ufleak import cells, checks, leakage, spice
+
+
+@pytest.fixture(scope="module")
+def nand3():
+    return cells.load(["sky130_fd_sc_hd__nand3_1"])[0]
+
+
+def long_cell():
+    text = (CASES / "nand3_long_x0.spice").read_text()
+    body = cells.extract_subckt(text, "nand3_long_x0")
+    ports, devices = cells.parse_subckt(body)
+    return cells.Cell("nand3_long_x0", ["A", "B", "C"], ["Y"], "!(A&B&C)", 1.0, body, ports, devices)
+
+
+def test_box_behnken_layout():
+    points = leakage.box_behnken()
+    assert len(points) == 13 and len(set(points)) == 13
+    assert points.count((0, 0, 0)) == 1
+    assert all(sorted(map(abs, point)) in ([0, 1, 1], [0, 0, 0]) for point in points)
+    design = leakage.design_points()
+    assert len(design) == 52
+    assert {band for band, _ in design} == {0, 1, 2, 3}
+
+
+def test_coding_round_trip_and_bands():
+    assert leakage.decode((-1, -1, -1), 0) == (1.60, -40.0, 1.0)
+    assert leakage.decode((1, 1, 1), 3) == (1.95, 125.0, 1.0667)
+    assert leakage.encode(1.775, 21.875, 1.03335, 1) == pytest.approx((0, 0, 0))
+    assert leakage.band_of(25) == 1 and leakage.band_of(-40) == 0 and leakage.band_of(125) == 3
+    with pytest.raises(ValueError):
+        leakage.band_of(125.5)
+
+
+def test_validation_points_fixed_and_unseen():
+    first, second = leakage.validation_points(), leakage.validation_points()
+    assert first == second
+    assert len(first) == 4 * (8 + 12)
+    design = {point for _, point in leakage.design_points()}
+    assert not design & {point for _, _, point in first}
+
+
+def test_deck_never_uses_node_zero_for_ground(nand3):
+    deck = leakage.deck(nand3, "tt", [(1.8, 25.0, 1.0)])
+    assert "vvgnd rail_vgnd 0" in deck and " gnd " not in deck
+    assert ".option gmin=1e-18 abstol=1e-16" in deck and "set num_threads=1" in deck
+    assert str(ROOT) not in deck
+
+
+def test_deck_order_after_reset(nand3):
+    deck = leakage.deck(nand3, "tt", [(1.8, 25.0, 1.0), (1.6, 100.0, 1.05)]).splitlines()
+    second = deck.index("alterparam lscale=1.05")
+    assert deck[second + 1] == "reset" and deck[second + 2] == "option temp=100"
+    assert deck[second + 3] == "alter vvpwr dc=1.6" and deck[second + 4] == "alter vvpb dc=1.6"
+
+
+def test_second_point_changes_length_and_temperature(nand3):
+    """DR-1: after alterparam and reset, temperature and supplies are those intended."""
+    points = [(1.8, 25.0, 1.0), (1.6, 100.0, 1.05)]
+    job = leakage.job(nand3, "ss", points, "test/dr1", "DR-1 test")
+    results = spice.execute(job)
+    assert [(r["vdd"], r["temp"], r["k"]) for r in results] == points
+    alone = spice.execute(leakage.job(nand3, "ss", points[1:], "test/dr1_alone", "DR-1 test"))
+    for when, rails in alone[0]["states"].items():
+        for rail, value in rails.items():
+            assert results[1]["states"][when][rail] == pytest.approx(value, rel=1e-4, abs=1e-20)
+    log = (ROOT / "build" / "runs" / "test" / "dr1" / "ngspice.log").read_text()
+    assert "v(echo_temp) = 1.000000e+02" in log
+
+
+def test_wrong_echo_fails(nand3):
+    job = leakage.job(nand3, "tt", [(1.8, 25.0, 1.0)], "test/echo", "echo test")
+    log = spice.run_ngspice(job.deck, ROOT / "build" / "runs" / "test" / "echo", "echo test")
+    job.parser(log, "echo test")
+    wrong = log.replace("v(echo_temp) = 2.500000e+01", "v(echo_temp) = 2.700000e+01", 1)
+    with pytest.raises(spice.SimulationError, match="echoed v.echo_temp. = 27"):
+        job.parser(wrong, "echo test")
+    short = "\n".join(line for line in log.splitlines() if "i(vvnb)" not in line)
+    with pytest.raises(spice.SimulationError, match="i.vvnb. missing"):
+        job.parser(short, "echo test")
+    with pytest.raises(spice.SimulationError, match="no operating point"):
+        job.parser("", "echo test")
+
+
+def test_length_factor_multiplies_each_drawn_length():
+    """DR-4: a device drawn at 0.30 um is simulated at 0.30 k um."""
+    cell = long_cell()
+    deck = leakage.deck(cell, "tt", [(1.8, 25.0, 1.05)])
+    probe = "print @m.xdut.x0.msky130_fd_pr__pfet_01v8[l] @m.xdut.x1.msky130_fd_pr__pfet_01v8[l]\n"
+    deck = deck.replace(".endc", probe + ".endc")
+    log = spice.run_ngspice(deck, ROOT / "build" / "runs" / "test" / "dr4", "DR-4 test")
+    assert "@m.xdut.x0.msky130_fd_pr__pfet_01v8[l] = 3.150000e-07" in log
+    assert "@m.xdut.x1.msky130_fd_pr__pfet_01v8[l] = 1.575000e-07" in log
+
+
+def test_ground_named_gnd_breaks_the_balance(nand3):
+    """DR-11: a ground rail on a node named gnd is node 0, and the balance check sees it."""
+    job = leakage.job(nand3, "tt", [(1.8, 25.0, 1.0)], "test/dr11", "DR-11 test")
+    good = job.parser(spice.run_ngspice(job.deck, ROOT / "build/runs/test/dr11", "DR-11"), "DR-11")
+    assert checks.supply_balance("clean", good).passed
+    lines = job.deck.splitlines()
+    instance = next(index for index, line in enumerate(lines) if line.startswith("xdut "))
+    lines[instance] = lines[instance].replace("rail_vgnd", "gnd")
+    grounded = "\n".join(lines) + "\n"
+    bad = job.parser(spice.run_ngspice(grounded, ROOT / "build/runs/test/dr11_gnd", "DR-11"), "DR-11")
+    assert bad[0]["states"]["A&B&C"]["VGND"] == 0.0
+    assert not checks.supply_balance("gnd", bad).passed
+
+
+def test_cell_port_named_gnd_refused():
+    cell = cells.Cell("g", ["A"], ["Y"], "!A", 1.0, "", ["A", "gnd", "Y"], [])
+    with pytest.raises(cells.CellError, match="node 0"):
+        leakage.deck(cell, "tt", [(1.8, 25.0, 1.0)])
+
+
+def test_gmin_difference_printed(nand3):
+    """DR-6: one state at gmin 1e-15 and 1e-18; the default-free deck reads the lower value."""
+    job = leakage.job(nand3, "tt", [(1.8, 25.0, 1.0)], "test/dr6", "DR-6")
+    clean = job.parser(spice.run_ngspice(job.deck, ROOT / "build/runs/test/dr6", "DR-6"), "DR-6")
+    loose_deck = job.deck.replace("gmin=1e-18", "gmin=1e-15")
+    loose = job.parser(spice.run_ngspice(loose_deck, ROOT / "build/runs/test/dr6_loose", "DR-6"), "DR-6")
+    state = "!A&!B&!C"
+    tight = clean[0]["states"][state]["VPWR"] + clean[0]["states"][state]["VPB"]
+    wide = loose[0]["states"][state]["VPWR"] + loose[0]["states"][state]["VPB"]
+    print(f"DR-6 {state} tt 25 C: gmin 1e-18 {tight:.4g} A, gmin 1e-15 {wide:.4g} A, "
+          f"{100 * (wide / tight - 1):+.1f}%")
+    assert wide > tight
+
+
+def test_failed_run_raises_and_is_not_cached(nand3, tmp_path):
+    job = leakage.job(nand3, "tt", [(1.8, 25.0, 1.0)], "test/fail", "fail test")
+    broken = spice.Job("test/fail", job.deck.replace("op\n", "op nonsense_argument\n", 1) + "* broken\n",
+                       "tt", job.parser, "sky130_fd_sc_hd__nand3_1 fail test tt")
+    broken.deck = broken.deck.replace("sky130_fd_pr__nfet_01v8 ", "sky130_fd_pr__nfet_nokit ", 1)
+    with pytest.raises(spice.SimulationError, match="sky130_fd_sc_hd__nand3_1"):
+        spice.execute(broken)
+    cached = spice.memory().cache(spice._simulate, ignore=["run_dir", "label"])
+    key = spice.cache_key(broken.deck, "tt")
+    assert not cached.check_call_in_cache(key, broken.deck, None, None)
+
+
+def test_missing_echo_is_not_cached(nand3):
+    job = leakage.job(nand3, "tt", [(1.8, 25.0, 1.0)], "test/uncached", "uncached")
+    wrong = functools.partial(leakage.parse, cell_inputs=("A", "B", "C"),
+                              points=((1.8, 30.0, 1.0),), whens=tuple(s.when for s in cells.states(nand3)))
+    bad = spice.Job(job.name, job.deck + "* parse test\n", "tt", wrong, job.label)
+    with pytest.raises(spice.SimulationError, match="echoed"):
+        spice.execute(bad)
+    cached = spice.memory().cache(spice._simulate, ignore=["run_dir", "label"])
+    assert not cached.check_call_in_cache(spice.cache_key(bad.deck, "tt"), bad.deck, None, None)
+
+
+def test_out_of_range_point_refused(nand3):
+    with pytest.raises(ValueError, match="1.60 to 1.95 V"):
+        leakage.job(nand3, "ss", [(1.4, 100.0, 1.0)], "test/range", "range")

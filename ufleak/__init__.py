@@ -1,0 +1,1 @@
+"""Leakage-first Liberty characterisation of custom sky130A cells."""

@@ -1,0 +1,270 @@
+import functools
+import math
+import re
+
+from . import cells as cellmod
+from . import spice
+from .leakage import _node
+
+SLEW = 0.1e-9                   # input slew, 20 to 80%
+RAMP = SLEW / 0.6               # 0 to 100% time of the kit's ramp driver waveform
+LOAD = 5e-15                    # output load
+SETTLE = 2e-9                   # wait after each ramp
+MAX_STEP = RAMP / 50
+AC_FREQUENCY = 1e6
+AC_POINTS = 41                  # bias points from 0 to VDD
+TOLERANCE = 2e-6
+EDGES = ("rise", "fall")
+
+
+# SIDE STATES
+
+def side_state(cell, pin):
+    """Levels of the other inputs at which the pin controls the output.
+
+    The first state in cells.states order wins where flipping the pin flips
+    the function and neither vector is high impedance."""
+    if pin not in cell.inputs:
+        raise cellmod.CellError(f"{cell.name}: {pin} is not an input")
+    for state in cellmod.states(cell):
+        side = tuple((other, level) for other, level in state.values if other != pin)
+        vectors = [dict(side, **{pin: level}) for level in (0, 1)]
+        if cell.three_state and any(cellmod.evaluate(cell.three_state, vector) for vector in vectors):
+            continue
+        if cellmod.evaluate(cell.function, vectors[0]) != cellmod.evaluate(cell.function, vectors[1]):
+            return side
+    raise cellmod.CellError(f"{cell.name}: no side state lets {pin} switch {cell.function}")
+
+
+# DECK PIECES
+
+def _number(value):
+    return f"{value:.9g}"
+
+
+def _testbench(cell, corner, title, sources):
+    """Models, the cell, its rails at the corner's VDD, the load and the echo source."""
+    for port in cell.ports:
+        if port.lower() in ("gnd", "0"):
+            raise cellmod.CellError(f"{cell.name}: port {port} would be node 0 in ngspice")
+    if len(cell.outputs) != 1:
+        raise cellmod.CellError(f"{cell.name}: pin capacitance needs exactly one output")
+    connections = [_node("rail", port) if port in cellmod.RAILS else _node("pin", port)
+                   for port in cell.ports]
+    lines = [spice.header(corner.process, f"ufleak {title} {cell.name} {corner.name}").rstrip(),
+             f".temp {_number(corner.temp)}",
+             cell.netlist.rstrip(),
+             f"xdut {' '.join(connections)} {cell.name}"]
+    for rail, level in _rail_levels(corner).items():
+        lines.append(f"v{rail.lower()} {_node('rail', rail)} 0 dc {_number(level)}")
+    lines += sources
+    lines += [f"cload {_node('pin', cell.outputs[0])} 0 {_number(LOAD)}",
+              "btemp echo_temp 0 v=temper"]
+    return lines
+
+
+def _rail_levels(corner):
+    return {rail: corner.vdd if rail in ("VPWR", "VPB") else 0.0 for rail in cellmod.RAILS}
+
+
+# TRANSIENT DECK
+
+def timeline(cell):
+    """Input phases of the transient and the window of every measured edge.
+
+    Each pin has three phases: the side inputs settle with the pin low, the
+    pin rises, the pin falls. Every phase lasts one ramp and the settle time."""
+    window = RAMP + SETTLE
+    phases = []
+    windows = {}
+    for pin in cell.inputs:
+        side = dict(side_state(cell, pin))
+        start = len(phases) * window
+        for level in (0, 1, 0):
+            phases.append((len(phases) * window, dict(side, **{pin: level})))
+        windows[pin] = {"rise": (start + window, start + 2 * window),
+                        "fall": (start + 2 * window, start + 3 * window)}
+    return phases, windows, len(phases) * window + RAMP
+
+
+def _waveform(pin, phases, vdd):
+    points = [(0.0, phases[0][1][pin])]
+    for (start, levels), (_, previous) in zip(phases[1:], phases):
+        if levels[pin] != previous[pin]:
+            points += [(start, previous[pin]), (start + RAMP, levels[pin])]
+    return " ".join(f"{_number(time)} {_number(vdd * level)}" for time, level in points)
+
+
+def deck(cell, corner):
+    phases, windows, stop = timeline(cell)
+    sources = [f"vin_{pin.lower()} {_node('pin', pin)} 0 pwl({_waveform(pin, phases, corner.vdd)})"
+               for pin in cell.inputs]
+    lines = _testbench(cell, corner, "capacitance", sources)
+    output = _node("pin", cell.outputs[0])
+    lines += [".control", "set num_threads=1",
+              f"tran {_number(MAX_STEP)} {_number(stop)} 0 {_number(MAX_STEP)}",
+              "meas tran echo_temp find v(echo_temp) at=0"]
+    for rail in cellmod.RAILS:
+        lines.append(f"meas tran {rail.lower()} find v({_node('rail', rail)}) at=0")
+    for pin in cell.inputs:
+        name = pin.lower()
+        start = windows[pin]["rise"][0]
+        for side in cell.inputs:
+            if side != pin:
+                lines.append(f"meas tran side_{name}_{side.lower()} find v({_node('pin', side)}) at={_number(start)}")
+        for edge in EDGES:
+            begin, end = windows[pin][edge]
+            span = f"from={_number(begin)} to={_number(end)}"
+            lines += [f"meas tran q_{name}_{edge} integ i(vin_{name}) {span}",
+                      f"meas tran t_{name}_{edge} when v({output})={_number(corner.vdd / 2)} cross=1 {span}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# PARSERS
+
+_MEASURED = re.compile(r"^(\w+)\s*=\s*(\S+)")
+
+
+def _values(log, label):
+    values = {}
+    for line in log.splitlines():
+        if re.search(r"\bfailed\b", line, flags=re.I):
+            raise spice.SimulationError(f"{label}: ngspice says '{line.strip()}'")
+        match = _MEASURED.match(line.strip())
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise spice.SimulationError(f"{label}: '{line.strip()}' does not parse") from None
+        if not math.isfinite(value):
+            raise spice.SimulationError(f"{label}: '{line.strip()}' is not finite")
+        values[match.group(1).lower()] = value
+    return values
+
+
+def _check(values, expected, where):
+    for name, want in expected.items():
+        if name not in values:
+            raise spice.SimulationError(f"{where}: {name} missing from the output")
+        got = values[name]
+        if not math.isclose(got, want, rel_tol=TOLERANCE, abs_tol=TOLERANCE):
+            raise spice.SimulationError(f"{where}: echoed {name} = {got:g}, intended {want:g}")
+
+
+def parse(log, label, corner, sides, windows):
+    """Rise and fall capacitance per pin from the transient's measurements.
+
+    The integral of i(vin) is the charge into the source's plus terminal, so
+    a rising ramp that charges the pin reads negative."""
+    values = _values(log, label)
+    expected = {rail.lower(): level for rail, level in _rail_levels(corner).items()}
+    _check(values, dict(expected, echo_temp=corner.temp), label)
+    results = {}
+    for pin, side in sides.items():
+        name = pin.lower()
+        _check(values, {f"side_{name}_{other.lower()}": corner.vdd * level for other, level in side},
+               f"{label}, pin {pin}")
+        results[pin] = {}
+        for edge in EDGES:
+            where = f"{label}, pin {pin} {edge}"
+            for key in (f"q_{name}_{edge}", f"t_{name}_{edge}"):
+                if key not in values:
+                    raise spice.SimulationError(f"{where}: {key} missing from the output")
+            begin, end = windows[pin][edge]
+            crossing = values[f"t_{name}_{edge}"]
+            if not begin <= crossing <= end:
+                raise spice.SimulationError(f"{where}: output crossed 50% at {crossing:g} s, "
+                                            f"outside the window {begin:g} to {end:g} s")
+            drawn = -values[f"q_{name}_{edge}"]
+            if (drawn <= 0) if edge == "rise" else (drawn >= 0):
+                raise spice.SimulationError(f"{where}: charge drawn from the pin's source is "
+                                            f"{drawn:g} C, the wrong sign for a {edge}")
+            results[pin][edge] = abs(drawn) / corner.vdd
+    return results
+
+
+def job(cell, corner, name):
+    sides = {pin: side_state(cell, pin) for pin in cell.inputs}
+    _, windows, _ = timeline(cell)
+    label = f"{cell.name} capacitance {corner.name}"
+    parser = functools.partial(parse, corner=corner, sides=sides, windows=windows)
+    return spice.Job(name, deck(cell, corner), corner.process, parser, label)
+
+
+# SMALL-SIGNAL CROSS-CHECK
+
+# The Miller peak at the switching threshold is narrow, so the sweep takes 40
+# steps. With 18 steps the kit NAND3's pin A read 0.9% above a 180-step sweep.
+def biases(vdd):
+    return [round(vdd * index / (AC_POINTS - 1), 9) for index in range(AC_POINTS)]
+
+
+def ac_deck(cell, corner, pin):
+    side = dict(side_state(cell, pin))
+    sources = []
+    for other in cell.inputs:
+        if other == pin:
+            sources.append(f"vin_{other.lower()} {_node('pin', other)} 0 dc 0 ac 1")
+        else:
+            sources.append(f"vin_{other.lower()} {_node('pin', other)} 0 dc {_number(corner.vdd * side[other])}")
+    lines = _testbench(cell, corner, "pin capacitance ac", sources)
+    name = pin.lower()
+    probes = ["v(echo_temp)", f"v({_node('pin', pin)})"]
+    probes += [f"v({_node('rail', rail)})" for rail in cellmod.RAILS]
+    probes += [f"v({_node('pin', other)})" for other in cell.inputs if other != pin]
+    lines += [".control", "set num_threads=1"]
+    for index, bias in enumerate(biases(corner.vdd)):
+        lines += [f"alter vin_{name} dc={_number(bias)}", "op",
+                  f"echo @bias {index}", "print " + " ".join(probes),
+                  f"ac lin 1 {_number(AC_FREQUENCY)} {_number(AC_FREQUENCY)}",
+                  f"let capacitance = -imag(i(vin_{name}))/(2*pi*{_number(AC_FREQUENCY)})",
+                  "print capacitance"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+_PRINTED = re.compile(r"^(v\([^)]*\)|capacitance)\s*=\s*(\S+)\s*$")
+
+
+def ac_parse(log, label, corner, pin, side):
+    """Capacitance at each bias and its trapezoid mean over 0 to VDD."""
+    blocks = {}
+    current = None
+    for line in log.splitlines():
+        if line.startswith("@bias "):
+            current = int(line.split()[1])
+            if current in blocks:
+                raise spice.SimulationError(f"{label}: bias {current} printed twice")
+            blocks[current] = {}
+            continue
+        match = _PRINTED.match(line.strip())
+        if match and current is not None:
+            try:
+                blocks[current][match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise spice.SimulationError(f"{label}: '{line.strip()}' does not parse") from None
+    points = []
+    for index, bias in enumerate(biases(corner.vdd)):
+        where = f"{label}, pin {pin}, bias {bias:g} V"
+        values = blocks.get(index)
+        if values is None:
+            raise spice.SimulationError(f"{where}: nothing printed")
+        expected = {"v(echo_temp)": corner.temp, f"v({_node('pin', pin)})": bias}
+        expected.update({f"v({_node('pin', other)})": corner.vdd * level for other, level in side})
+        expected.update({f"v({_node('rail', rail)})": level for rail, level in _rail_levels(corner).items()})
+        _check(values, expected, where)
+        capacitance = values.get("capacitance")
+        if capacitance is None or not math.isfinite(capacitance) or capacitance <= 0:
+            raise spice.SimulationError(f"{where}: capacitance {capacitance} missing or not positive")
+        points.append([bias, capacitance])
+    area = sum((right[0] - left[0]) * (right[1] + left[1]) / 2 for left, right in zip(points, points[1:]))
+    return {"ac_mean": area / corner.vdd, "points": points}
+
+
+def ac_job(cell, corner, pin, name):
+    side = side_state(cell, pin)
+    label = f"{cell.name} pin {pin} capacitance ac {corner.name}"
+    parser = functools.partial(ac_parse, corner=corner, pin=pin, side=side)
+    return spice.Job(name, ac_deck(cell, corner, pin), corner.process, parser, label)

@@ -1,0 +1,136 @@
+import math
+from dataclasses import dataclass, field
+
+from . import cells as cellmod
+from . import surface
+
+BALANCE_PERCENT = 1.0
+BALANCE_FLOOR = 1e-15               # A
+STATE_PERCENT = 5.0
+STATE_FLOOR = 1e-12                 # A
+TEMP_RANGE = (-40.0, 125.0)
+
+
+@dataclass
+class Result:
+    name: str
+    rows: list = field(default_factory=list)        # (item, figure text, passed)
+
+    def add(self, item, text, passed):
+        self.rows.append((item, text, bool(passed)))
+
+    @property
+    def passed(self):
+        return bool(self.rows) and all(row[2] for row in self.rows)
+
+    def failures(self):
+        return [row for row in self.rows if not row[2]]
+
+
+# STATES EXACTLY ONCE
+
+def states_once(cell, whens):
+    """Every reachable input vector of the cell appears exactly once among the when strings."""
+    result = Result(f"states {cell.name}")
+    seen = {}
+    for when in whens:
+        try:
+            vector = cellmod.parse_when(when, cell.inputs)
+        except cellmod.CellError as error:
+            result.add(when, str(error), False)
+            continue
+        seen[vector] = seen.get(vector, 0) + 1
+    for state in cellmod.states(cell):
+        count = seen.pop(state.values, 0)
+        label = state.when + (" (high impedance)" if state.high_z else "")
+        result.add(label, f"{count} group(s)", count == 1)
+    for vector, count in seen.items():
+        result.add(str(vector), f"{count} group(s) of no state", False)
+    return result
+
+
+# WEIGHTED VALUE
+
+def weighted_between(cell_name, values, weighted):
+    """The probability-weighted cell value lies between the least and greatest state value."""
+    result = Result(f"weighted {cell_name}")
+    numbers = list(values)
+    if not numbers:
+        result.add(cell_name, "no state values", False)
+        return result
+    finite = all(math.isfinite(value) for value in [*numbers, weighted])
+    least, greatest = min(numbers), max(numbers)
+    passed = finite and least <= weighted <= greatest
+    result.add(cell_name, f"{weighted:.6g} within [{least:.6g}, {greatest:.6g}]", passed)
+    return result
+
+
+# SUPPLY BALANCE
+
+def balance_error(rails):
+    supply = rails["VPWR"] + rails["VPB"]
+    ground = rails["VGND"] + rails["VNB"]
+    return abs(supply - ground), max(BALANCE_PERCENT / 100 * max(abs(supply), abs(ground)), BALANCE_FLOOR)
+
+
+def supply_balance(label, points):
+    """VPWR+VPB against VGND+VNB at every simulated point and state; the worst is reported."""
+    result = Result(f"balance {label}")
+    worst = None
+    count = 0
+    for point in points:
+        for when, rails in point["states"].items():
+            error, bound = balance_error(rails)
+            count += 1
+            ratio = error / bound if math.isfinite(error) else math.inf
+            if not ratio <= 1:
+                result.add(f"{when} at {point['vdd']:g} V {point['temp']:g} C k {point['k']:g}",
+                           f"{error:.3g} A against {bound:.3g} A", False)
+            if worst is None or not ratio <= worst[0]:
+                worst = (ratio, when, point)
+    if worst is None:
+        result.add(label, "no simulated point", False)
+    else:
+        result.add("worst", f"{worst[0]:.3g} of the bound ({worst[1]}, {count} state-points)",
+                   worst[0] <= 1)
+    return result
+
+
+# WRITTEN TEMPERATURES
+
+def temperature(label, value):
+    result = Result(f"temperature {label}")
+    passed = math.isfinite(value) and TEMP_RANGE[0] <= value <= TEMP_RANGE[1]
+    result.add(label, f"{value:g} C", passed)
+    return result
+
+
+# STATE AGAINST SIMULATION
+
+def compare_states(label, pairs):
+    """pairs: (item, measured amperes, modelled amperes); 5% or 1 pA, NaN fails."""
+    result = Result(label)
+    if not pairs:
+        result.add(label, "nothing to compare", False)
+    for item, measured, modelled in pairs:
+        ratio = surface.ratio_to_bound(measured, modelled, STATE_PERCENT, STATE_FLOOR)
+        passed = surface.within(measured, modelled, STATE_PERCENT, STATE_FLOOR)
+        result.add(item, f"ngspice {measured:.4g} A, model {modelled:.4g} A, "
+                         f"{ratio:.3g} of the bound", passed)
+    return result
+
+
+def worst_ratio(pairs):
+    ratios = [surface.ratio_to_bound(measured, modelled, STATE_PERCENT, STATE_FLOOR)
+              for _, measured, modelled in pairs]
+    return max(ratios) if ratios else math.inf
+
+
+# REPORT
+
+def markdown(results):
+    lines = ["| check | item | figure | verdict |", "|---|---|---|---|"]
+    for result in results:
+        for item, text, passed in result.rows:
+            lines.append(f"| {result.name} | {item} | {text} | {'pass' if passed else 'FAIL'} |")
+    return "\n".join(lines) + "\n"

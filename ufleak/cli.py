@@ -1,0 +1,86 @@
+import argparse
+import sys
+import time
+
+from . import cells as cellmod
+from . import corners as cornermod
+from . import flow, paths
+
+
+def _list(text):
+    return [word for word in (text or "").replace(",", " ").split() if word]
+
+
+def _grid(text):
+    """'1.6:1.95:0.05' or '1.6,1.8' as a list of floats."""
+    if ":" in text:
+        start, stop, step = (float(value) for value in text.split(":"))
+        count = int(round((stop - start) / step)) + 1
+        return [round(start + index * step, 9) for index in range(count)]
+    return [float(value) for value in _list(text)]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ufleak")
+    parser.add_argument("step", choices=["cells", "leakage", "validate", "fit", "timing", "lib",
+                                         "check", "sweep"])
+    parser.add_argument("--cells", default="", help="cell names (default: every built cell)")
+    parser.add_argument("--corners", default="", help="corner names (default: conditions/corners.txt)")
+    parser.add_argument("--cell", help="sweep: the cell")
+    parser.add_argument("--process", help="sweep: the process section")
+    parser.add_argument("--vdd", default="1.6:1.95:0.05", help="sweep: supply grid (V)")
+    parser.add_argument("--temp", default="-40,0,25,85,125", help="sweep: temperature grid (C)")
+    parser.add_argument("--k", default="1.0", help="sweep: length factor grid")
+    parser.add_argument("--plot", help="sweep: PNG to write")
+    options = parser.parse_args(argv)
+    start = time.monotonic()
+    try:
+        status = _run(options)
+    except (cellmod.CellError, cornermod.CornerError, FileNotFoundError, ValueError,
+            RuntimeError) as error:
+        print(f"ufleak {options.step}: {error}", file=sys.stderr)
+        return 1
+    print(f"ufleak {options.step}: {time.monotonic() - start:.1f} s")
+    return status
+
+
+def _run(options):
+    if options.step == "sweep":
+        return _sweep(options)
+    cells, corners = flow.selected(_list(options.cells), _list(options.corners))
+    step = options.step
+    if step == "cells":
+        flow.write_cells(cells)
+    elif step == "leakage":
+        flow.run_leakage(cells, corners)
+    elif step == "validate":
+        flow.run_validation(cells, corners)
+    elif step == "fit":
+        flow.run_fit(cells, corners)
+        flow.run_pareto(cells, corners)
+    elif step == "timing":
+        flow.run_timing(cells, corners)
+    elif step == "lib":
+        flow.run_lib(cells, corners)
+    elif step == "check":
+        return flow.run_checks(cells, corners)
+    return 0
+
+
+def _sweep(options):
+    if not options.cell or not options.process:
+        raise ValueError("sweep needs --cell and --process")
+    cell = cellmod.load([options.cell], built_only=False)[0]
+    rows = flow.sweep(cell, options.process, _grid(options.vdd), _grid(options.temp), _grid(options.k))
+    whens = list(rows[0]["states"])
+    print("vdd_V temp_C k " + " ".join(whens) + "  (A, from VPWR and VPB)")
+    for row in rows:
+        print(f"{row['vdd']:.3f} {row['temp']:g} {row['k']:.4f} " +
+              " ".join(f"{row['states'][when]:.4e}" for when in whens))
+    if options.plot:
+        flow.sweep_plot(options.plot, cell, options.process, rows)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,73 @@
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import paths
+
+# Fitted range of the response surfaces. A corner or sweep point outside it
+# would be an extrapolation of the quadratic, so it is refused.
+VDD_RANGE = (1.60, 1.95)
+TEMP_RANGE = (-40.0, 125.0)
+K_RANGE = (1.0, 1.0667)
+
+NAME = re.compile(r"^([a-z]+)_(n?)(\d{2,3})C_(\d)v(\d{2})$")
+
+
+class CornerError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float
+    vdd: float
+
+
+def process_sections(model_library=None):
+    text = Path(model_library or paths.model_library()).read_text()
+    return set(re.findall(r"^\.lib\s+(\S+)", text, flags=re.M))
+
+
+def check_point(vdd, temp, k=1.0, where="point"):
+    """Refuse a supply, temperature or length factor outside the fitted range."""
+    if not VDD_RANGE[0] - 1e-9 <= vdd <= VDD_RANGE[1] + 1e-9:
+        raise CornerError(f"{where}: VDD {vdd:g} V lies outside the fitted "
+                          f"{VDD_RANGE[0]:.2f} to {VDD_RANGE[1]:.2f} V")
+    if not TEMP_RANGE[0] <= temp <= TEMP_RANGE[1]:
+        raise CornerError(f"{where}: temperature {temp:g} C lies outside "
+                          f"{TEMP_RANGE[0]:g} to {TEMP_RANGE[1]:g} C")
+    if not K_RANGE[0] - 1e-9 <= k <= K_RANGE[1] + 1e-9:
+        raise CornerError(f"{where}: length factor {k:g} lies outside "
+                          f"{K_RANGE[0]:g} to {K_RANGE[1]:g}")
+
+
+def parse(name, sections=None, where=None):
+    where = where or name
+    match = NAME.match(name)
+    if not match:
+        raise CornerError(f"{where}: '{name}' is not PROCESS_TEMPC_VvMM")
+    process, minus, degrees, volts, hundredths = match.groups()
+    temp = -float(degrees) if minus else float(degrees)
+    vdd = int(volts) + int(hundredths) / 100
+    if sections is None:
+        sections = process_sections()
+    if process not in sections:
+        raise CornerError(f"{where}: process '{process}' is not a section of the model library")
+    check_point(vdd, temp, where=where)
+    return Corner(name, process, temp, vdd)
+
+
+def read(path, names=None):
+    """Corners of a corners file, or the named corners in its place."""
+    path = Path(path)
+    sections = process_sections()
+    if names:
+        return [parse(name, sections, where=f"corner {name}") for name in names]
+    corners = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.split("#")[0].strip()
+        if text:
+            corners.append(parse(text, sections, where=f"{path}:{number}"))
+    return corners

@@ -1,0 +1,189 @@
+import functools
+import itertools
+import math
+import re
+
+import numpy as np
+
+from . import cells as cellmod
+from . import spice
+from .corners import check_point
+
+# DESIGN FACTORS
+
+VDD = (1.60, 1.95)
+BANDS = ((-40.0, 1.25), (1.25, 42.5), (42.5, 83.75), (83.75, 125.0))
+K = (1.0, 1.0667)
+VALIDATION_SEED = 20261219
+INTERIOR_POINTS = 12
+
+
+def decode(coded, band):
+    """Physical (vdd, temp, k) of a coded point in a temperature band."""
+    x_vdd, x_temp, x_k = coded
+    low, high = BANDS[band]
+
+    # Rounded so that ngspice's six printed digits echo the value exactly
+    return (round(_scale(x_vdd, *VDD), 4), round(_scale(x_temp, low, high), 3),
+            round(_scale(x_k, *K), 5))
+
+
+def encode(vdd, temp, k, band):
+    low, high = BANDS[band]
+    return (_unscale(vdd, *VDD), _unscale(temp, low, high), _unscale(k, *K))
+
+
+def _scale(x, low, high):
+    return (low + high) / 2 + x * (high - low) / 2
+
+
+def _unscale(value, low, high):
+    return (value - (low + high) / 2) / ((high - low) / 2)
+
+
+def band_of(temp):
+    for band, (low, high) in enumerate(BANDS):
+        if low <= temp <= high:
+            return band
+    raise ValueError(f"temperature {temp:g} C lies in no band")
+
+
+def box_behnken():
+    """The three-factor Box-Behnken layout: 12 edge midpoints and one centre point."""
+    points = []
+    for pair in itertools.combinations(range(3), 2):
+        for signs in itertools.product((-1, 1), repeat=2):
+            point = [0, 0, 0]
+            point[pair[0]], point[pair[1]] = signs
+            points.append(tuple(point))
+    points.append((0, 0, 0))
+    return points
+
+
+def design_points():
+    return [(band, decode(coded, band)) for band in range(len(BANDS)) for coded in box_behnken()]
+
+
+def validation_points(corners=()):
+    """Unseen points: cube vertices and seeded interior points per band, and written corners."""
+    rng = np.random.default_rng(VALIDATION_SEED)
+    points = []
+    for band in range(len(BANDS)):
+        for coded in itertools.product((-1, 1), repeat=3):
+            points.append(("vertex", band, decode(coded, band)))
+        for coded in rng.uniform(-1, 1, size=(INTERIOR_POINTS, 3)):
+            points.append(("interior", band, decode(tuple(coded), band)))
+    for corner in corners:
+        points.append((f"corner {corner.name}", band_of(corner.temp), (corner.vdd, corner.temp, 1.0)))
+    return points
+
+
+# DECK
+
+def _node(prefix, pin):
+    return f"{prefix}_{pin.lower()}"
+
+
+def deck(cell, process, points, title="leakage"):
+    """A leakage deck: one session, one op per state at each point.
+
+    points is a list of (vdd, temp, k). Per point the length factor is set
+    first by alterparam and reset, because reset restores the netlist's
+    temperature and source values, then temperature and every source."""
+    for port in cell.ports:
+        if port.lower() in ("gnd", "0"):
+            raise cellmod.CellError(f"{cell.name}: port {port} would be node 0 in ngspice")
+    states = cellmod.states(cell)
+    connections = [_node("rail", port) if port in cellmod.RAILS else _node("pin", port)
+                   for port in cell.ports]
+    lines = [spice.header(process, f"ufleak {title} {cell.name} {process}").rstrip(),
+             ".param lscale=1",
+             cellmod.scaled_netlist(cell).rstrip(),
+             f"xdut {' '.join(connections)} {cell.name}"]
+    for rail in cellmod.RAILS:
+        lines.append(f"v{rail.lower()} {_node('rail', rail)} 0 dc 0")
+    for pin in cell.inputs:
+        lines.append(f"vin_{pin.lower()} {_node('pin', pin)} 0 dc 0")
+    lines += ["btemp echo_temp 0 v=temper", "blength echo_k 0 v={lscale}",
+              ".control", "set num_threads=1"]
+    probes = ["v(echo_temp)", "v(echo_k)"]
+    probes += [f"v({_node('rail', rail)})" for rail in cellmod.RAILS]
+    probes += [f"v({_node('pin', pin)})" for pin in cell.inputs]
+    probes += [f"i(v{rail.lower()})" for rail in cellmod.RAILS]
+    for index, (vdd, temp, k) in enumerate(points):
+        lines += [f"alterparam lscale={k:.9g}", "reset", f"option temp={temp:.9g}"]
+        for rail in ("VPWR", "VPB"):
+            lines.append(f"alter v{rail.lower()} dc={vdd:.9g}")
+        for number, state in enumerate(states):
+            for pin, level in state.values:
+                lines.append(f"alter vin_{pin.lower()} dc={vdd * level:.9g}")
+            lines += ["op", f"echo @point {index} state {number}", "print " + " ".join(probes)]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# PARSER
+
+_PRINTED = re.compile(r"^([vi]\([^)]*\))\s*=\s*(\S+)\s*$")
+
+
+def parse(log, label, cell_inputs, points, whens, tolerance=2e-6):
+    """Rail currents per point and state, after checking every echoed condition.
+
+    Currents are returned as drawn from VPWR and VPB and as returned to VGND
+    and VNB, so a positive number is the normal direction."""
+    blocks = {}
+    current = None
+    for line in log.splitlines():
+        if line.startswith("@point "):
+            words = line.split()
+            current = (int(words[1]), int(words[3]))
+            if current in blocks:
+                raise spice.SimulationError(f"{label}: point {current[0]} state number {current[1]} printed twice")
+            blocks[current] = {}
+            continue
+        match = _PRINTED.match(line.strip())
+        if match and current is not None:
+            try:
+                blocks[current][match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise spice.SimulationError(f"{label}: '{line.strip()}' does not parse") from None
+    results = []
+    for index, (vdd, temp, k) in enumerate(points):
+        states = {}
+        for number, when in enumerate(whens):
+            where = f"{label}, state {when}, point {index} (VDD {vdd:g} V, {temp:g} C, k {k:g})"
+            values = blocks.get((index, number))
+            if values is None:
+                raise spice.SimulationError(f"{where}: no operating point printed")
+            levels = dict(cellmod.parse_when(when, cell_inputs))
+            expected = {"v(echo_temp)": temp, "v(echo_k)": k,
+                        "v(rail_vpwr)": vdd, "v(rail_vpb)": vdd, "v(rail_vgnd)": 0.0, "v(rail_vnb)": 0.0}
+            expected.update({f"v(pin_{pin.lower()})": vdd * level for pin, level in levels.items()})
+            for name, want in expected.items():
+                if name not in values:
+                    raise spice.SimulationError(f"{where}: {name} missing from the output")
+                got = values[name]
+                if not math.isclose(got, want, rel_tol=tolerance, abs_tol=tolerance):
+                    raise spice.SimulationError(f"{where}: echoed {name} = {got:g}, intended {want:g}")
+            rails = {}
+            for rail in cellmod.RAILS:
+                name = f"i(v{rail.lower()})"
+                if name not in values or not math.isfinite(values[name]):
+                    raise spice.SimulationError(f"{where}: {name} missing or not finite")
+                sign = -1.0 if rail in ("VPWR", "VPB") else 1.0
+                rails[rail] = sign * values[name]
+            states[when] = rails
+        results.append({"vdd": vdd, "temp": temp, "k": k, "states": states})
+    return results
+
+
+def job(cell, process, points, name, title="leakage"):
+    whens = [state.when for state in cellmod.states(cell)]
+    points = [tuple(float(value) for value in point) for point in points]
+    for vdd, temp, k in points:
+        check_point(vdd, temp, k, where=f"{cell.name} {title}")
+    parser = functools.partial(parse, cell_inputs=tuple(cell.inputs), points=tuple(points),
+                               whens=tuple(whens))
+    return spice.Job(name, deck(cell, process, points, title), process, parser,
+                     f"{cell.name} {title} {process}")

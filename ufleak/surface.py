@@ -1,0 +1,89 @@
+import math
+
+import numpy as np
+
+from . import cells as cellmod
+from . import leakage
+
+FLOOR = 1e-15                       # A, applied before the log
+SUPPLY_RAILS = ("VPWR", "VPB")
+
+
+class FitError(ValueError):
+    pass
+
+
+def terms(coded):
+    """The ten terms of a full quadratic in three coded factors."""
+    x1, x2, x3 = np.asarray(coded, dtype=float).T
+    return np.column_stack([np.ones_like(x1), x1, x2, x3, x1 * x1, x2 * x2, x3 * x3,
+                            x1 * x2, x1 * x3, x2 * x3])
+
+
+def fit_rail(coded, currents):
+    """Least-squares quadratic in log current, with the 1 fA floor.
+
+    Returns (coefficients or None when the rail is dropped, floored count)."""
+    currents = np.asarray(currents, dtype=float)
+    if currents.size == 0 or not np.all(np.isfinite(currents)):
+        raise FitError("a rail current is missing or not finite")
+    floored = currents < FLOOR
+    if floored.all():
+        return None, int(floored.sum())
+    logs = np.log(np.maximum(currents, FLOOR))
+    coefficients, *_ = np.linalg.lstsq(terms(coded), logs, rcond=None)
+    if not np.all(np.isfinite(coefficients)):
+        raise FitError("a fitted coefficient is not finite")
+    return coefficients.tolist(), int(floored.sum())
+
+
+def fit(data):
+    """Surfaces of every state and rail in every band from one design run."""
+    whens = list(data["points"][0]["states"])
+    bands = []
+    for band in range(len(leakage.BANDS)):
+        chosen = [point for point in data["points"] if point["band"] == band]
+        if len(chosen) < 10:
+            raise FitError(f"band {band} has {len(chosen)} design points, fewer than ten terms")
+        coded = [leakage.encode(point["vdd"], point["temp"], point["k"], band) for point in chosen]
+        states = {}
+        for when in whens:
+            rails = {}
+            for rail in cellmod.RAILS:
+                currents = [point["states"][when][rail] for point in chosen]
+                coefficients, floored = fit_rail(coded, currents)
+                rails[rail] = {"coefficients": coefficients, "floored": floored,
+                               "dropped": coefficients is None}
+            states[when] = rails
+        bands.append({"band": band, "range": list(leakage.BANDS[band]), "states": states})
+    return {"cell": data["cell"], "process": data["process"], "bands": bands}
+
+
+def predict_rail(model, when, rail, vdd, temp, k=1.0):
+    band = leakage.band_of(temp)
+    entry = model["bands"][band]["states"][when][rail]
+    if entry["dropped"]:
+        return 0.0
+    value = float(np.exp(terms([leakage.encode(vdd, temp, k, band)]) @ np.asarray(entry["coefficients"]))[0])
+    if not math.isfinite(value):
+        raise FitError(f"{model['cell']} {when} {rail}: prediction at {vdd:g} V, {temp:g} C, "
+                       f"k {k:g} is not finite")
+    return value
+
+
+def predict(model, when, vdd, temp, k=1.0):
+    """Leakage current drawn from the supplies (VPWR and VPB) of one state."""
+    return sum(predict_rail(model, when, rail, vdd, temp, k) for rail in SUPPLY_RAILS)
+
+
+def within(measured, modelled, percent=5.0, floor=1e-12):
+    """True when two currents agree within percent or the absolute floor; NaN fails."""
+    error = abs(modelled - measured)
+    bound = max(percent / 100 * abs(measured), floor)
+    return bool(error <= bound)
+
+
+def ratio_to_bound(measured, modelled, percent=5.0, floor=1e-12):
+    error = abs(modelled - measured)
+    ratio = error / max(percent / 100 * abs(measured), floor)
+    return ratio if math.isfinite(ratio) else math.inf
