@@ -4,7 +4,7 @@ import re
 
 from . import cells as cellmod
 from . import spice
-from .leakage import _node
+from .leakage import instance, node
 
 SLEW = 0.1e-9                   # input slew, 20 to 80%
 RAMP = SLEW / 0.6               # 0 to 100% time of the kit's ramp driver waveform
@@ -44,21 +44,17 @@ def _number(value):
 
 def _testbench(cell, corner, title, sources):
     """Models, the cell, its rails at the corner's VDD, the load and the echo source."""
-    for port in cell.ports:
-        if port.lower() in ("gnd", "0"):
-            raise cellmod.CellError(f"{cell.name}: port {port} would be node 0 in ngspice")
+    xdut = instance(cell)
     if len(cell.outputs) != 1:
         raise cellmod.CellError(f"{cell.name}: pin capacitance needs exactly one output")
-    connections = [_node("rail", port) if port in cellmod.RAILS else _node("pin", port)
-                   for port in cell.ports]
     lines = [spice.header(corner.process, f"ufleak {title} {cell.name} {corner.name}").rstrip(),
              f".temp {_number(corner.temp)}",
              cell.netlist.rstrip(),
-             f"xdut {' '.join(connections)} {cell.name}"]
+             xdut]
     for rail, level in _rail_levels(corner).items():
-        lines.append(f"v{rail.lower()} {_node('rail', rail)} 0 dc {_number(level)}")
+        lines.append(f"v{rail.lower()} {node('rail', rail)} 0 dc {_number(level)}")
     lines += sources
-    lines += [f"cload {_node('pin', cell.outputs[0])} 0 {_number(LOAD)}",
+    lines += [f"cload {node('pin', cell.outputs[0])} 0 {_number(LOAD)}",
               "btemp echo_temp 0 v=temper"]
     return lines
 
@@ -97,21 +93,21 @@ def _waveform(pin, phases, vdd):
 
 def deck(cell, corner):
     phases, windows, stop = timeline(cell)
-    sources = [f"vin_{pin.lower()} {_node('pin', pin)} 0 pwl({_waveform(pin, phases, corner.vdd)})"
+    sources = [f"vin_{pin.lower()} {node('pin', pin)} 0 pwl({_waveform(pin, phases, corner.vdd)})"
                for pin in cell.inputs]
     lines = _testbench(cell, corner, "capacitance", sources)
-    output = _node("pin", cell.outputs[0])
+    output = node("pin", cell.outputs[0])
     lines += [".control", "set num_threads=1",
               f"tran {_number(MAX_STEP)} {_number(stop)} 0 {_number(MAX_STEP)}",
               "meas tran echo_temp find v(echo_temp) at=0"]
     for rail in cellmod.RAILS:
-        lines.append(f"meas tran {rail.lower()} find v({_node('rail', rail)}) at=0")
+        lines.append(f"meas tran {rail.lower()} find v({node('rail', rail)}) at=0")
     for pin in cell.inputs:
         name = pin.lower()
         start = windows[pin]["rise"][0]
         for side in cell.inputs:
             if side != pin:
-                lines.append(f"meas tran side_{name}_{side.lower()} find v({_node('pin', side)}) at={_number(start)}")
+                lines.append(f"meas tran side_{name}_{side.lower()} find v({node('pin', side)}) at={_number(start)}")
         for edge in EDGES:
             begin, end = windows[pin][edge]
             span = f"from={_number(begin)} to={_number(end)}"
@@ -206,14 +202,14 @@ def ac_deck(cell, corner, pin):
     sources = []
     for other in cell.inputs:
         if other == pin:
-            sources.append(f"vin_{other.lower()} {_node('pin', other)} 0 dc 0 ac 1")
+            sources.append(f"vin_{other.lower()} {node('pin', other)} 0 dc 0 ac 1")
         else:
-            sources.append(f"vin_{other.lower()} {_node('pin', other)} 0 dc {_number(corner.vdd * side[other])}")
+            sources.append(f"vin_{other.lower()} {node('pin', other)} 0 dc {_number(corner.vdd * side[other])}")
     lines = _testbench(cell, corner, "pin capacitance ac", sources)
     name = pin.lower()
-    probes = ["v(echo_temp)", f"v({_node('pin', pin)})"]
-    probes += [f"v({_node('rail', rail)})" for rail in cellmod.RAILS]
-    probes += [f"v({_node('pin', other)})" for other in cell.inputs if other != pin]
+    probes = ["v(echo_temp)", f"v({node('pin', pin)})"]
+    probes += [f"v({node('rail', rail)})" for rail in cellmod.RAILS]
+    probes += [f"v({node('pin', other)})" for other in cell.inputs if other != pin]
     lines += [".control", "set num_threads=1"]
     for index, bias in enumerate(biases(corner.vdd)):
         lines += [f"alter vin_{name} dc={_number(bias)}", "op",
@@ -225,35 +221,18 @@ def ac_deck(cell, corner, pin):
     return "\n".join(lines) + "\n"
 
 
-_PRINTED = re.compile(r"^(v\([^)]*\)|capacitance)\s*=\s*(\S+)\s*$")
-
-
 def ac_parse(log, label, corner, pin, side):
     """Capacitance at each bias and its trapezoid mean over 0 to VDD."""
-    blocks = {}
-    current = None
-    for line in log.splitlines():
-        if line.startswith("@bias "):
-            current = int(line.split()[1])
-            if current in blocks:
-                raise spice.SimulationError(f"{label}: bias {current} printed twice")
-            blocks[current] = {}
-            continue
-        match = _PRINTED.match(line.strip())
-        if match and current is not None:
-            try:
-                blocks[current][match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise spice.SimulationError(f"{label}: '{line.strip()}' does not parse") from None
+    blocks = {key[0]: values for key, values in spice.printed_blocks(log, "@bias", label).items()}
     points = []
     for index, bias in enumerate(biases(corner.vdd)):
         where = f"{label}, pin {pin}, bias {bias:g} V"
         values = blocks.get(index)
         if values is None:
             raise spice.SimulationError(f"{where}: nothing printed")
-        expected = {"v(echo_temp)": corner.temp, f"v({_node('pin', pin)})": bias}
-        expected.update({f"v({_node('pin', other)})": corner.vdd * level for other, level in side})
-        expected.update({f"v({_node('rail', rail)})": level for rail, level in _rail_levels(corner).items()})
+        expected = {"v(echo_temp)": corner.temp, f"v({node('pin', pin)})": bias}
+        expected.update({f"v({node('pin', other)})": corner.vdd * level for other, level in side})
+        expected.update({f"v({node('rail', rail)})": level for rail, level in _rail_levels(corner).items()})
         _check(values, expected, where)
         capacitance = values.get("capacitance")
         if capacitance is None or not math.isfinite(capacitance) or capacitance <= 0:

@@ -1,7 +1,6 @@
 import functools
 import itertools
 import math
-import re
 
 import numpy as np
 
@@ -80,8 +79,18 @@ def validation_points(corners=()):
 
 # DECK
 
-def _node(prefix, pin):
+def node(prefix, pin):
     return f"{prefix}_{pin.lower()}"
+
+
+def instance(cell):
+    """The cell's instance line, rails on rail_* nodes and signals on pin_* nodes."""
+    for port in cell.ports:
+        if port.lower() in ("gnd", "0"):
+            raise cellmod.CellError(f"{cell.name}: port {port} would be node 0 in ngspice")
+    connections = [node("rail", port) if port in cellmod.RAILS else node("pin", port)
+                   for port in cell.ports]
+    return f"xdut {' '.join(connections)} {cell.name}"
 
 
 def deck(cell, process, points, title="leakage"):
@@ -90,25 +99,21 @@ def deck(cell, process, points, title="leakage"):
     points is a list of (vdd, temp, k). Per point the length factor is set
     first by alterparam and reset, because reset restores the netlist's
     temperature and source values, then temperature and every source."""
-    for port in cell.ports:
-        if port.lower() in ("gnd", "0"):
-            raise cellmod.CellError(f"{cell.name}: port {port} would be node 0 in ngspice")
     states = cellmod.states(cell)
-    connections = [_node("rail", port) if port in cellmod.RAILS else _node("pin", port)
-                   for port in cell.ports]
+    xdut = instance(cell)
     lines = [spice.header(process, f"ufleak {title} {cell.name} {process}").rstrip(),
              ".param lscale=1",
              cellmod.scaled_netlist(cell).rstrip(),
-             f"xdut {' '.join(connections)} {cell.name}"]
+             xdut]
     for rail in cellmod.RAILS:
-        lines.append(f"v{rail.lower()} {_node('rail', rail)} 0 dc 0")
+        lines.append(f"v{rail.lower()} {node('rail', rail)} 0 dc 0")
     for pin in cell.inputs:
-        lines.append(f"vin_{pin.lower()} {_node('pin', pin)} 0 dc 0")
+        lines.append(f"vin_{pin.lower()} {node('pin', pin)} 0 dc 0")
     lines += ["btemp echo_temp 0 v=temper", "blength echo_k 0 v={lscale}",
               ".control", "set num_threads=1"]
     probes = ["v(echo_temp)", "v(echo_k)"]
-    probes += [f"v({_node('rail', rail)})" for rail in cellmod.RAILS]
-    probes += [f"v({_node('pin', pin)})" for pin in cell.inputs]
+    probes += [f"v({node('rail', rail)})" for rail in cellmod.RAILS]
+    probes += [f"v({node('pin', pin)})" for pin in cell.inputs]
     probes += [f"i(v{rail.lower()})" for rail in cellmod.RAILS]
     for index, (vdd, temp, k) in enumerate(points):
         lines += [f"alterparam lscale={k:.9g}", "reset", f"option temp={temp:.9g}"]
@@ -124,30 +129,12 @@ def deck(cell, process, points, title="leakage"):
 
 # PARSER
 
-_PRINTED = re.compile(r"^([vi]\([^)]*\))\s*=\s*(\S+)\s*$")
-
-
 def parse(log, label, cell_inputs, points, whens, tolerance=2e-6):
     """Rail currents per point and state, after checking every echoed condition.
 
     Currents are returned as drawn from VPWR and VPB and as returned to VGND
     and VNB, so a positive number is the normal direction."""
-    blocks = {}
-    current = None
-    for line in log.splitlines():
-        if line.startswith("@point "):
-            words = line.split()
-            current = (int(words[1]), int(words[3]))
-            if current in blocks:
-                raise spice.SimulationError(f"{label}: point {current[0]} state number {current[1]} printed twice")
-            blocks[current] = {}
-            continue
-        match = _PRINTED.match(line.strip())
-        if match and current is not None:
-            try:
-                blocks[current][match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise spice.SimulationError(f"{label}: '{line.strip()}' does not parse") from None
+    blocks = spice.printed_blocks(log, "@point", label)
     results = []
     for index, (vdd, temp, k) in enumerate(points):
         states = {}

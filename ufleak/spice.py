@@ -78,6 +78,33 @@ def cache_key(deck, process):
     return hashlib.sha256("/".join(parts).encode()).hexdigest()
 
 
+# OUTPUT
+
+PRINTED = re.compile(r"^([vi]\([^)]*\)|[a-z_]+)\s*=\s*(\S+)\s*$")
+
+
+def printed_blocks(log, marker, label):
+    """Printed values grouped under each echoed marker line ('@point 3 state 1').
+
+    The key of a block is the tuple of integers on its marker line."""
+    blocks = {}
+    current = None
+    for line in log.splitlines():
+        if line.startswith(marker + " "):
+            current = tuple(int(word) for word in line.split()[1:] if word.lstrip("-").isdigit())
+            if current in blocks:
+                raise SimulationError(f"{label}: {line.strip()} printed twice")
+            blocks[current] = {}
+            continue
+        match = PRINTED.match(line.strip())
+        if match and current is not None:
+            try:
+                blocks[current][match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise SimulationError(f"{label}: '{line.strip()}' does not parse") from None
+    return blocks
+
+
 # RUNNING
 
 def run_ngspice(deck, run_dir, label, timeout=1800):
@@ -148,7 +175,7 @@ def execute(job):
 
 
 def workers():
-    return int(os.environ.get("UFLEAK_JOBS", os.cpu_count() or 1))
+    return int(os.environ.get("UFLEAK_JOBS", len(os.sched_getaffinity(0))))
 
 
 def run_jobs(jobs, quiet=False):

@@ -64,7 +64,9 @@ def predict_rail(model, when, rail, vdd, temp, k=1.0):
     entry = model["bands"][band]["states"][when][rail]
     if entry["dropped"]:
         return 0.0
-    value = float(np.exp(terms([leakage.encode(vdd, temp, k, band)]) @ np.asarray(entry["coefficients"]))[0])
+    with np.errstate(over="ignore"):
+        exponent = terms([leakage.encode(vdd, temp, k, band)]) @ np.asarray(entry["coefficients"])
+        value = float(np.exp(exponent)[0])
     if not math.isfinite(value):
         raise FitError(f"{model['cell']} {when} {rail}: prediction at {vdd:g} V, {temp:g} C, "
                        f"k {k:g} is not finite")

@@ -1,0 +1,105 @@
+Design review findings
+======================
+
+The plan was reviewed before the first build (DR-1 to DR-11) and read again later (the second review, cases R2-1 to R2-4). Each row gives the failing case in short, its severity, the fix that is in the code, and the test or run that covers it. A row marked pending belongs to a part that is not built yet and stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR-1
+     - ``reset`` after ``alterparam`` puts temperature, sources and options set by ``option`` back to the netlist's values, so a point reads 27 C and 1.8 V.
+     - serious
+     - gmin and abstol are ``.option`` cards. Per point, ``alterparam`` and ``reset`` come first, then ``option temp`` and every ``alter``. Each op echoes temperature, k and node voltages, and the parser refuses a mismatch.
+     - ``tests/test_leakage.py``: a second point that changes k and temperature together equals a fresh session at that point; a log with a wrong echoed temperature, a missing current and an empty log are refused.
+   * - DR-2
+     - One or two temperature bands miss 5% or 1 pA on the svt twin (up to 32% at ss, 1.95 V, -40 C).
+     - serious
+     - Four temperature bands and k from 1.0 to 1.0667, a log-quadratic per rail.
+     - The unseen-point check (``make check``) on both NAND3 cells at tt and ss in CI, and at ff in a development run. Results in ``reports/unseen.md``.
+   * - DR-3
+     - A rail of round-off values (wrong sign, 2^-58 A) makes the log NaN, and ``error > bound`` is false for NaN.
+     - serious
+     - Rail currents are floored at 1 fA before the log and counted. A non-finite coefficient or prediction raises, and every comparison is written so that NaN fails.
+     - ``tests/test_surface.py``: a fit fed one negative and one zero value; NaN input; a non-finite prediction; ``tests/test_checks.py``: each bound check fed NaN.
+   * - DR-4
+     - The length factor overwrote every device's length, so the doubled-length fault on X0 never reached leakage.
+     - serious
+     - k multiplies each device's own drawn length (``l={L*lscale}``).
+     - ``tests/test_leakage.py``: a device drawn at 0.30 um is simulated at 0.315 um with k = 1.05 (read back from ngspice). Fault ``svt_x0_double_length`` is caught by rebuilt on the A&B&C leakage of ufl_nand3_svt_1 (1.52481 against 1.01668 nW at tt).
+   * - DR-5
+     - The VT-and-swing prediction of the flavours' leakage ratio cannot meet a factor of 2 on correct models.
+     - serious
+     - The gated cross-check compares the cells' ratio with single-device source currents at the same bias.
+     - pending (``make vt`` is not built yet).
+   * - DR-6
+     - ngspice's default gmin and abstol hide or inflate femtoampere leakage, in signoff's decks too.
+     - serious
+     - gmin 1e-18 and abstol 1e-16 in every deck and in ``[spice] options`` of both signoff configurations.
+     - ``tests/test_leakage.py`` prints one state at both gmin values (!A&!B&!C at tt, 25 C: 30.99 fA against 32.95 fA, +6.3%). signoff's arcs check converged with these options at both CI corners.
+   * - DR-7
+     - CI did not fit 60 minutes on 2 cores.
+     - serious
+     - CI signs off every cell at tt and a named hot sample at ss, and never refines grids. Run folders keep no rawfile.
+     - ``.ci/run`` prints each step's time.
+   * - DR-8
+     - Faults rebuilt the whole library, and the NAND3 swap among output-high states was invisible at tt.
+     - serious
+     - Decks name no project file, the cache key leaves out the project's root, and each fault's build remakes only its step. The swap fault takes !A&!B&!C and A&B&!C at ss_100C_1v60.
+     - The signoff faults check (``swap_nand3_whens`` in ``signoff/ufleak_hot.toml``). The plan's figures for the swap (16 pA against 380 pA) were not reproduced: our runs give 0.22 pA against 2.11 pA for the kit nand3_1 at ss_100C_1v60, still apart by more than the 1 pA floor.
+   * - DR-9
+     - Grid refinement had no margin and looked at one axis only.
+     - serious
+     - Refine to half signoff's bound at grid-cell centres, at most three passes.
+     - pending (timing tables are not built yet).
+   * - DR-10
+     - The MUX2 as described inverted its output.
+     - minor
+     - One output inverter after the transmission gates.
+     - pending (ufl_mux2_tg_1 is not built yet).
+   * - DR-11
+     - A ground rail on a node named gnd is node 0, and its current reads zero.
+     - minor
+     - The cell's ground rail is a source on its own node, and a cell port named gnd or 0 is refused.
+     - ``tests/test_leakage.py``: the cell's VGND tied to a node named gnd reads zero and fails the supply balance. ngspice 45 refuses the plan's exact case (a source from gnd to 0) as a shorted source, so that form fails the run instead.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R2-1
+     - A high-impedance state with Z floating hides the leakage that a driven bus pushes through the off output stage.
+     - serious
+     - Rule for ufl_ebuf_1: each high-impedance state is simulated with Z held at 0 and at VDD by its own source, whose current enters the power and the balance, and the greater value is written (``high_z_output = "held"`` in ``cells/cells.toml``).
+     - pending (ufl_ebuf_1 is not built yet).
+   * - R2-2
+     - ``make release`` ran only signoff, whose leakage comparison is rough, so a wrong surface at a release corner outside CI could ship.
+     - serious
+     - ``make release`` first runs ``make check`` at all six release corners and stops on any miss.
+     - ``Makefile``. The release configuration itself is pending.
+   * - R2-3
+     - A corner or sweep point outside the fitted supply range (ss_100C_1v40) was accepted and extrapolated.
+     - serious
+     - Corners and sweep points outside 1.60 to 1.95 V, -40 to 125 C or k 1.0 to 1.0667 are refused with the limit named.
+     - ``tests/test_corners.py`` (1.59, 1.96 and 1.40 V), ``tests/test_flow.py`` (sweep), ``tests/test_leakage.py`` (deck points).
+   * - R2-4
+     - No output gave leakage over channel length.
+     - moderate
+     - ``ufleak sweep`` takes a length-factor grid (``--k``), limited to 1.0 to 1.0667.
+     - ``tests/test_flow.py``: ufl_nand3_svt_1 at 1.8 V, 25 C and k = 1.05 from the surface against ngspice, every state within 5% or 1 pA.
