@@ -158,3 +158,9 @@ def test_missing_echo_is_not_cached(nand3):
 def test_out_of_range_point_refused(nand3):
     with pytest.raises(ValueError, match="1.60 to 1.95 V"):
         leakage.job(nand3, "ss", [(1.4, 100.0, 1.0)], "test/range", "range")
+
+
+def test_error_names_the_analysis_it_followed():
+    log = "Circuit\n@point 0 state 6\nv(echo_temp) = 25\nError: no convergence in op\n"
+    assert "after '@point 0 state 6'" in spice._place(log, log.index("Error"))
+    assert spice._place("Error: x", 0) == "before the first analysis "

@@ -122,12 +122,20 @@ def run_ngspice(deck, run_dir, label, timeout=1800):
     log = result.stdout + result.stderr
     (run_dir / "ngspice.log").write_text(log)
     if result.returncode != 0:
-        raise SimulationError(f"{label}: ngspice exited with {result.returncode} (see {run_dir}/ngspice.log)")
+        raise SimulationError(f"{label}: ngspice exited with {result.returncode} "
+                              f"{_place(log, len(log))}(see {run_dir}/ngspice.log)")
     match = ERROR.search(log)
     if match:
         line = log[match.start():].splitlines()[0]
-        raise SimulationError(f"{label}: ngspice says '{line.strip()}' (see {run_dir}/ngspice.log)")
+        raise SimulationError(f"{label}: ngspice says '{line.strip()}' {_place(log, match.start())}"
+                              f"(see {run_dir}/ngspice.log)")
     return log
+
+
+def _place(log, position):
+    """Where in a deck's sequence of analyses an error came, from the markers echoed before it."""
+    markers = [line for line in log[:position].splitlines() if line.startswith("@")]
+    return f"in the analysis after '{markers[-1]}' " if markers else "before the first analysis "
 
 
 def _simulate(key, deck, run_dir, label):
