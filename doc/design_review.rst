@@ -54,7 +54,7 @@ First review
      - Faults rebuilt the whole library, and the NAND3 swap among output-high states was invisible at tt.
      - serious
      - Decks name no project file, the cache key leaves out the project's root, and each fault's build remakes only its step. The swap fault takes !A&!B&!C and A&B&!C at ss_100C_1v60.
-     - The signoff faults check (``swap_nand3_whens`` in ``signoff/ufleak_hot.toml``). The plan's figures for the swap (16 pA against 380 pA) were not reproduced: our runs give 0.22 pA against 2.11 pA for the kit nand3_1 at ss_100C_1v60, still apart by more than the 1 pA floor.
+     - The signoff faults check (``swap_nand3_whens`` in ``signoff/ufleak_hot.toml``). The plan's figures for the swap (16 pA against 380 pA) were not reproduced: the state re-simulation of ``make check CORNERS="tt_025C_1v80 ss_100C_1v60"`` gives 0.223 pA against 2.11 pA for both NAND3 cells at ss_100C_1v60, still apart by more than the 1 pA floor.
    * - DR-9
      - Grid refinement had no margin and looked at one axis only.
      - serious

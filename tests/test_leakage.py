@@ -164,3 +164,13 @@ def test_error_names_the_analysis_it_followed():
     log = "Circuit\n@point 0 state 6\nv(echo_temp) = 25\nError: no convergence in op\n"
     assert "after '@point 0 state 6'" in spice._place(log, log.index("Error"))
     assert spice._place("Error: x", 0) == "before the first analysis "
+
+
+def test_printed_blocks_refuse_garbled_and_repeated_output():
+    log = "@point 0 state 1\ni(vvpwr) = 1.5e-12\n@point 0 state 2\nv(echo_k) = 1.05\n"
+    assert spice.printed_blocks(log, "@point", "t") == {(0, 1): {"i(vvpwr)": 1.5e-12},
+                                                        (0, 2): {"v(echo_k)": 1.05}}
+    with pytest.raises(spice.SimulationError, match="does not parse"):
+        spice.printed_blocks("@point 0 state 1\ni(vvpwr) = 1.5.2e-12\n", "@point", "t")
+    with pytest.raises(spice.SimulationError, match="printed twice"):
+        spice.printed_blocks("@point 0 state 1\n@point 0 state 1\n", "@point", "t")

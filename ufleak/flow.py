@@ -6,6 +6,7 @@ import numpy as np
 from . import cells as cellmod
 from . import corners as cornermod
 from . import checks, leakage, paths, report, spice, surface
+from . import pending as pendingmod
 
 CORNERS_FILE = paths.ROOT / "conditions" / "corners.txt"
 
@@ -353,10 +354,11 @@ def run_checks(cells, corners):
     missing = [(cell, corner) for corner in corners for cell in cells
                if cell.name not in liberty.read_leakage(library_path(corner.name))["cells"]]
     listed = checks.Result("left out")
-    pending = (paths.ROOT / "signoff" / "pending").read_text()
+    rows = pendingmod.read()
     for cell, corner in missing:
         key = f"liberty:{cell.name}/{corner.name}/present"
-        listed.add(key, "listed in signoff/pending" if key in pending else "not listed", key in pending)
+        present = pendingmod.listed(rows, key)
+        listed.add(key, "listed in signoff/pending" if present else "not listed", present)
     if listed.rows:
         results.append(listed)
     text = "# Own checks\n\n" + checks.markdown(results)
