@@ -6,7 +6,7 @@ UFLEAK = $(PYTHON) -m ufleak
 
 RELEASE_CORNERS = tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 tt_100C_1v80 ss_n40C_1v60 ff_100C_1v95
 
-.PHONY: all cells leakage validate fit timing vt lib check signoff signoff-hot test release clean
+.PHONY: all cells leakage validate fit timing grids vt lib check signoff signoff-hot test release clean
 
 all: lib
 
@@ -24,6 +24,10 @@ fit: leakage
 
 timing: cells
 	$(UFLEAK) timing $(SELECT)
+
+# Development step: refines the kit grids and rewrites cells/grids/, which is committed.
+grids: cells
+	$(UFLEAK) refine $(SELECT)
 
 lib: fit validate timing
 	$(UFLEAK) lib $(SELECT)

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before the first build (DR-1 to DR-11) and read again later (the second review, cases R2-1 to R2-4). Each row gives the failing case in short, its severity, the fix that is in the code, and the test or run that covers it. A row marked pending belongs to a part that is not built yet and stands in ``signoff/pending``.
+The plan was reviewed before the first build (DR-1 to DR-11), read again later (the second review, cases R2-1 to R2-4), and its changed form was reviewed once more (R3-1 to R3-5). Each row gives the failing case in short, its severity, the fix that is in the code, and the test or run that covers it. A row marked pending belongs to a part that is not built yet and stands in ``signoff/pending``.
 
 First review
 ------------
@@ -58,8 +58,8 @@ First review
    * - DR-9
      - Grid refinement had no margin and looked at one axis only.
      - serious
-     - Refine to half signoff's bound at grid-cell centres, at most three passes.
-     - pending (timing tables are not built yet).
+     - ``make grids`` refines to half signoff's bound (2.5% or 1 ps) at grid-cell centres, off the grid in both axes, for at most three passes, and records what still misses in ``cells/grids/``.
+     - ``tests/test_interpolate.py``: lookup off the grid in both axes and in the last interval on tables whose corners all differ, the miss rule just inside and just past 2.5% and 1 ps, the axis choice in both orders. ``reports/grids.md`` gives each check of the committed grids.
    * - DR-10
      - The MUX2 as described inverted its output.
      - minor
@@ -103,3 +103,23 @@ Second review
      - moderate
      - ``ufleak sweep`` takes a length-factor grid (``--k``), limited to 1.0 to 1.0667.
      - ``tests/test_flow.py``: ufl_nand3_svt_1 at 1.8 V, 25 C and k = 1.05 from the surface against ngspice, every state within 5% or 1 pA.
+
+Review of the changed plan
+--------------------------
+
+Cases R3-1 to R3-4 enter this table with the cells and checks they concern.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R3-5
+     - After a full ``make lib``, the ss library holds every built cell while ``signoff/ufleak_hot.toml`` lists fewer, so signoff's liberty check fails.
+     - serious
+     - ``conditions/libraries.toml`` names one merged library per signoff configuration, built from the per-cell files for exactly its cell list (``build/lib/ufleak_hot__ss_100C_1v60.lib``). A narrowed ``make lib`` merges every set from the per-cell files on disk, so it never shrinks a set.
+     - ``tests/test_flow.py`` (library sets, refusals). The hot configuration's liberty check in CI, with inv_8 built and not in the hot set.

@@ -74,12 +74,12 @@ def test_transient_deck_conventions():
 
 
 def test_windows_follow_the_ramp_and_settle_time():
-    assert capacitance.RAMP == pytest.approx(capacitance.SLEW / 0.6)
+    assert capacitance.RAMP == pytest.approx(capacitance.SLEW / 0.6, rel=1e-6, abs=0)
     phases, windows, stop = capacitance.timeline(fake_cell())
     assert [levels for _, levels in phases[:3]] == [{"A": 0, "B": 0}, {"A": 1, "B": 0}, {"A": 0, "B": 0}]
     for edges in windows.values():
         for begin, end in edges.values():
-            assert end - begin == pytest.approx(capacitance.RAMP + capacitance.SETTLE)
+            assert end - begin == pytest.approx(capacitance.RAMP + capacitance.SETTLE, rel=1e-6, abs=0)
             assert end <= stop
 
 
@@ -121,8 +121,8 @@ def test_clean_log_parses_to_charge_over_swing():
     result = parse(cell, transient_log(cell, TT))
     assert set(result) == {"A", "B"}
     for edges in result.values():
-        assert edges["rise"] == pytest.approx(2e-15)
-        assert edges["fall"] == pytest.approx(2e-15)
+        assert edges["rise"] == pytest.approx(2e-15, rel=1e-6, abs=0)
+        assert edges["fall"] == pytest.approx(2e-15, rel=1e-6, abs=0)
 
 
 def test_missing_measurement_names_pin_edge_and_corner():
@@ -195,10 +195,10 @@ def test_ac_mean_is_the_trapezoid_over_the_sweep():
     cell = fake_cell()
     assert len(capacitance.biases(TT.vdd)) >= 20
     flat = ac_parse(cell, ac_log(cell, TT, "A", lambda bias: 2e-15))
-    assert flat["ac_mean"] == pytest.approx(2e-15)
+    assert flat["ac_mean"] == pytest.approx(2e-15, rel=1e-6, abs=0)
     sloped = ac_parse(cell, ac_log(cell, TT, "A", lambda bias: 1e-15 + 1e-15 * bias / TT.vdd))
-    assert sloped["ac_mean"] == pytest.approx(1.5e-15)
-    assert sloped["points"][0] == [0.0, pytest.approx(1e-15)]
+    assert sloped["ac_mean"] == pytest.approx(1.5e-15, rel=1e-6, abs=0)
+    assert sloped["points"][0] == [0.0, pytest.approx(1e-15, rel=1e-6, abs=0)]
 
 
 def test_ac_missing_bias_or_bad_value_is_refused():

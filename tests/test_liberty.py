@@ -177,3 +177,82 @@ def test_read_leakage_case_and_missing_file():
     assert cell["states"] == [("!A", pytest.approx(1.5e-12)), ("A", pytest.approx(4.5e-12))]
     with pytest.raises(ValueError, match="no such Liberty file"):
         liberty.read_leakage(CASES / "nokit.lib")
+
+
+# TIMING TABLES
+
+def inv_timing(index_1=(0.01e-9, 0.1e-9, 1.5e-9), index_2=(0.5e-15, 5e-15)):
+    """Made-up tables in seconds and joules whose entries all differ."""
+    rows, columns = len(index_1), len(index_2)
+
+    def table(base, step):
+        return [[base + step * (row * columns + column) for column in range(columns)] for row in range(rows)]
+
+    arc = {"pin": "A", "output": "Y", "sense": "negative_unate", "side": {},
+           "index_1": list(index_1), "index_2": list(index_2),
+           "cell_rise": table(20e-12, 1e-12), "cell_fall": table(15e-12, 1e-12),
+           "rise_transition": table(12e-12, 2e-12), "fall_transition": table(8e-12, 2e-12),
+           "rise_power": table(40e-15, 1e-15), "fall_power": table(-3e-15, 1e-15)}
+    return {"arcs": [arc], "pin_power": {}}
+
+
+def test_timing_tables_in_library_units(tmp_path):
+    timing = inv_timing()
+    text = liberty.write_cell(INV, TT, INV_LEAKAGE, {"!A": 0.5, "A": 0.5}, {"A": PIN}, HEADER, timing=timing)
+    templates = liberty.templates([(3, 2)], HEADER)
+    path = tmp_path / "timed.lib"
+    path.write_text(liberty.write_library(TT, [text], HEADER, templates))
+    written = path.read_text()
+    assert 'cell_rise ("ufleak_delay_3x2")' in written and 'lu_table_template ("ufleak_delay_3x2")' in written
+    assert 'rise_power ("ufleak_power_3x2")' in written
+    assert 'timing_sense : "negative_unate";' in written
+    assert "max_capacitance : 0.005;" in written and "max_transition : 1.5;" in written
+
+    # ns, pF and pJ, read back by the kit table reader
+    tables = kitlib.cell_tables(path, "ufl_test_inv")
+    assert tables[("A", "Y", "cell_rise")]["index_1"] == [0.01, 0.1, 1.5]
+    assert tables[("A", "Y", "cell_rise")]["index_2"] == [0.0005, 0.005]
+    assert tables[("A", "Y", "cell_rise")]["values"][2][1] == pytest.approx(0.025)
+    assert tables[("A", "Y", "fall_transition")]["values"][0][0] == pytest.approx(0.008)
+    assert "values(\"0.04, 0.041\"" in written and "\"-0.003, -0.002\"" in written
+    assert readcheck.check(path) == ["ufl_test_inv"]
+
+
+def test_templates_follow_the_kit_variables():
+    texts = liberty.templates([(3, 2), (3, 2), (9, 7)], HEADER)
+    assert len(texts) == 6
+    delay = next(text for text in texts if '"ufleak_delay_9x7"' in text)
+    assert 'variable_1 : "input_net_transition";' in delay
+    assert 'index_1("1, 2, 3, 4, 5, 6, 7, 8, 9");' in delay and 'index_2("1, 2, 3, 4, 5, 6, 7");' in delay
+    power = next(text for text in texts if '"ufleak_power_9"' in text)
+    assert "index_2" not in power and 'variable_1 : "input_transition_time";' in power
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda arc: arc["cell_rise"].pop(), "does not match its 3 by 2 grid"),
+    (lambda arc: arc["fall_power"][0].append(1e-15), "does not match its 3 by 2 grid"),
+    (lambda arc: arc["rise_transition"][1].__setitem__(0, 0.0), "slew of zero or less"),
+    (lambda arc: arc["cell_fall"][0].__setitem__(1, float("nan")), "not finite"),
+    (lambda arc: arc.__setitem__("pin", "B"), "not once from each"),
+])
+def test_bad_timing_tables_are_refused(change, message):
+    timing = inv_timing()
+    change(timing["arcs"][0])
+    with pytest.raises(ValueError, match=message):
+        liberty.write_cell(INV, TT, INV_LEAKAGE, {"!A": 0.5, "A": 0.5}, {"A": PIN}, HEADER, timing=timing)
+
+
+def test_input_pin_power_is_written_in_its_pin(tmp_path):
+    timing = inv_timing()
+    timing["arcs"][0]["pin"] = "A"
+    timing["pin_power"] = {"A": {"side": {}, "index_1": [0.01e-9, 0.1e-9, 1.5e-9],
+                                 "rise_power": [-2e-15, -2.1e-15, -2.2e-15], "fall_power": [3e-15, 3.1e-15, 3.3e-15]}}
+    text = liberty.write_cell(INV, TT, INV_LEAKAGE, {"!A": 0.5, "A": 0.5}, {"A": PIN}, HEADER, timing=timing)
+    pin_a = text[text.index('pin ("A")'):text.index('pin ("Y")')]
+    assert 'rise_power ("ufleak_power_3")' in pin_a and 'values("-0.002, -0.0021, -0.0022");' in pin_a
+    path = tmp_path / "pinpower.lib"
+    path.write_text(liberty.write_library(TT, [text], HEADER, liberty.templates([(3, 2)], HEADER)))
+    assert readcheck.check(path) == ["ufl_test_inv"]
+    timing["pin_power"]["A"]["fall_power"].pop()
+    with pytest.raises(ValueError, match="pin A fall_power"):
+        liberty.write_cell(INV, TT, INV_LEAKAGE, {"!A": 0.5, "A": 0.5}, {"A": PIN}, HEADER, timing=timing)

@@ -23,7 +23,7 @@ def _grid(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ufleak")
     parser.add_argument("step", choices=["cells", "leakage", "validate", "fit", "timing", "lib",
-                                         "check", "sweep"])
+                                         "check", "sweep", "refine"])
     parser.add_argument("--cells", default="", help="cell names (default: every built cell)")
     parser.add_argument("--corners", default="", help="corner names (default: conditions/corners.txt)")
     parser.add_argument("--cell", help="sweep: the cell")
@@ -60,6 +60,10 @@ def _run(options):
         flow.run_pareto(cells, corners)
     elif step == "timing":
         flow.run_timing(cells, corners)
+    elif step == "refine":
+        left = flow.run_refine(cells, corners)
+        for cell_name, corner_name in left:
+            print(f"refine: {cell_name} {corner_name} still misses after the last pass")
     elif step == "lib":
         flow.run_lib(cells, corners)
     elif step == "check":

@@ -22,9 +22,7 @@ def processes(corners):
 
 
 def write_json(path, data):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(data, indent=1) + "\n")
+    write_text(path, json.dumps(data, indent=1) + "\n")
 
 
 def read_json(path):
@@ -230,45 +228,219 @@ def timing_path(corner, cell):
     return paths.BUILD / "timing" / corner / f"{cell}.json"
 
 
-def run_timing(cells, corners):
-    from . import capacitance
+def _header(corner):
+    from . import kitlib
 
-    work = [(cell, corner) for corner in corners for cell in cells]
-    jobs = [capacitance.job(cell, corner, f"capacitance/{corner.name}/{cell.name}")
-            for cell, corner in work]
-    print(f"timing: {len(jobs)} capacitance sessions")
-    for (cell, corner), result in zip(work, spice.run_jobs(jobs)):
-        write_json(timing_path(corner.name, cell.name), {"cell": cell.name, "corner": corner.name,
-                                                         "capacitance": result})
+    return kitlib.read_header(kitlib.nearest_shipped(corner))
+
+
+def timing_jobs(cells, corners, grids, folder, extra=None):
+    """Sessions of every cell, corner and input pin; extra maps (cell, corner) to more points.
+
+    Returns the (cell, corner, pin) of each pin and its list of sessions."""
+    from . import timing
+
+    work = []
+    for corner in corners:
+        header = _header(corner)
+        for cell in cells:
+            grid = grids[(cell.name, corner.name)]
+            more = (extra or {}).get((cell.name, corner.name), ())
+            for pin in cell.inputs:
+                work.append(((cell, corner, pin),
+                             timing.jobs(cell, corner, pin, header, grid,
+                                         f"{folder}/{corner.name}/{cell.name}/{pin}", more)))
+    return work
+
+
+def run_pin_jobs(work, extra_jobs=()):
+    """Run every pin's sessions and any extra jobs in one pool; each pin's results are joined."""
+    flat = [job for _, jobs in work for job in jobs]
+    results = spice.run_jobs(flat + list(extra_jobs))
+    joined, position = [], 0
+    for _, jobs in work:
+        joined.append([point for result in results[position:position + len(jobs)] for point in result])
+        position += len(jobs)
+    return joined, results[position:]
+
+
+def run_timing(cells, corners):
+    from . import capacitance, timing
+
+    grids = {(cell.name, corner.name): timing.read_grid(cell, corner) for cell in cells for corner in corners}
+    work = timing_jobs(cells, corners, grids, "delay")
+    pairs = [(cell, corner) for corner in corners for cell in cells]
+    capacitance_jobs = [capacitance.job(cell, corner, f"capacitance/{corner.name}/{cell.name}")
+                        for cell, corner in pairs]
+    for (cell, corner, pin), jobs in work:
+        print(f"timing: {cell.name} {corner.name} {pin}: {len(jobs)} sessions, "
+              f"{sum(len(job.parser.keywords['points']) for job in jobs)} transients")
+    joined, capacitances = run_pin_jobs(work, capacitance_jobs)
+    arcs = {}
+    for ((cell, corner, pin), _), result in zip(work, joined):
+        tables, power = timing.arc_tables(cell, pin, grids[(cell.name, corner.name)], result)
+        entry = arcs.setdefault((cell.name, corner.name), {"arcs": [], "pin_power": {}})
+        entry["arcs"].append(tables)
+        if power is not None:
+            entry["pin_power"][pin] = power
+    for (cell, corner), result in zip(pairs, capacitances):
+        write_json(timing_path(corner.name, cell.name),
+                   {"cell": cell.name, "corner": corner.name, "capacitance": result,
+                    **arcs[(cell.name, corner.name)]})
+
+
+# GRID REFINEMENT
+
+def run_refine(cells, corners, passes=3):
+    """Refine each cell's kit grid at grid-cell centres and write cells/grids/CELL.json.
+
+    Every check simulates each arc on the grid and at every grid-cell centre.
+    A pass adds the midpoint of each missed cell's interval on the axis whose
+    curvature explains the miss, or on both."""
+    from . import interpolate, timing
+
+    grids = {(cell.name, corner.name): timing.kit_grid(cell, corner) for cell in cells for corner in corners}
+    history = {key: [] for key in grids}
+    open_keys = set(grids)
+    for number in range(passes + 1):
+        chosen_cells = [cell for cell in cells if any(key[0] == cell.name for key in open_keys)]
+        centres = {key: interpolate.centres(grid["index_1"], grid["index_2"]) for key, grid in grids.items()}
+        extra = {key: [(x1, x2) for _, _, x1, x2 in centres[key]] for key in grids}
+        work = [(item, jobs) for item, jobs in timing_jobs(chosen_cells, corners, grids, "refine", extra)
+                if (item[0].name, item[1].name) in open_keys]
+        print(f"refine: check {number}, {sum(len(jobs) for _, jobs in work)} sessions")
+        joined, _ = run_pin_jobs(work)
+        misses = {key: [] for key in open_keys}
+        for ((cell, corner, pin), _), result in zip(work, joined):
+            key = (cell.name, corner.name)
+            grid = grids[key]
+            count = len(grid["index_1"]) * len(grid["index_2"])
+            on_grid = result[:count] + result[count + len(centres[key]):]
+            at_centres = result[count:count + len(centres[key])]
+            tables, _ = timing.arc_tables(cell, pin, grid, on_grid)
+            for table in timing.TABLES:
+                simulated = {(i, j): point[table] for (i, j, _, _), point in zip(centres[key], at_centres)}
+                for miss in interpolate.centre_misses(grid["index_1"], grid["index_2"], tables[table], simulated):
+                    i, j, _, value, _ = miss
+                    bound = max(interpolate.PERCENT / 100 * abs(value), interpolate.FLOOR)
+                    axes = interpolate.split_axes(grid["index_1"], grid["index_2"], tables[table], i, j, bound)
+                    misses[key].append((pin, table, *miss, axes))
+        for key in sorted(open_keys):
+            found = misses[key]
+            worst = max((miss[-2] for miss in found), default=0.0)
+            size = [len(grids[key]["index_1"]), len(grids[key]["index_2"])]
+            history[key].append({"check": number, "size": size, "misses": len(found), "worst": round(worst, 4)})
+            print(f"refine: {key[0]} {key[1]} {size[0]}x{size[1]}: {len(found)} centre misses, "
+                  f"worst {worst:.3g} of half the bound")
+            if not found:
+                open_keys.discard(key)
+            elif number == passes:
+                history[key][-1]["left"] = [f"{pin} {table} cell ({i}, {j}) {ratio:.3g}"
+                                            for pin, table, i, j, _, _, ratio, _ in found]
+            else:
+                rows = {i for _, _, i, _, _, _, _, (first, _) in found if first}
+                columns = {j for _, _, _, j, _, _, _, (_, second) in found if second}
+                grids[key]["index_1"], grids[key]["index_2"] = interpolate.refined_by_axis(
+                    grids[key]["index_1"], grids[key]["index_2"], rows, columns)
+    for cell in cells:
+        timing.write_grid(cell, {corner.name: (grids[(cell.name, corner.name)],
+                                               history[(cell.name, corner.name)]) for corner in corners})
+    lines = ["# Index grid refinement", "",
+             "Bilinear interpolation at every grid-cell centre against ngspice, bound 2.5% or 1 ps "
+             "(half of signoff's). Made by `python3 -m ufleak refine`.", "",
+             "| cell | corner | check | grid (slews x loads) | centre misses | worst (of the bound) |",
+             "|---|---|---|---|---|---|"]
+    for (cell_name, corner_name), checks in sorted(history.items()):
+        for entry in checks:
+            lines.append(f"| {cell_name} | {corner_name} | {entry['check']} | {entry['size'][0]} x "
+                         f"{entry['size'][1]} | {entry['misses']} | {entry['worst']:.3g} |")
+    write_text(paths.BUILD / "reports" / "grids.md", "\n".join(lines) + "\n")
+    return sorted(open_keys)
 
 
 # LIBERTY
 
-def library_path(corner_name):
-    return paths.BUILD / "lib" / f"ufleak__{corner_name}.lib"
+LIBRARIES_FILE = paths.ROOT / "conditions" / "libraries.toml"
+
+
+def library_path(corner_name, name="ufleak"):
+    return paths.BUILD / "lib" / f"{name}__{corner_name}.lib"
+
+
+def library_sets(built, path=None):
+    """{set name: (cell names, corner names or None)} from conditions/libraries.toml."""
+    import tomllib
+
+    path = Path(path or LIBRARIES_FILE)
+    table = tomllib.loads(path.read_text())
+    known = [cell.name for cell in built]
+    sets = {}
+    for name, entry in table.items():
+        members = entry.get("cells")
+        if members == "built":
+            members = known
+        if not isinstance(members, list) or not members:
+            raise cellmod.CellError(f"{path}: [{name}] needs cells = \"built\" or a list of cell names")
+        unknown = [member for member in members if member not in known]
+        if unknown:
+            raise cellmod.CellError(f"{path}: [{name}] names {', '.join(unknown)}, not built cells")
+        extra = set(entry) - {"cells", "corners"}
+        if extra:
+            raise cellmod.CellError(f"{path}: [{name}] has unknown keys {', '.join(sorted(extra))}")
+        sets[name] = (members, entry.get("corners"))
+    if "ufleak" not in sets:
+        raise cellmod.CellError(f"{path}: no [ufleak] set")
+    return sets
+
+
+def cell_library_path(corner_name, cell_name):
+    return paths.BUILD / "lib" / corner_name / f"{cell_name}.lib"
 
 
 def run_lib(cells, corners):
-    from . import kitlib, liberty
+    from . import liberty, timing
 
+    built = cellmod.load()
+    sets = library_sets(built)
     misses = {(cell, process): worst for cell, process, worst in unseen_misses(cells, corners)}
     for corner in corners:
-        header = kitlib.read_header(kitlib.nearest_shipped(corner))
-        files = []
+        header = _header(corner)
+        sizes = [tuple(len(axis) for axis in timing.read_grid(cell, corner).values()) for cell in built]
+        templates = liberty.templates(sizes, header)
         for cell in cells:
+            path = cell_library_path(corner.name, cell.name)
             if (cell.name, corner.process) in misses:
+                path.unlink(missing_ok=True)
                 print(f"lib: {cell.name} left out of {corner.name}: its {corner.process} surface "
                       f"misses unseen points by {misses[(cell.name, corner.process)]:.3g} of the bound")
                 continue
-            capacitance = read_json(timing_path(corner.name, cell.name))["capacitance"]
+            result = read_json(timing_path(corner.name, cell.name))
             text = liberty.write_cell(cell, corner, corner_leakage(cell, corner),
-                                      cellmod.state_probabilities(cell), capacitance)
-            path = paths.BUILD / "lib" / corner.name / f"{cell.name}.lib"
-            path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(liberty.write_library(corner, [text], header))
-            files.append(path)
-        liberty.merge(corner, files, library_path(corner.name))
-        print(f"lib: {library_path(corner.name).relative_to(paths.ROOT)} with {len(files)} cells")
+                                      cellmod.state_probabilities(cell), result["capacitance"], header,
+                                      timing={"arcs": result["arcs"], "pin_power": result["pin_power"]})
+            write_text(path, liberty.write_library(corner, [text], header, templates))
+        for name, (members, set_corners) in sets.items():
+            if set_corners is not None and corner.name not in set_corners:
+                continue
+            files = [cell_library_path(corner.name, member) for member in members]
+            present = [path for path in files if path.is_file()]
+            left = [member for member, path in zip(members, files) if not path.is_file()]
+            for member in left:
+                if not any(cell.name == member for cell in cells):
+                    raise FileNotFoundError(f"{cell_library_path(corner.name, member)} is missing; "
+                                            f"build {member} at {corner.name} before the {name} library")
+            out = library_path(corner.name, name)
+            liberty.merge(corner, present, out, library_name=f"{name}__{corner.name}")
+            print(f"lib: {out.relative_to(paths.ROOT)} with {len(present)} cells")
+
+
+def write_text(path, text):
+    """Write under a temporary name and rename, so a failed run leaves no half-written file."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(path.name + ".tmp")
+    temporary.write_text(text)
+    temporary.replace(path)
 
 
 # STATE RE-SIMULATION

@@ -16,6 +16,7 @@ NUMBERS = THRESHOLDS + ("slew_derate_from_library", "default_max_transition")
 TEMPLATES = ("power_lut_template", "lu_table_template")
 POWER_UNITS = {"pW": 1e-12, "nW": 1e-9, "uW": 1e-6, "mW": 1e-3, "W": 1.0}
 CAPACITANCE_UNITS = {"ff": 1e-15, "pf": 1e-12}
+TIME_UNITS = {"ps": 1e-12, "ns": 1e-9, "us": 1e-6}
 
 CELL_LINE = re.compile(r"\s*cell\s*\(")
 TOKEN = re.compile(r'(\s+|/\*.*?\*/|\\\r?\n)|("(?:[^"\\]|\\.)*")|([(){}:;,])|((?:[^\s(){}:;,"\\/]|/(?!\*))+)',
@@ -212,6 +213,20 @@ def leakage_scale_watts(unit_text):
     return float(match.group(1) or 1) * POWER_UNITS[match.group(2)]
 
 
+def voltage_scale_volts(unit_text):
+    match = re.fullmatch(r"(\d+(?:\.\d*)?)?(mV|V)", unit_text.strip())
+    if not match or float(match.group(1) or 1) <= 0:
+        raise ValueError(f"voltage_unit '{unit_text}' is not a voltage unit (mV, V)")
+    return float(match.group(1) or 1) * {"mV": 1e-3, "V": 1.0}[match.group(2)]
+
+
+def time_scale_seconds(unit_text):
+    match = re.fullmatch(r"(\d+(?:\.\d*)?)?(ps|ns|us)", unit_text.strip())
+    if not match or float(match.group(1) or 1) <= 0:
+        raise ValueError(f"time_unit '{unit_text}' is not a time unit (ps, ns, us)")
+    return float(match.group(1) or 1) * TIME_UNITS[match.group(2)]
+
+
 def capacitance_scale_farads(statement):
     match = re.fullmatch(r'\s*capacitive_load_unit\s*\(\s*([\d.eE+-]+)\s*,\s*"?(ff|pf)"?\s*\)\s*;?\s*',
                          statement, flags=re.I)
@@ -312,6 +327,28 @@ def _grid(table, source, names):
         node = table.find(name)
         grid[name] = floats(node, source) if node else []
     return grid
+
+
+def cell_tables(path, cell_name):
+    """Delay and transition tables of a cell with their values, keyed (related pin, pin, table)."""
+    text, line = cell_text(path, cell_name)
+    cell = parse(text, path, first_line=line)[0]
+    tables = {}
+    for pin in cell.groups("pin"):
+        name = pin.args[0] if pin.args else ""
+        for arc in pin.groups("timing"):
+            related = arc.find("related_pin")
+            for table in arc.items:
+                if table.items is None or table.find("index_1") is None or table.find("index_2") is None:
+                    continue
+                grid = _grid(table, path, ("index_1", "index_2"))
+                rows = attribute(table, "values", path)
+                values = [floats(rows, path, row) for row in rows.args]
+                if [len(row) for row in values] != [len(grid["index_2"])] * len(grid["index_1"]):
+                    raise ValueError(f"{path}:{rows.line}: {table.name} values do not match its indices")
+                grid["values"] = values
+                tables.setdefault((related.value if related else "", name, table.name), grid)
+    return tables
 
 
 def cell_grids(path, cell_name):

@@ -52,13 +52,124 @@ def _check_capacitance(cell, capacitance):
                 raise ValueError(f"{cell.name}: pin {pin} needs a finite {edge} capacitance >= 0")
 
 
-def write_cell(cell, corner, leakage, probabilities, capacitance, header=None):
+# TIMING
+
+KIT_TEMPLATES = {"delay": "del_1_7_7", "power": "power_outputs_1", "pin_power": "power_inputs_1"}
+
+
+def template_names(grid_sizes):
+    """Names of the delay and power templates of a grid of n1 slews by n2 loads."""
+    first, second = grid_sizes
+    return {"delay": f"ufleak_delay_{first}x{second}", "power": f"ufleak_power_{first}x{second}",
+            "pin_power": f"ufleak_power_{first}"}
+
+
+def templates(sizes, header):
+    """Template groups for every grid size, made from the kit's own templates with new indices."""
+    texts = []
+    for first, second in sorted(set(sizes)):
+        names = template_names((first, second))
+        for role, kit_name in KIT_TEMPLATES.items():
+            if kit_name not in header["templates"]:
+                raise ValueError(f"{header['path']}: no template {kit_name} to take the {role} variables from")
+            text = header["templates"][kit_name].replace(f'"{kit_name}"', f'"{names[role]}"', 1)
+            if f'"{names[role]}"' not in text:
+                text = re.sub(rf"\(\s*{re.escape(kit_name)}\s*\)", f'("{names[role]}")', text, count=1)
+            for axis, count in (("index_1", first), ("index_2", second)):
+                text = re.sub(rf'{axis}\s*\(\s*"[^"]*"\s*\)',
+                              f'{axis}("{", ".join(str(number) for number in range(1, count + 1))}")', text)
+            if texts.count(text) == 0:
+                texts.append(text)
+    return texts
+
+
+def _row(values, scale):
+    return ", ".join(number(value / scale) for value in values)
+
+
+def _table(name, template, index_1, values, scales, index_2=None):
+    time, capacitance, quantity = scales
+    lines = [f'    {name} ("{template}") {{', f'        index_1("{_row(index_1, time)}");']
+    if index_2 is None:
+        lines.append(f'        values("{_row(values, quantity)}");')
+    else:
+        lines.append(f'        index_2("{_row(index_2, capacitance)}");')
+        rows = [f'"{_row(row, quantity)}"' for row in values]
+        lines.append("        values(" + ", \\\n               ".join(rows) + ");")
+    lines.append("    }")
+    return lines
+
+
+def _indent(lines, depth):
+    return [" " * 4 * depth + line for line in lines]
+
+
+def timing_groups(arc, header):
+    """timing () and internal_power () groups of one arc, for the output pin."""
+    time = kitlib.time_scale_seconds(header["time_unit"])
+    capacitance = kitlib.capacitance_scale_farads(header["capacitive_load_unit"])
+    energy = kitlib.voltage_scale_volts(header["voltage_unit"]) * capacitance
+    names = template_names((len(arc["index_1"]), len(arc["index_2"])))
+    lines = ["timing () {", f'    related_pin : "{arc["pin"]}";', f'    timing_sense : "{arc["sense"]}";',
+             '    timing_type : "combinational";']
+    for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        lines += _table(table, names["delay"], arc["index_1"], arc[table], (time, capacitance, time),
+                        arc["index_2"])
+    lines += ["}", "internal_power () {", f'    related_pin : "{arc["pin"]}";']
+    for table in ("rise_power", "fall_power"):
+        lines += _table(table, names["power"], arc["index_1"], arc[table], (time, capacitance, energy),
+                        arc["index_2"])
+    lines.append("}")
+    return lines
+
+
+def pin_power_group(power, header):
+    """internal_power () of an input pin toggling while the output holds."""
+    time = kitlib.time_scale_seconds(header["time_unit"])
+    capacitance = kitlib.capacitance_scale_farads(header["capacitive_load_unit"])
+    energy = kitlib.voltage_scale_volts(header["voltage_unit"]) * capacitance
+    name = template_names((len(power["index_1"]), 0))["pin_power"]
+    lines = ["internal_power () {"]
+    for table in ("rise_power", "fall_power"):
+        lines += _table(table, name, power["index_1"], power[table], (time, capacitance, energy))
+    lines.append("}")
+    return lines
+
+
+def _check_timing(cell, timing):
+    arcs = timing.get("arcs", [])
+    pins = [arc["pin"] for arc in arcs]
+    if sorted(pins) != sorted(cell.inputs) or len(set(pins)) != len(pins):
+        raise ValueError(f"{cell.name}: timing arcs from {sorted(pins)}, not once from each of {cell.inputs}")
+    for arc in arcs:
+        first, second = len(arc["index_1"]), len(arc["index_2"])
+        for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"):
+            rows = arc.get(table)
+            if rows is None or [len(row) for row in rows] != [second] * first:
+                raise ValueError(f"{cell.name}: {arc['pin']} {table} does not match its {first} by {second} grid")
+            if not all(math.isfinite(value) for row in rows for value in row):
+                raise ValueError(f"{cell.name}: {arc['pin']} {table} holds a value that is not finite")
+            if table.endswith("transition") and not all(value > 0 for row in rows for value in row):
+                raise ValueError(f"{cell.name}: {arc['pin']} {table} holds a slew of zero or less")
+    for pin, power in timing.get("pin_power", {}).items():
+        if pin not in cell.inputs:
+            raise ValueError(f"{cell.name}: input power given for {pin}, which is not an input")
+        for table in ("rise_power", "fall_power"):
+            values = power.get(table)
+            if values is None or len(values) != len(power["index_1"]) \
+                    or not all(math.isfinite(value) for value in values):
+                raise ValueError(f"{cell.name}: pin {pin} {table} does not match its index")
+
+
+def write_cell(cell, corner, leakage, probabilities, capacitance, header=None, timing=None):
     header = _header(corner, header)
     power_scale = kitlib.leakage_scale_watts(header["leakage_power_unit"])
     capacitance_scale = kitlib.capacitance_scale_farads(header["capacitive_load_unit"])
     names = [state.when for state in cell_model.states(cell)]
     _check_states(cell, names, leakage, probabilities)
     _check_capacitance(cell, capacitance)
+    if timing is not None:
+        _check_timing(cell, timing)
     if len(cell.outputs) != 1:
         raise ValueError(f"{cell.name}: one output is written, not {len(cell.outputs)}")
 
@@ -91,12 +202,32 @@ def write_cell(cell, corner, leakage, probabilities, capacitance, header=None):
             lines += [f"        capacitance : {number((rise + fall) / 2)};",
                       f"        rise_capacitance : {number(rise)};",
                       f"        fall_capacitance : {number(fall)};"]
-        lines += ['        related_power_pin : "VPWR";', '        related_ground_pin : "VGND";', "    }"]
+        lines += ['        related_power_pin : "VPWR";', '        related_ground_pin : "VGND";']
+        if timing is not None:
+            lines += _indent(_pin_timing(cell, pin, timing, header, capacitance_scale), 2)
+        lines.append("    }")
     lines.append("}")
     return "\n".join(lines) + "\n"
 
 
-def write_library(corner, cells_text, header=None):
+def _pin_timing(cell, pin, timing, header, capacitance_scale):
+    """Limits, arcs and internal power of one pin, inside its pin group."""
+    time_scale = kitlib.time_scale_seconds(header["time_unit"])
+    arcs = timing["arcs"]
+    lines = []
+    if pin in cell.inputs:
+        arc = next(arc for arc in arcs if arc["pin"] == pin)
+        lines.append(f"max_transition : {number(arc['index_1'][-1] / time_scale)};")
+        if pin in timing.get("pin_power", {}):
+            lines += pin_power_group(timing["pin_power"][pin], header)
+        return lines
+    lines.append(f"max_capacitance : {number(min(arc['index_2'][-1] for arc in arcs) / capacitance_scale)};")
+    for arc in arcs:
+        lines += timing_groups(arc, header)
+    return lines
+
+
+def write_library(corner, cells_text, header=None, extra_templates=()):
     header = _header(corner, header)
     if isinstance(cells_text, str):
         cells_text = [cells_text]
@@ -113,6 +244,7 @@ def write_library(corner, cells_text, header=None):
     for rail, level in (("VPWR", corner.vdd), ("VPB", corner.vdd), ("VGND", 0.0), ("VNB", 0.0)):
         lines.append(f'    voltage_map ("{rail}", {level:g});')
     lines += [f"    {text}" for text in header["templates"].values()]
+    lines += [f"    {text}" for text in extra_templates]
     lines.append(f'    {header["normalized_driver_waveform"]["text"]}')
     for text in cells_text:
         lines += ["", *("    " + line if line else line for line in text.rstrip("\n").split("\n"))]
@@ -143,7 +275,7 @@ def _split(path):
     return head, groups
 
 
-def merge(corner, cell_files, out_path):
+def merge(corner, cell_files, out_path, library_name=None):
     cell_files = [Path(path) for path in cell_files]
     if not cell_files:
         raise ValueError(f"{corner.name}: no cell files to merge")
@@ -160,10 +292,14 @@ def merge(corner, cell_files, out_path):
             if name in groups:
                 raise ValueError(f"{path}: cell {name} appears twice")
             groups[name] = text
+    if library_name is not None:
+        header = header.replace(f'library ("ufleak__{corner.name}")', f'library ("{library_name}")', 1)
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
-    out_path.write_text(header.rstrip("\n") + "\n" + "\n".join("\n" + text.rstrip("\n") for text in groups.values())
-                        + "\n}\n")
+    temporary = out_path.with_name(out_path.name + ".tmp")
+    temporary.write_text(header.rstrip("\n") + "\n"
+                         + "\n".join("\n" + text.rstrip("\n") for text in groups.values()) + "\n}\n")
+    temporary.replace(out_path)
     return out_path
 
 

@@ -14,6 +14,10 @@ from . import paths
 # Every deck sets these as .option cards, which survive reset. ngspice's
 # defaults (gmin 1e-12 S, abstol 1 pA) are larger than most leakage currents.
 OPTIONS = "gmin=1e-18 abstol=1e-16"
+
+# Transients take abstol 1e-15. At 1e-16 ngspice stops some delay points with "timestep too
+# small" on an input source's branch, and 1e-15 and 1e-14 give the same delays to 7 digits.
+TRANSIENT_OPTIONS = "gmin=1e-18 abstol=1e-15"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 ERROR = re.compile(r"^\s*(error|.*\berror:)|could not find a valid modelname|"
                    r"singular matrix|timestep too small|no convergence", re.I | re.M)
@@ -23,10 +27,15 @@ class SimulationError(RuntimeError):
     pass
 
 
-def header(process, title, pdk=None):
+def model_library(pdk=None):
     library = paths.model_library(pdk)
     if not library.exists():
         raise SimulationError(f"no model library {library}")
+    return library
+
+
+def header(process, title, pdk=None):
+    library = model_library(pdk)
     return (f"* {title}\n"
             f".lib \"{library}\" {process}\n"
             f".option {OPTIONS}\n")
@@ -115,18 +124,19 @@ def run_ngspice(deck, run_dir, label, timeout=1800):
     (run_dir / "deck.sp").write_text(deck)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, capture_output=True,
-                                text=True, timeout=timeout, env=environment)
+        # stderr joins stdout, so that an error sits after the marker of the analysis it broke
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, stdout=subprocess.PIPE,
+                                stderr=subprocess.STDOUT, text=True, timeout=timeout, env=environment)
     except subprocess.TimeoutExpired as error:
         raise SimulationError(f"{label}: ngspice did not finish in {timeout} s") from error
-    log = result.stdout + result.stderr
+    log = result.stdout
     (run_dir / "ngspice.log").write_text(log)
     if result.returncode != 0:
         raise SimulationError(f"{label}: ngspice exited with {result.returncode} "
                               f"{_place(log, len(log))}(see {run_dir}/ngspice.log)")
     match = ERROR.search(log)
     if match:
-        line = log[match.start():].splitlines()[0]
+        line = log[match.start():].lstrip().splitlines()[0]
         raise SimulationError(f"{label}: ngspice says '{line.strip()}' {_place(log, match.start())}"
                               f"(see {run_dir}/ngspice.log)")
     return log

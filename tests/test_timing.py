@@ -1,0 +1,258 @@
+import copy
+import json
+
+import numpy as np
+import pytest
+
+from ufleak import cells, kitlib, spice, timing
+from ufleak.cells import Cell
+from ufleak.corners import Corner
+
+TT = Corner("tt_025C_1v80", "tt", 25.0, 1.8)
+HEADER = kitlib.read_header(kitlib.nearest_shipped(TT))
+
+INV = """.subckt ufl_test_inv A VGND VNB VPB VPWR Y
+X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+"""
+NAND2 = """.subckt ufl_test_nand2 A B VGND VNB VPB VPWR Y
+X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X1 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X2 Y A mid VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X3 mid B VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+"""
+
+
+def make_cell(name, netlist, inputs, function, grid_cell):
+    ports, devices = cells.parse_subckt(netlist)
+    return Cell(name=name, inputs=list(inputs), outputs=["Y"], function=function, area=1.0,
+                netlist=netlist, ports=ports, devices=devices, grid_cell=grid_cell)
+
+
+def inverter():
+    return make_cell("ufl_test_inv", INV, ["A"], "!A", "sky130_fd_sc_hd__inv_8")
+
+
+def nand2():
+    return make_cell("ufl_test_nand2", NAND2, ["A", "B"], "!(A&B)", "sky130_fd_sc_hd__nand3_1")
+
+
+GRID = {"index_1": [0.01e-9, 0.1e-9], "index_2": [0.5e-15, 5e-15]}
+
+
+# HEADER FIGURES
+
+def test_ramp_is_the_slew_over_the_trip_span():
+    assert timing.ramp_factor(HEADER) == pytest.approx(1 / 0.6, rel=1e-5)
+    share = timing.thresholds(HEADER)
+    assert share["slew_lower_threshold_pct_rise"] == pytest.approx(0.2)
+    assert share["input_threshold_pct_fall"] == pytest.approx(0.5)
+
+
+def test_waveform_that_is_not_a_straight_ramp_is_refused():
+    header = copy.deepcopy(HEADER)
+    header["normalized_driver_waveform"]["values"][2][1] *= 1.1
+    with pytest.raises(timing.TimingError, match="straight ramp"):
+        timing.ramp_factor(header)
+
+
+def test_waveform_that_misses_the_trip_points_is_refused():
+    header = copy.deepcopy(HEADER)
+    header["slew_lower_threshold_pct_rise"] = 10.0
+    with pytest.raises(timing.TimingError, match="rise slew thresholds"):
+        timing.ramp_factor(header)
+
+
+def test_swapped_slew_thresholds_are_refused():
+    header = copy.deepcopy(HEADER)
+    header["slew_lower_threshold_pct_fall"], header["slew_upper_threshold_pct_fall"] = 80.0, 20.0
+    with pytest.raises(timing.TimingError, match="lower < upper"):
+        timing.thresholds(header)
+
+
+# ARCS
+
+def test_senses_and_side_states():
+    cell = nand2()
+    assert timing.sense(cell, "A", {"B": 1}) == "negative_unate"
+    buffer = make_cell("ufl_test_and2", NAND2, ["A", "B"], "A&B", "sky130_fd_sc_hd__nand3_1")
+    assert timing.sense(buffer, "B", {"A": 1}) == "positive_unate"
+    with pytest.raises(timing.TimingError, match="does not switch"):
+        timing.sense(cell, "A", {"B": 0})
+    assert timing.output_edge("negative_unate", "rise") == "fall"
+    assert timing.output_edge("positive_unate", "rise") == "rise"
+
+
+def test_hidden_power_side_holds_the_output():
+    assert timing.hidden_side(nand2(), "A") == (("B", 0),)
+    assert timing.hidden_side(inverter(), "A") is None
+
+
+# DECK
+
+def test_delay_deck_conventions():
+    cell = nand2()
+    job = timing.job(cell, TT, "A", HEADER, GRID, "test/deck")
+    text = job.deck
+    assert text.startswith("* ufleak delay ufl_test_nand2 tt_025C_1v80 A\n")
+    assert ".option gmin=1e-18 abstol=1e-15" in text and "set num_threads=1" in text
+    assert "write" not in text and "rawfile" not in text
+    assert "vvgnd rail_vgnd 0 dc 0" in text and " gnd " not in text
+
+    # thresholds from the header: 50% delay, 20% and 80% slew at 1.8 V
+    assert "trig v(pin_a) val=0.9 rise=1 targ v(pin_y) val=0.9 fall=1" in text
+    assert "meas tran slew_rise trig v(pin_y) val=1.44 fall=1 targ v(pin_y) val=0.36 fall=1" in text
+    assert text.count("reset") == 4 + 2
+    assert "alterparam level_b=0" in text and "alterparam level_b=1" in text
+
+
+def test_points_cover_the_grid_then_hidden_power():
+    points = timing.pin_points(nand2(), TT, "A", HEADER, GRID)
+    assert [(point["slew"], point["load"]) for point in points[:4]] == [
+        (0.01e-9, 0.5e-15), (0.01e-9, 5e-15), (0.1e-9, 0.5e-15), (0.1e-9, 5e-15)]
+    assert [point["sense"] for point in points] == ["negative_unate"] * 4 + [None] * 2
+    assert points[4]["side"] == {"B": 0} and points[4]["held"] == 1
+    for point in points:
+        times = point["times"]
+        assert times["ramp"] == pytest.approx(point["slew"] / 0.6, rel=1e-5, abs=0)
+        assert times["tedge"] < times["tback"] < times["stop"] < times["end"]
+        assert times["step"] <= times["ramp"] / timing.STEPS_PER_EDGE
+
+
+def test_window_grows_with_the_load():
+    small = timing.schedule(inverter(), TT, 0.1e-9, 0.5e-15, 1 / 0.6)
+    large = timing.schedule(inverter(), TT, 0.1e-9, 0.5e-12, 1 / 0.6)
+    assert large["tback"] > 5 * small["tback"]
+
+
+# PARSER
+
+def fake_log(points, vdd=1.8, changes=None):
+    """A log as the deck prints it, with made-up but consistent values."""
+    lines = []
+    for index, point in enumerate(points):
+        times = point["times"]
+        values = {"echo_ramp": times["ramp"], "echo_load": point["load"], "echo_temp": 25.0,
+                  "echo_vpwr": vdd, "echo_vpb": vdd, "echo_vgnd": 0.0, "echo_vnb": 0.0}
+        values.update({f"echo_{pin.lower()}": vdd * level for pin, level in point["side"].items()})
+        held = vdd * point.get("held", 0)
+        for edge in timing.EDGES:
+            if point["sense"] is not None:
+                values[f"delay_{edge}"] = 30e-12 if edge == "rise" else 40e-12
+                values[f"slew_{edge}"] = 20e-12 if edge == "rise" else 25e-12
+                values[f"level_{edge}"] = 0.0 if edge == "rise" else vdd
+            else:
+                values[f"level_{edge}"] = held
+            values[f"charge_{edge}"] = -1e-15 if edge == "rise" else -(1e-15 + point["load"] * vdd)
+            values[f"before_{edge}"] = -1e-12
+            values[f"after_{edge}"] = -1e-12
+        values.update((changes or {}).get(index, {}))
+        lines.append(f"@point {index}")
+        lines += [f"{name} = {value:.9e}" for name, value in values.items() if value is not None]
+    return "\n".join(lines) + "\n"
+
+
+def parse(points, log):
+    return timing.parse(log, "test", "ufl_test_nand2", "A", "Y", points, 1.8, 25.0)
+
+
+def test_parse_tables_and_energy_signs():
+    points = timing.pin_points(nand2(), TT, "A", HEADER, GRID)
+    results = parse(points, fake_log(points))
+    first = results[0]
+    assert first["cell_fall"] == pytest.approx(30e-12, rel=1e-6, abs=0) and first["cell_rise"] == pytest.approx(40e-12, rel=1e-6, abs=0)
+    assert first["fall_transition"] == pytest.approx(20e-12, rel=1e-6, abs=0)
+    leak_rise = 1e-12 * 1.8 * points[0]["times"]["tback"]
+    assert first["fall_power"] == pytest.approx(1e-15 * 1.8 - leak_rise, rel=1e-6, abs=0)
+
+    # the rising output's C V^2 comes off
+    window = points[0]["times"]["stop"] - points[0]["times"]["tback"]
+    assert first["rise_power"] == pytest.approx(1e-15 * 1.8 - 1e-12 * 1.8 * window, rel=1e-6, abs=0)
+    hidden = results[4]
+    assert set(hidden) == {"slew", "load", "rise_power", "fall_power"}
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({0: {"echo_ramp": 1e-9}}, "echoed echo_ramp"),
+    ({1: {"echo_load": 6e-15}}, "echoed echo_load"),
+    ({0: {"echo_temp": 27.0}}, "echoed echo_temp"),
+    ({2: {"echo_b": 0.0}}, "echoed echo_b"),
+    ({0: {"delay_rise": None}}, "delay_rise missing"),
+    ({0: {"level_rise": 0.05}}, "not settled"),
+    ({0: {"level_fall": 1.765}}, None),
+    ({0: {"level_fall": 1.763}}, "not settled"),
+    ({3: {"slew_fall": 0.0}}, "not positive"),
+    ({5: {"charge_fall": None}}, "charge_fall missing"),
+])
+def test_parse_refuses_a_wrong_or_missing_value(changes, message):
+    points = timing.pin_points(nand2(), TT, "A", HEADER, GRID)
+    log = fake_log(points, changes=changes)
+    if message is None:
+        # 35 mV from the rail is inside the 2% of VDD (36 mV) that a settled output may lie off it
+        assert parse(points, log)
+        return
+    with pytest.raises(spice.SimulationError, match=message):
+        parse(points, log)
+
+
+def test_parse_refuses_a_missing_point_and_a_garbled_number():
+    points = timing.pin_points(nand2(), TT, "A", HEADER, GRID)
+    log = fake_log(points)
+    with pytest.raises(spice.SimulationError, match="point 5"):
+        parse(points, log[:log.index("@point 5")])
+    with pytest.raises(spice.SimulationError, match="does not parse"):
+        parse(points, log.replace("echo_temp = 2.5", "echo_temp = x2.5", 1))
+
+
+# GRIDS
+
+def test_missing_grid_file_names_the_step(tmp_path, monkeypatch):
+    monkeypatch.setattr(timing, "GRIDS", tmp_path)
+    with pytest.raises(timing.TimingError, match="ufleak refine"):
+        timing.read_grid(inverter(), TT)
+
+
+def test_grid_round_trip_and_garbled_grids(tmp_path, monkeypatch):
+    monkeypatch.setattr(timing, "GRIDS", tmp_path)
+    cell = inverter()
+    timing.write_grid(cell, {TT.name: (GRID, [{"check": 0, "misses": 0}])})
+    grid = timing.read_grid(cell, TT)
+    assert np.allclose(grid["index_1"], GRID["index_1"], rtol=1e-9)
+    assert np.allclose(grid["index_2"], GRID["index_2"], rtol=1e-9)
+    data = json.loads(timing.grid_path(cell.name).read_text())
+    assert "python3 -m ufleak refine" in data["generated_by"]
+
+    data["corners"][TT.name]["load_pf"] = [0.005, 0.0005]
+    timing.grid_path(cell.name).write_text(json.dumps(data))
+    with pytest.raises(timing.TimingError, match="rising list"):
+        timing.read_grid(cell, TT)
+    timing.grid_path(cell.name).write_text("{")
+    with pytest.raises(timing.TimingError, match="no usable grid"):
+        timing.read_grid(cell, TT)
+    with pytest.raises(timing.TimingError, match="no usable grid"):
+        timing.read_grid(cell, Corner("ss_100C_1v60", "ss", 100.0, 1.6))
+
+
+def test_kit_grid_is_the_grid_cells_own():
+    grid = timing.kit_grid(inverter(), TT)
+    assert len(grid["index_1"]) == 7 and grid["index_1"][0] == pytest.approx(0.01e-9, rel=1e-6, abs=0)
+    assert grid["index_2"][-1] == pytest.approx(1.03547e-12, rel=1e-6, abs=0)
+
+
+def test_window_estimate_takes_the_greatest_kit_figure():
+    delay, slew = timing.estimate(inverter(), TT, 0.01e-9, 0.0005e-12)
+    # inv_8 at the first grid point: cell_rise 20.27 ps and rise_transition 11.96 ps are the greater
+    assert delay == pytest.approx(0.0202742e-9, rel=1e-6, abs=0) and slew == pytest.approx(0.0119599e-9, rel=1e-6, abs=0)
+
+
+def test_large_grids_split_into_sessions(monkeypatch):
+    monkeypatch.setattr(timing, "CHUNK", 3)
+    jobs = timing.jobs(nand2(), TT, "A", HEADER, GRID, "test/chunks")
+    assert [job.name for job in jobs] == ["test/chunks/0", "test/chunks/1"]
+    points = [job.parser.keywords["points"] for job in jobs]
+    assert [len(part) for part in points] == [3, 3]
+    whole = timing.pin_points(nand2(), TT, "A", HEADER, GRID)
+    assert [point["slew"] for part in points for point in part] == [point["slew"] for point in whole]
+    assert "@point 2" in jobs[0].deck and "@point 3" not in jobs[0].deck

@@ -1,0 +1,13 @@
+alterparam ramp=$ramp
+alterparam load=$load
+alterparam tback=$tback
+$levels
+reset
+echo @point $index
+tran $print $stop 0 $step
+meas tran echo_ramp find v(echo_ramp) at=0
+meas tran echo_load find v(echo_load) at=0
+meas tran echo_temp find v(echo_temp) at=0
+$echoes
+$measures
+print $names

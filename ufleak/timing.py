@@ -1,0 +1,417 @@
+import functools
+import json
+import math
+import string
+from pathlib import Path
+
+from . import cells as cellmod
+from . import interpolate, kitlib, paths, spice
+from .capacitance import side_state
+from .leakage import instance, node
+
+DECKS = Path(__file__).resolve().parent / "decks"
+GRIDS = paths.ROOT / "cells" / "grids"
+LEAD = 20e-12                   # input held before its first edge
+SETTLE_FLOOR = 0.2e-9           # least settle time after an edge
+STEPS_PER_EDGE = 40             # time steps across the faster of the input ramp and the output edge
+LEVEL_TOLERANCE = 0.02          # share of VDD an output may lie from its rail at a window's end
+CHUNK = 100                     # transients a session
+TOLERANCE = 2e-6
+EDGES = ("rise", "fall")
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER = ("rise_power", "fall_power")
+
+
+class TimingError(ValueError):
+    pass
+
+
+def template(name):
+    return string.Template((DECKS / name).read_text())
+
+
+def _number(value):
+    return f"{value:.9g}"
+
+
+# ARCS
+
+def sense(cell, pin, side):
+    """Unateness of pin to the output with the side inputs held as given."""
+    levels = dict(side)
+    low = cellmod.evaluate(cell.function, dict(levels, **{pin: 0}))
+    high = cellmod.evaluate(cell.function, dict(levels, **{pin: 1}))
+    if low == high:
+        raise TimingError(f"{cell.name}: {pin} does not switch {cell.function} with {levels}")
+    return "positive_unate" if high else "negative_unate"
+
+
+def hidden_side(cell, pin):
+    """Side levels at which the pin toggles and the output holds, or None."""
+    for state in cellmod.states(cell):
+        side = tuple((other, level) for other, level in state.values if other != pin)
+        vectors = [dict(side, **{pin: level}) for level in (0, 1)]
+        if cell.three_state and any(cellmod.evaluate(cell.three_state, vector) for vector in vectors):
+            continue
+        if cellmod.evaluate(cell.function, vectors[0]) == cellmod.evaluate(cell.function, vectors[1]):
+            return side
+    return None
+
+
+def output_edge(sense_name, input_edge):
+    if sense_name == "positive_unate":
+        return input_edge
+    return "fall" if input_edge == "rise" else "rise"
+
+
+# HEADER FIGURES
+
+def thresholds(header):
+    """Delay and slew trip points from the library header, as shares of VDD."""
+    share = {name: header[name] / 100 for name in kitlib.THRESHOLDS}
+    for edge in EDGES:
+        if not 0 < share[f"slew_lower_threshold_pct_{edge}"] < share[f"slew_upper_threshold_pct_{edge}"] < 1:
+            raise TimingError(f"{header['path']}: slew thresholds for {edge} are not 0 < lower < upper < 100")
+    return share
+
+
+def ramp_factor(header):
+    """Full-swing ramp time per unit of library slew, from normalized_driver_waveform.
+
+    The waveform must be a straight ramp from 0 at time 0, because the deck
+    drives a two-point PWL edge."""
+    waveform = header["normalized_driver_waveform"]
+    slews, levels, times = waveform["index_1"], list(waveform["index_2"]), waveform["values"]
+    if levels[0] != 0 or levels[-1] != 1:
+        raise TimingError(f"{header['path']}: driver waveform does not run from 0 to 1")
+    factors = []
+    for slew, row in zip(slews, times):
+        if row[0] != 0 or slew <= 0:
+            raise TimingError(f"{header['path']}: driver waveform row at {slew:g} does not start at 0")
+        for level, time in zip(levels, row):
+            if not math.isclose(time, row[-1] * level, rel_tol=1e-6, abs_tol=1e-9):
+                raise TimingError(f"{header['path']}: driver waveform at slew {slew:g} is not a straight ramp")
+        factors.append(row[-1] / slew)
+    factor = sum(factors) / len(factors)
+    if not all(math.isclose(each, factor, rel_tol=1e-5) for each in factors):
+        raise TimingError(f"{header['path']}: driver waveform ramps are not one multiple of the slew")
+
+    # The ramp's time between the slew trip points must be the slew times the derate
+    for edge in EDGES:
+        span = (header[f"slew_upper_threshold_pct_{edge}"] - header[f"slew_lower_threshold_pct_{edge}"]) / 100
+        if not math.isclose(factor * span, header["slew_derate_from_library"], rel_tol=1e-4):
+            raise TimingError(f"{header['path']}: driver waveform ramp {factor:g} times the slew does not "
+                              f"meet the {edge} slew thresholds and derate")
+    return factor
+
+
+# GRIDS
+
+def grid_path(cell_name):
+    return GRIDS / f"{cell_name}.json"
+
+
+def read_grid(cell, corner):
+    """Committed index grid of a cell at a corner, in seconds and farads."""
+    path = grid_path(cell.name)
+    if not path.is_file():
+        raise TimingError(f"{path}: no committed grid for {cell.name}; run python3 -m ufleak refine")
+    try:
+        entry = json.loads(path.read_text())["corners"][corner.name]
+        grid = {"index_1": [value * 1e-9 for value in entry["input_transition_ns"]],
+                "index_2": [value * 1e-12 for value in entry["load_pf"]]}
+    except (KeyError, TypeError, ValueError) as error:
+        raise TimingError(f"{path}: no usable grid for {corner.name} ({error})") from None
+    for name, values in grid.items():
+        if len(values) < 2 or not all(0 < low < high for low, high in zip(values, values[1:])):
+            raise TimingError(f"{path}: {corner.name} {name} is not a rising list of positive values")
+    return grid
+
+
+def write_grid(cell, refined):
+    """Merge refined grids, {corner: (grid, history)}, into the cell's grid file."""
+    path = grid_path(cell.name)
+    data = json.loads(path.read_text()) if path.is_file() else {}
+    data["generated_by"] = ("python3 -m ufleak refine: the kit grid of the cell's grid cell, refined "
+                            "at grid-cell centres to 2.5% or 1 ps; not for editing")
+    data["cell"] = cell.name
+    data["grid_cell"] = cell.grid_cell
+    corners = data.setdefault("corners", {})
+    for corner_name, (grid, history) in refined.items():
+        corners[corner_name] = {"input_transition_ns": [round(value * 1e9, 9) for value in grid["index_1"]],
+                                "load_pf": [round(value * 1e12, 9) for value in grid["index_2"]],
+                                "checks": history}
+    data["corners"] = dict(sorted(corners.items()))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(".json.tmp")
+    temporary.write_text(json.dumps(data, indent=1) + "\n")
+    temporary.replace(path)
+
+
+def kit_grid(cell, corner):
+    """The kit's own index grid of the cell's grid cell at the nearest shipped corner."""
+    shipped = kitlib.nearest_shipped(corner)
+    grids = kitlib.cell_grids(shipped, cell.grid_cell)["timing"]
+    delay = [grid for (_, _, name), grid in grids.items() if name in TABLES]
+    if not delay:
+        raise TimingError(f"{shipped}: {cell.grid_cell} has no delay tables")
+    first = delay[0]
+    for grid in delay[1:]:
+        if grid["index_1"] != first["index_1"] or grid["index_2"] != first["index_2"]:
+            raise TimingError(f"{shipped}: {cell.grid_cell} tables have unequal grids")
+    scale = kitlib.time_scale_seconds(kitlib.read_header(shipped)["time_unit"])
+    capacitance = kitlib.capacitance_scale_farads(kitlib.read_header(shipped)["capacitive_load_unit"])
+    return {"index_1": [value * scale for value in first["index_1"]],
+            "index_2": [value * capacitance for value in first["index_2"]]}
+
+
+# WINDOW ESTIMATES
+
+@functools.lru_cache(maxsize=None)
+def _estimate_tables(path, cell_name):
+    header = kitlib.read_header(path)
+    time = kitlib.time_scale_seconds(header["time_unit"])
+    capacitance = kitlib.capacitance_scale_farads(header["capacitive_load_unit"])
+    delays, slews = [], []
+    for (_, _, name), table in kitlib.cell_tables(path, cell_name).items():
+        scaled = ([value * time for value in table["index_1"]],
+                  [value * capacitance for value in table["index_2"]],
+                  [[value * time for value in row] for row in table["values"]])
+        if name in ("cell_rise", "cell_fall"):
+            delays.append(scaled)
+        elif name in ("rise_transition", "fall_transition"):
+            slews.append(scaled)
+    if not delays or not slews:
+        raise TimingError(f"{path}: {cell_name} has no delay and transition tables to size windows from")
+    return delays, slews
+
+
+def estimate(cell, corner, slew, load):
+    """Greatest delay and output slew of the grid cell's kit tables at a point, in seconds.
+
+    They size the transient's window only. Points beyond the kit's grid are
+    extrapolated, and every window is checked in the run itself."""
+    delays, slews = _estimate_tables(str(kitlib.nearest_shipped(corner)), cell.grid_cell)
+    delay = max(abs(interpolate.bilinear(*table, slew, load)) for table in delays)
+    output = max(abs(interpolate.bilinear(*table, slew, load)) for table in slews)
+    return delay, output
+
+
+def schedule(cell, corner, slew, load, factor):
+    """Edge times of one point: the input moves at tedge and back at tback."""
+    ramp = slew * factor
+    delay, output = estimate(cell, corner, slew, load)
+    settle = max(2 * delay + 6 * output, SETTLE_FLOOR)
+    window = ramp + settle
+    step = max(min(ramp, output) / STEPS_PER_EDGE, 0.1e-12)
+    tedge = LEAD
+    tback = tedge + window
+    # The run goes on past the last window, because find at= the final time point fails
+    return {"ramp": ramp, "tedge": tedge, "tback": tback, "stop": tback + window,
+            "end": tback + window + LEAD, "step": step}
+
+
+# DECK
+
+def measures(cell, pin, edge_sense, times, levels, vdd):
+    """meas lines of one point and the names they print."""
+    share = levels
+    node_in, node_out = node("pin", pin), node("pin", cell.outputs[0])
+    windows = {"rise": (0.0, times["tback"]), "fall": (times["tback"], times["stop"])}
+    starts = {"rise": times["tedge"], "fall": times["tback"]}
+    lines, names = [], []
+    for input_edge in EDGES:
+        begin, end = windows[input_edge]
+        span = f"from={_number(begin)} to={_number(end)}"
+        if edge_sense is None:
+            out = None
+        else:
+            out = output_edge(edge_sense, input_edge)
+            after = "" if input_edge == "rise" else f" td={_number(begin)}"
+            trig = f"trig v({node_in}) val={_number(vdd * share[f'input_threshold_pct_{input_edge}'])} {input_edge}=1{after}"
+            targ = f"targ v({node_out}) val={_number(vdd * share[f'output_threshold_pct_{out}'])} {out}=1{after}"
+            lower = vdd * share[f"slew_lower_threshold_pct_{out}"]
+            upper = vdd * share[f"slew_upper_threshold_pct_{out}"]
+            first, last = (lower, upper) if out == "rise" else (upper, lower)
+            lines += [f"meas tran delay_{input_edge} {trig} {targ}",
+                      f"meas tran slew_{input_edge} trig v({node_out}) val={_number(first)} {out}=1{after} "
+                      f"targ v({node_out}) val={_number(last)} {out}=1{after}"]
+            names += [f"delay_{input_edge}", f"slew_{input_edge}"]
+        lines += [f"meas tran charge_{input_edge} integ i(vvpwr) {span}",
+                  f"meas tran before_{input_edge} find i(vvpwr) at={_number(starts[input_edge] - LEAD / 2)}",
+                  f"meas tran after_{input_edge} find i(vvpwr) at={_number(end)}",
+                  f"meas tran level_{input_edge} find v({node_out}) at={_number(end)}"]
+        names += [f"charge_{input_edge}", f"before_{input_edge}", f"after_{input_edge}", f"level_{input_edge}"]
+    return lines, names
+
+
+def deck(cell, corner, pin, points, header):
+    """One session over every point of one input pin.
+
+    points: dicts with slew, load, side (levels of the other inputs), sense
+    (None where the output holds) and the schedule's times."""
+    first = points[0]
+    share = thresholds(header)
+    others = [other for other in cell.inputs if other != pin]
+    sources = [f"vin_{pin.lower()} {node('pin', pin)} 0 pwl(0 0 {{tedge}} 0 {{tedge+ramp}} {{vdd}} "
+               f"{{tback}} {{vdd}} {{tback+ramp}} 0)"]
+    sources += [f"vin_{other.lower()} {node('pin', other)} 0 dc {{level_{other.lower()}*vdd}}"
+                for other in others]
+    blocks = []
+    point_template = template("delay_point.sp")
+    for index, point in enumerate(points):
+        times = point["times"]
+        levels = "\n".join(f"alterparam level_{other.lower()}={point['side'][other]}" for other in others)
+        echoes = [f"meas tran echo_{rail.lower()} find v({node('rail', rail)}) at=0" for rail in cellmod.RAILS]
+        echoes += [f"meas tran echo_{other.lower()} find v({node('pin', other)}) at=0" for other in others]
+        lines, names = measures(cell, pin, point["sense"], times, share, corner.vdd)
+        names = ["echo_ramp", "echo_load", "echo_temp"] + [line.split()[2] for line in echoes] + names
+        blocks.append(point_template.substitute(
+            ramp=_number(times["ramp"]), load=_number(point["load"]), tback=_number(times["tback"]),
+            levels=levels, index=index, step=_number(times["step"]), print=_number(10 * times["step"]), stop=_number(times["end"]),
+            echoes="\n".join(echoes), measures="\n".join(lines), names=" ".join(names)).rstrip())
+    text = template("delay.sp").substitute(
+        cell=cell.name, corner=corner.name, pin=pin, library=spice.model_library(), process=corner.process,
+        options=spice.TRANSIENT_OPTIONS, temp=_number(corner.temp), vdd=_number(corner.vdd),
+        ramp=_number(first["times"]["ramp"]), load=_number(first["load"]),
+        tedge=_number(first["times"]["tedge"]), tback=_number(first["times"]["tback"]),
+        levels=" ".join(f"level_{other.lower()}={first['side'][other]}" for other in others),
+        netlist=cell.netlist.rstrip(), instance=instance(cell), sources="\n".join(sources),
+        output=node("pin", cell.outputs[0]), points="\n".join(blocks))
+    return text
+
+
+# PARSER
+
+def _check(values, name, want, where, absolute=TOLERANCE):
+    if name not in values:
+        raise spice.SimulationError(f"{where}: {name} missing from the output")
+    got = values[name]
+    if not math.isclose(got, want, rel_tol=TOLERANCE, abs_tol=absolute):
+        raise spice.SimulationError(f"{where}: echoed {name} = {got:g}, intended {want:g}")
+
+
+def parse(log, label, cell_name, pin, output, points, vdd, temp):
+    """Delay, output slew and internal energy per point and input edge.
+
+    Energy is drawn from VPWR over the edge's window, less the leakage over the
+    window (the mean of the currents before the edge and at the window's end).
+    The load's C V^2 is taken off where the output rises."""
+    blocks = {key[0]: values for key, values in spice.printed_blocks(log, "@point", label).items()}
+    results = []
+    for index, point in enumerate(points):
+        times = point["times"]
+        where = (f"{label}, point {index} (slew {point['slew'] * 1e9:.4g} ns, "
+                 f"load {point['load'] * 1e12:.4g} pF)")
+        values = blocks.get(index)
+        if values is None:
+            raise spice.SimulationError(f"{where}: nothing printed")
+        _check(values, "echo_ramp", times["ramp"], where, absolute=0)
+        _check(values, "echo_load", point["load"], where, absolute=0)
+        _check(values, "echo_temp", temp, where)
+        for rail in cellmod.RAILS:
+            _check(values, f"echo_{rail.lower()}", vdd if rail in ("VPWR", "VPB") else 0.0, where)
+        for other, level in point["side"].items():
+            _check(values, f"echo_{other.lower()}", vdd * level, where)
+        result = {"slew": point["slew"], "load": point["load"]}
+        windows = {"rise": times["tback"], "fall": times["stop"] - times["tback"]}
+        for input_edge in EDGES:
+            at = f"{where}, input {input_edge}"
+            for name in ("charge", "before", "after", "level"):
+                if f"{name}_{input_edge}" not in values:
+                    raise spice.SimulationError(f"{at}: {name}_{input_edge} missing from the output")
+            if point["sense"] is None:
+                settled = vdd * point["held"]
+                out = None
+            else:
+                out = output_edge(point["sense"], input_edge)
+                settled = vdd if out == "rise" else 0.0
+            level = values[f"level_{input_edge}"]
+            if not abs(level - settled) <= LEVEL_TOLERANCE * vdd:
+                raise spice.SimulationError(f"{at}: {output} is at {level:.4g} V at the window's end, "
+                                            f"not settled at {settled:g} V; the window is too short")
+            drawn = -values[f"charge_{input_edge}"] * vdd
+            leakage = -(values[f"before_{input_edge}"] + values[f"after_{input_edge}"]) / 2 * vdd * windows[input_edge]
+            energy = drawn - leakage
+            if out is not None:
+                for name in ("delay", "slew"):
+                    if f"{name}_{input_edge}" not in values:
+                        raise spice.SimulationError(f"{at}: {name}_{input_edge} missing from the output")
+                slew = values[f"slew_{input_edge}"]
+                if not slew > 0:
+                    raise spice.SimulationError(f"{at}: output slew {slew:g} s is not positive")
+                result[f"cell_{out}"] = values[f"delay_{input_edge}"]
+                result[f"{out}_transition"] = slew / point["derate"]
+                if out == "rise":
+                    energy -= point["load"] * vdd * vdd
+                result[f"{out}_power"] = energy
+            else:
+                result[f"{input_edge}_power"] = energy
+            if not all(math.isfinite(value) for value in result.values()):
+                raise spice.SimulationError(f"{at}: a measured value is not finite")
+        results.append(result)
+    return results
+
+
+# JOBS
+
+def pin_points(cell, corner, pin, header, grid, extra=()):
+    """Points of one pin's session: the arc over the grid (and extra points), then hidden power."""
+    factor = ramp_factor(header)
+    derate = header["slew_derate_from_library"]
+    side = dict(side_state(cell, pin))
+    arc_sense = sense(cell, pin, side)
+    pairs = [(slew, load) for slew in grid["index_1"] for load in grid["index_2"]] + list(extra)
+    points = [{"slew": slew, "load": load, "side": side, "sense": arc_sense, "derate": derate,
+               "times": schedule(cell, corner, slew, load, factor)} for slew, load in pairs]
+    hidden = hidden_side(cell, pin)
+    if hidden is not None:
+        held = int(cellmod.evaluate(cell.function, dict(hidden, **{pin: 0})))
+        load = grid["index_2"][0]
+        points += [{"slew": slew, "load": load, "side": dict(hidden), "sense": None, "held": held,
+                    "derate": derate, "times": schedule(cell, corner, slew, load, factor)}
+                   for slew in grid["index_1"]]
+    return points
+
+
+def session(cell, corner, pin, header, points, name):
+    if len(cell.outputs) != 1:
+        raise TimingError(f"{cell.name}: timing is written for one output, not {len(cell.outputs)}")
+    label = f"{cell.name} delay {pin} {corner.name}"
+    parser = functools.partial(parse, cell_name=cell.name, pin=pin, output=cell.outputs[0],
+                               points=points, vdd=corner.vdd, temp=corner.temp)
+    return spice.Job(name, deck(cell, corner, pin, points, header), corner.process, parser, label)
+
+
+def job(cell, corner, pin, header, grid, name, extra=()):
+    """Every point of one pin in one session."""
+    return session(cell, corner, pin, header, pin_points(cell, corner, pin, header, grid, extra), name)
+
+
+def jobs(cell, corner, pin, header, grid, name, extra=()):
+    """The points of one pin split into sessions of at most CHUNK points, so that a large
+    grid spreads over the pool; their results joined in order are the pin's results."""
+    points = pin_points(cell, corner, pin, header, grid, extra)
+    return [session(cell, corner, pin, header, points[start:start + CHUNK], f"{name}/{start // CHUNK}")
+            for start in range(0, len(points), CHUNK)]
+
+
+# TABLES
+
+def arc_tables(cell, pin, grid, results):
+    """The arc's tables on the grid and the pin's hidden-power rows, from one session's results."""
+    count = len(grid["index_1"]) * len(grid["index_2"])
+    arc, hidden = results[:count], results[count:]
+    width = len(grid["index_2"])
+    side = dict(side_state(cell, pin))
+    tables = {"pin": pin, "output": cell.outputs[0], "sense": sense(cell, pin, side), "side": side,
+              "index_1": grid["index_1"], "index_2": grid["index_2"]}
+    for name in TABLES + POWER:
+        tables[name] = [[arc[row * width + column][name] for column in range(width)]
+                        for row in range(len(grid["index_1"]))]
+    power = None
+    if hidden:
+        power = {"side": dict(hidden_side(cell, pin)), "index_1": grid["index_1"],
+                 "rise_power": [point["rise_power"] for point in hidden],
+                 "fall_power": [point["fall_power"] for point in hidden]}
+    return tables, power

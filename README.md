@@ -12,8 +12,9 @@ A Python package (`ufleak`) writes ngspice decks from templates, runs them in a 
 | `make leakage` | one ngspice session per cell and process over every state and design point | build/leakage/PROCESS/CELL.json |
 | `make validate` | the same deck writer at unseen points (cube vertices, 12 seeded interior points per band, every written corner) | build/validation/PROCESS/CELL.json |
 | `make fit` | log-quadratic surfaces per rail and temperature band, and the Pareto table | build/fit/, build/reports/pareto.md |
-| `make timing` | pin capacitance as charge over swing | build/timing/CORNER/CELL.json |
-| `make lib` | one Liberty per cell and corner, merged per corner | build/lib/ufleak__CORNER.lib |
+| `make timing` | NLDM delay, slew and internal power on the committed grids, and pin capacitance as charge over swing | build/timing/CORNER/CELL.json |
+| `make grids` | refines each cell's index grid (a development step, never run in CI) | cells/grids/CELL.json, build/reports/grids.md |
+| `make lib` | one Liberty per cell and corner, merged per library set and corner | build/lib/SET__CORNER.lib |
 | `make check` | the project's own checks | build/reports/checks.md, unseen.md, unseen.png |
 | `make signoff` | `signoff run signoff/ufleak.toml` | build/signoff/ufleak/ |
 | `make test` | pytest | |
@@ -31,6 +32,19 @@ A Python package (`ufleak`) writes ngspice decks from templates, runs them in a 
 
 `python3 -m ufleak sweep --cell ufl_nand3_svt_1 --process tt --vdd 1.6:1.95:0.05 --temp -40,25,125 --k 1.0,1.05 --plot sweep.png` prints state leakage from the surfaces.
 
+### Timing and power
+
+- One ngspice session per cell, corner and input pin runs a transient at every grid point. The input rises and then falls, so one transient gives both edges of the arc. The side inputs sit at the level that lets the pin switch the output, and the timing sense follows from the function.
+- The input edge is the library's `normalized_driver_waveform`, a straight ramp whose 0 to 100% time is the slew divided by 0.6. Delay is taken at the header's 50% points and slew between its 20% and 80% points, all by `meas`. The deck templates are `ufleak/decks/delay.sp` and `delay_point.sp`.
+- Each edge's window is the ramp plus twice the expected delay and six times the expected output slew (0.2 ns at least), with the expectations read from the kit tables of the cell's grid cell. The time step is a fortieth of the faster of the ramp and the output edge. A point whose output has not settled within 2% of VDD at the end of its window fails.
+- Internal energy is the energy drawn from VPWR over the edge's window, less leakage over the window, and less C VDD^2 of the load on a rising output. Each input pin also gets `internal_power` for a toggle that leaves the output unchanged, with the other inputs at the level that holds it.
+- Delay decks set `abstol=1e-15` instead of `1e-16`, because at `1e-16` ngspice stops some points with "timestep too small" on an input source's branch. Delays agree to 7 digits between `1e-15` and `1e-14`.
+- Index grids start from the kit's own grid of the grid cell at the nearest shipped corner. `make grids` adds points where bilinear interpolation misses ngspice at a grid-cell centre by more than 2.5% or 1 ps, half of signoff's bound, for at most three passes. A missed cell is split on the axis whose curvature explains the miss, or on both. The grids are committed in cells/grids/, so CI simulates the final grids only, and cells/grids/README.md says how they were made.
+
+### Library sets
+
+`conditions/libraries.toml` names the merged libraries. `ufleak` holds every built cell at every corner, and `ufleak_hot` holds the sample that `signoff/ufleak_hot.toml` signs off at ss_100C_1v60, because signoff's liberty check refuses a library holding cells its configuration does not list.
+
 ### Runs and cache
 
 Each ngspice session has its own folder under build/runs holding its deck, log and parsed result, and no rawfile. The cache (joblib under build/cache) is keyed by the SHA-256 of the deck text, of every model file the deck includes and of `ngspice --version`. Decks name no file inside the project, so a copy of the project hits the same cache. A run that fails, prints an error or misses a printed value raises an error naming the cell, state and point, and nothing of it is cached. `UFLEAK_JOBS` sets the pool size (default: the core count).
@@ -46,7 +60,7 @@ On a fresh machine of the project's kind (ngspice, OpenSTA `sta`, Yosys and the 
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges the written libraries against fresh ngspice runs. CI runs `signoff run signoff/ufleak.toml` (every built cell at tt_025C_1v80) and `signoff run signoff/ufleak_hot.toml` (the hot sample at ss_100C_1v60). Only a last line of SIGNOFF PASS is signed off. Anything not met or not built yet stands in `signoff/pending`, which CI prints.
+The project needs the `signoff` command, which judges the written libraries against fresh ngspice runs. CI runs `signoff run signoff/ufleak.toml` (every built cell at tt_025C_1v80) and `signoff run signoff/ufleak_hot.toml` (the hot sample of `conditions/libraries.toml` at ss_100C_1v60). signoff simulates each delay and slew table again at a grid point, between grid points and at any sharp bend, and compares the kit cells' delays and slews with the kit's own tables (median error at most 25% for plain netlists). Only a last line of SIGNOFF PASS is signed off. Anything not met or not built yet stands in `signoff/pending`, which CI prints.
 
 The limits files in signoff/ are unchanged copies of the locked ones. Committed Liberty samples in lib/ are generated by `make lib` and compared with each fresh build by signoff's rebuilt check.
 
@@ -58,3 +72,5 @@ The limits files in signoff/ are unchanged copies of the locked ones. Committed 
 | cells/*.spice | subcircuits of the project's own cells |
 | conditions/corners.txt | corner names, PROCESS_TEMPC_VvMM |
 | conditions/state_probability.toml | per cell, each input's probability of being high, or a state table |
+| conditions/libraries.toml | merged library sets, each with its cells and corners |
+| cells/grids/*.json | refined index grids per cell and corner, generated by `make grids` |
