@@ -6,7 +6,7 @@ UFLEAK = $(PYTHON) -m ufleak
 
 RELEASE_CORNERS = tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 tt_100C_1v80 ss_n40C_1v60 ff_100C_1v95
 
-.PHONY: all cells leakage validate fit timing grids vt lib check signoff signoff-hot test release clean
+.PHONY: all cells leakage validate fit timing grids verilog vt lib check signoff signoff-hot test release clean
 
 all: lib
 
@@ -31,6 +31,10 @@ grids: cells
 
 lib: fit validate timing
 	$(UFLEAK) lib $(SELECT)
+
+# Rewrites verilog/, which is committed: the specify delays come from the tt library.
+verilog:
+	$(UFLEAK) verilog $(if $(CELLS),--cells "$(CELLS)")
 
 check: lib
 	$(UFLEAK) check $(SELECT)

@@ -122,4 +122,4 @@ Cases R3-1 to R3-4 enter this table with the cells and checks they concern.
      - After a full ``make lib``, the ss library holds every built cell while ``signoff/ufleak_hot.toml`` lists fewer, so signoff's liberty check fails.
      - serious
      - ``conditions/libraries.toml`` names one merged library per signoff configuration, built from the per-cell files for exactly its cell list (``build/lib/ufleak_hot__ss_100C_1v60.lib``). A narrowed ``make lib`` merges every set from the per-cell files on disk, so it never shrinks a set.
-     - ``tests/test_flow.py`` (library sets, refusals). The hot configuration's liberty check in CI, with inv_8 built and not in the hot set.
+     - ``tests/test_flow.py`` (library sets, refusals) and the hot configuration's liberty check in CI. Every built cell is in the hot set today, so the check sees a set smaller than the full library only once o22ai_1 and ufl_mux2_tg_1 are built.

@@ -23,7 +23,7 @@ def _grid(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ufleak")
     parser.add_argument("step", choices=["cells", "leakage", "validate", "fit", "timing", "lib",
-                                         "check", "sweep", "refine"])
+                                         "check", "sweep", "refine", "verilog"])
     parser.add_argument("--cells", default="", help="cell names (default: every built cell)")
     parser.add_argument("--corners", default="", help="corner names (default: conditions/corners.txt)")
     parser.add_argument("--cell", help="sweep: the cell")
@@ -60,6 +60,9 @@ def _run(options):
         flow.run_pareto(cells, corners)
     elif step == "timing":
         flow.run_timing(cells, corners)
+    elif step == "verilog":
+        from . import verilog
+        verilog.write(cells, flow.library_path(verilog.CORNER))
     elif step == "refine":
         left = flow.run_refine(cells, corners)
         for cell_name, corner_name in left:

@@ -345,17 +345,30 @@ def run_refine(cells, corners, passes=3):
     for cell in cells:
         timing.write_grid(cell, {corner.name: (grids[(cell.name, corner.name)],
                                                history[(cell.name, corner.name)]) for corner in corners})
+    grid_report(cells)
+    return sorted(open_keys)
+
+
+def grid_report(cells, path=None):
+    """build/reports/grids.md from the checks recorded in each committed grid file."""
+    from . import timing
+
     lines = ["# Index grid refinement", "",
              "Bilinear interpolation at every grid-cell centre against ngspice, bound 2.5% or 1 ps "
-             "(half of signoff's). Made by `python3 -m ufleak refine`.", "",
+             "(half of signoff's), as recorded by `python3 -m ufleak refine` in cells/grids/.", "",
              "| cell | corner | check | grid (slews x loads) | centre misses | worst (of the bound) |",
              "|---|---|---|---|---|---|"]
-    for (cell_name, corner_name), checks in sorted(history.items()):
-        for entry in checks:
-            lines.append(f"| {cell_name} | {corner_name} | {entry['check']} | {entry['size'][0]} x "
-                         f"{entry['size'][1]} | {entry['misses']} | {entry['worst']:.3g} |")
-    write_text(paths.BUILD / "reports" / "grids.md", "\n".join(lines) + "\n")
-    return sorted(open_keys)
+    left = []
+    for cell in cells:
+        data = json.loads(timing.grid_path(cell.name).read_text())
+        for corner_name, entry in data["corners"].items():
+            for check in entry["checks"]:
+                lines.append(f"| {cell.name} | {corner_name} | {check['check']} | {check['size'][0]} x "
+                             f"{check['size'][1]} | {check['misses']} | {check['worst']:.3g} |")
+                left += [f"- {cell.name} {corner_name}: {item}" for item in check.get("left", [])]
+    if left:
+        lines += ["", "Centres still missing after the last pass (pin, table, cell, ratio to the bound):", ""] + left
+    write_text(path or paths.BUILD / "reports" / "grids.md", "\n".join(lines) + "\n")
 
 
 # LIBERTY

@@ -104,11 +104,16 @@ def _indent(lines, depth):
     return [" " * 4 * depth + line for line in lines]
 
 
-def timing_groups(arc, header):
-    """timing () and internal_power () groups of one arc, for the output pin."""
+def _scales(header):
+    """Seconds, farads and joules per library unit of time, capacitance and internal energy."""
     time = kitlib.time_scale_seconds(header["time_unit"])
     capacitance = kitlib.capacitance_scale_farads(header["capacitive_load_unit"])
-    energy = kitlib.voltage_scale_volts(header["voltage_unit"]) * capacitance
+    return time, capacitance, kitlib.voltage_scale_volts(header["voltage_unit"]) * capacitance
+
+
+def timing_groups(arc, header):
+    """timing () and internal_power () groups of one arc, for the output pin."""
+    time, capacitance, energy = _scales(header)
     names = template_names((len(arc["index_1"]), len(arc["index_2"])))
     lines = ["timing () {", f'    related_pin : "{arc["pin"]}";', f'    timing_sense : "{arc["sense"]}";',
              '    timing_type : "combinational";']
@@ -125,9 +130,7 @@ def timing_groups(arc, header):
 
 def pin_power_group(power, header):
     """internal_power () of an input pin toggling while the output holds."""
-    time = kitlib.time_scale_seconds(header["time_unit"])
-    capacitance = kitlib.capacitance_scale_farads(header["capacitive_load_unit"])
-    energy = kitlib.voltage_scale_volts(header["voltage_unit"]) * capacitance
+    time, capacitance, energy = _scales(header)
     name = template_names((len(power["index_1"]), 0))["pin_power"]
     lines = ["internal_power () {"]
     for table in ("rise_power", "fall_power"):

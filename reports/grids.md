@@ -1,0 +1,29 @@
+# Index grid refinement
+
+Bilinear interpolation at every grid-cell centre against ngspice, bound 2.5% or 1 ps (half of signoff's), as recorded by `python3 -m ufleak refine` in cells/grids/.
+
+| cell | corner | check | grid (slews x loads) | centre misses | worst (of the bound) |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__nand3_1 | ss_100C_1v60 | 0 | 7 x 7 | 141 | 4.07 |
+| sky130_fd_sc_hd__nand3_1 | ss_100C_1v60 | 1 | 12 x 12 | 23 | 1.66 |
+| sky130_fd_sc_hd__nand3_1 | ss_100C_1v60 | 2 | 16 x 15 | 0 | 0 |
+| sky130_fd_sc_hd__nand3_1 | tt_025C_1v80 | 0 | 7 x 7 | 93 | 3.37 |
+| sky130_fd_sc_hd__nand3_1 | tt_025C_1v80 | 1 | 11 x 12 | 6 | 1.44 |
+| sky130_fd_sc_hd__nand3_1 | tt_025C_1v80 | 2 | 13 x 13 | 0 | 0 |
+| ufl_nand3_svt_1 | ss_100C_1v60 | 0 | 7 x 7 | 168 | 4.66 |
+| ufl_nand3_svt_1 | ss_100C_1v60 | 1 | 12 x 13 | 18 | 1.54 |
+| ufl_nand3_svt_1 | ss_100C_1v60 | 2 | 16 x 17 | 0 | 0 |
+| ufl_nand3_svt_1 | tt_025C_1v80 | 0 | 7 x 7 | 102 | 2.02 |
+| ufl_nand3_svt_1 | tt_025C_1v80 | 1 | 12 x 12 | 0 | 0 |
+| sky130_fd_sc_hd__inv_8 | ss_100C_1v60 | 0 | 7 x 7 | 74 | 12.5 |
+| sky130_fd_sc_hd__inv_8 | ss_100C_1v60 | 1 | 12 x 12 | 59 | 5.52 |
+| sky130_fd_sc_hd__inv_8 | ss_100C_1v60 | 2 | 18 x 19 | 8 | 2.58 |
+| sky130_fd_sc_hd__inv_8 | ss_100C_1v60 | 3 | 20 x 20 | 1 | 1.01 |
+| sky130_fd_sc_hd__inv_8 | tt_025C_1v80 | 0 | 7 x 7 | 52 | 6.84 |
+| sky130_fd_sc_hd__inv_8 | tt_025C_1v80 | 1 | 12 x 12 | 21 | 2.3 |
+| sky130_fd_sc_hd__inv_8 | tt_025C_1v80 | 2 | 15 x 17 | 1 | 1.04 |
+| sky130_fd_sc_hd__inv_8 | tt_025C_1v80 | 3 | 15 x 18 | 0 | 0 |
+
+Centres still missing after the last pass (pin, table, cell, ratio to the bound):
+
+- sky130_fd_sc_hd__inv_8 ss_100C_1v60: A cell_fall cell (18, 5) 1.01
