@@ -213,9 +213,8 @@ def schedule(cell, corner, slew, load, factor):
 
 # DECK
 
-def measures(cell, pin, edge_sense, times, levels, vdd):
-    """meas lines of one point and the names they print."""
-    share = levels
+def measures(cell, pin, edge_sense, times, share, vdd):
+    """meas lines of one point and the names they print; share holds the trip points."""
     node_in, node_out = node("pin", pin), node("pin", cell.outputs[0])
     windows = {"rise": (0.0, times["tback"]), "fall": (times["tback"], times["stop"])}
     starts = {"rise": times["tedge"], "fall": times["tback"]}

@@ -10,6 +10,8 @@ Bound: 5% or 1 pA, whichever is larger, on the current drawn from VPWR and VPB.
 | sky130_fd_sc_hd__nand3_1 | tt | 648 | 0 | 0.078 | 513 | 37 |
 | ufl_nand3_svt_1 | ss | 648 | 0 | 0.225 | 517 | 36 |
 | ufl_nand3_svt_1 | tt | 648 | 0 | 0.337 | 496 | 36 |
+| sky130_fd_sc_hd__inv_8 | ss | 162 | 0 | 0.043 | 127 | 9 |
+| sky130_fd_sc_hd__inv_8 | tt | 162 | 0 | 0.078 | 117 | 8 |
 
 ## sky130_fd_sc_hd__nand3_1 ss
 
@@ -64,6 +66,36 @@ Bound: 5% or 1 pA, whichever is larger, on the current drawn from VPWR and VPB.
 | 0.5 to 1 | 119 |
 | 1 to 2 | 130 |
 | 2 to 3 | 22 |
+| 3 to 4 | 0 |
+| 4 to 5 | 0 |
+| 5 to 10 | 0 |
+| 10 to 20 | 0 |
+| 20 to 50 | 0 |
+| over 50 | 0 |
+
+## sky130_fd_sc_hd__inv_8 ss
+
+| relative error (%) | points |
+|---|---|
+| 0 to 0.5 | 125 |
+| 0.5 to 1 | 8 |
+| 1 to 2 | 19 |
+| 2 to 3 | 7 |
+| 3 to 4 | 3 |
+| 4 to 5 | 0 |
+| 5 to 10 | 0 |
+| 10 to 20 | 0 |
+| 20 to 50 | 0 |
+| over 50 | 0 |
+
+## sky130_fd_sc_hd__inv_8 tt
+
+| relative error (%) | points |
+|---|---|
+| 0 to 0.5 | 125 |
+| 0.5 to 1 | 17 |
+| 1 to 2 | 15 |
+| 2 to 3 | 5 |
 | 3 to 4 | 0 |
 | 4 to 5 | 0 |
 | 5 to 10 | 0 |
