@@ -92,3 +92,22 @@ def test_bad_library_sets_are_refused(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(cells.CellError, match=message):
         flow.library_sets(cells.load(), path)
+
+
+# REFINEMENT DECISION
+
+SMALL = ("A", "cell_rise", 1, 2, 10e-12, 10.4e-12, 1.6, (True, False))
+LARGE = ("B", "fall_transition", 3, 0, 50e-12, 40e-12, 8.0, (False, True))
+
+
+def test_refinement_takes_the_worst_in_either_order():
+    assert flow.refinement([SMALL, LARGE]) == (8.0, {1}, {0})
+    assert flow.refinement([LARGE, SMALL]) == (8.0, {1}, {0})
+    assert flow.refinement([]) == (0.0, set(), set())
+
+
+def test_refinement_keeps_a_nan_ratio_as_the_worst():
+    broken = SMALL[:6] + (float("nan"), (True, True))
+    for found in ([LARGE, broken], [broken, LARGE]):
+        worst, rows, columns = flow.refinement(found)
+        assert worst != worst and rows == {1} and columns == {0, 2}

@@ -130,3 +130,23 @@ def test_cell_grids_nand3_and_ebufn():
 def test_cell_grids_missing_cell():
     with pytest.raises(ValueError, match="no cell nokit_inv_1"):
         kitlib.cell_grids(KIT_TT, "nokit_inv_1")
+
+
+# UNITS
+
+@pytest.mark.parametrize("text, seconds", [("1ns", 1e-9), ("1ps", 1e-12), ("10ps", 1e-11), ("ns", 1e-9)])
+def test_time_units(text, seconds):
+    assert kitlib.time_scale_seconds(text) == pytest.approx(seconds, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("text, volts", [("1V", 1.0), ("1mV", 1e-3), ("100mV", 0.1)])
+def test_voltage_units(text, volts):
+    assert kitlib.voltage_scale_volts(text) == pytest.approx(volts, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("text", ["1 parsec", "0ns", "1s", "", "1kV"])
+def test_garbled_units_are_refused(text):
+    with pytest.raises(ValueError):
+        kitlib.time_scale_seconds(text)
+    with pytest.raises(ValueError):
+        kitlib.voltage_scale_volts(text)

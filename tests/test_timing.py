@@ -256,3 +256,13 @@ def test_large_grids_split_into_sessions(monkeypatch):
     whole = timing.pin_points(nand2(), TT, "A", HEADER, GRID)
     assert [point["slew"] for part in points for point in part] == [point["slew"] for point in whole]
     assert "@point 2" in jobs[0].deck and "@point 3" not in jobs[0].deck
+
+
+def test_window_estimate_takes_the_greater_table_in_either_order(monkeypatch):
+    index = ([1e-11, 1e-10], [1e-15, 1e-14])
+    fast = (*index, [[10e-12, 20e-12], [30e-12, 40e-12]])
+    slow = (*index, [[-50e-12, 60e-12], [70e-12, 80e-12]])
+    for delays in ([fast, slow], [slow, fast]):
+        monkeypatch.setattr(timing, "_estimate_tables", lambda path, name, delays=delays: (delays, [fast]))
+        delay, slew = timing.estimate(inverter(), TT, 1e-11, 1e-15)
+        assert delay == pytest.approx(50e-12, rel=1e-9, abs=0) and slew == pytest.approx(10e-12, rel=1e-9, abs=0)

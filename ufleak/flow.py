@@ -327,7 +327,7 @@ def run_refine(cells, corners, passes=3):
                     misses[key].append((pin, table, *miss, axes))
         for key in sorted(open_keys):
             found = misses[key]
-            worst = max((miss[-2] for miss in found), default=0.0)
+            worst, rows, columns = refinement(found)
             size = [len(grids[key]["index_1"]), len(grids[key]["index_2"])]
             history[key].append({"check": number, "size": size, "misses": len(found), "worst": round(worst, 4)})
             print(f"refine: {key[0]} {key[1]} {size[0]}x{size[1]}: {len(found)} centre misses, "
@@ -338,8 +338,6 @@ def run_refine(cells, corners, passes=3):
                 history[key][-1]["left"] = [f"{pin} {table} cell ({i}, {j}) {ratio:.3g}"
                                             for pin, table, i, j, _, _, ratio, _ in found]
             else:
-                rows = {i for _, _, i, _, _, _, _, (first, _) in found if first}
-                columns = {j for _, _, _, j, _, _, _, (_, second) in found if second}
                 grids[key]["index_1"], grids[key]["index_2"] = interpolate.refined_by_axis(
                     grids[key]["index_1"], grids[key]["index_2"], rows, columns)
     for cell in cells:
@@ -347,6 +345,21 @@ def run_refine(cells, corners, passes=3):
                                                history[(cell.name, corner.name)]) for corner in corners})
     grid_report(cells)
     return sorted(open_keys)
+
+
+def refinement(found):
+    """Worst ratio to the bound and the index_1 and index_2 intervals to split, from misses
+    given as (pin, table, i, j, interpolated, simulated, ratio, (split index_1, split index_2))."""
+    worst = 0.0
+    rows, columns = set(), set()
+    for _, _, i, j, _, _, ratio, (first, second) in found:
+        if not ratio <= worst and worst == worst:
+            worst = ratio
+        if first:
+            rows.add(i)
+        if second:
+            columns.add(j)
+    return worst, rows, columns
 
 
 def grid_report(cells, path=None):

@@ -78,7 +78,7 @@ def templates(sizes, header):
             for axis, count in (("index_1", first), ("index_2", second)):
                 text = re.sub(rf'{axis}\s*\(\s*"[^"]*"\s*\)',
                               f'{axis}("{", ".join(str(number) for number in range(1, count + 1))}")', text)
-            if texts.count(text) == 0:
+            if text not in texts:
                 texts.append(text)
     return texts
 
