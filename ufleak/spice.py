@@ -16,7 +16,7 @@ from . import paths
 OPTIONS = "gmin=1e-18 abstol=1e-16"
 
 # Transients take abstol 1e-15. At 1e-16 ngspice stops some delay points with "timestep too
-# small" on an input source's branch, and 1e-15 and 1e-14 give the same delays to 7 digits.
+# small" on an input source's branch (see the README for the points tried).
 TRANSIENT_OPTIONS = "gmin=1e-18 abstol=1e-15"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 ERROR = re.compile(r"^\s*(error|.*\berror:)|could not find a valid modelname|"

@@ -39,7 +39,7 @@ A Python package (`ufleak`) writes ngspice decks from templates, runs them in a 
 - The input edge is the library's `normalized_driver_waveform`, a straight ramp whose 0 to 100% time is the slew divided by 0.6. Delay is taken at the header's 50% points and slew between its 20% and 80% points, all by `meas`. The deck templates are `ufleak/decks/delay.sp` and `delay_point.sp`.
 - Each edge's window is the ramp plus twice the expected delay and six times the expected output slew (0.2 ns at least), with the expectations read from the kit tables of the cell's grid cell. The time step is a fortieth of the faster of the ramp and the output edge. A point whose output has not settled within 2% of VDD at the end of its window fails.
 - Internal energy is the energy drawn from VPWR over the edge's window, less leakage over the window, and less C VDD^2 of the load on a rising output. Each input pin also gets `internal_power` for a toggle that leaves the output unchanged, with the other inputs at the level that holds it.
-- Delay decks set `abstol=1e-15` instead of `1e-16`, because at `1e-16` ngspice stops some points with "timestep too small" on an input source's branch. Delays agree to 7 digits between `1e-15` and `1e-14`.
+- Delay decks set `abstol=1e-15` instead of `1e-16`, because at `1e-16` ngspice stops some points with "timestep too small" on an input source's branch. On the two points where it stopped (inv_8 at 10 ps and 0.5 fF, and a ufl_nand3_svt_1 B-pin centre point, both at tt), single-point decks at `1e-15` and `1e-14` gave the same delays and slews to 7 digits.
 - Index grids start from the kit's own grid of the grid cell at the nearest shipped corner. `make grids` adds points where bilinear interpolation misses ngspice at a grid-cell centre by more than 2.5% or 1 ps, half of signoff's bound, for at most three passes. A missed cell is split on the axis whose curvature explains the miss, or on both. The grids are committed in cells/grids/, so CI simulates the final grids only, and cells/grids/README.md says how they were made.
 
 ### Library sets
