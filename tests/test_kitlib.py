@@ -150,3 +150,16 @@ def test_garbled_units_are_refused(text):
         kitlib.time_scale_seconds(text)
     with pytest.raises(ValueError):
         kitlib.voltage_scale_volts(text)
+
+
+def test_a_second_table_under_one_key_is_refused(tmp_path):
+    text = (Path(__file__).parent.parent / "lib" / "ufleak__tt_025C_1v80.lib").read_text()
+    start = text.index('cell ("sky130_fd_sc_hd__inv_8")')
+    timing = text.index("timing () {", start)
+    end = text.index("internal_power () {", timing)
+    path = tmp_path / "twice.lib"
+    path.write_text(text[:end] + text[timing:end] + text[end:])
+    assert kitlib.cell_tables(Path(__file__).parent.parent / "lib" / "ufleak__tt_025C_1v80.lib",
+                              "sky130_fd_sc_hd__inv_8")[("A", "Y", "cell_rise")]
+    with pytest.raises(ValueError, match="second \\('A', 'Y', 'cell_rise'\\) table"):
+        kitlib.cell_tables(path, "sky130_fd_sc_hd__inv_8")

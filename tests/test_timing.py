@@ -65,6 +65,17 @@ def test_waveform_that_misses_the_trip_points_is_refused():
         timing.ramp_factor(header)
 
 
+@pytest.mark.parametrize("scale, passes", [(1 + 5e-6, True), (1 + 2e-5, False)])
+def test_ramp_multiple_just_inside_and_past_its_tolerance(scale, passes):
+    header = copy.deepcopy(HEADER)
+    header["normalized_driver_waveform"]["values"][3] *= scale
+    if passes:
+        assert timing.ramp_factor(header) == pytest.approx(1 / 0.6, rel=1e-5, abs=0)
+    else:
+        with pytest.raises(timing.TimingError, match="one multiple"):
+            timing.ramp_factor(header)
+
+
 def test_swapped_slew_thresholds_are_refused():
     header = copy.deepcopy(HEADER)
     header["slew_lower_threshold_pct_fall"], header["slew_upper_threshold_pct_fall"] = 80.0, 20.0
@@ -177,6 +188,8 @@ def test_parse_tables_and_energy_signs():
 @pytest.mark.parametrize("changes, message", [
     ({0: {"echo_ramp": 1e-9}}, "echoed echo_ramp"),
     ({1: {"echo_load": 6e-15}}, "echoed echo_load"),
+    ({1: {"echo_load": 5e-15 * (1 + 3e-6)}}, "echoed echo_load"),
+    ({1: {"echo_load": 5e-15 * (1 + 1e-6)}}, None),
     ({0: {"echo_temp": 27.0}}, "echoed echo_temp"),
     ({2: {"echo_b": 0.0}}, "echoed echo_b"),
     ({0: {"delay_rise": None}}, "delay_rise missing"),
@@ -190,7 +203,8 @@ def test_parse_refuses_a_wrong_or_missing_value(changes, message):
     points = timing.pin_points(nand2(), TT, "A", HEADER, GRID)
     log = fake_log(points, changes=changes)
     if message is None:
-        # 35 mV from the rail is inside the 2% of VDD (36 mV) that a settled output may lie off it
+        # 35 mV from the rail is inside the 2% of VDD (36 mV) that a settled output may lie off
+        # it, and a load echo 1e-6 off is inside the 2e-6 echo tolerance
         assert parse(points, log)
         return
     with pytest.raises(spice.SimulationError, match=message):

@@ -330,7 +330,10 @@ def _grid(table, source, names):
 
 
 def cell_tables(path, cell_name):
-    """Delay and transition tables of a cell with their values, keyed (related pin, pin, table)."""
+    """Delay and transition tables of a cell with their values, keyed (related pin, pin, table).
+
+    A second table under one key (an arc split by when) is refused rather than one of them
+    taken."""
     text, line = cell_text(path, cell_name)
     cell = parse(text, path, first_line=line)[0]
     tables = {}
@@ -347,7 +350,10 @@ def cell_tables(path, cell_name):
                 if [len(row) for row in values] != [len(grid["index_2"])] * len(grid["index_1"]):
                     raise ValueError(f"{path}:{rows.line}: {table.name} values do not match its indices")
                 grid["values"] = values
-                tables.setdefault((related.value if related else "", name, table.name), grid)
+                key = (related.value if related else "", name, table.name)
+                if key in tables:
+                    raise ValueError(f"{path}:{table.line}: second {key} table in {cell_name}")
+                tables[key] = grid
     return tables
 
 

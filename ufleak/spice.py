@@ -15,9 +15,9 @@ from . import paths
 # defaults (gmin 1e-12 S, abstol 1 pA) are larger than most leakage currents.
 OPTIONS = "gmin=1e-18 abstol=1e-16"
 
-# Transients take abstol 1e-15. At 1e-16 ngspice stops some delay points with "timestep too
+# Delay decks take abstol 1e-15. At 1e-16 ngspice stops some delay points with "timestep too
 # small" on an input source's branch (see the README for the points tried).
-TRANSIENT_OPTIONS = "gmin=1e-18 abstol=1e-15"
+DELAY_OPTIONS = "gmin=1e-18 abstol=1e-15"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 ERROR = re.compile(r"^\s*(error|.*\berror:)|could not find a valid modelname|"
                    r"singular matrix|timestep too small|no convergence", re.I | re.M)

@@ -271,7 +271,7 @@ def deck(cell, corner, pin, points, header):
             echoes="\n".join(echoes), measures="\n".join(lines), names=" ".join(names)).rstrip())
     text = template("delay.sp").substitute(
         cell=cell.name, corner=corner.name, pin=pin, library=spice.model_library(), process=corner.process,
-        options=spice.TRANSIENT_OPTIONS, temp=_number(corner.temp), vdd=_number(corner.vdd),
+        options=spice.DELAY_OPTIONS, temp=_number(corner.temp), vdd=_number(corner.vdd),
         ramp=_number(first["times"]["ramp"]), load=_number(first["load"]),
         tedge=_number(first["times"]["tedge"]), tback=_number(first["times"]["tback"]),
         levels=" ".join(f"level_{other.lower()}={first['side'][other]}" for other in others),
