@@ -4,7 +4,7 @@ import json
 import numpy as np
 import pytest
 
-from ufleak import cells, kitlib, spice, timing
+from ufleak import cells, kitlib, paths, spice, timing
 from ufleak.cells import Cell
 from ufleak.corners import Corner
 
@@ -223,13 +223,13 @@ def test_parse_refuses_a_missing_point_and_a_garbled_number():
 # GRIDS
 
 def test_missing_grid_file_names_the_step(tmp_path, monkeypatch):
-    monkeypatch.setattr(timing, "GRIDS", tmp_path)
+    monkeypatch.setattr(paths, "ROOT", tmp_path)
     with pytest.raises(timing.TimingError, match="ufleak refine"):
         timing.read_grid(inverter(), TT)
 
 
 def test_grid_round_trip_and_garbled_grids(tmp_path, monkeypatch):
-    monkeypatch.setattr(timing, "GRIDS", tmp_path)
+    monkeypatch.setattr(paths, "ROOT", tmp_path)
     cell = inverter()
     timing.write_grid(cell, {TT.name: (GRID, [{"check": 0, "misses": 0}])})
     grid = timing.read_grid(cell, TT)

@@ -6,9 +6,15 @@ from pathlib import Path
 
 from . import paths
 
-CELL_LIST = paths.ROOT / "cells" / "cells.toml"
-PROBABILITIES = paths.ROOT / "conditions" / "state_probability.toml"
 RAILS = ("VPWR", "VPB", "VGND", "VNB")
+
+
+def cell_list_path():
+    return paths.ROOT / "cells" / "cells.toml"
+
+
+def probabilities_path():
+    return paths.ROOT / "conditions" / "state_probability.toml"
 
 
 class CellError(ValueError):
@@ -123,7 +129,7 @@ def lef_area(name, lef=None):
 # CELL LIST
 
 def load(names=None, cell_list=None, built_only=True):
-    cell_list = Path(cell_list or CELL_LIST)
+    cell_list = Path(cell_list or cell_list_path())
     table = tomllib.loads(cell_list.read_text())
     chosen = names or [name for name, entry in table.items()
                        if not built_only or entry.get("status") == "built"]
@@ -135,14 +141,15 @@ def load(names=None, cell_list=None, built_only=True):
     return cells
 
 
-def netlist_text(name, entry, base=paths.ROOT):
+def netlist_text(name, entry, base=None):
     if entry["netlist"] == "kit":
         return extract_subckt(paths.kit_spice().read_text(), name, source="kit SPICE")
-    path = base / entry["netlist"]
+    path = Path(base or paths.ROOT) / entry["netlist"]
     return extract_subckt(path.read_text(), name, source=str(path))
 
 
-def make_cell(name, entry, cell_list=CELL_LIST):
+def make_cell(name, entry, cell_list=None):
+    cell_list = cell_list or cell_list_path()
     where = f"{cell_list}: {name}"
     for key in ("netlist", "inputs", "outputs", "function", "area"):
         if key not in entry:
@@ -219,7 +226,7 @@ def parse_when(when, inputs):
 
 def state_probabilities(cell, table=None, path=None):
     """Probability of each state by when string, from input probabilities or a state table."""
-    path = Path(path or PROBABILITIES)
+    path = Path(path or probabilities_path())
     if table is None:
         table = tomllib.loads(path.read_text()) if path.exists() else {}
     entry = table.get(cell.name, {})

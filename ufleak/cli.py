@@ -24,6 +24,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="ufleak")
     parser.add_argument("step", choices=["cells", "leakage", "validate", "fit", "timing", "lib",
                                          "check", "sweep", "refine", "verilog"])
+    parser.add_argument("--root", help="the project folder (default: the current directory)")
     parser.add_argument("--cells", default="", help="cell names (default: every built cell)")
     parser.add_argument("--corners", default="", help="corner names (default: conditions/corners.txt)")
     parser.add_argument("--cell", help="sweep: the cell")
@@ -35,6 +36,9 @@ def main(argv=None):
     options = parser.parse_args(argv)
     start = time.monotonic()
     try:
+        if options.root:
+            paths.set_root(options.root)
+        paths.require_project()
         status = _run(options)
     except (cellmod.CellError, cornermod.CornerError, FileNotFoundError, ValueError,
             RuntimeError) as error:

@@ -8,12 +8,9 @@ from . import corners as cornermod
 from . import checks, leakage, paths, report, spice, surface
 from . import pending as pendingmod
 
-CORNERS_FILE = paths.ROOT / "conditions" / "corners.txt"
-
-
 def selected(cell_names=None, corner_names=None):
     chosen_cells = cellmod.load(cell_names or None)
-    chosen_corners = cornermod.read(CORNERS_FILE, corner_names or None)
+    chosen_corners = cornermod.read(paths.ROOT / "conditions" / "corners.txt", corner_names or None)
     return chosen_cells, chosen_corners
 
 
@@ -386,9 +383,6 @@ def grid_report(cells, path=None):
 
 # LIBERTY
 
-LIBRARIES_FILE = paths.ROOT / "conditions" / "libraries.toml"
-
-
 def library_path(corner_name, name="ufleak"):
     return paths.BUILD / "lib" / f"{name}__{corner_name}.lib"
 
@@ -397,7 +391,7 @@ def library_sets(built, path=None):
     """{set name: (cell names, corner names or None)} from conditions/libraries.toml."""
     import tomllib
 
-    path = Path(path or LIBRARIES_FILE)
+    path = Path(path or paths.ROOT / "conditions" / "libraries.toml")
     table = tomllib.loads(path.read_text())
     known = [cell.name for cell in built]
     sets = {}

@@ -1,11 +1,34 @@
 import os
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+# The project folder is the current directory, or the one given by --root. It is
+# never the package's own folder, because a pip install puts that in site-packages.
+ROOT = Path.cwd()
 BUILD = ROOT / "build"
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 PDK = os.environ.get("PDK", "sky130A")
+
+
+def set_root(path):
+    global ROOT, BUILD
+    ROOT = Path(path).resolve()
+    BUILD = ROOT / "build"
+
+
+def require_project():
+    if not (ROOT / "cells" / "cells.toml").is_file():
+        raise FileNotFoundError(f"{ROOT} holds no cells/cells.toml; run ufleak from the project "
+                                f"folder or give it with --root")
+
+
+def relative(path):
+    """A path under the project folder as written in records and messages."""
+    path = Path(path)
+    try:
+        return path.resolve().relative_to(ROOT).as_posix()
+    except ValueError:
+        return str(path)
 
 
 def kit_dir(pdk=None):

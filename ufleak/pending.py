@@ -4,7 +4,6 @@ from pathlib import Path
 
 from . import paths
 
-PENDING = paths.ROOT / "signoff" / "pending"
 
 # Accuracy gates may stand on the list only as parts not built yet, never as a miss
 ACCURACY = re.compile(r"(^|:)(reference|unseen|timed_path|arcs)(:|/|$)")
@@ -17,7 +16,7 @@ class PendingError(ValueError):
 
 def read(path=None):
     """(key, reason) per row; a row with no reason is refused."""
-    path = Path(path or PENDING)
+    path = Path(path or paths.ROOT / "signoff" / "pending")
     rows = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         text = line.strip()

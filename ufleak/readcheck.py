@@ -8,8 +8,6 @@ from pathlib import Path
 
 from . import paths
 
-STA_SCRIPT = paths.ROOT / "sta" / "read_lib.tcl"
-YOSYS_SCRIPT = paths.ROOT / "sta" / "read_lib_yosys.tcl"
 PROBLEM = re.compile(r"warning|error", re.I)
 CELL = re.compile(r'^[ \t]*cell\s*\(\s*"?([^"\s)]+)"?\s*\)', re.M)
 
@@ -49,7 +47,7 @@ def check(path):
     if not expected:
         raise ReadCheckError(f"{path}: no cell groups")
 
-    lines = _run("OpenSTA", ["sta", "-no_init", "-no_splash", "-exit", str(STA_SCRIPT)],
+    lines = _run("OpenSTA", ["sta", "-no_init", "-no_splash", "-exit", str(paths.ROOT / "sta" / "read_lib.tcl")],
                  {"LIBERTY": str(path)}, path)
     counts = [line.split()[2] for line in lines if line.startswith("ufleak cells ")]
     found = [line.split(None, 2)[2] for line in lines if line.startswith("ufleak cell ")]
@@ -60,7 +58,7 @@ def check(path):
     # Yosys prints nothing but warnings and errors under -q, so the cell list goes through a file
     with tempfile.TemporaryDirectory() as directory:
         listing = Path(directory) / "cells.txt"
-        _run("Yosys", ["yosys", "-q", "-c", str(YOSYS_SCRIPT)],
+        _run("Yosys", ["yosys", "-q", "-c", str(paths.ROOT / "sta" / "read_lib_yosys.tcl")],
              {"LIBERTY": str(path), "CELL_LIST": str(listing)}, path)
         if not listing.is_file():
             raise ReadCheckError(f"Yosys reading {path}: no cell list written")

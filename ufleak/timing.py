@@ -10,7 +10,6 @@ from .capacitance import side_state
 from .leakage import instance, node
 
 DECKS = Path(__file__).resolve().parent / "decks"
-GRIDS = paths.ROOT / "cells" / "grids"
 LEAD = 20e-12                   # input held before its first edge
 SETTLE_FLOOR = 0.2e-9           # least settle time after an edge
 STEPS_PER_EDGE = 40             # time steps across the faster of the input ramp and the output edge
@@ -108,7 +107,7 @@ def ramp_factor(header):
 # GRIDS
 
 def grid_path(cell_name):
-    return GRIDS / f"{cell_name}.json"
+    return paths.ROOT / "cells" / "grids" / f"{cell_name}.json"
 
 
 def read_grid(cell, corner):

@@ -4,7 +4,6 @@ from pathlib import Path
 from . import kitlib, paths
 
 CORNER = "tt_025C_1v80"
-FOLDER = paths.ROOT / "verilog"
 
 
 def expression(function):
@@ -54,7 +53,7 @@ def module(cell, library):
 
 
 def write(cells, library, folder=None):
-    folder = Path(folder or FOLDER)
+    folder = Path(folder or paths.ROOT / "verilog")
     folder.mkdir(parents=True, exist_ok=True)
     for cell in cells:
         path = folder / f"{cell.name}.v"
