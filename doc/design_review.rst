@@ -119,7 +119,7 @@ Cases R3-1 to R3-4 enter this table with the cells and checks they concern.
      - fix
      - test or run
    * - R3-5
-     - After a full ``make lib``, the ss library holds every built cell while ``signoff/ufleak_hot.toml`` lists fewer, so signoff's liberty check fails.
-     - serious
-     - ``conditions/libraries.toml`` names one merged library per signoff configuration, built from the per-cell files for exactly its cell list (``build/lib/ufleak_hot__ss_100C_1v60.lib``). A narrowed ``make lib`` merges every set from the per-cell files on disk, so it never shrinks a set.
-     - ``tests/test_flow.py`` (library sets, refusals) and the hot configuration's liberty check in CI. Every built cell is in the hot set today, so the check sees a set smaller than the full library only once o22ai_1 and ufl_mux2_tg_1 are built.
+     - After a full ``make lib``, the ss library holds every built cell while ``signoff/ufleak_hot.toml`` lists fewer, so signoff's liberty check fails. ``make lib CELLS=ufl_nand3_svt_1`` rewrote the merged corner library with that one cell (first review of the leakage flow, case 4).
+     - moderate
+     - ``conditions/libraries.toml`` names one merged library per signoff configuration, built from the per-cell files for exactly its cell list (``build/lib/ufleak_hot__ss_100C_1v60.lib``). A narrowed ``make lib`` merges every set from the per-cell files on disk and refuses a member outside the selection whose file is missing or stale, so it never shrinks a set.
+     - ``tests/test_records.py`` (``test_narrowed_merge_keeps_every_member_of_each_set``, ``test_narrowed_merge_refuses_a_missing_member_outside_the_selection``), ``tests/test_flow.py`` (library sets, refusals) and the hot configuration's liberty check in CI. Every built cell is in the hot set today, so the liberty check sees a set smaller than the full library only once o22ai_1 and ufl_mux2_tg_1 are built.

@@ -1,6 +1,8 @@
+import re
+
 import pytest
 
-from ufleak import capacitance, cells, corners, spice
+from ufleak import capacitance, cells, corners, leakage, spice
 from ufleak.cells import Cell, CellError
 from ufleak.corners import Corner
 
@@ -88,6 +90,57 @@ def test_ground_port_named_gnd_is_refused():
     cell = fake_cell(netlist=netlist)
     with pytest.raises(CellError, match="node 0"):
         capacitance.deck(cell, TT)
+
+
+INVERTER = """.subckt ufl_test_inv A VGND VNB VPB VPWR Y
+X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+"""
+
+
+def inverter():
+    ports, devices = cells.parse_subckt(INVERTER)
+    return Cell(name="ufl_test_inv", inputs=["A"], outputs=["Y"], function="!A", area=1.0,
+                netlist=INVERTER, ports=ports, devices=devices)
+
+
+def test_capacitance_templates_hold_title_and_end():
+    titles = {"capacitance.sp": "* ufleak capacitance $cell $corner",
+              "capacitance_ac.sp": "* ufleak pin capacitance ac $cell $corner"}
+    for name, title in titles.items():
+        lines = (leakage.DECKS / name).read_text().splitlines()
+        assert lines[0] == title and lines[-1] == ".end"
+        assert lines.count(".end") == 1 and lines.count(".endc") == 1
+    for piece in ("capacitance_pin.sp", "capacitance_ac_bias.sp"):
+        lines = (leakage.DECKS / piece).read_text().splitlines()
+        assert not lines[0].startswith("*") and ".end" not in lines and ".endc" not in lines
+
+
+def test_side_lines_follow_the_pin_count():
+    for cell in (inverter(), fake_cell()):
+        for text in (capacitance.deck(cell, TT), capacitance.ac_deck(cell, TT, "A")):
+            lines = text.splitlines()
+            assert "" not in lines and all(line == line.rstrip() for line in lines)
+    single = capacitance.ac_deck(inverter(), TT, "A").splitlines()
+    assert "print v(echo_temp) v(pin_a) v(rail_vpwr) v(rail_vpb) v(rail_vgnd) v(rail_vnb)" in single
+    assert not any(line.startswith("meas tran side_") for line in capacitance.deck(inverter(), TT).splitlines())
+    double = capacitance.ac_deck(fake_cell(), TT, "A").splitlines()
+    assert "print v(echo_temp) v(pin_a) v(rail_vpwr) v(rail_vpb) v(rail_vgnd) v(rail_vnb) v(pin_b)" in double
+    assert "meas tran side_a_b find v(pin_b) at=2.16666667e-09" in capacitance.deck(fake_cell(), TT)
+
+
+@pytest.mark.parametrize("piece, build", [
+    ("capacitance_pin.sp", lambda cell: capacitance.deck(cell, TT)),
+    ("capacitance_ac_bias.sp", lambda cell: capacitance.ac_deck(cell, TT, "A"))])
+def test_capacitance_deck_names_a_broken_template(piece, build, tmp_path, monkeypatch):
+    for source in leakage.DECKS.glob("capacitance*.sp"):
+        (tmp_path / source.name).write_text(source.read_text())
+    broken = tmp_path / piece
+    broken.write_text(broken.read_text() + "$window\n")
+    monkeypatch.setattr(leakage, "DECKS", tmp_path)
+    with pytest.raises(leakage.DeckError, match=re.escape(f"{broken}, line ") + r"\d+: no value for \$window"):
+        build(fake_cell())
 
 
 # TRANSIENT PARSER

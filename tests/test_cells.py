@@ -1,6 +1,9 @@
+import re
+
 import pytest
 
-from ufleak import cells
+from conftest import CASES
+from ufleak import cells, paths
 
 
 def test_kit_nand3_read_from_kit_spice():
@@ -87,3 +90,292 @@ def test_probability_garbage_fails():
     states["A&B&C"] -= 2e-9 - 5e-10
     assert sum(cells.state_probabilities(cell, {cell.name: {"states": states}}).values()) \
         == pytest.approx(1.0)
+
+
+# CELL LIST AND NETLIST FAULTS
+
+NAND3 = """* NAND3 with standard-threshold pull-ups
+.subckt ufl_bad_1 A B C VGND VNB VPB VPWR Y
+X0 VPWR A Y VPB sky130_fd_pr__pfet_01v8 w=1e+06u l=150000u
+X1 VPWR B Y VPB sky130_fd_pr__pfet_01v8
++ w=1e+06u l=150000u
+X2 VPWR C Y VPB sky130_fd_pr__pfet_01v8 w=1e+06u l=150000u
+X3 Y A mid_a VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X4 mid_a B mid_b VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X5 mid_b C VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+"""
+
+
+def write_cell_list(tmp_path, netlist, name="ufl_bad_1", inputs='["A", "B", "C"]', outputs='["Y"]'):
+    (tmp_path / "cells.toml").write_text(
+        "# one cell\n\n"
+        "[ufl_other_1]\n"
+        'inputs = ["A"]\n'
+        "\n"
+        f"[{name}]\n"
+        f'netlist = "{netlist}"\n'
+        f"inputs = {inputs}\n"
+        f"outputs = {outputs}\n"
+        'function = "!(A&B&C)"\n'
+        "area = 5.0048\n")
+    return tmp_path / "cells.toml"
+
+
+def load_netlist(tmp_path, text, name="ufl_bad_1"):
+    netlist = tmp_path / f"{name}.spice"
+    netlist.write_text(text)
+    return cells.load([name], cell_list=write_cell_list(tmp_path, netlist, name))
+
+
+def at(path, line):
+    return re.escape(f"{path}:{line}: ")
+
+
+def test_good_netlist_loads_with_continuation_joined(tmp_path):
+    cell = load_netlist(tmp_path, NAND3)[0]
+    assert [device.name for device in cell.devices] == ["X0", "X1", "X2", "X3", "X4", "X5"]
+    assert cell.devices[1].params == {"w": "1e+06u", "l": "150000u"}
+    assert "X1 VPWR B Y VPB sky130_fd_pr__pfet_01v8 w=1e+06u l=150000u\n" in cell.netlist
+
+
+@pytest.mark.parametrize("inputs, outputs, line, message", [
+    ('["A", "B", "C", "Y"]', '["Y"]', 9, "lists Y as both an input and an output"),
+    ('["A", "B", "C"]', '["Y", "A"]', 9, "lists A as both an input and an output"),
+    ('["A", "B", "A", "C"]', '["Y"]', 8, "lists A twice in inputs"),
+    ('["A", "B", "C"]', '["Y", "Y"]', 9, "lists Y twice in outputs"),
+    ('["A", "B", "C", "VPWR"]', '["Y"]', 8, "lists the rail VPWR in inputs"),
+    ('"ABC"', '["Y"]', 8, "inputs must be a list of pin names"),
+])
+def test_bad_pin_lists_name_the_cell_list_line(tmp_path, inputs, outputs, line, message):
+    netlist = tmp_path / "ufl_bad_1.spice"
+    netlist.write_text(NAND3)
+    cell_list = write_cell_list(tmp_path, netlist, inputs=inputs, outputs=outputs)
+    with pytest.raises(cells.CellError, match=at(cell_list, line) + re.escape(f"[ufl_bad_1] {message}")):
+        cells.load(["ufl_bad_1"], cell_list=cell_list)
+
+
+@pytest.mark.parametrize("device, message", [
+    ("X5 mid_b C VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l", "X5 parameter 'l' is not NAME=VALUE"),
+    ("X5 mid_b C VGND VNB sky130_fd_pr__nfet_01v8 w = 650000u l=150000u", "X5 parameter '=' is not"),
+    ("X5 mid_b C VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=", "X5 parameter 'l=' is not"),
+    ("X5 mid_b C VGND VNB sky130_fd_pr__nfet_01v8 w=650000u w=1u l=150000u", "X5 sets w twice"),
+    ("X5 mid_b C VGND sky130_fd_pr__nfet_01v8 w=650000u l=150000u", "X5 has 4 words before its parameters"),
+    ("X5 mid_b C VGND VNB VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u", "X5 has 6 words"),
+    ("X5 mid_b C VGND VNB sky130_fd_pr__nfet_01v8 w=650000u", "device X5 needs four nodes, a model, w and l"),
+    ("X5 mid_b C VGND VNB sky130_fd_pr__nfet_01v8 w=abc l=150000u", "X5 w=abc is neither a SPICE number"),
+    ("X5 mid_b C VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=1.5.0u", "X5 l=1.5.0u is neither"),
+    ("X5 mid_b C VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l={150000u", "X5 l={150000u is neither"),
+    ("X5 mid_b C VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l={}", "X5 l={} is neither"),
+    ("X5 mid_b C VGND VNB sky130_fd_pr__nfet_01v8 w=0 l=150000u", "X5 w=0 is not positive"),
+    ("X5 mid_b C VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=-1u", "X5 l=-1u is not positive"),
+    ("M5 mid_b C VGND VNB nmos w=650000u l=150000u", "only sky130_fd_pr subcircuit devices"),
+    ("X5 mid_b C VGND VNB sky130_fd_pr__nfet_nokit w=650000u l=150000u",
+     "X5 model sky130_fd_pr__nfet_nokit is no subcircuit or model of the kit model library"),
+])
+def test_garbled_device_names_netlist_line(tmp_path, device, message):
+    text = NAND3.replace("X5 mid_b C VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u", device)
+    netlist = tmp_path / "ufl_bad_1.spice"
+    with pytest.raises(cells.CellError, match=at(netlist, 9) + re.escape(message)):
+        load_netlist(tmp_path, text)
+
+
+@pytest.mark.parametrize("device", [
+    "X5 mid_b C VGND VNB sky130_fd_pr__nfet_01v8 w=1e-3u l={150000u*1.5}",
+    "X5 mid_b C VGND VNB SKY130_FD_PR__NFET_01V8 w=.65 l=0.15 nf=1",
+])
+def test_device_just_inside_the_rules_loads(tmp_path, device):
+    text = NAND3.replace("X5 mid_b C VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u", device)
+    assert len(load_netlist(tmp_path, text)[0].devices) == 6
+
+
+def test_unknown_model_after_continuations_names_its_first_line(tmp_path):
+    netlist = CASES / "ufl_nand3_nokit_1.spice"
+    cell_list = write_cell_list(tmp_path, netlist, name="ufl_nand3_nokit_1")
+    with pytest.raises(cells.CellError, match=at(paths.relative(netlist), 11) + "X5 model sky130_fd_pr__nfet_nokit"):
+        cells.load(["ufl_nand3_nokit_1"], cell_list=cell_list)
+
+
+def test_logical_lines_keep_first_physical_line():
+    text = "* title\n.subckt c A\n\nX0 a\n* note\n+ b\n+ c\nX1 d\n.ends\n"
+    assert cells._logical_lines(text) == [(2, ".subckt c A"), (4, "X0 a b c"), (8, "X1 d"), (9, ".ends")]
+    with pytest.raises(cells.CellError, match="netlist:2: continuation line with no line"):
+        cells._logical_lines("* title\n+ X0 a b\n")
+
+
+def test_subcircuit_header_faults_name_their_line(tmp_path):
+    netlist = tmp_path / "ufl_bad_1.spice"
+    with pytest.raises(cells.CellError, match=at(netlist, 2) + "port B is listed twice"):
+        load_netlist(tmp_path, NAND3.replace("A B C VGND", "A B B C VGND"))
+    unended = NAND3.replace(".ends\n", "") + ".subckt other A\n.ends\n"
+    with pytest.raises(cells.CellError, match=at(netlist, 2) + "subcircuit ufl_bad_1 has no .ends before "
+                                                               "the .subckt on line 10"):
+        load_netlist(tmp_path, unended)
+    with pytest.raises(cells.CellError, match=at(netlist, 2) + "subcircuit ufl_bad_1 has no port C"):
+        load_netlist(tmp_path, NAND3.replace("A B C VGND", "A B VGND"))
+
+
+def test_kit_cell_fault_names_the_kit_spice_line(tmp_path):
+    kit = paths.kit_spice()
+    line = kit.read_text().splitlines().index(
+        ".subckt sky130_fd_sc_hd__nand3_1 A B C VGND VNB VPB VPWR Y") + 1
+    cell_list = write_cell_list(tmp_path, "kit", name="sky130_fd_sc_hd__nand3_1", inputs='["A", "B"]')
+    with pytest.raises(cells.CellError, match=at(kit, line) + "port C of sky130_fd_sc_hd__nand3_1 has no direction"):
+        cells.load(["sky130_fd_sc_hd__nand3_1"], cell_list=cell_list)
+
+
+def test_missing_netlist_names_cell_list_line(tmp_path):
+    cell_list = write_cell_list(tmp_path, tmp_path / "absent.spice")
+    with pytest.raises(cells.CellError, match=at(cell_list, 7) + r"\[ufl_bad_1\] netlist .*absent.spice does not exist"):
+        cells.load(["ufl_bad_1"], cell_list=cell_list)
+
+
+def test_kit_model_names():
+    names = cells.model_names()
+    assert {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"} <= names
+    assert "sky130_fd_pr__nfet_nokit" not in names
+
+
+def test_committed_cells_load_unchanged():
+    netlist = (paths.ROOT / "cells" / "ufl_nand3_svt_1.spice").read_text()
+    kit, own, inverter = cells.load(["sky130_fd_sc_hd__nand3_1", "ufl_nand3_svt_1", "sky130_fd_sc_hd__inv_8"])
+    assert own.netlist == "\n".join(netlist.splitlines()[1:]) + "\n"
+    assert kit.netlist.startswith(".subckt sky130_fd_sc_hd__nand3_1 ") and kit.netlist.endswith("\n.ends\n")
+    assert len(inverter.devices) == 16
+
+
+# PROBABILITY FILE FAULTS
+
+GOOD_PROBABILITIES = """# input probabilities
+[sky130_fd_sc_hd__nand3_1]
+A = 0.9
+B = 0.5
+C = 0.2
+
+[ufl_nand3_svt_1]
+A = 0.9
+"""
+
+
+@pytest.fixture(scope="module")
+def nand3():
+    return cells.load(["sky130_fd_sc_hd__nand3_1"])[0]
+
+
+def read_probabilities(tmp_path, cell, text):
+    path = tmp_path / "state_probability.toml"
+    path.write_text(text)
+    return path, lambda: cells.state_probabilities(cell, path=path)
+
+
+def test_toml_line_tells_sections_apart():
+    text = ('# A = 1\n[first]\nA = 0.1\n\n[ "second" ]\nB = 0.2\nA = 0.3\n'
+            '[second.states]\n"A&B" = 1\n[third]\nstates = { "A&B" = 1 }\n')
+    assert cells.toml_line(text, "first", "A") == 3
+    assert cells.toml_line(text, "second", "A") == 7
+    assert cells.toml_line(text, "second") == 5
+    assert cells.toml_line(text, "second", "states", "A&B") == 9
+    assert cells.toml_line(text, "third", "states", "A&B") == 11
+    assert cells.toml_line(text, "first", "C") == 2
+    assert cells.toml_line(text, "fourth") is None
+
+
+def test_good_probability_file_is_read(tmp_path, nand3):
+    _, read = read_probabilities(tmp_path, nand3, GOOD_PROBABILITIES + "\n[sky130_fd_sc_hd__o22ai_1]\nB2 = 0\n")
+    assert read()["A&B&C"] == pytest.approx(0.9 * 0.5 * 0.2, rel=1e-12)
+
+
+def test_section_for_no_cell_is_refused(tmp_path, nand3):
+    text = GOOD_PROBABILITIES + "\n[ufl_nand3_svt1]\nA = 0.9\nB = 0.5\nC = 0.2\n"
+    path, read = read_probabilities(tmp_path, nand3, text)
+    message = at(path, 10) + re.escape("[ufl_nand3_svt1] names no cell of cells/cells.toml")
+    with pytest.raises(cells.CellError, match=message):
+        read()
+    with pytest.raises(cells.CellError, match=message):
+        cells.check_probability_file(path)
+
+
+@pytest.mark.parametrize("value, line, message", [
+    ("B = true", 4, "sky130_fd_sc_hd__nand3_1.B = True is not a probability"),
+    ('B = "0.5"', 4, "sky130_fd_sc_hd__nand3_1.B = '0.5' is not a probability"),
+    ("B = 1.000001", 4, "sky130_fd_sc_hd__nand3_1.B = 1.000001 is not a probability"),
+    ("B = -1e-9", 4, "sky130_fd_sc_hd__nand3_1.B = -1e-09 is not a probability"),
+    ("B = nan", 4, "sky130_fd_sc_hd__nand3_1.B = nan is not a probability"),
+    ("D = 0.5", 4, "sky130_fd_sc_hd__nand3_1 has no input D"),
+])
+def test_bad_input_probability_names_its_line(tmp_path, nand3, value, line, message):
+    path, read = read_probabilities(tmp_path, nand3, GOOD_PROBABILITIES.replace("B = 0.5", value))
+    with pytest.raises(cells.CellError, match=at(path, line) + re.escape(message)):
+        read()
+
+
+def test_probability_limits_are_accepted(tmp_path, nand3):
+    _, read = read_probabilities(tmp_path, nand3, GOOD_PROBABILITIES.replace("B = 0.5", "B = 1").replace("C = 0.2", "C = 0"))
+    weights = read()
+    assert weights["A&B&!C"] == pytest.approx(0.9, rel=1e-12, abs=0)
+    assert weights["A&!B&!C"] == 0
+
+
+def test_fault_in_another_cell_section_is_refused(tmp_path, nand3):
+    text = GOOD_PROBABILITIES.replace("[ufl_nand3_svt_1]\nA = 0.9", "[ufl_nand3_svt_1]\nA = true")
+    path, read = read_probabilities(tmp_path, nand3, text)
+    with pytest.raises(cells.CellError, match=at(path, 8) + re.escape("ufl_nand3_svt_1.A = True")):
+        read()
+
+
+def state_table(**changes):
+    values = {state.when: 0.125 for state in cells.states(cells.Cell("t", ["A", "B", "C"], [], "", 1.0, "", [], []))}
+    words = [f'"{when}" = {changes.get(when, value)}' for when, value in values.items()]
+    return "[sky130_fd_sc_hd__nand3_1]\nstates = { " + ", ".join(words) + " }\n"
+
+
+@pytest.mark.parametrize("value, shown", [('"0.125"', "'0.125'"), ("true", "True"), ("{ p = 0.125 }", "{'p': 0.125}")])
+def test_state_value_of_wrong_type_is_refused(tmp_path, nand3, value, shown):
+    text = "# states\n" + state_table(**{"A&B&C": value})
+    path, read = read_probabilities(tmp_path, nand3, text)
+    with pytest.raises(cells.CellError, match=at(path, 3) + re.escape(f"sky130_fd_sc_hd__nand3_1 state A&B&C = {shown} is not")):
+        read()
+
+
+def test_state_sub_table_names_the_key_line(tmp_path, nand3):
+    lines = [f'"{state.when}" = 0.125' for state in cells.states(nand3)]
+    lines[3] = f'"{cells.states(nand3)[3].when}" = false'
+    text = "[sky130_fd_sc_hd__nand3_1.states]\n" + "\n".join(lines) + "\n"
+    path, read = read_probabilities(tmp_path, nand3, text)
+    with pytest.raises(cells.CellError, match=at(path, 5) + re.escape("sky130_fd_sc_hd__nand3_1 state !A&B&C = False")):
+        read()
+    path.write_text(text.replace("false", "0.125"))
+    assert sum(read().values()) == pytest.approx(1.0, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("text, line, message", [
+    ("[sky130_fd_sc_hd__nand3_1]\nstates = 0.5\n", 2, "sky130_fd_sc_hd__nand3_1.states = 0.5 is not a table"),
+    ("[sky130_fd_sc_hd__nand3_1]\nA = 0.5\n" + state_table().split("\n", 1)[1], 2,
+     "sky130_fd_sc_hd__nand3_1 gives both a state table and input probabilities (A)"),
+    ("\nsky130_fd_sc_hd__nand3_1 = 0.5\n", 2, "sky130_fd_sc_hd__nand3_1 must be a [sky130_fd_sc_hd__nand3_1] section"),
+])
+def test_misshapen_sections_are_refused(tmp_path, nand3, text, line, message):
+    path, read = read_probabilities(tmp_path, nand3, text)
+    with pytest.raises(cells.CellError, match=at(path, line) + re.escape(message)):
+        read()
+
+
+def test_garbled_probability_file_names_the_file(tmp_path, nand3):
+    path, read = read_probabilities(tmp_path, nand3, "[sky130_fd_sc_hd__nand3_1\nA = 0.5\n")
+    with pytest.raises(cells.CellError, match=re.escape(f"{path}: ") + r".*line 1"):
+        read()
+
+
+def test_given_table_refuses_bool(nand3):
+    with pytest.raises(cells.CellError, match="probability table: sky130_fd_sc_hd__nand3_1.A = True"):
+        cells.state_probabilities(nand3, {nand3.name: {"A": True}})
+    states = {state.when: 0.125 for state in cells.states(nand3)}
+    states["A&B&C"] = "0.125"
+    with pytest.raises(cells.CellError, match="state A&B&C = '0.125' is not a probability"):
+        cells.state_probabilities(nand3, {nand3.name: {"states": states}})
+
+
+def test_missing_probability_file_is_refused(tmp_path):
+    cell = cells.load(["sky130_fd_sc_hd__inv_8"])[0]
+    with pytest.raises(cells.CellError, match="none.toml is missing"):
+        cells.state_probabilities(cell, path=tmp_path / "none.toml")

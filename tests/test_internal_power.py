@@ -95,9 +95,9 @@ def printed(log):
 
 
 @pytest.fixture(scope="module")
-def hand(inverter, tmp_path_factory):
+def hand(inverter):
     assert inverter.ports == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
-    log = spice.run_ngspice(hand_deck(inverter.netlist), tmp_path_factory.mktemp("internal_power"),
+    log = spice.run_ngspice(hand_deck(inverter.netlist), paths.BUILD / "runs" / "test" / "internal_power",
                             "internal power hand deck")
     return printed(log)
 

@@ -1,4 +1,5 @@
 import functools
+import re
 
 import pytest
 
@@ -174,3 +175,77 @@ def test_printed_blocks_refuse_garbled_and_repeated_output():
         spice.printed_blocks("@point 0 state 1\ni(vvpwr) = 1.5.2e-12\n", "@point", "t")
     with pytest.raises(spice.SimulationError, match="printed twice"):
         spice.printed_blocks("@point 0 state 1\n@point 0 state 1\n", "@point", "t")
+
+
+# DECK TEMPLATES
+
+def test_leakage_templates_hold_title_and_end():
+    lines = (leakage.DECKS / "leakage.sp").read_text().splitlines()
+    assert lines[0] == "* ufleak $title $cell $process" and lines[-1] == ".end"
+    assert lines.count(".end") == 1 and lines.count(".endc") == 1
+    for piece in ("leakage_point.sp", "leakage_state.sp"):
+        lines = (leakage.DECKS / piece).read_text().splitlines()
+        assert not lines[0].startswith("*") and ".end" not in lines and ".endc" not in lines
+
+
+def test_state_block_follows_its_alters(nand3):
+    deck = leakage.deck(nand3, "tt", [(1.8, 25.0, 1.0)]).splitlines()
+    first = deck.index("echo @point 0 state 0")
+    assert deck[first - 4:first] == ["alter vin_a dc=0", "alter vin_b dc=0", "alter vin_c dc=0", "op"]
+    assert deck[first + 1] == ("print v(echo_temp) v(echo_k) v(rail_vpwr) v(rail_vpb) v(rail_vgnd) v(rail_vnb) "
+                               "v(pin_a) v(pin_b) v(pin_c) i(vvpwr) i(vvpb) i(vvgnd) i(vvnb)")
+    assert "" not in deck
+
+
+@pytest.fixture
+def probe(tmp_path, monkeypatch):
+    monkeypatch.setattr(leakage, "DECKS", tmp_path)
+    path = tmp_path / "probe.sp"
+    path.write_text("* probe\nv1 a 0 dc $vdd\n$loads\nr1 a 0 ${ohms}k\n.end\n")
+    return path
+
+
+def test_fill_gives_the_filled_template(probe):
+    text = leakage.fill("probe.sp", vdd=1.8, loads="c1 a 0 1f\nc2 a 0 2f", ohms=10)
+    assert text == "* probe\nv1 a 0 dc 1.8\nc1 a 0 1f\nc2 a 0 2f\nr1 a 0 10k\n.end\n"
+
+
+def test_missing_placeholder_names_the_template_and_line(probe):
+    with pytest.raises(leakage.DeckError, match=re.escape(f"{probe}, line 4: no value for $ohms")):
+        leakage.fill("probe.sp", vdd=1.8, loads="")
+    with pytest.raises(leakage.DeckError, match=re.escape(f"{probe}, line 2: no value for $vdd")):
+        leakage.fill("probe.sp", loads="", ohms=10)
+
+
+def test_value_without_a_placeholder_is_refused(probe):
+    with pytest.raises(leakage.DeckError, match=re.escape(f"{probe}: no placeholder for $temp")):
+        leakage.fill("probe.sp", vdd=1.8, loads="", ohms=10, temp=25)
+
+
+def test_garbled_dollar_names_the_template_and_line(probe):
+    probe.write_text("* probe\nv1 a 0 dc $vdd\nr1 a 0 $ 10k\n.end\n")
+    with pytest.raises(leakage.DeckError, match=re.escape(f"{probe}, line 3: a $ that starts no placeholder")):
+        leakage.fill("probe.sp", vdd=1.8)
+    probe.write_text("* probe $$5\n.end\n")
+    assert leakage.fill("probe.sp") == "* probe $5\n.end\n"
+
+
+def test_missing_template_names_the_file(probe):
+    with pytest.raises(FileNotFoundError, match="absent.sp"):
+        leakage.fill("absent.sp", vdd=1.8)
+
+
+def test_only_an_empty_lone_placeholder_drops_its_line(probe):
+    assert leakage.fill("probe.sp", vdd=1.8, loads="", ohms=10) == "* probe\nv1 a 0 dc 1.8\nr1 a 0 10k\n.end\n"
+    assert leakage.fill("probe.sp", vdd=1.8, loads=" ", ohms=10) == "* probe\nv1 a 0 dc 1.8\n \nr1 a 0 10k\n.end\n"
+    assert leakage.fill("probe.sp", vdd="", loads="", ohms=10) == "* probe\nv1 a 0 dc \nr1 a 0 10k\n.end\n"
+
+
+def test_leakage_deck_names_a_broken_template(nand3, tmp_path, monkeypatch):
+    for source in leakage.DECKS.glob("leakage*.sp"):
+        (tmp_path / source.name).write_text(source.read_text())
+    state = tmp_path / "leakage_state.sp"
+    state.write_text(state.read_text().replace("op\n", "op $mode\n"))
+    monkeypatch.setattr(leakage, "DECKS", tmp_path)
+    with pytest.raises(leakage.DeckError, match=re.escape(f"{state}, line 2: no value for $mode")):
+        leakage.deck(nand3, "tt", [(1.8, 25.0, 1.0)])

@@ -4,7 +4,7 @@ import re
 
 from . import cells as cellmod
 from . import spice
-from .leakage import instance, node
+from .leakage import fill, instance, node
 
 SLEW = 0.1e-9                   # input slew, 20 to 80%
 RAMP = SLEW / 0.6               # 0 to 100% time of the kit's ramp driver waveform
@@ -42,21 +42,15 @@ def _number(value):
     return f"{value:.9g}"
 
 
-def _testbench(cell, corner, title, sources):
-    """Models, the cell, its rails at the corner's VDD, the load and the echo source."""
+def _testbench(cell, corner, sources):
+    """Values the transient and AC decks share: models, the cell, rails, load and sources."""
     xdut = instance(cell)
     if len(cell.outputs) != 1:
         raise cellmod.CellError(f"{cell.name}: pin capacitance needs exactly one output")
-    lines = [spice.header(corner.process, f"ufleak {title} {cell.name} {corner.name}").rstrip(),
-             f".temp {_number(corner.temp)}",
-             cell.netlist.rstrip(),
-             xdut]
-    for rail, level in _rail_levels(corner).items():
-        lines.append(f"v{rail.lower()} {node('rail', rail)} 0 dc {_number(level)}")
-    lines += sources
-    lines += [f"cload {node('pin', cell.outputs[0])} 0 {_number(LOAD)}",
-              "btemp echo_temp 0 v=temper"]
-    return lines
+    return {"cell": cell.name, "corner": corner.name, "library": spice.model_library(),
+            "process": corner.process, "options": spice.OPTIONS, "temp": _number(corner.temp),
+            "netlist": cell.netlist.rstrip(), "instance": xdut, "vdd": _number(corner.vdd),
+            "sources": "\n".join(sources), "output": node("pin", cell.outputs[0]), "load": _number(LOAD)}
 
 
 def _rail_levels(corner):
@@ -95,26 +89,18 @@ def deck(cell, corner):
     phases, windows, stop = timeline(cell)
     sources = [f"vin_{pin.lower()} {node('pin', pin)} 0 pwl({_waveform(pin, phases, corner.vdd)})"
                for pin in cell.inputs]
-    lines = _testbench(cell, corner, "capacitance", sources)
-    output = node("pin", cell.outputs[0])
-    lines += [".control", "set num_threads=1",
-              f"tran {_number(MAX_STEP)} {_number(stop)} 0 {_number(MAX_STEP)}",
-              "meas tran echo_temp find v(echo_temp) at=0"]
-    for rail in cellmod.RAILS:
-        lines.append(f"meas tran {rail.lower()} find v({node('rail', rail)}) at=0")
+    values = _testbench(cell, corner, sources)
+    pins = []
     for pin in cell.inputs:
         name = pin.lower()
         start = windows[pin]["rise"][0]
-        for side in cell.inputs:
-            if side != pin:
-                lines.append(f"meas tran side_{name}_{side.lower()} find v({node('pin', side)}) at={_number(start)}")
-        for edge in EDGES:
-            begin, end = windows[pin][edge]
-            span = f"from={_number(begin)} to={_number(end)}"
-            lines += [f"meas tran q_{name}_{edge} integ i(vin_{name}) {span}",
-                      f"meas tran t_{name}_{edge} when v({output})={_number(corner.vdd / 2)} cross=1 {span}"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+        sides = [f"meas tran side_{name}_{side.lower()} find v({node('pin', side)}) at={_number(start)}"
+                 for side in cell.inputs if side != pin]
+        edges = {f"{edge}_{end}": _number(time) for edge in EDGES
+                 for end, time in zip(("from", "to"), windows[pin][edge])}
+        pins.append(fill("capacitance_pin.sp", sides="\n".join(sides), pin=name, output=values["output"],
+                         half=_number(corner.vdd / 2), **edges).rstrip("\n"))
+    return fill("capacitance.sp", step=_number(MAX_STEP), stop=_number(stop), pins="\n".join(pins), **values)
 
 
 # PARSERS
@@ -205,20 +191,14 @@ def ac_deck(cell, corner, pin):
             sources.append(f"vin_{other.lower()} {node('pin', other)} 0 dc 0 ac 1")
         else:
             sources.append(f"vin_{other.lower()} {node('pin', other)} 0 dc {_number(corner.vdd * side[other])}")
-    lines = _testbench(cell, corner, "pin capacitance ac", sources)
-    name = pin.lower()
-    probes = ["v(echo_temp)", f"v({node('pin', pin)})"]
-    probes += [f"v({node('rail', rail)})" for rail in cellmod.RAILS]
-    probes += [f"v({node('pin', other)})" for other in cell.inputs if other != pin]
-    lines += [".control", "set num_threads=1"]
-    for index, bias in enumerate(biases(corner.vdd)):
-        lines += [f"alter vin_{name} dc={_number(bias)}", "op",
-                  f"echo @bias {index}", "print " + " ".join(probes),
-                  f"ac lin 1 {_number(AC_FREQUENCY)} {_number(AC_FREQUENCY)}",
-                  f"let capacitance = -imag(i(vin_{name}))/(2*pi*{_number(AC_FREQUENCY)})",
-                  "print capacitance"]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    values = _testbench(cell, corner, sources)
+
+    # Each side probe carries its own leading space, so a one-input cell leaves no trailing space
+    sides = "".join(f" v({node('pin', other)})" for other in cell.inputs if other != pin)
+    blocks = [fill("capacitance_ac_bias.sp", pin=pin.lower(), bias=_number(bias), index=index,
+                   sides=sides, frequency=_number(AC_FREQUENCY)).rstrip("\n")
+              for index, bias in enumerate(biases(corner.vdd))]
+    return fill("capacitance_ac.sp", biases="\n".join(blocks), **values)
 
 
 def ac_parse(log, label, corner, pin, side):

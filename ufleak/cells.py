@@ -1,12 +1,14 @@
+import functools
 import itertools
 import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import paths
+from . import paths, spice
 
 RAILS = ("VPWR", "VPB", "VGND", "VNB")
+MODEL_SECTION = "tt"                # model library section whose device names netlists may use
 
 
 def cell_list_path():
@@ -46,58 +48,165 @@ class Cell:
     info: dict = field(default_factory=dict)
 
 
+# TOML FILES
+
+TOML_KEY = r"""(?:"(?:[^"\\]|\\.)*"|'[^']*'|[A-Za-z0-9_-]+)"""
+TOML_DOTTED = rf"{TOML_KEY}(?:\s*\.\s*{TOML_KEY})*"
+TOML_HEADER = re.compile(rf"^\s*\[\[?\s*({TOML_DOTTED})\s*\]")
+TOML_ASSIGN = re.compile(rf"^\s*({TOML_DOTTED})\s*=")
+
+
+def _key_path(text):
+    return tuple(part[1:-1] if part[0] in "\"'" else part for part in re.findall(TOML_KEY, text))
+
+
+def toml_line(text, *keys):
+    """Line that opens or sets a key path, else the line of its longest prefix found.
+
+    tomllib keeps no line numbers, so the text is scanned for table headers and
+    key lines. None when not even the first key is found."""
+    located = []
+    table = ()
+    for number, line in enumerate(text.splitlines(), 1):
+        header = TOML_HEADER.match(line)
+        if header:
+            table = _key_path(header.group(1))
+            located.append((number, table))
+            continue
+        assign = TOML_ASSIGN.match(line)
+        if assign:
+            located.append((number, table + _key_path(assign.group(1))))
+    for size in range(len(keys), 0, -1):
+        for number, found in located:
+            if found[:size] == keys[:size]:
+                return number
+    return None
+
+
+def _located(path, text, *keys):
+    line = toml_line(text, *keys) if text else None
+    return f"{paths.relative(path)}:{line}" if line else paths.relative(path)
+
+
+def _read_toml(path):
+    path = Path(path)
+    text = path.read_text()
+    try:
+        table = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise CellError(f"{paths.relative(path)}: {error}") from None
+    for name, entry in table.items():
+        if not isinstance(entry, dict):
+            raise CellError(f"{_located(path, text, name)}: {name} must be a [{name}] section")
+    return text, table
+
+
 # NETLIST READING
 
-def _logical_lines(text):
+def _logical_lines(text, source="netlist"):
+    """(number of the first physical line, text) of each line after '+' continuations are joined.
+
+    Comment and blank lines are dropped first, so a '+' line continues the last
+    line that holds something, as in ngspice."""
     lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if raw.startswith("+"):
+            if not lines:
+                raise CellError(f"{source}:{number}: continuation line with no line to continue")
+            first, joined = lines[-1]
+            lines[-1] = (first, joined + " " + raw[1:].strip())
         else:
-            lines.append(raw.strip())
-    return [line for line in lines if line and not line.startswith("*")]
+            lines.append((number, line))
+    return lines
 
 
-def extract_subckt(text, name, source="netlist"):
-    lines = _logical_lines(text)
-    body = None
-    for line in lines:
+def _subckt_block(text, name, source="netlist"):
+    block = None
+    for number, line in _logical_lines(text, source):
         words = line.split()
-        if body is None:
-            if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
-                body = [line]
+        keyword = words[0].lower()
+        if block is None:
+            if keyword == ".subckt" and words[1:2] == [name]:
+                block = [(number, line)]
+        elif keyword == ".subckt":
+            raise CellError(f"{source}:{block[0][0]}: subcircuit {name} has no .ends before "
+                            f"the .subckt on line {number}")
         else:
-            body.append(line)
-            if words[0].lower() == ".ends":
-                return "\n".join(body) + "\n"
+            block.append((number, line))
+            if keyword == ".ends":
+                return block
     raise CellError(f"{source}: no complete subcircuit {name}")
 
 
+def extract_subckt(text, name, source="netlist"):
+    return "\n".join(line for _, line in _subckt_block(text, name, source)) + "\n"
+
+
 def parse_subckt(text, source="netlist"):
-    lines = _logical_lines(text)
-    if not lines or lines[0].split()[0].lower() != ".subckt":
+    return _parse_block(_logical_lines(text, source), source)
+
+
+def _parse_block(block, source, models=None):
+    if not block or block[0][1].split()[0].lower() != ".subckt":
         raise CellError(f"{source}: does not start with .subckt")
-    ports = lines[0].split()[2:]
+    number, header = block[0]
+    ports = header.split()[2:]
+    repeated = sorted({port for port in ports if ports.count(port) > 1})
+    if repeated:
+        raise CellError(f"{source}:{number}: port {', '.join(repeated)} is listed twice")
     devices = []
-    for line in lines[1:]:
+    for number, line in block[1:]:
         words = line.split()
         if words[0].lower() == ".ends":
             break
-        if not words[0][0].lower() == "x":
-            raise CellError(f"{source}: only sky130_fd_pr subcircuit devices are read, not '{words[0]}'")
-        positional = [word for word in words[1:] if "=" not in word]
-        params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
-        if len(positional) != 5 or "l" not in params or "w" not in params:
-            raise CellError(f"{source}: device {words[0]} needs four nodes, a model, w and l")
-        devices.append(Device(words[0], positional[:4], positional[4], params))
+        devices.append(_device(words, f"{source}:{number}", models))
     return ports, devices
+
+
+def _device(words, where, models):
+    name = words[0]
+    if name[0].lower() != "x":
+        raise CellError(f"{where}: only sky130_fd_pr subcircuit devices are read, not '{name}'")
+    positional = list(itertools.takewhile(lambda word: "=" not in word, words[1:]))
+    params = {}
+    for word in words[1 + len(positional):]:
+        key, _, value = word.partition("=")
+        if not key or not value:
+            raise CellError(f"{where}: {name} parameter '{word}' is not NAME=VALUE")
+        if key in params:
+            raise CellError(f"{where}: {name} sets {key} twice")
+        params[key] = value
+    if len(positional) != 5:
+        raise CellError(f"{where}: {name} has {len(positional)} words before its parameters, "
+                        f"not four nodes and a model")
+    if "w" not in params or "l" not in params:
+        raise CellError(f"{where}: device {name} needs four nodes, a model, w and l")
+    for key in ("w", "l"):
+        value = params[key]
+        if re.fullmatch(r"\{[^{}]+\}", value):
+            continue
+        try:
+            size = spice_number(value)
+        except CellError:
+            raise CellError(f"{where}: {name} {key}={value} is neither a SPICE number "
+                            f"nor a {{...}} expression") from None
+        if size <= 0:
+            raise CellError(f"{where}: {name} {key}={value} is not positive")
+    model = positional[4]
+    if models is not None and model.lower() not in models:
+        raise CellError(f"{where}: {name} model {model} is no subcircuit or model of the kit "
+                        f"model library (section {MODEL_SECTION})")
+    return Device(name, positional[:4], model, params)
 
 
 def spice_number(text):
     """Value of a SPICE number such as 150000u or 0.15."""
     scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
              "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?", text.lower())
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?", text.lower())
     if not match:
         raise CellError(f"'{text}' is not a SPICE number")
     return float(match.group(1)) * scale.get(match.group(2) or "", 1.0)
@@ -126,43 +235,94 @@ def lef_area(name, lef=None):
     return round(float(size.group(1)) * float(size.group(2)), 6)
 
 
+# KIT DEVICE NAMES
+
+MODEL_DEFINITION = re.compile(r"^[ \t]*\.(?:subckt|model)[ \t]+(\S+)", flags=re.M | re.I)
+
+
+@functools.lru_cache(maxsize=None)
+def model_names(section=MODEL_SECTION, pdk=None):
+    """Lower-case names of every .subckt and .model that a model library section brings in."""
+    return frozenset(word.lower() for _, text in spice.model_texts(section, pdk)
+                     for word in MODEL_DEFINITION.findall(text))
+
+
 # CELL LIST
 
 def load(names=None, cell_list=None, built_only=True):
     cell_list = Path(cell_list or cell_list_path())
-    table = tomllib.loads(cell_list.read_text())
+    text, table = _read_toml(cell_list)
     chosen = names or [name for name, entry in table.items()
                        if not built_only or entry.get("status") == "built"]
     cells = []
     for name in chosen:
         if name not in table:
-            raise CellError(f"{cell_list}: no cell {name}")
-        cells.append(make_cell(name, table[name], cell_list))
+            raise CellError(f"{paths.relative(cell_list)}: no cell {name}")
+        cells.append(make_cell(name, table[name], cell_list, text))
     return cells
 
 
-def netlist_text(name, entry, base=None):
-    if entry["netlist"] == "kit":
-        return extract_subckt(paths.kit_spice().read_text(), name, source="kit SPICE")
-    path = Path(base or paths.ROOT) / entry["netlist"]
-    return extract_subckt(path.read_text(), name, source=str(path))
+def _check_pins(name, entry, where):
+    """where(key) gives the 'file:line' of a key of the cell's section."""
+    for key in ("inputs", "outputs"):
+        pins = entry[key]
+        if not isinstance(pins, list) or not all(isinstance(pin, str) and pin for pin in pins):
+            raise CellError(f"{where(key)}: [{name}] {key} must be a list of pin names")
+        for pin in pins:
+            if pins.count(pin) > 1:
+                raise CellError(f"{where(key)}: [{name}] lists {pin} twice in {key}")
+            if pin in RAILS:
+                raise CellError(f"{where(key)}: [{name}] lists the rail {pin} in {key}")
+    both = [pin for pin in entry["inputs"] if pin in entry["outputs"]]
+    if both:
+        raise CellError(f"{where('outputs')}: [{name}] lists {', '.join(both)} "
+                        f"as both an input and an output")
 
 
-def make_cell(name, entry, cell_list=None):
-    cell_list = cell_list or cell_list_path()
-    where = f"{cell_list}: {name}"
+def _netlist_block(name, entry, where):
+    """Netlist file as named in messages, and the cell's subcircuit as numbered lines."""
+    netlist = entry["netlist"]
+    if netlist == "kit":
+        path = paths.kit_spice()
+    elif isinstance(netlist, str) and netlist:
+        path = paths.ROOT / netlist
+    else:
+        raise CellError(f"{where('netlist')}: [{name}] netlist must be \"kit\" or a file name")
+    if not path.is_file():
+        raise CellError(f"{where('netlist')}: [{name}] netlist {paths.relative(path)} does not exist")
+    source = paths.relative(path)
+    return source, _subckt_block(path.read_text(), name, source)
+
+
+def make_cell(name, entry, cell_list=None, cell_list_text=None):
+    cell_list = Path(cell_list or cell_list_path())
+    if cell_list_text is None and cell_list.is_file():
+        cell_list_text = cell_list.read_text()
+
+    def where(*keys):
+        return _located(cell_list, cell_list_text, name, *keys)
+
     for key in ("netlist", "inputs", "outputs", "function", "area"):
         if key not in entry:
-            raise CellError(f"{where}: no '{key}'")
-    text = netlist_text(name, entry)
-    ports, devices = parse_subckt(text, source=where)
+            raise CellError(f"{where()}: [{name}] has no '{key}'")
+    _check_pins(name, entry, where)
+    area = entry["area"]
+    if area != "lef" and (isinstance(area, bool) or not isinstance(area, (int, float)) or area <= 0):
+        raise CellError(f"{where('area')}: [{name}] area {area!r} is neither \"lef\" nor a positive number")
+
+    source, block = _netlist_block(name, entry, where)
+    ports, devices = _parse_block(block, source, model_names())
+    header = f"{source}:{block[0][0]}"
     for pin in [*entry["inputs"], *entry["outputs"], *RAILS]:
         if pin not in ports:
-            raise CellError(f"{where}: the subcircuit has no port {pin}")
+            raise CellError(f"{header}: subcircuit {name} has no port {pin}")
     for port in ports:
         if port not in [*entry["inputs"], *entry["outputs"], *RAILS]:
-            raise CellError(f"{where}: port {port} has no direction in the cell list")
-    area = lef_area(name) if entry["area"] == "lef" else float(entry["area"])
+            raise CellError(f"{header}: port {port} of {name} has no direction in "
+                            f"{where()}")
+
+    text = "\n".join(line for _, line in block) + "\n"
+    area = lef_area(name) if area == "lef" else float(area)
     return Cell(name=name, inputs=list(entry["inputs"]), outputs=list(entry["outputs"]),
                 function=entry["function"], area=area, netlist=text, ports=ports,
                 devices=devices, three_state=entry.get("three_state", ""),
@@ -224,27 +384,81 @@ def parse_when(when, inputs):
 
 # PROBABILITIES
 
-def state_probabilities(cell, table=None, path=None):
-    """Probability of each state by when string, from input probabilities or a state table."""
+def _is_probability(value):
+    # bool is a subclass of int, so TOML true would pass as 1
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and 0 <= value <= 1
+
+
+def _check_probabilities(name, entry, inputs, where):
+    """where(*keys) gives the file and line of a key under the cell's section."""
+    if not isinstance(entry, dict):
+        raise CellError(f"{where()}: {name} must be a [{name}] section")
+    if "states" not in entry:
+        for pin, value in entry.items():
+            if pin not in inputs:
+                raise CellError(f"{where(pin)}: {name} has no input {pin}")
+            if not _is_probability(value):
+                raise CellError(f"{where(pin)}: {name}.{pin} = {value!r} is not a probability")
+        return
+
+    others = sorted(set(entry) - {"states"})
+    if others:
+        raise CellError(f"{where(others[0])}: {name} gives both a state table and input "
+                        f"probabilities ({', '.join(others)})")
+    given = entry["states"]
+    if not isinstance(given, dict):
+        raise CellError(f"{where('states')}: {name}.states = {given!r} is not a table of "
+                        f"state probabilities")
+    whens = {State(tuple(zip(inputs, levels)), False).when
+             for levels in itertools.product((0, 1), repeat=len(inputs))}
+    for when, value in given.items():
+        if when not in whens:
+            raise CellError(f"{where('states', when)}: {name} has no state {when}")
+        if not _is_probability(value):
+            raise CellError(f"{where('states', when)}: {name} state {when} = {value!r} "
+                            f"is not a probability")
+    total = sum(given.values())
+    if abs(total - 1) > 1e-9:
+        raise CellError(f"{where('states')}: {name} state probabilities sum to {total:.12g}, not 1")
+
+
+def check_probability_file(path=None, cell_list=None):
+    """The probability table, after every section is checked against the whole cell list."""
     path = Path(path or probabilities_path())
+    cell_list = Path(cell_list or cell_list_path())
+    text, table = _read_toml(path)
+    cell_list_text, known = _read_toml(cell_list)
+    for name, entry in table.items():
+        if name not in known:
+            raise CellError(f"{_located(path, text, name)}: [{name}] names no cell of "
+                            f"{paths.relative(cell_list)}")
+        listed = known[name]
+        for key in ("inputs", "outputs"):
+            if key not in listed:
+                raise CellError(f"{_located(cell_list, cell_list_text, name)}: [{name}] has no '{key}'")
+        _check_pins(name, listed, lambda *keys: _located(cell_list, cell_list_text, name, *keys))
+        _check_probabilities(name, entry, listed["inputs"],
+                             lambda *keys: _located(path, text, name, *keys))
+    return table
+
+
+def state_probabilities(cell, table=None, path=None):
+    """Probability of each state by when string, from input probabilities or a state table.
+
+    With no table the probability file is read and checked whole. A missing file is refused,
+    because every input would silently take 0.5."""
     if table is None:
-        table = tomllib.loads(path.read_text()) if path.exists() else {}
+        path = Path(path or probabilities_path())
+        if not path.is_file():
+            raise CellError(f"{paths.relative(path)} is missing; it gives each input's probability of being high")
+        table = check_probability_file(path)
+    source = paths.relative(path) if path else "probability table"
     entry = table.get(cell.name, {})
+    _check_probabilities(cell.name, entry, cell.inputs, lambda *keys: source)
+
     names = [state.when for state in states(cell)]
     if "states" in entry:
-        given = dict(entry["states"])
-        unknown = [when for when in given if when not in names]
-        if unknown:
-            raise CellError(f"{path}: {cell.name} has no state {', '.join(unknown)}")
-        total = sum(given.values())
-        if any(not 0 <= value <= 1 for value in given.values()) or abs(total - 1) > 1e-9:
-            raise CellError(f"{path}: {cell.name} state probabilities sum to {total:.12g}, not 1")
-        return {when: float(given.get(when, 0.0)) for when in names}
-    for pin, value in entry.items():
-        if pin not in cell.inputs:
-            raise CellError(f"{path}: {cell.name} has no input {pin}")
-        if not isinstance(value, (int, float)) or not 0 <= value <= 1:
-            raise CellError(f"{path}: {cell.name}.{pin} = {value!r} is not a probability")
+        return {when: float(entry["states"].get(when, 0.0)) for when in names}
     high = {pin: float(entry.get(pin, 0.5)) for pin in cell.inputs}
     result = {}
     for state in states(cell):

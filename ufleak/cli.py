@@ -1,4 +1,5 @@
 import argparse
+import os
 import sys
 import time
 
@@ -11,19 +12,40 @@ def _list(text):
     return [word for word in (text or "").replace(",", " ").split() if word]
 
 
-def _grid(text):
+def _grid(text, option):
     """'1.6:1.95:0.05' or '1.6,1.8' as a list of floats."""
-    if ":" in text:
-        start, stop, step = (float(value) for value in text.split(":"))
-        count = int(round((stop - start) / step)) + 1
-        return [round(start + index * step, 9) for index in range(count)]
-    return [float(value) for value in _list(text)]
+    try:
+        if ":" in text:
+            start, stop, step = (float(value) for value in text.split(":"))
+            count = int(round((stop - start) / step)) + 1
+            return [round(start + index * step, 9) for index in range(count)]
+        values = [float(value) for value in _list(text)]
+    except ValueError:
+        raise ValueError(f"{option} '{text}' is neither START:STOP:STEP nor a list of numbers") from None
+    if not values:
+        raise ValueError(f"{option} '{text}' holds no value")
+    return values
 
 
-def main(argv=None):
+# Sweep grids such as "-40,25,125" start with a minus sign, which argparse takes for an
+# option unless the value is joined to its option with "=".
+VALUE_OPTIONS = ("--vdd", "--temp", "--k")
+
+
+def _joined(argv):
+    words, result = list(argv), []
+    while words:
+        word = words.pop(0)
+        if word in VALUE_OPTIONS and words:
+            word = f"{word}={words.pop(0)}"
+        result.append(word)
+    return result
+
+
+def parse_arguments(argv=None):
     parser = argparse.ArgumentParser(prog="ufleak")
     parser.add_argument("step", choices=["cells", "leakage", "validate", "fit", "timing", "lib",
-                                         "check", "sweep", "refine", "verilog"])
+                                         "check", "sweep", "refine", "verilog", "records"])
     parser.add_argument("--root", help="the project folder (default: the current directory)")
     parser.add_argument("--cells", default="", help="cell names (default: every built cell)")
     parser.add_argument("--corners", default="", help="corner names (default: conditions/corners.txt)")
@@ -33,10 +55,17 @@ def main(argv=None):
     parser.add_argument("--temp", default="-40,0,25,85,125", help="sweep: temperature grid (C)")
     parser.add_argument("--k", default="1.0", help="sweep: length factor grid")
     parser.add_argument("--plot", help="sweep: PNG to write")
-    options = parser.parse_args(argv)
+    parser.add_argument("--libs", default="", help="records: Liberty files (default: every library set)")
+    return parser.parse_args(_joined(sys.argv[1:] if argv is None else argv))
+
+
+def main(argv=None):
+    options = parse_arguments(argv)
     start = time.monotonic()
     try:
         if options.root:
+            # pool workers take the project folder from their current directory
+            os.chdir(options.root)
             paths.set_root(options.root)
         paths.require_project()
         status = _run(options)
@@ -51,6 +80,8 @@ def main(argv=None):
 def _run(options):
     if options.step == "sweep":
         return _sweep(options)
+    if options.step == "records":
+        return _records(options)
     cells, corners = flow.selected(_list(options.cells), _list(options.corners))
     step = options.step
     if step == "cells":
@@ -65,7 +96,8 @@ def _run(options):
     elif step == "timing":
         flow.run_timing(cells, corners)
     elif step == "verilog":
-        from . import verilog
+        from . import records, verilog
+        records.check(flow.library_path(verilog.CORNER))
         verilog.write(cells, flow.library_path(verilog.CORNER))
     elif step == "refine":
         left = flow.run_refine(cells, corners)
@@ -82,7 +114,8 @@ def _sweep(options):
     if not options.cell or not options.process:
         raise ValueError("sweep needs --cell and --process")
     cell = cellmod.load([options.cell], built_only=False)[0]
-    rows = flow.sweep(cell, options.process, _grid(options.vdd), _grid(options.temp), _grid(options.k))
+    rows = flow.sweep(cell, options.process, _grid(options.vdd, "--vdd"), _grid(options.temp, "--temp"),
+                      _grid(options.k, "--k"))
     whens = list(rows[0]["states"])
     print("vdd_V temp_C k " + " ".join(whens) + "  (A, from VPWR and VPB)")
     for row in rows:
@@ -90,6 +123,27 @@ def _sweep(options):
               " ".join(f"{row['states'][when]:.4e}" for when in whens))
     if options.plot:
         flow.sweep_plot(options.plot, cell, options.process, rows)
+    return 0
+
+
+def _records(options):
+    """Print the reason for each library whose record no longer matches, and their count as a figure."""
+    from . import records
+
+    libraries = [paths.ROOT / name for name in _list(options.libs)]
+    if not libraries:
+        _, corners = flow.selected(None, _list(options.corners))
+        sets = flow.library_sets(cellmod.load())
+        libraries = [flow.library_path(corner.name, name) for corner in corners
+                     for name, (_, set_corners) in sets.items()
+                     if set_corners is None or corner.name in set_corners]
+    stale = 0
+    for path in libraries:
+        reason = records.stale(path)
+        stale += reason is not None
+        print(f"records: {paths.relative(path)}: {reason or 'made from the inputs as they are'}")
+    # signoff's spec row judges the figure, so a stale library still exits 0 here
+    print(f"stale = {stale}")
     return 0
 
 

@@ -70,4 +70,6 @@ def read(path, names=None):
         text = line.split("#")[0].strip()
         if text:
             corners.append(parse(text, sections, where=f"{path}:{number}"))
+    if not corners:
+        raise CornerError(f"{path}: names no corner, so there is nothing to build or check")
     return corners

@@ -1,11 +1,13 @@
 import json
+import math
+import sys
 from pathlib import Path
 
 import numpy as np
 
 from . import cells as cellmod
 from . import corners as cornermod
-from . import checks, leakage, paths, report, spice, surface
+from . import checks, leakage, paths, records, report, spice, surface
 from . import pending as pendingmod
 
 def selected(cell_names=None, corner_names=None):
@@ -18,14 +20,16 @@ def processes(corners):
     return sorted({corner.process for corner in corners})
 
 
-def write_json(path, data):
-    write_text(path, json.dumps(data, indent=1) + "\n")
+def write_json(path, data, record):
+    write_text(path, json.dumps({**data, records.KEY: record}, indent=1) + "\n")
 
 
 def read_json(path):
+    """A step's result, after its record of inputs is checked against today's inputs."""
     path = Path(path)
     if not path.exists():
-        raise FileNotFoundError(f"{path} is missing; run the step that makes it first")
+        raise FileNotFoundError(f"{path} is missing; run {records.step(path)} first")
+    records.check(path)
     return json.loads(path.read_text())
 
 
@@ -55,7 +59,8 @@ def run_leakage(cells, corners):
         for (band, _), point in zip(design, results):
             point["band"] = band
         write_json(leakage_path(process, cell.name),
-                   {"cell": cell.name, "process": process, "points": results})
+                   {"cell": cell.name, "process": process, "points": results},
+                   records.make({**records.cell_sources(cell), **records.model_source(process)}))
 
 
 # VALIDATION RUNS
@@ -73,7 +78,8 @@ def run_validation(cells, corners):
         for (kind, band, _), point in zip(plan, results):
             point["kind"], point["band"] = kind, band
         write_json(validation_path(process, cell.name),
-                   {"cell": cell.name, "process": process, "points": results})
+                   {"cell": cell.name, "process": process, "points": results},
+                   records.make({**records.cell_sources(cell), **records.model_source(process)}))
 
 
 # FIT
@@ -81,8 +87,10 @@ def run_validation(cells, corners):
 def run_fit(cells, corners):
     for cell in cells:
         for process in processes(corners):
-            model = surface.fit(read_json(leakage_path(process, cell.name)))
-            write_json(fit_path(process, cell.name), model)
+            source = leakage_path(process, cell.name)
+            model = surface.fit(read_json(source))
+            write_json(fit_path(process, cell.name), model,
+                       records.make(records.cell_sources(cell), [source]))
             floored = sum(rail["floored"] for band in model["bands"]
                           for state in band["states"].values() for rail in state.values())
             dropped = sum(rail["dropped"] for band in model["bands"]
@@ -93,14 +101,25 @@ def run_fit(cells, corners):
 # UNSEEN-POINT CHECK
 
 def unseen_pairs(cell_name, process):
+    """(state and point, ngspice current, surface current) at every validation point.
+
+    A current that is not a finite number is refused with its file, state and point,
+    because the worst ratio would otherwise come out NaN and read as a miss of the fit."""
     model = read_json(fit_path(process, cell_name))
     validation = read_json(validation_path(process, cell_name))
     pairs = []
-    for point in validation["points"]:
+    for number, point in enumerate(validation["points"]):
         for when, rails in point["states"].items():
-            measured = rails["VPWR"] + rails["VPB"]
-            modelled = surface.predict(model, when, point["vdd"], point["temp"], point["k"])
             item = (f"{when} {point['kind']} {point['vdd']:g} V {point['temp']:g} C k {point['k']:g}")
+            measured = rails["VPWR"] + rails["VPB"]
+            if not math.isfinite(measured):
+                raise ValueError(f"{paths.relative(validation_path(process, cell_name))}: state {when} at "
+                                 f"point {number} ({item}) has a current that is not finite: "
+                                 f"VPWR {rails['VPWR']!r}, VPB {rails['VPB']!r}")
+            modelled = surface.predict(model, when, point["vdd"], point["temp"], point["k"])
+            if not math.isfinite(modelled):
+                raise ValueError(f"{paths.relative(fit_path(process, cell_name))}: the surface of state "
+                                 f"{when} predicts {modelled!r} at point {number} ({item})")
             pairs.append((item, measured, modelled))
     return pairs
 
@@ -127,7 +146,13 @@ def run_unseen_check(cells, corners):
     tables = []
     for cell in cells:
         for process in processes(corners):
-            pairs = unseen_pairs(cell.name, process)
+            try:
+                pairs = unseen_pairs(cell.name, process)
+            except (ValueError, FileNotFoundError) as error:
+                results.append(checks.Result(f"unseen {cell.name} {process}"))
+                results[-1].add(f"{cell.name} {process}", str(error), False)
+                lines.append(f"| {cell.name} | {process} | not checked: {error} | | | | |")
+                continue
             result = checks.compare_states(f"unseen {cell.name} {process}", pairs)
             results.append(result)
             model = read_json(fit_path(process, cell.name))
@@ -189,24 +214,45 @@ def sweep(cell, process, vdds, temps, ks):
 
 
 def sweep_plot(path, cell, process, rows):
+    """One panel per state against temperature; colour gives the supply and dashes the length factor."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    figure, axes = pyplot.subplots(figsize=(7, 4.5))
-    for when in rows[0]["states"]:
-        for k in sorted({row["k"] for row in rows}):
-            for vdd in sorted({row["vdd"] for row in rows})[::max(1, len({row["vdd"] for row in rows}) - 1)]:
-                chosen = [row for row in rows if row["k"] == k and row["vdd"] == vdd]
-                axes.semilogy([row["temp"] for row in chosen], [row["states"][when] for row in chosen],
-                              label=f"{when} {vdd:g} V k {k:g}")
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("leakage from VPWR and VPB (A)")
-    axes.set_title(f"{cell.name} {process}, from the response surfaces")
-    axes.legend(fontsize=6, ncol=2)
-    figure.tight_layout()
+    whens = list(rows[0]["states"])
+    vdds = sorted({row["vdd"] for row in rows})
+    ks = sorted({row["k"] for row in rows})
+    columns = min(4, len(whens))
+    lines_of_panels = -(-len(whens) // columns)
+    figure, axes = pyplot.subplots(lines_of_panels, columns, figsize=(3.2 * columns, 2.6 * lines_of_panels + 0.8),
+                                   sharex=True, squeeze=False)
+    colours = pyplot.get_cmap("viridis")
+    dashes = ["-", "--", ":", "-."]
+    for panel, when in zip(axes.flat, whens):
+        for number, vdd in enumerate(vdds):
+            for index, k in enumerate(ks):
+                chosen = sorted((row for row in rows if row["k"] == k and row["vdd"] == vdd),
+                                key=lambda row: row["temp"])
+                panel.semilogy([row["temp"] for row in chosen], [row["states"][when] for row in chosen],
+                               color=colours(number / max(1, len(vdds) - 1)),
+                               linestyle=dashes[index % len(dashes)], linewidth=1,
+                               label=f"{vdd:g} V, k {k:g}")
+        panel.set_title(when, fontsize=9)
+        panel.tick_params(labelsize=7)
+    for panel in axes.flat[len(whens):]:
+        panel.set_visible(False)
+    for panel in axes[-1]:
+        panel.set_xlabel("temperature (C)", fontsize=8)
+    for panel in axes[:, 0]:
+        panel.set_ylabel("VPWR + VPB (A)", fontsize=8)
+    handles, labels = axes.flat[0].get_legend_handles_labels()
+    figure.legend(handles, labels, loc="lower center", ncol=min(len(labels), 6), fontsize=7)
+    figure.suptitle(f"{cell.name} {process}, from the response surfaces", fontsize=10)
+    figure.tight_layout(rect=(0, 0.1, 1, 0.97))
     figure.savefig(path, dpi=100)
+    titles = [panel.get_title() for panel in axes.flat if panel.get_visible()]
     pyplot.close(figure)
+    return titles
 
 
 # CELLS
@@ -281,9 +327,11 @@ def run_timing(cells, corners):
         if power is not None:
             entry["pin_power"][pin] = power
     for (cell, corner), result in zip(pairs, capacitances):
+        sources = {**records.cell_sources(cell), **records.model_source(corner.process),
+                   **records.grid_source(cell, corner), **records.header_source(corner)}
         write_json(timing_path(corner.name, cell.name),
                    {"cell": cell.name, "corner": corner.name, "capacitance": result,
-                    **arcs[(cell.name, corner.name)]})
+                    **arcs[(cell.name, corner.name)]}, records.make(sources))
 
 
 # GRID REFINEMENT
@@ -417,11 +465,22 @@ def cell_library_path(corner_name, cell_name):
     return paths.BUILD / "lib" / corner_name / f"{cell_name}.lib"
 
 
+def remove_stale_libraries():
+    """Take every Liberty under build/lib whose record no longer matches out of the way first,
+    so an interrupted run leaves no stale library under its final name."""
+    for path in sorted((paths.BUILD / "lib").rglob("*.lib")):
+        reason = records.stale(path)
+        if reason:
+            path.unlink()
+            print(f"lib: removed {paths.relative(path)}: {reason}")
+
+
 def run_lib(cells, corners):
     from . import liberty, timing
 
     built = cellmod.load()
     sets = library_sets(built)
+    remove_stale_libraries()
     misses = {(cell, process): worst for cell, process, worst in unseen_misses(cells, corners)}
     for corner in corners:
         header = _header(corner)
@@ -434,24 +493,40 @@ def run_lib(cells, corners):
                 print(f"lib: {cell.name} left out of {corner.name}: its {corner.process} surface "
                       f"misses unseen points by {misses[(cell.name, corner.process)]:.3g} of the bound")
                 continue
-            result = read_json(timing_path(corner.name, cell.name))
+            results = [fit_path(corner.process, cell.name), validation_path(corner.process, cell.name),
+                       timing_path(corner.name, cell.name)]
+            result = read_json(results[2])
+            record = records.make({**records.cell_sources(cell), **records.probability_source(cell),
+                                   **records.header_source(corner)}, results)
             text = liberty.write_cell(cell, corner, corner_leakage(cell, corner),
                                       cellmod.state_probabilities(cell), result["capacitance"], header,
                                       timing={"arcs": result["arcs"], "pin_power": result["pin_power"]})
-            write_text(path, liberty.write_library(corner, [text], header, templates))
-        for name, (members, set_corners) in sets.items():
-            if set_corners is not None and corner.name not in set_corners:
-                continue
-            files = [cell_library_path(corner.name, member) for member in members]
-            present = [path for path in files if path.is_file()]
-            left = [member for member, path in zip(members, files) if not path.is_file()]
-            for member in left:
-                if not any(cell.name == member for cell in cells):
-                    raise FileNotFoundError(f"{cell_library_path(corner.name, member)} is missing; "
-                                            f"build {member} at {corner.name} before the {name} library")
-            out = library_path(corner.name, name)
-            liberty.merge(corner, present, out, library_name=f"{name}__{corner.name}")
-            print(f"lib: {out.relative_to(paths.ROOT)} with {len(present)} cells")
+            write_text(path, liberty.write_library(corner, [text], header, templates, record))
+        merge_sets(corner, sets, [cell.name for cell in cells])
+
+
+def merge_sets(corner, sets, selected):
+    """Merge every library set of the corner from the per-cell files.
+
+    A member outside the selection must already have its file, so a narrowed
+    run never shrinks a set. A member of the selection without a file was left out."""
+    from . import liberty
+
+    for name, (members, set_corners) in sets.items():
+        if set_corners is not None and corner.name not in set_corners:
+            continue
+        files = [cell_library_path(corner.name, member) for member in members]
+        present = [path for path in files if path.is_file()]
+        for member, path in zip(members, files):
+            if not path.is_file() and member not in selected:
+                raise FileNotFoundError(f"{paths.relative(path)} is missing; "
+                                        f"build {member} at {corner.name} before the {name} library")
+        for path in present:
+            records.check(path)
+        out = library_path(corner.name, name)
+        liberty.merge(corner, present, out, library_name=f"{name}__{corner.name}",
+                      record=records.make(records.set_source(name, members, set_corners), present))
+        print(f"lib: {paths.relative(out)} with {len(present)} cells")
 
 
 def write_text(path, text):
@@ -516,8 +591,19 @@ def run_checks(cells, corners):
     from . import liberty, readcheck
 
     results = []
+    fresh = []
+    sets = library_sets(cellmod.load())
     for corner in corners:
         path = library_path(corner.name)
+        record = checks.Result(f"record {corner.name}")
+        for name, (_, set_corners) in sets.items():
+            if set_corners is None or corner.name in set_corners:
+                reason = records.stale(library_path(corner.name, name))
+                record.add(f"{name}__{corner.name}", reason or "made from today's inputs", reason is None)
+        results.append(record)
+        if not record.passed:
+            continue
+        fresh.append(corner)
         written = liberty.read_leakage(path)
         results.append(checks.temperature(corner.name, written["temperature"]))
         for cell in cells:
@@ -539,11 +625,17 @@ def run_checks(cells, corners):
     for cell in cells:
         for process in processes(corners):
             for kind, where in (("design", leakage_path), ("validation", validation_path)):
-                results.append(checks.supply_balance(f"{cell.name} {process} {kind}",
-                                                     read_json(where(process, cell.name))["points"]))
+                name = f"{cell.name} {process} {kind}"
+                try:
+                    points = read_json(where(process, cell.name))["points"]
+                except (records.StaleError, FileNotFoundError) as error:
+                    results.append(checks.Result(f"supply balance {name}"))
+                    results[-1].add(name, str(error), False)
+                    continue
+                results.append(checks.supply_balance(name, points))
     results += run_unseen_check(cells, corners)
-    results += run_resimulation(corners, cells)
-    missing = [(cell, corner) for corner in corners for cell in cells
+    results += run_resimulation(fresh, cells)
+    missing = [(cell, corner) for corner in fresh for cell in cells
                if cell.name not in liberty.read_leakage(library_path(corner.name))["cells"]]
     listed = checks.Result("left out")
     rows = pendingmod.read()
@@ -553,6 +645,9 @@ def run_checks(cells, corners):
         listed.add(key, "listed in signoff/pending" if present else "not listed", present)
     if listed.rows:
         results.append(listed)
+    if not results:
+        print("check: no check ran, so nothing is checked", file=sys.stderr)
+        return 1
     text = "# Own checks\n\n" + checks.markdown(results)
     report_path = paths.BUILD / "reports" / "checks.md"
     report_path.write_text(text)
@@ -562,5 +657,5 @@ def run_checks(cells, corners):
         for item, figure, _ in result.failures()[:5]:
             print(f"         {item}: {figure}")
     print(f"check: {len(results) - len(failed)} of {len(results)} checks pass, report in "
-          f"{report_path.relative_to(paths.ROOT)}")
+          f"{paths.relative(report_path)}")
     return 1 if failed else 0

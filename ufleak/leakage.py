@@ -1,12 +1,17 @@
 import functools
 import itertools
 import math
+import re
+import string
+from pathlib import Path
 
 import numpy as np
 
 from . import cells as cellmod
 from . import spice
 from .corners import check_point
+
+DECKS = Path(__file__).resolve().parent / "decks"
 
 # DESIGN FACTORS
 
@@ -79,6 +84,41 @@ def validation_points(corners=()):
 
 # DECK
 
+class DeckError(ValueError):
+    pass
+
+
+_LONE = re.compile(r"\$(?:\{(\w+)\}|(\w+))")
+
+
+def fill(name, **values):
+    """Text of a template in ufleak/decks with every placeholder filled.
+
+    Lines are filled one at a time so that an error names its line. A line
+    holding only a placeholder whose value is empty is left out, so an empty
+    list of lines leaves no blank line in the deck."""
+    path = DECKS / name
+    named = set()
+    text = []
+    for number, line in enumerate(path.read_text().splitlines(keepends=True), 1):
+        template = string.Template(line)
+        lone = _LONE.fullmatch(line.strip())
+        try:
+            filled = template.substitute(values)
+        except KeyError as error:
+            raise DeckError(f"{path}, line {number}: no value for ${error.args[0]}") from None
+        except ValueError:
+            raise DeckError(f"{path}, line {number}: a $ that starts no placeholder "
+                            f"(a dollar sign is written $$)") from None
+        named.update(template.get_identifiers())
+        if not (lone and values[lone.group(1) or lone.group(2)] == ""):
+            text.append(filled)
+    unused = sorted(set(values) - named)
+    if unused:
+        raise DeckError(f"{path}: no placeholder for {', '.join('$' + key for key in unused)}")
+    return "".join(text)
+
+
 def node(prefix, pin):
     return f"{prefix}_{pin.lower()}"
 
@@ -93,6 +133,10 @@ def instance(cell):
     return f"xdut {' '.join(connections)} {cell.name}"
 
 
+def _number(value):
+    return f"{value:.9g}"
+
+
 def deck(cell, process, points, title="leakage"):
     """A leakage deck: one session, one op per state at each point.
 
@@ -101,30 +145,21 @@ def deck(cell, process, points, title="leakage"):
     temperature and source values, then temperature and every source."""
     states = cellmod.states(cell)
     xdut = instance(cell)
-    lines = [spice.header(process, f"ufleak {title} {cell.name} {process}").rstrip(),
-             ".param lscale=1",
-             cellmod.scaled_netlist(cell).rstrip(),
-             xdut]
-    for rail in cellmod.RAILS:
-        lines.append(f"v{rail.lower()} {node('rail', rail)} 0 dc 0")
-    for pin in cell.inputs:
-        lines.append(f"vin_{pin.lower()} {node('pin', pin)} 0 dc 0")
-    lines += ["btemp echo_temp 0 v=temper", "blength echo_k 0 v={lscale}",
-              ".control", "set num_threads=1"]
-    probes = ["v(echo_temp)", "v(echo_k)"]
-    probes += [f"v({node('rail', rail)})" for rail in cellmod.RAILS]
-    probes += [f"v({node('pin', pin)})" for pin in cell.inputs]
-    probes += [f"i(v{rail.lower()})" for rail in cellmod.RAILS]
+    sources = [f"vin_{pin.lower()} {node('pin', pin)} 0 dc 0" for pin in cell.inputs]
+    pins = " ".join(f"v({node('pin', pin)})" for pin in cell.inputs)
+    blocks = []
     for index, (vdd, temp, k) in enumerate(points):
-        lines += [f"alterparam lscale={k:.9g}", "reset", f"option temp={temp:.9g}"]
-        for rail in ("VPWR", "VPB"):
-            lines.append(f"alter v{rail.lower()} dc={vdd:.9g}")
+        runs = []
         for number, state in enumerate(states):
-            for pin, level in state.values:
-                lines.append(f"alter vin_{pin.lower()} dc={vdd * level:.9g}")
-            lines += ["op", f"echo @point {index} state {number}", "print " + " ".join(probes)]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+            levels = [f"alter vin_{pin.lower()} dc={_number(vdd * level)}" for pin, level in state.values]
+            runs.append(fill("leakage_state.sp", levels="\n".join(levels), index=index,
+                             number=number, pins=pins).rstrip("\n"))
+        blocks.append(fill("leakage_point.sp", k=_number(k), temp=_number(temp), vdd=_number(vdd),
+                           states="\n".join(runs)).rstrip("\n"))
+    return fill("leakage.sp", title=title, cell=cell.name, process=process,
+                library=spice.model_library(), options=spice.OPTIONS,
+                netlist=cellmod.scaled_netlist(cell).rstrip(), instance=xdut,
+                sources="\n".join(sources), points="\n".join(blocks))
 
 
 # PARSER

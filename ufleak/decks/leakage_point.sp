@@ -1,0 +1,6 @@
+alterparam lscale=$k
+reset
+option temp=$temp
+alter vvpwr dc=$vdd
+alter vvpb dc=$vdd
+$states

@@ -4,7 +4,9 @@ ufleak characterises a small set of custom sky130A standard cells with ngspice a
 
 ## Design
 
-A Python package (`ufleak`) writes ngspice decks from templates, runs them in a joblib pool and fits, checks and writes Liberty. make drives the steps.
+A Python package (`ufleak`) writes ngspice decks from templates, runs them in a joblib pool and fits, checks and writes Liberty. make drives the steps, and every step runs in the project folder (the current directory, or the one given by `--root`).
+
+Every deck is a SPICE template in `ufleak/decks/`, filled by `string.Template`: `delay*.sp` for timing, `leakage*.sp` for the leakage design, validation and state re-simulation runs, and `capacitance*.sp` for the transient and AC pin-capacitance runs. A template that names a value the code does not give, or lacks one it gives, stops the run with an error naming the file and line.
 
 | step | what it does | output |
 |---|---|---|
@@ -46,6 +48,14 @@ A Python package (`ufleak`) writes ngspice decks from templates, runs them in a 
 
 `conditions/libraries.toml` names the merged libraries. `ufleak` holds every built cell at every corner, and `ufleak_hot` holds the sample that `signoff/ufleak_hot.toml` signs off at ss_100C_1v60, because signoff's liberty check refuses a library holding cells its configuration does not list.
 
+### Records of inputs
+
+Every result under build/ and every Liberty file records what it was made from: the SHA-256 of each source (the cell's entry in the cell list, its netlist, its input probabilities, its index grid, the kit's Liberty header and model files, the library set) and of each file it read. A JSON result keeps the record under `made_from`, and a Liberty file in a comment after its first line. Before a step reads a result or a library, the record is compared with today's inputs, and so is the record of every file that it read in turn. A file that no longer matches is refused with the step to run again, for example "build/fit/tt/ufl_nand3_svt_1.json was made from another netlist ufl_nand3_svt_1 than today's; run make fit". Source code is not part of a record.
+
+- `make lib` first removes every Liberty file under build/lib whose record no longer matches, and writes each file under a temporary name before renaming it, so an interrupted run leaves no stale or half-written library under its final name.
+- `make check` fails the `record CORNER` check for a stale library and skips the checks that would read it.
+- `python3 -m ufleak records --libs FILE` prints `stale = N`, which each signoff configuration bounds to 0 (the `stale_libraries` spec row), because signoff reads a library as it finds it.
+
 ### Runs and cache
 
 Each ngspice session has its own folder under build/runs holding its deck, log and parsed result, and no rawfile. The cache (joblib under build/cache) is keyed by the SHA-256 of the deck text, of every model file the deck includes and of `ngspice --version`. Decks name no file inside the project, so a copy of the project hits the same cache. A run that fails, prints an error or misses a printed value raises an error naming the cell, state and point, and nothing of it is cached. `UFLEAK_JOBS` sets the pool size (default: the core count).
@@ -57,7 +67,7 @@ On a fresh machine of the project's kind (ngspice, OpenSTA `sta`, Yosys and the 
     python3 -m pip install ".[test]" && make lib
     make test
 
-`make lib` builds every corner of `conditions/corners.txt` from the committed inputs.
+`make lib` builds every corner of `conditions/corners.txt` from the committed inputs. The installed package takes the current directory as the project folder, so run make or `python3 -m ufleak` there, or give the folder with `--root`.
 
 ## Sign-off
 
