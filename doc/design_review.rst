@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before the first build (DR-1 to DR-11), read again later (the second review, cases R2-1 to R2-4), and its changed form was reviewed once more (R3-1 to R3-5). Each row gives the failing case in short, its severity, the fix that is in the code, and the test or run that covers it. A row marked pending belongs to a part that is not built yet and stands in ``signoff/pending``.
+The plan was reviewed before the first build (DR-1 to DR-11), read again later (the second review, cases R2-1 to R2-4), and its changed form was reviewed once more (R3-1 to R3-5). The leakage flow as built was then reviewed on a clean clone (cases 1 to 15, last section). Each design-review row gives the failing case in short, its severity, the fix that is in the code, and the test or run that covers it. A row marked pending belongs to a part that is not built yet and stands in ``signoff/pending``.
 
 First review
 ------------
@@ -123,3 +123,77 @@ Cases R3-1 to R3-4 enter this table with the cells and checks they concern.
      - moderate
      - ``conditions/libraries.toml`` names one merged library per signoff configuration, built from the per-cell files for exactly its cell list (``build/lib/ufleak_hot__ss_100C_1v60.lib``). A narrowed ``make lib`` merges every set from the per-cell files on disk and refuses a member outside the selection whose file is missing or stale, so it never shrinks a set.
      - ``tests/test_records.py`` (``test_narrowed_merge_keeps_every_member_of_each_set``, ``test_narrowed_merge_refuses_a_missing_member_outside_the_selection``), ``tests/test_flow.py`` (library sets, refusals) and the hot configuration's liberty check in CI. Every built cell is in the hot set today, so the liberty check sees a set smaller than the full library only once o22ai_1 and ufl_mux2_tg_1 are built.
+
+Review of the leakage flow
+--------------------------
+
+The leakage flow was run on a clean clone and with bad inputs, and each fault found is listed here with the test that fails without its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 32 32
+
+   * - case
+     - failing case
+     - fix
+     - test
+   * - 1
+     - A library built from old inputs (a changed probability, or an old fit after ``make leakage`` failed on a changed netlist) was checked and signed off.
+     - Every result and Liberty file records the SHA-256 of its sources and of each file it read. A step refuses a file whose record no longer matches, ``make lib`` first removes stale libraries, ``make check`` fails ``record CORNER``, and each signoff configuration bounds ``ufleak records`` to ``stale = 0``.
+     - ``tests/test_records.py`` (``test_changed_netlist_refuses_the_old_fit``, ``test_changed_probability_refuses_and_removes_every_library_holding_the_cell``, ``test_records_figure_counts_stale_and_missing_libraries``)
+   * - 2
+     - An empty ``conditions/corners.txt`` gave "0 of 0 checks pass" and exit 0.
+     - A corner file naming no corner is refused, and a check step that runs nothing fails.
+     - ``tests/test_records.py`` (``test_empty_corner_list_fails``, ``test_a_check_that_runs_nothing_fails``)
+   * - 3
+     - A probability section naming no cell was ignored, and ``A = true`` was read as 1.0.
+     - Every section is checked against the whole cell list, and a bool, a string or a table in place of a probability is refused with the file, cell and line.
+     - ``tests/test_cells.py`` (``test_section_for_no_cell_is_refused``, ``test_bad_input_probability_names_its_line``, ``test_state_value_of_wrong_type_is_refused``)
+   * - 4
+     - ``make lib CELLS=ufl_nand3_svt_1`` rewrote the merged library with one cell.
+     - R3-5 above.
+     - R3-5 above.
+   * - 5
+     - A NaN in a validation result left the cell out as a miss of the fit.
+     - A current or prediction that is not finite is refused with its file, state and point.
+     - ``tests/test_records.py`` (``test_nan_in_a_validation_result_names_file_state_and_point``)
+   * - 6
+     - ngspice's own error was hidden behind "exited with 1 before the first analysis".
+     - The message quotes the first error line of the log and the deck line it names. ngspice runs under ``stdbuf -oL``, so its errors and the echoed markers reach the log in order.
+     - ``tests/test_spice.py`` (``test_unknown_subckt_names_its_deck_line``, ``test_undefined_parameter_names_its_deck_line_after_the_kit_library``)
+   * - 7
+     - A corrupt cache entry gave a bare EOFError or KeyError.
+     - The entry is dropped with a line naming the job, and the deck is run again.
+     - ``tests/test_spice.py`` (``test_corrupt_output_is_a_cache_miss``)
+   * - 8
+     - A failed run left its deck and log beside a later run's result.
+     - The run folder is emptied before each run and before a cache hit is written out.
+     - ``tests/test_spice.py`` (``test_run_folder_emptied_before_a_run``, ``test_failed_run_then_cache_hit_read_as_one_run``)
+   * - 9
+     - A pin both input and output, a garbled device line and an unknown model passed ``make cells``.
+     - Each is refused with the netlist or cell-list file and line. Model names come from the kit's model library, section tt.
+     - ``tests/test_cells.py`` (``test_bad_pin_lists_name_the_cell_list_line``, ``test_garbled_device_names_netlist_line``, ``test_unknown_model_after_continuations_names_its_first_line``)
+   * - 10
+     - The installed package looked for ``cells/cells.toml`` in site-packages.
+     - The project folder is the current directory or ``--root``, which also becomes the current directory so pool workers share it.
+     - ``tests/test_cli.py`` (``test_installed_package_uses_the_current_folder_or_root``, ``test_root_is_also_the_folder_of_pool_workers``)
+   * - 11
+     - The README's sweep command failed, because argparse took ``-40,25,125`` for an option.
+     - The sweep grid options are joined to their values before parsing.
+     - ``tests/test_cli.py`` (``test_readme_sweep_command_goes_through_the_parser``)
+   * - 12
+     - The sweep plot drew 32 series under one legend.
+     - One panel per state, with the supply as colour and the length factor as dash style.
+     - ``tests/test_cli.py`` (``test_sweep_plot_has_a_panel_per_state``)
+   * - 13
+     - Leakage, validation and capacitance decks were built line by line in Python.
+     - SPICE deck templates in ``ufleak/decks/``, giving decks identical to the old ones byte for byte (84 decks compared once when the change was made).
+     - ``tests/test_leakage.py`` (``test_leakage_templates_hold_title_and_end``, ``test_missing_placeholder_names_the_template_and_line``), ``tests/test_capacitance.py`` (``test_capacitance_templates_hold_title_and_end``)
+   * - 14
+     - The cells module had two import names.
+     - ``cellmod`` everywhere.
+     - ``tests/test_cli.py`` (``test_cells_module_has_one_import_name``)
+   * - 15
+     - The model-file walk behind the cache key matched an include's section word across the line end, so the second of two adjacent ``.include`` lines (``models_fet.spice`` among them) was never hashed.
+     - The section word is matched within its own line.
+     - ``tests/test_spice.py`` (``test_adjacent_includes_are_both_walked``)

@@ -80,3 +80,11 @@ def test_root_is_also_the_folder_of_pool_workers(tmp_path, monkeypatch):
         assert os.getcwd() == str(tmp_path) and paths.BUILD == tmp_path / "build"
     finally:
         paths.set_root(ROOT)
+
+
+def test_cells_module_has_one_import_name():
+    """Review case 14: the cells module was cellmod in six modules and cell_model in one."""
+    names = set()
+    for path in (ROOT / "ufleak").glob("*.py"):
+        names.update(re.findall(r"^from \. import cells as (\w+)", path.read_text(), flags=re.M))
+    assert names == {"cellmod"}

@@ -58,7 +58,7 @@ Every result under build/ and every Liberty file records what it was made from: 
 
 ### Runs and cache
 
-Each ngspice session has its own folder under build/runs holding its deck, log and parsed result, and no rawfile. The cache (joblib under build/cache) is keyed by the SHA-256 of the deck text, of every model file the deck includes and of `ngspice --version`. Decks name no file inside the project, so a copy of the project hits the same cache. A run that fails, prints an error or misses a printed value raises an error naming the cell, state and point, and nothing of it is cached. `UFLEAK_JOBS` sets the pool size (default: the core count).
+Each ngspice session has its own folder under build/runs holding its deck, log and parsed result, and no rawfile. The cache (joblib under build/cache) is keyed by the SHA-256 of the deck text, of every model file the deck includes and of `ngspice --version`. Decks name no file inside the project, so a copy of the project hits the same cache. A run that fails, prints an error or misses a printed value raises an error naming the cell, state and point, and nothing of it is cached. The error quotes ngspice's first error line and the deck line it names. ngspice runs under `stdbuf -oL`, so its errors reach the log in order with the echoed markers. A run folder is emptied before each run, and a cache hit writes the deck, the cached log and the result there as a run would. A cache entry that no longer loads is dropped with a line naming the job, and the deck is run again. `UFLEAK_JOBS` sets the pool size (default: the core count).
 
 ## Setup and use
 
