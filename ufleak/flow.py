@@ -167,7 +167,7 @@ def run_unseen_check(cells, corners):
             series[f"{cell.name} {process}"] = errors
             tables.append(f"## {cell.name} {process}\n\n" + report.histogram_table(errors))
     text = "\n".join(lines) + "\n\n" + "\n".join(tables)
-    (reports / "unseen.md").write_text(text)
+    write_text(reports / "unseen.md", text)
     report.histogram_png(reports / "unseen.png", series, "Response surface at unseen points")
     return results
 
@@ -191,7 +191,7 @@ def run_pareto(cells, corners):
                                        {when: probabilities[when] * power[when] for when in power}))
     path = paths.BUILD / "reports" / "pareto.md"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(parts))
+    write_text(path, "\n".join(parts))
 
 
 # SWEEP
@@ -249,7 +249,7 @@ def sweep_plot(path, cell, process, rows):
     figure.legend(handles, labels, loc="lower center", ncol=min(len(labels), 6), fontsize=7)
     figure.suptitle(f"{cell.name} {process}, from the response surfaces", fontsize=10)
     figure.tight_layout(rect=(0, 0.1, 1, 0.97))
-    figure.savefig(path, dpi=100)
+    report.save_figure(figure, path)
     titles = [panel.get_title() for panel in axes.flat if panel.get_visible()]
     pyplot.close(figure)
     return titles
@@ -261,7 +261,7 @@ def write_cells(cells):
     for cell in cells:
         path = paths.BUILD / "cells" / f"{cell.name}.spice"
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(cell.netlist)
+        write_text(path, cell.netlist)
         print(f"cells: {cell.name}: {len(cell.devices)} devices, ports {' '.join(cell.ports)}")
 
 
@@ -650,7 +650,7 @@ def run_checks(cells, corners):
         return 1
     text = "# Own checks\n\n" + checks.markdown(results)
     report_path = paths.BUILD / "reports" / "checks.md"
-    report_path.write_text(text)
+    write_text(report_path, text)
     failed = [result for result in results if not result.passed]
     for result in results:
         print(f"check: {'pass' if result.passed else 'FAIL'}  {result.name}")

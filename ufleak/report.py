@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 
 # Relative error bins of the unseen-point histogram, in percent
@@ -43,7 +45,16 @@ def histogram_png(path, series, title):
     axes.set_xlabel("surface against ngspice (%), clipped at 5%")
     axes.set_ylabel("state-points")
     axes.set_title(title)
-    axes.legend(fontsize=7)
+    if series:
+        axes.legend(fontsize=7)
     figure.tight_layout()
-    figure.savefig(path, dpi=100)
+    save_figure(figure, path)
     pyplot.close(figure)
+
+
+def save_figure(figure, path):
+    """Save a PNG under a temporary name and rename it."""
+    path = Path(path)
+    temporary = path.with_name(path.stem + ".tmp.png")
+    figure.savefig(temporary, dpi=100)
+    temporary.replace(path)
