@@ -599,7 +599,7 @@ def run_checks(cells, corners):
         for name, (_, set_corners) in sets.items():
             if set_corners is None or corner.name in set_corners:
                 reason = records.stale(library_path(corner.name, name))
-                record.add(f"{name}__{corner.name}", reason or "made from today's inputs", reason is None)
+                record.add(f"{name}__{corner.name}", reason or "made from the inputs as they are", reason is None)
         results.append(record)
         if not record.passed:
             continue
