@@ -230,3 +230,19 @@ def test_records_figure_counts_stale_and_missing_libraries(project, capsys):
     assert cli.main(["records", "--libs", f"{merged} build/lib/none.lib"]) == 0
     output = capsys.readouterr().out
     assert "none.lib is missing" in output and "stale = 2" in output
+
+
+# SOURCES WITHIN ONE STEP
+
+def test_a_step_reads_each_source_once_and_the_next_step_afresh(project, monkeypatch):
+    _, fit_path = chain(project)
+    counted = []
+    current = records.current
+    monkeypatch.setattr(records, "current", lambda name: counted.append(name) or current(name))
+    with records.step_sources():
+        records.check(fit_path)
+        records.check(fit_path)
+    assert sorted(counted) == [f"cell {SVT}", f"netlist {SVT}"]
+    netlist = project / "cells" / f"{SVT}.spice"
+    netlist.write_text(netlist.read_text().replace("w=1e+06u", "w=1.1e+06u", 1))
+    assert f"another netlist {SVT}" in records.stale(fit_path)

@@ -5,7 +5,7 @@ import time
 
 from . import cells as cellmod
 from . import corners as cornermod
-from . import flow, paths
+from . import flow, paths, records
 
 
 def _list(text):
@@ -68,7 +68,8 @@ def main(argv=None):
             os.chdir(options.root)
             paths.set_root(options.root)
         paths.require_project()
-        status = _run(options)
+        with records.step_sources():
+            status = _run(options)
     except (cellmod.CellError, cornermod.CornerError, FileNotFoundError, ValueError,
             RuntimeError) as error:
         print(f"ufleak {options.step}: {error}", file=sys.stderr)
@@ -96,7 +97,7 @@ def _run(options):
     elif step == "timing":
         flow.run_timing(cells, corners)
     elif step == "verilog":
-        from . import records, verilog
+        from . import verilog
         records.check(flow.library_path(verilog.CORNER))
         verilog.write(cells, flow.library_path(verilog.CORNER))
     elif step == "refine":
@@ -128,8 +129,6 @@ def _sweep(options):
 
 def _records(options):
     """Print the reason for each library whose record no longer matches, and their count as a figure."""
-    from . import records
-
     libraries = [paths.ROOT / name for name in _list(options.libs)]
     if not libraries:
         _, corners = flow.selected(None, _list(options.corners))

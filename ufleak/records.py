@@ -1,3 +1,4 @@
+import contextlib
 import hashlib
 import json
 import re
@@ -162,6 +163,22 @@ def step(path):
 
 # CHECKING
 
+# Digests of sources shared by every check within one step, because a source
+# (a cell's netlist, the kit header) is read by many results and does not change
+# while a step runs. Outside a step each check reads its sources afresh.
+_step_sources = None
+
+
+@contextlib.contextmanager
+def step_sources():
+    global _step_sources
+    _step_sources = {}
+    try:
+        yield
+    finally:
+        _step_sources = None
+
+
 def check(path):
     """Refuse a file whose record no longer matches the inputs it names, or any file it read."""
     _Checker().check(Path(path))
@@ -178,7 +195,7 @@ def stale(path):
 
 class _Checker:
     def __init__(self):
-        self.sources = {}
+        self.sources = _step_sources if _step_sources is not None else {}
         self.done = set()
 
     def source(self, name):
