@@ -1,7 +1,8 @@
 PYTHON ?= python3
 CORNERS ?=
 CELLS ?=
-SELECT = $(if $(CORNERS),--corners "$(CORNERS)") $(if $(CELLS),--cells "$(CELLS)")
+SETS ?=
+SELECT = $(if $(CORNERS),--corners "$(CORNERS)") $(if $(CELLS),--cells "$(CELLS)") $(if $(SETS),--sets "$(SETS)")
 UFLEAK = $(PYTHON) -m ufleak
 
 RELEASE_CORNERS = tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 tt_100C_1v80 ss_n40C_1v60 ff_100C_1v95

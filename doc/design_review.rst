@@ -107,7 +107,7 @@ Second review
 Review of the changed plan
 --------------------------
 
-Cases R3-1 to R3-4 enter this table with the cells and checks they concern.
+Cases R3-2 to R3-4 enter this table with the checks they concern.
 
 .. list-table::
    :header-rows: 1
@@ -118,11 +118,16 @@ Cases R3-1 to R3-4 enter this table with the cells and checks they concern.
      - severity
      - fix
      - test or run
+   * - R3-1
+     - ufl_ebuf_1 state !TE&!A at ff_n40C_1v95 with Z held at 0: VPWR+VPB 5.098 pA against VGND+VNB 0.023 pA, so a balance without the hold source fails, and a floating output understates what a bus driver leaks. At tt and 63 C the greater held variant changes between 1.60 and 1.775 V, so a fit of the greater would have a kink.
+     - serious
+     - Each high-impedance state is simulated with Z held through its own source at 0 and at VDD (``cells.variants``, ``ufleak/decks/leakage_hold.sp``), and each held variant has its own surfaces. A state's power is the sum of terminal voltage times current, so a variant held at VDD adds the hold source's current. The balance counts that current, the written value is the greater of the two predictions at the written corner (``flow.written_value``), the unseen-point check covers both variants, and the state re-simulation compares each written high-impedance value with the greater simulated variant and lists the free value beside the two held ones (build/reports/held.md).
+     - ``tests/test_held.py`` (``test_held_output_counts_in_the_balance`` on the case's figures, ``test_written_value_is_the_greater_and_nan_fails``, ``test_resimulation_compares_the_greater_held_variant``, ``test_parsed_currents_match_a_hand_written_deck``), the ``held_smaller`` fault of ``signoff/ufleak_hot.toml``, which writes the smaller held value and must fail ``resim ufl_ebuf_1 ss_100C_1v60``, and ``make check`` at both CI corners.
    * - R3-5
      - After a full ``make lib``, the ss library holds every built cell while ``signoff/ufleak_hot.toml`` lists fewer, so signoff's liberty check fails. ``make lib CELLS=ufl_nand3_svt_1`` rewrote the merged corner library with that one cell (first review of the leakage flow, case 4).
      - moderate
      - ``conditions/libraries.toml`` names one merged library per signoff configuration, built from the per-cell files for exactly its cell list (``build/lib/ufleak_hot__ss_100C_1v60.lib``). A narrowed ``make lib`` merges every set from the per-cell files on disk and refuses a member outside the selection whose file is missing or stale, so it never shrinks a set.
-     - ``tests/test_records.py`` (``test_narrowed_merge_keeps_every_member_of_each_set``, ``test_narrowed_merge_refuses_a_missing_member_outside_the_selection``), ``tests/test_flow.py`` (library sets, refusals) and the hot configuration's liberty check in CI. Every built cell is in the hot set today, so the liberty check sees a set smaller than the full library only once o22ai_1 and ufl_mux2_tg_1 are built.
+     - ``tests/test_records.py`` (``test_narrowed_merge_keeps_every_member_of_each_set``, ``test_narrowed_merge_refuses_a_missing_member_outside_the_selection``), ``tests/test_flow.py`` (library sets, refusals) and the hot configuration's liberty check in CI, which reads the three-cell ``ufleak_hot`` library while six cells are built. CI builds that set alone at ss_100C_1v60 (``make lib SETS=ufleak_hot``), which merges only the named set and so leaves ``ufleak__ss_100C_1v60`` untouched.
 
 Review of the leakage flow
 --------------------------

@@ -1,8 +1,11 @@
+import math
 import re
+from pathlib import Path
 
 import pytest
+from conftest import CASES
 
-from ufleak import capacitance, cells, corners, leakage, spice
+from ufleak import capacitance, cells, corners, leakage, liberty, spice
 from ufleak.cells import Cell, CellError
 from ufleak.corners import Corner
 
@@ -55,11 +58,28 @@ def test_high_impedance_states_are_passed_over():
 
 
 def test_pin_that_never_switches_the_output_is_refused():
-    cell = fake_cell("A", ("A", "TE"), three_state="!TE")
-    with pytest.raises(CellError, match="TE"):
-        capacitance.side_state(cell, "TE")
+    cell = fake_cell("A", ("A", "B"))
+    with pytest.raises(CellError, match="no side state lets B switch"):
+        capacitance.side_state(cell, "B")
     with pytest.raises(CellError, match="not an input"):
         capacitance.side_state(cell, "Q")
+
+
+def test_enable_pin_takes_the_first_state_in_either_input_order():
+    for order in (("A", "TE"), ("TE", "A")):
+        cell = fake_cell("A", order, three_state="!TE")
+        assert capacitance.enable_pins(cell) == ["TE"]
+        assert capacitance.side_state(cell, "TE") == (("A", 0),)
+        assert capacitance.driving_level(cell, "TE", (("A", 0),)) == 1
+    active_low = fake_cell("A", ("A", "TE"), three_state="TE")
+    assert capacitance.driving_level(active_low, "TE", (("A", 0),)) == 0
+    assert capacitance.enable_pins(fake_cell()) == []
+
+
+def test_enable_pin_that_never_releases_the_output_is_refused():
+    cell = fake_cell("A", ("A", "B", "TE"), three_state="TE&B")
+    with pytest.raises(CellError, match="TE does not move Y between driven and high impedance"):
+        capacitance.side_state(cell, "TE")
 
 
 # DECKS
@@ -73,6 +93,58 @@ def test_transient_deck_conventions():
     assert "vvgnd rail_vgnd 0 dc 0" in text and "vvpwr rail_vpwr 0 dc 1.8" in text
     assert "write" not in text and "filetype" not in text
     assert "meas tran q_a_rise integ i(vin_a)" in text
+
+
+EBUF = "ufl_ebuf_1"
+
+
+def ebuf(function="A"):
+    cell = cells.load([EBUF])[0]
+    return Cell(name=cell.name, inputs=cell.inputs, outputs=cell.outputs, function=function, area=cell.area,
+                netlist=cell.netlist, ports=cell.ports, devices=cell.devices, three_state=cell.three_state)
+
+
+def test_deck_of_a_cell_without_three_state_output_is_unchanged(monkeypatch):
+    monkeypatch.setattr(spice, "model_library", lambda pdk=None: Path("sky130.lib.spice"))
+    cell = cells.load([KIT_NAND3])[0]
+    kept = (CASES / "capacitance_nand3_1_tt_025C_1v80.sp").read_text()
+    assert capacitance.deck(cell, TT) == kept
+
+
+def test_enable_pin_settles_driven_before_its_edges():
+    cell = ebuf()
+    phases, windows, stop = capacitance.timeline(cell)
+    window = capacitance.RAMP + capacitance.SETTLE
+    assert [levels for _, levels in phases] == [
+        {"A": 0, "TE": 1}, {"A": 1, "TE": 1}, {"A": 0, "TE": 1},
+        {"A": 0, "TE": 1}, {"A": 0, "TE": 0}, {"A": 0, "TE": 1}, {"A": 0, "TE": 0}]
+    assert windows["TE"]["rise"] == pytest.approx((5 * window, 6 * window), rel=1e-9, abs=0)
+    assert windows["TE"]["fall"] == pytest.approx((6 * window, 7 * window), rel=1e-9, abs=0)
+    active_low = fake_cell("A", ("A", "TE"), three_state="TE")
+    phases, windows, _ = capacitance.timeline(active_low)
+    assert [levels["TE"] for _, levels in phases[3:]] == [0, 1, 0]
+
+
+def test_output_phases_cover_every_high_impedance_state():
+    phases, windows, stop = capacitance.output_timeline(ebuf())
+    assert list(windows) == ["!A&!TE", "A&!TE"]
+    assert [levels for _, levels in phases] == [
+        {"A": a, "TE": 0, "Z": z} for a in (0, 1) for z in (0, 1, 0)]
+    assert windows["A&!TE"]["fall"][1] <= stop
+    assert capacitance.output_timeline(fake_cell()) == ([], {}, capacitance.RAMP)
+
+
+def test_three_state_deck_drives_a_copy_of_the_cell():
+    text = capacitance.deck(ebuf(), TT)
+    lines = text.splitlines()
+    assert "xoutput output_a output_te rail_vgnd rail_vnb rail_vpb rail_vpwr output_z ufl_ebuf_1" in lines
+    assert "voutput_te output_te 0 pwl(0 0)" in lines
+    assert [line for line in lines if line.startswith("cload")] == ["cload pin_z 0 5e-15"]
+    assert not any(line.startswith("meas tran t_te_") for line in lines)
+    assert "meas tran low_te_fall min v(pin_z) from=1.3e-08 to=1.51666667e-08" in lines
+    assert "meas tran q_z_1_rise integ i(voutput_z) from=8.66666667e-09 to=1.08333333e-08" in lines
+    assert "meas tran side_z_1_a find v(output_a) at=8.66666667e-09" in lines
+    assert "" not in lines and all(line == line.rstrip() for line in lines)
 
 
 def test_windows_follow_the_ramp_and_settle_time():
@@ -107,12 +179,14 @@ def inverter():
 
 def test_capacitance_templates_hold_title_and_end():
     titles = {"capacitance.sp": "* ufleak capacitance $cell $corner",
-              "capacitance_ac.sp": "* ufleak pin capacitance ac $cell $corner"}
+              "capacitance_ac.sp": "* ufleak pin capacitance ac $cell $corner",
+              "capacitance_ac_output.sp": "* ufleak output capacitance ac $cell $corner"}
     for name, title in titles.items():
         lines = (leakage.DECKS / name).read_text().splitlines()
         assert lines[0] == title and lines[-1] == ".end"
         assert lines.count(".end") == 1 and lines.count(".endc") == 1
-    for piece in ("capacitance_pin.sp", "capacitance_ac_bias.sp"):
+    for piece in ("capacitance_pin.sp", "capacitance_ac_bias.sp", "capacitance_enable.sp",
+                  "capacitance_output.sp"):
         lines = (leakage.DECKS / piece).read_text().splitlines()
         assert not lines[0].startswith("*") and ".end" not in lines and ".endc" not in lines
 
@@ -132,7 +206,10 @@ def test_side_lines_follow_the_pin_count():
 
 @pytest.mark.parametrize("piece, build", [
     ("capacitance_pin.sp", lambda cell: capacitance.deck(cell, TT)),
-    ("capacitance_ac_bias.sp", lambda cell: capacitance.ac_deck(cell, TT, "A"))])
+    ("capacitance_ac_bias.sp", lambda cell: capacitance.ac_deck(cell, TT, "A")),
+    ("capacitance_enable.sp", lambda cell: capacitance.deck(ebuf(), TT)),
+    ("capacitance_output.sp", lambda cell: capacitance.deck(ebuf(), TT)),
+    ("capacitance_ac_output.sp", lambda cell: capacitance.ac_deck(ebuf(), TT, "Z", (("A", 0), ("TE", 0))))])
 def test_capacitance_deck_names_a_broken_template(piece, build, tmp_path, monkeypatch):
     for source in leakage.DECKS.glob("capacitance*.sp"):
         (tmp_path / source.name).write_text(source.read_text())
@@ -145,12 +222,16 @@ def test_capacitance_deck_names_a_broken_template(piece, build, tmp_path, monkey
 
 # TRANSIENT PARSER
 
-def transient_log(cell, corner, charges=None, crossings=None, temp=None):
-    """Measurement lines as ngspice prints them, at 2 fF on every edge unless given."""
+def transient_log(cell, corner, charges=None, crossings=None, temp=None, outputs=None, held=None):
+    """Measurement lines as ngspice prints them, at 2 fF on every edge unless given.
+
+    An enable pin's output stays at held (0 V unless given) through both edges, and outputs
+    gives the output's capacitance per (high-impedance state, edge), 1 fF unless given."""
     _, windows, _ = capacitance.timeline(cell)
     lines = [f"echo_temp           =  {corner.temp if temp is None else temp:e}",
              f"vpwr                =  {corner.vdd:e}", f"vpb                 =  {corner.vdd:e}",
              "vgnd                =  0.000000e+00", "vnb                 =  0.000000e+00"]
+    enables = capacitance.enable_pins(cell)
     for pin in cell.inputs:
         name = pin.lower()
         for other, level in capacitance.side_state(cell, pin):
@@ -158,9 +239,23 @@ def transient_log(cell, corner, charges=None, crossings=None, temp=None):
         for edge in capacitance.EDGES:
             begin, end = windows[pin][edge]
             charge = (charges or {}).get((pin, edge), 2e-15 * corner.vdd * (-1 if edge == "rise" else 1))
-            crossing = (crossings or {}).get((pin, edge), begin + 50e-12)
-            lines += [f"q_{name}_{edge}            =  {charge:e} from=  {begin:e} to=  {end:e}",
-                      f"t_{name}_{edge}            =  {crossing:e}"]
+            lines.append(f"q_{name}_{edge}            =  {charge:e} from=  {begin:e} to=  {end:e}")
+            if pin in enables:
+                for bound in ("high", "low"):
+                    level = (held or {}).get((bound, edge), 0.0)
+                    lines.append(f"{bound}_{name}_{edge}        =  {level:e} at=  {begin:e}")
+            else:
+                crossing = (crossings or {}).get((pin, edge), begin + 50e-12)
+                lines.append(f"t_{name}_{edge}            =  {crossing:e}")
+    if cell.three_state:
+        output = cell.outputs[0].lower()
+        for index, state in enumerate(capacitance.high_z_states(cell)):
+            for other, level in state.values:
+                lines.append(f"side_{output}_{index}_{other.lower()}       =  {corner.vdd * level:e}")
+            for edge in capacitance.EDGES:
+                value = (outputs or {}).get((state.when, edge), 1e-15)
+                charge = value * corner.vdd * (-1 if edge == "rise" else 1)
+                lines.append(f"q_{output}_{index}_{edge}          =  {charge:e} from=  0 to=  1")
     return "\n".join(lines) + "\n"
 
 
@@ -222,10 +317,95 @@ def test_charge_sign_must_match_the_edge():
         parse(cell, transient_log(cell, TT, charges={("B", "fall"): -3.6e-15}))
 
 
+# THREE-STATE PARSER
+
+def test_three_state_result_holds_the_output_beside_the_inputs():
+    cell = ebuf()
+    result = parse(cell, transient_log(cell, TT))
+    assert set(result) == {"A", "TE", "Z"}
+    assert result["Z"] == {"rise": pytest.approx(1e-15, rel=1e-6, abs=0),
+                           "fall": pytest.approx(1e-15, rel=1e-6, abs=0)}
+    liberty._check_capacitance(cell, result)
+
+
+@pytest.mark.parametrize("bound, edge, sign", [("low", "rise", -1), ("high", "rise", 1),
+                                               ("low", "fall", -1), ("high", "fall", 1)])
+def test_enable_pin_output_must_hold_within_its_bound(bound, edge, sign):
+    cell = ebuf()
+    limit = capacitance.HOLD * TT.vdd
+    assert parse(cell, transient_log(cell, TT, held={(bound, edge): sign * limit * (1 - 1e-6)}))
+    with pytest.raises(spice.SimulationError, match=f"pin TE {edge}: output reached"):
+        parse(cell, transient_log(cell, TT, held={(bound, edge): sign * limit * (1 + 1e-6)}))
+
+
+def test_enable_pin_holds_the_level_its_data_drives():
+    cell = ebuf("!A")
+    high = {(bound, edge): TT.vdd for bound in ("high", "low") for edge in capacitance.EDGES}
+    assert parse(cell, transient_log(cell, TT, held=high))
+    with pytest.raises(spice.SimulationError, match="pin TE rise: output reached 0 V.* the 1.8 V its data drives"):
+        parse(cell, transient_log(cell, TT))
+
+
+def test_enable_pin_hold_missing_garbled_or_nan_is_refused():
+    cell = ebuf()
+    log = transient_log(cell, TT)
+    missing = "".join(line + "\n" for line in log.splitlines() if not line.startswith("high_te_fall"))
+    with pytest.raises(spice.SimulationError, match="pin TE fall: high_te_fall missing"):
+        parse(cell, missing)
+    with pytest.raises(spice.SimulationError, match="does not parse"):
+        parse(cell, log.replace("low_te_rise        =  ", "low_te_rise        =  x"))
+    with pytest.raises(spice.SimulationError, match="not finite"):
+        parse(cell, transient_log(cell, TT, held={("low", "rise"): math.nan}))
+    crossing = log.replace("high_te_rise", "t_te_rise").replace("low_te_rise", "t_te_fall")
+    with pytest.raises(spice.SimulationError, match="pin TE rise: high_te_rise missing"):
+        parse(cell, crossing)
+
+
+def test_output_takes_the_greater_over_states_in_either_order():
+    cell = ebuf()
+    for low, high in ((1.2e-15, 1.5e-15), (1.5e-15, 1.2e-15)):
+        outputs = {("!A&!TE", "rise"): low, ("A&!TE", "rise"): high,
+                   ("!A&!TE", "fall"): high, ("A&!TE", "fall"): low}
+        log = transient_log(cell, TT, outputs=outputs)
+        assert parse(cell, log)["Z"] == {"rise": pytest.approx(max(low, high), rel=1e-6, abs=0),
+                                         "fall": pytest.approx(max(low, high), rel=1e-6, abs=0)}
+        job = capacitance.output_job(cell, TT, "unused")
+        levels = job.parser(log, job.label)
+        assert levels["!A&!TE"]["rise"] == pytest.approx(low, rel=1e-6, abs=0)
+        assert levels["A&!TE"]["rise"] == pytest.approx(high, rel=1e-6, abs=0)
+    for first, second in ((1e-15, 2e-15), (2e-15, 1e-15)):
+        levels = {"!A&!TE": {"rise": first, "fall": second}, "A&!TE": {"rise": second, "fall": first}}
+        assert capacitance.greatest(levels, "here") == {"rise": 2e-15, "fall": 2e-15}
+
+
+def test_greatest_refuses_a_missing_or_nan_value():
+    with pytest.raises(spice.SimulationError, match="here fall"):
+        capacitance.greatest({"!A&!TE": {"rise": 1e-15, "fall": 1e-15}, "A&!TE": {"rise": 1e-15}}, "here")
+    with pytest.raises(spice.SimulationError, match="here rise"):
+        capacitance.greatest({"!A&!TE": {"rise": math.nan, "fall": 1e-15}}, "here")
+    with pytest.raises(spice.SimulationError, match="no high-impedance state"):
+        capacitance.greatest({}, "here")
+
+
+def test_missing_or_wrong_output_measurement_is_refused():
+    cell = ebuf()
+    log = transient_log(cell, TT)
+    missing = "".join(line + "\n" for line in log.splitlines() if not line.startswith("q_z_1_fall"))
+    for job in (capacitance.job(cell, TT, "unused"), capacitance.output_job(cell, TT, "unused")):
+        with pytest.raises(spice.SimulationError, match="pin Z at A&!TE fall: q_z_1_fall missing"):
+            job.parser(missing, job.label)
+    with pytest.raises(spice.SimulationError, match="pin Z at !A&!TE: echoed side_z_0_te"):
+        parse(cell, log.replace(f"side_z_0_te       =  {0:e}", f"side_z_0_te       =  {TT.vdd:e}"))
+    with pytest.raises(spice.SimulationError, match="pin Z at A&!TE rise.*wrong sign"):
+        parse(cell, transient_log(cell, TT, outputs={("A&!TE", "rise"): -1e-15}))
+    with pytest.raises(CellError, match="no three-state output"):
+        capacitance.output_job(fake_cell(), TT, "unused")
+
+
 # AC PARSER
 
-def ac_log(cell, corner, pin, curve, temp=None, skip=None):
-    side = dict(capacitance.side_state(cell, pin))
+def ac_log(cell, corner, pin, curve, temp=None, skip=None, side=None):
+    side = dict(capacitance.side_state(cell, pin) if side is None else side)
     lines = []
     for index, bias in enumerate(capacitance.biases(corner.vdd)):
         if index == skip:
@@ -239,8 +419,8 @@ def ac_log(cell, corner, pin, curve, temp=None, skip=None):
     return "\n".join(lines) + "\n"
 
 
-def ac_parse(cell, log, pin="A"):
-    job = capacitance.ac_job(cell, TT, pin, "unused")
+def ac_parse(cell, log, pin="A", side=None):
+    job = capacitance.ac_job(cell, TT, pin, "unused", side)
     return job.parser(log, job.label)
 
 
@@ -264,18 +444,43 @@ def test_ac_missing_bias_or_bad_value_is_refused():
         ac_parse(cell, ac_log(cell, TT, "A", lambda bias: 2e-15, temp=24.0))
 
 
+def test_output_ac_deck_drives_the_output_in_a_high_impedance_state():
+    cell = ebuf()
+    side = (("A", 1), ("TE", 0))
+    lines = capacitance.ac_deck(cell, TT, "Z", side).splitlines()
+    assert lines[0] == "* ufleak output capacitance ac ufl_ebuf_1 tt_025C_1v80"
+    assert "vin_z pin_z 0 dc 0 ac 1" in lines and "vin_a pin_a 0 dc 1.8" in lines and "vin_te pin_te 0 dc 0" in lines
+    assert not any(line.startswith("cload") for line in lines)
+    flat = ac_parse(cell, ac_log(cell, TT, "Z", lambda bias: 1.5e-15, side=side), "Z", side)
+    assert flat["ac_mean"] == pytest.approx(1.5e-15, rel=1e-6, abs=0)
+    with pytest.raises(spice.SimulationError, match="echoed v\\(pin_a\\)"):
+        ac_parse(cell, ac_log(cell, TT, "Z", lambda bias: 1.5e-15, side=(("A", 0), ("TE", 0))), "Z", side)
+
+
+def test_output_ac_outside_a_high_impedance_state_is_refused():
+    cell = ebuf()
+    with pytest.raises(CellError, match="high-impedance state"):
+        capacitance.ac_job(cell, TT, "Z", "unused", (("A", 1), ("TE", 1)))
+    with pytest.raises(CellError, match="high-impedance state"):
+        capacitance.ac_job(cell, TT, "Z", "unused", (("TE", 0),))
+    with pytest.raises(CellError, match="not a three-state output"):
+        capacitance.ac_job(fake_cell(), TT, "Y", "unused", (("A", 0), ("B", 0)))
+    with pytest.raises(CellError, match="own side state"):
+        capacitance.ac_job(cell, TT, "A", "unused", (("TE", 1),))
+
+
 # KIT NAND3 IN NGSPICE
 
 @pytest.fixture(scope="module")
 def nand3():
     cell = cells.load([KIT_NAND3])[0]
     corner = corners.parse("tt_025C_1v80")
-    return cell, corner, spice.execute(capacitance.job(cell, corner, f"capacitance/{corner.name}/{cell.name}"))
+    return cell, corner, spice.execute(capacitance.job(cell, corner, f"test/capacitance/{corner.name}/{cell.name}"))
 
 
 def test_transient_agrees_with_ac_mean(nand3):
     cell, corner, result = nand3
-    ac = spice.execute(capacitance.ac_job(cell, corner, "A", f"capacitance_ac/{corner.name}/{cell.name}/A"))
+    ac = spice.execute(capacitance.ac_job(cell, corner, "A", f"test/capacitance_ac/{corner.name}/{cell.name}/A"))
     mean = ac["ac_mean"]
     for edge in capacitance.EDGES:
         print(f"pin A {edge}: transient {result['A'][edge] * 1e15:.4f} fF, "
@@ -290,3 +495,22 @@ def test_kit_nand3_pins_lie_in_a_sane_range(nand3):
         for edge, value in edges.items():
             print(f"pin {pin} {edge}: {value * 1e15:.4f} fF")
             assert 0.5e-15 < value < 20e-15
+
+
+# THREE-STATE OUTPUT IN NGSPICE
+
+def test_output_transient_agrees_with_ac_mean_in_each_state():
+    cell = cells.load([EBUF])[0]
+    corner = corners.parse("tt_025C_1v80")
+    states = capacitance.high_z_states(cell)
+    assert [state.when for state in states] == ["!A&!TE", "A&!TE"]
+    jobs = [capacitance.output_job(cell, corner, f"test/capacitance/{corner.name}/{cell.name}")]
+    jobs += [capacitance.ac_job(cell, corner, "Z", f"test/capacitance_ac/{corner.name}/{cell.name}/Z/{index}",
+                                state.values) for index, state in enumerate(states)]
+    levels, *means = spice.run_jobs(jobs, quiet=True)
+    for state, ac in zip(states, means):
+        for edge in capacitance.EDGES:
+            value = levels[state.when][edge]
+            print(f"Z at {state.when} {edge}: transient {value * 1e15:.4f} fF, "
+                  f"ac mean {ac['ac_mean'] * 1e15:.4f} fF, {100 * (value / ac['ac_mean'] - 1):+.2f}%")
+            assert abs(value / ac["ac_mean"] - 1) < 0.10

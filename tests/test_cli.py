@@ -88,3 +88,14 @@ def test_cells_module_has_one_import_name():
     for path in (ROOT / "ufleak").glob("*.py"):
         names.update(re.findall(r"^from \. import cells as (\w+)", path.read_text(), flags=re.M))
     assert names == {"cellmod"}
+
+
+def test_sets_give_their_cells_and_an_unknown_set_is_refused():
+    command = [sys.executable, "-m", "ufleak", "cells", "--sets", "ufleak_hot"]
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    given = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert given.returncode == 0, given.stderr
+    named = re.findall(r"^cells: (\S+):", given.stdout, flags=re.M)
+    assert named == flow.library_sets(cells.load())["ufleak_hot"][0]
+    unknown = subprocess.run(command[:-1] + ["nokit_set"], cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert unknown.returncode == 1 and "no set nokit_set" in unknown.stderr

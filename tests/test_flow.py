@@ -77,7 +77,7 @@ def test_library_sets_of_the_project():
     built = cells.load()
     sets = flow.library_sets(built)
     assert sets["ufleak"] == ([cell.name for cell in built], None)
-    assert sets["ufleak_hot"] == (["sky130_fd_sc_hd__nand3_1", "ufl_nand3_svt_1", "sky130_fd_sc_hd__inv_8"],
+    assert sets["ufleak_hot"] == (["sky130_fd_sc_hd__nand3_1", "ufl_nand3_svt_1", "ufl_ebuf_1"],
                                   ["ss_100C_1v60"])
 
 

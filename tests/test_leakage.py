@@ -247,5 +247,5 @@ def test_leakage_deck_names_a_broken_template(nand3, tmp_path, monkeypatch):
     state = tmp_path / "leakage_state.sp"
     state.write_text(state.read_text().replace("op\n", "op $mode\n"))
     monkeypatch.setattr(leakage, "DECKS", tmp_path)
-    with pytest.raises(leakage.DeckError, match=re.escape(f"{state}, line 2: no value for $mode")):
+    with pytest.raises(leakage.DeckError, match=re.escape(f"{state}, line 3: no value for $mode")):
         leakage.deck(nand3, "tt", [(1.8, 25.0, 1.0)])

@@ -233,7 +233,8 @@ def test_templates_follow_the_kit_variables():
     (lambda arc: arc["fall_power"][0].append(1e-15), "does not match its 3 by 2 grid"),
     (lambda arc: arc["rise_transition"][1].__setitem__(0, 0.0), "slew of zero or less"),
     (lambda arc: arc["cell_fall"][0].__setitem__(1, float("nan")), "not finite"),
-    (lambda arc: arc.__setitem__("pin", "B"), "not once from each"),
+    (lambda arc: arc.__setitem__("pin", "B"), "not from each"),
+    (lambda arc: arc.__setitem__("kind", "three_state_sometimes"), "unknown timing_type"),
 ])
 def test_bad_timing_tables_are_refused(change, message):
     timing = inv_timing()

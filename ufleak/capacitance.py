@@ -14,18 +14,34 @@ MAX_STEP = RAMP / 50
 AC_FREQUENCY = 1e6
 AC_POINTS = 41                  # bias points from 0 to VDD
 TOLERANCE = 2e-6
+# An enable edge couples charge onto the high-impedance output: 47 mV at tt and 49 mV at ss on
+# the 5 fF load, which leakage takes nanoseconds to restore. 10% of VDD, the margin at which an
+# output counts as settled at its rail, still shows that the output never switched.
+HOLD = 0.10                     # output movement allowed while an enable pin ramps, times VDD
 EDGES = ("rise", "fall")
 
 
 # SIDE STATES
 
-def side_state(cell, pin):
-    """Levels of the other inputs at which the pin controls the output.
+def enable_pins(cell):
+    """Inputs named in the three_state expression."""
+    named = set(re.findall(r"[A-Za-z_]\w*", cell.three_state or ""))
+    return [pin for pin in cell.inputs if pin in named]
 
-    The first state in cells.states order wins where flipping the pin flips
-    the function and neither vector is high impedance."""
+
+def side_state(cell, pin):
+    """Levels of the other inputs at which the pin is measured.
+
+    For a pin that sets the function, the first state in cells.states order
+    wins where flipping the pin flips the function and neither vector is high
+    impedance. An enable pin takes the other inputs of the first state."""
     if pin not in cell.inputs:
         raise cellmod.CellError(f"{cell.name}: {pin} is not an input")
+    if pin in enable_pins(cell):
+        first = cellmod.states(cell)[0]
+        side = tuple((other, level) for other, level in first.values if other != pin)
+        driving_level(cell, pin, side)
+        return side
     for state in cellmod.states(cell):
         side = tuple((other, level) for other, level in state.values if other != pin)
         vectors = [dict(side, **{pin: level}) for level in (0, 1)]
@@ -34,6 +50,21 @@ def side_state(cell, pin):
         if cellmod.evaluate(cell.function, vectors[0]) != cellmod.evaluate(cell.function, vectors[1]):
             return side
     raise cellmod.CellError(f"{cell.name}: no side state lets {pin} switch {cell.function}")
+
+
+def driving_level(cell, pin, side):
+    """Level of an enable pin at which the output is driven, the side inputs held as given."""
+    driven = [level for level in (0, 1)
+              if not cellmod.evaluate(cell.three_state, dict(side, **{pin: level}))]
+    if len(driven) != 1:
+        raise cellmod.CellError(f"{cell.name}: {pin} does not move {cell.outputs[0]} between driven "
+                                f"and high impedance with {dict(side)}")
+    return driven[0]
+
+
+def high_z_states(cell):
+    """States in which the output is measured from a source of its own."""
+    return [state for state in cellmod.states(cell) if state.high_z]
 
 
 # DECK PIECES
@@ -67,13 +98,38 @@ def timeline(cell):
     window = RAMP + SETTLE
     phases = []
     windows = {}
+    enables = enable_pins(cell)
     for pin in cell.inputs:
         side = dict(side_state(cell, pin))
-        start = len(phases) * window
-        for level in (0, 1, 0):
+        levels = (0, 1, 0)
+
+        # An enable pin that drives the output when high settles high and falls first, because a
+        # high-impedance output keeps the level that was on it before, and that must be the data's.
+        if pin in enables and driving_level(cell, pin, side) == 1:
+            levels = (1, 0, 1, 0)
+        start = (len(phases) + len(levels) - 3) * window
+        for level in levels:
             phases.append((len(phases) * window, dict(side, **{pin: level})))
         windows[pin] = {"rise": (start + window, start + 2 * window),
                         "fall": (start + 2 * window, start + 3 * window)}
+    return phases, windows, len(phases) * window + RAMP
+
+
+def output_timeline(cell):
+    """Phases and windows of the three-state output, driven by a source of its own.
+
+    Each high-impedance state has three phases, as an input pin has: the
+    output settles low, rises and falls."""
+    window = RAMP + SETTLE
+    output = cell.outputs[0]
+    phases = []
+    windows = {}
+    for state in high_z_states(cell):
+        start = len(phases) * window
+        for level in (0, 1, 0):
+            phases.append((len(phases) * window, dict(state.values, **{output: level})))
+        windows[state.when] = {"rise": (start + window, start + 2 * window),
+                               "fall": (start + 2 * window, start + 3 * window)}
     return phases, windows, len(phases) * window + RAMP
 
 
@@ -85,22 +141,57 @@ def _waveform(pin, phases, vdd):
     return " ".join(f"{_number(time)} {_number(vdd * level)}" for time, level in points)
 
 
+def _edges(windows):
+    return {f"{edge}_{end}": _number(time) for edge in EDGES
+            for end, time in zip(("from", "to"), windows[edge])}
+
+
+def _output_copy(cell, corner):
+    """A second instance whose output is driven by a source, with sources for its inputs.
+
+    The copy leaves the loaded output of xdut free for the input pins' phases."""
+    phases, windows, stop = output_timeline(cell)
+    connections = [node("rail", port) if port in cellmod.RAILS else node("output", port)
+                   for port in cell.ports]
+    lines = [f"xoutput {' '.join(connections)} {cell.name}"]
+    lines += [f"voutput_{pin.lower()} {node('output', pin)} 0 pwl({_waveform(pin, phases, corner.vdd)})"
+              for pin in cell.inputs + cell.outputs]
+    output = cell.outputs[0]
+    blocks = []
+    for index, state in enumerate(high_z_states(cell)):
+        start = windows[state.when]["rise"][0]
+        sides = [f"meas tran side_{output.lower()}_{index}_{pin.lower()} find v({node('output', pin)}) "
+                 f"at={_number(start)}" for pin in cell.inputs]
+        blocks.append(fill("capacitance_output.sp", sides="\n".join(sides), pin=output.lower(),
+                           state=index, **_edges(windows[state.when])).rstrip("\n"))
+    return lines, blocks, stop
+
+
 def deck(cell, corner):
     phases, windows, stop = timeline(cell)
     sources = [f"vin_{pin.lower()} {node('pin', pin)} 0 pwl({_waveform(pin, phases, corner.vdd)})"
                for pin in cell.inputs]
+    blocks = []
+    if cell.three_state:
+        copy, blocks, output_stop = _output_copy(cell, corner)
+        sources += copy
+        stop = max(stop, output_stop)
     values = _testbench(cell, corner, sources)
+    enables = enable_pins(cell)
     pins = []
     for pin in cell.inputs:
         name = pin.lower()
         start = windows[pin]["rise"][0]
         sides = [f"meas tran side_{name}_{side.lower()} find v({node('pin', side)}) at={_number(start)}"
                  for side in cell.inputs if side != pin]
-        edges = {f"{edge}_{end}": _number(time) for edge in EDGES
-                 for end, time in zip(("from", "to"), windows[pin][edge])}
-        pins.append(fill("capacitance_pin.sp", sides="\n".join(sides), pin=name, output=values["output"],
-                         half=_number(corner.vdd / 2), **edges).rstrip("\n"))
-    return fill("capacitance.sp", step=_number(MAX_STEP), stop=_number(stop), pins="\n".join(pins), **values)
+        if pin in enables:
+            pins.append(fill("capacitance_enable.sp", sides="\n".join(sides), pin=name,
+                             output=values["output"], **_edges(windows[pin])).rstrip("\n"))
+        else:
+            pins.append(fill("capacitance_pin.sp", sides="\n".join(sides), pin=name, output=values["output"],
+                             half=_number(corner.vdd / 2), **_edges(windows[pin])).rstrip("\n"))
+    return fill("capacitance.sp", step=_number(MAX_STEP), stop=_number(stop), pins="\n".join(pins + blocks),
+                **values)
 
 
 # PARSERS
@@ -135,14 +226,50 @@ def _check(values, expected, where):
             raise spice.SimulationError(f"{where}: echoed {name} = {got:g}, intended {want:g}")
 
 
-def parse(log, label, corner, sides, windows):
-    """Rise and fall capacitance per pin from the transient's measurements.
+def _charge(values, where, key, edge, vdd):
+    if key not in values:
+        raise spice.SimulationError(f"{where}: {key} missing from the output")
+    drawn = -values[key]
+    if (drawn <= 0) if edge == "rise" else (drawn >= 0):
+        raise spice.SimulationError(f"{where}: charge drawn from the pin's source is "
+                                    f"{drawn:g} C, the wrong sign for a {edge}")
+    return abs(drawn) / vdd
 
-    The integral of i(vin) is the charge into the source's plus terminal, so
-    a rising ramp that charges the pin reads negative."""
+
+def _hold(values, where, name, edge, held, vdd):
+    """An enable pin's edge leaves the output within HOLD of VDD of the level its data drives."""
+    for bound in ("high", "low"):
+        key = f"{bound}_{name}_{edge}"
+        if key not in values:
+            raise spice.SimulationError(f"{where}: {key} missing from the output")
+        if not abs(values[key] - held) <= HOLD * vdd:
+            raise spice.SimulationError(f"{where}: output reached {values[key]:g} V, more than "
+                                        f"{HOLD:.0%} of VDD from the {held:g} V its data drives")
+
+
+def _crossing(values, where, name, edge, window):
+    key = f"t_{name}_{edge}"
+    if key not in values:
+        raise spice.SimulationError(f"{where}: {key} missing from the output")
+    begin, end = window
+    crossing = values[key]
+    if not begin <= crossing <= end:
+        raise spice.SimulationError(f"{where}: output crossed 50% at {crossing:g} s, "
+                                    f"outside the window {begin:g} to {end:g} s")
+
+
+def _echoes(log, label, corner):
     values = _values(log, label)
     expected = {rail.lower(): level for rail, level in _rail_levels(corner).items()}
     _check(values, dict(expected, echo_temp=corner.temp), label)
+    return values
+
+
+def _inputs(values, label, corner, sides, windows, holds):
+    """Rise and fall capacitance per input pin.
+
+    The integral of i(vin) is the charge into the source's plus terminal, so
+    a rising ramp that charges the pin reads negative."""
     results = {}
     for pin, side in sides.items():
         name = pin.lower()
@@ -151,27 +278,77 @@ def parse(log, label, corner, sides, windows):
         results[pin] = {}
         for edge in EDGES:
             where = f"{label}, pin {pin} {edge}"
-            for key in (f"q_{name}_{edge}", f"t_{name}_{edge}"):
-                if key not in values:
-                    raise spice.SimulationError(f"{where}: {key} missing from the output")
-            begin, end = windows[pin][edge]
-            crossing = values[f"t_{name}_{edge}"]
-            if not begin <= crossing <= end:
-                raise spice.SimulationError(f"{where}: output crossed 50% at {crossing:g} s, "
-                                            f"outside the window {begin:g} to {end:g} s")
-            drawn = -values[f"q_{name}_{edge}"]
-            if (drawn <= 0) if edge == "rise" else (drawn >= 0):
-                raise spice.SimulationError(f"{where}: charge drawn from the pin's source is "
-                                            f"{drawn:g} C, the wrong sign for a {edge}")
-            results[pin][edge] = abs(drawn) / corner.vdd
+            if pin in holds:
+                _hold(values, where, name, edge, holds[pin], corner.vdd)
+            else:
+                _crossing(values, where, name, edge, windows[pin][edge])
+            results[pin][edge] = _charge(values, where, f"q_{name}_{edge}", edge, corner.vdd)
     return results
+
+
+def _output_levels(values, label, corner, output):
+    """Rise and fall capacitance of the three-state output in each high-impedance state."""
+    pin, states = output
+    name = pin.lower()
+    levels = {}
+    for index, state in enumerate(states):
+        where = f"{label}, pin {pin} at {state.when}"
+        _check(values, {f"side_{name}_{index}_{other.lower()}": corner.vdd * level
+                        for other, level in state.values}, where)
+        levels[state.when] = {edge: _charge(values, f"{where} {edge}", f"q_{name}_{index}_{edge}",
+                                            edge, corner.vdd) for edge in EDGES}
+    return levels
+
+
+def greatest(levels, where):
+    """The greater capacitance over the high-impedance states, per edge."""
+    if not levels:
+        raise spice.SimulationError(f"{where}: no high-impedance state measured")
+    result = {}
+    for edge in EDGES:
+        found = [edges.get(edge) for edges in levels.values()]
+        if any(value is None or not math.isfinite(value) for value in found):
+            raise spice.SimulationError(f"{where} {edge}: a high-impedance state has no finite value")
+        result[edge] = max(found)
+    return result
+
+
+def parse(log, label, corner, sides, windows, holds=None, output=None):
+    """Rise and fall capacitance per pin, the three-state output's the greater over its states."""
+    values = _echoes(log, label, corner)
+    results = _inputs(values, label, corner, sides, windows, holds or {})
+    if output is not None:
+        results[output[0]] = greatest(_output_levels(values, label, corner, output),
+                                      f"{label}, pin {output[0]}")
+    return results
+
+
+def output_parse(log, label, corner, output):
+    """The three-state output's rise and fall capacitance in each high-impedance state.
+
+    The input pins' measurements of the same log are left to parse."""
+    return _output_levels(_echoes(log, label, corner), label, corner, output)
 
 
 def job(cell, corner, name):
     sides = {pin: side_state(cell, pin) for pin in cell.inputs}
     _, windows, _ = timeline(cell)
+    holds = {}
+    for pin in enable_pins(cell):
+        driven = dict(sides[pin], **{pin: driving_level(cell, pin, sides[pin])})
+        holds[pin] = corner.vdd * cellmod.evaluate(cell.function, driven)
+    output = (cell.outputs[0], high_z_states(cell)) if cell.three_state else None
     label = f"{cell.name} capacitance {corner.name}"
-    parser = functools.partial(parse, corner=corner, sides=sides, windows=windows)
+    parser = functools.partial(parse, corner=corner, sides=sides, windows=windows, holds=holds, output=output)
+    return spice.Job(name, deck(cell, corner), corner.process, parser, label)
+
+
+def output_job(cell, corner, name):
+    """The deck of job, read for the three-state output in each high-impedance state."""
+    if not cell.three_state:
+        raise cellmod.CellError(f"{cell.name}: no three-state output")
+    label = f"{cell.name} capacitance {corner.name}"
+    parser = functools.partial(output_parse, corner=corner, output=(cell.outputs[0], high_z_states(cell)))
     return spice.Job(name, deck(cell, corner), corner.process, parser, label)
 
 
@@ -183,10 +360,26 @@ def biases(vdd):
     return [round(vdd * index / (AC_POINTS - 1), 9) for index in range(AC_POINTS)]
 
 
-def ac_deck(cell, corner, pin):
-    side = dict(side_state(cell, pin))
+def _output_side(cell, pin, side):
+    """Input levels of a high-impedance state at which the output pin is driven by its own source."""
+    if not cell.three_state or pin not in cell.outputs:
+        raise cellmod.CellError(f"{cell.name}: {pin} is not a three-state output")
+    levels = dict(side or ())
+    if sorted(levels) != sorted(cell.inputs) or not cellmod.evaluate(cell.three_state, levels):
+        raise cellmod.CellError(f"{cell.name}: {pin} takes a source of its own only in a "
+                                f"high-impedance state, not at {levels}")
+    return tuple((other, levels[other]) for other in cell.inputs)
+
+
+def ac_deck(cell, corner, pin, side=None):
+    """The AC sweep of an input at its side state, or of the three-state output at the
+    high-impedance state given as side."""
+    driven = pin in cell.outputs
+    if not driven and side is not None:
+        raise cellmod.CellError(f"{cell.name}: input {pin} is swept at its own side state")
+    side = dict(_output_side(cell, pin, side) if driven else side_state(cell, pin))
     sources = []
-    for other in cell.inputs:
+    for other in cell.inputs + ([pin] if driven else []):
         if other == pin:
             sources.append(f"vin_{other.lower()} {node('pin', other)} 0 dc 0 ac 1")
         else:
@@ -198,6 +391,10 @@ def ac_deck(cell, corner, pin):
     blocks = [fill("capacitance_ac_bias.sp", pin=pin.lower(), bias=_number(bias), index=index,
                    sides=sides, frequency=_number(AC_FREQUENCY)).rstrip("\n")
               for index, bias in enumerate(biases(corner.vdd))]
+    if driven:
+        # the output's own source replaces the load
+        del values["output"], values["load"]
+        return fill("capacitance_ac_output.sp", biases="\n".join(blocks), **values)
     return fill("capacitance_ac.sp", biases="\n".join(blocks), **values)
 
 
@@ -222,8 +419,14 @@ def ac_parse(log, label, corner, pin, side):
     return {"ac_mean": area / corner.vdd, "points": points}
 
 
-def ac_job(cell, corner, pin, name):
-    side = side_state(cell, pin)
-    label = f"{cell.name} pin {pin} capacitance ac {corner.name}"
+def ac_job(cell, corner, pin, name, side=None):
+    """AC job of an input pin, or of the three-state output at the high-impedance state side."""
+    text = ac_deck(cell, corner, pin, side)
+    if pin in cell.outputs:
+        side = _output_side(cell, pin, side)
+        label = f"{cell.name} pin {pin} at {cellmod.State(side, True).when} capacitance ac {corner.name}"
+    else:
+        side = side_state(cell, pin)
+        label = f"{cell.name} pin {pin} capacitance ac {corner.name}"
     parser = functools.partial(ac_parse, corner=corner, pin=pin, side=side)
-    return spice.Job(name, ac_deck(cell, corner, pin), corner.process, parser, label)
+    return spice.Job(name, text, corner.process, parser, label)

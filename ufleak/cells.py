@@ -8,6 +8,7 @@ from pathlib import Path
 from . import paths, spice
 
 RAILS = ("VPWR", "VPB", "VGND", "VNB")
+SUPPLY_RAILS = ("VPWR", "VPB")
 MODEL_SECTION = "tt"                # model library section whose device names netlists may use
 
 
@@ -366,6 +367,60 @@ def states(cell):
         result.append(State(values, high_z))
     result.sort(key=lambda state: state.when)
     return result
+
+
+@dataclass(frozen=True)
+class Variant:
+    state: State
+    output: str = ""                # three-state output held by its own source
+    hold: int | None = None         # level the output is held at; None leaves it free
+
+    @property
+    def when(self):
+        return self.state.when
+
+    @property
+    def key(self):
+        return self.when if self.hold is None else f"{self.when} {self.output}={self.hold}"
+
+
+def variants(cell, floating=False):
+    """The states of a leakage deck, in deck order.
+
+    A high-impedance state becomes two variants, its output held at 0 and at VDD,
+    because on a bus another driver holds it. With floating the state with its
+    output free is kept as well, for the re-simulation report."""
+    result = []
+    for state in states(cell):
+        if not state.high_z:
+            result.append(Variant(state))
+            continue
+        if len(cell.outputs) != 1:
+            raise CellError(f"{cell.name}: a three-state cell needs exactly one output, "
+                            f"not {', '.join(cell.outputs) or 'none'}")
+        if floating:
+            result.append(Variant(state))
+        result += [Variant(state, cell.outputs[0], level) for level in (0, 1)]
+    return result
+
+
+def split_key(key):
+    """(when, held output, level) of a state key such as 'A&!TE Z=1'; the last two are None
+    for a state whose output is free."""
+    when, _, hold = key.partition(" ")
+    if not hold:
+        return when, None, None
+    output, _, level = hold.partition("=")
+    if not re.fullmatch(r"[A-Za-z_]\w*", output) or level not in ("0", "1"):
+        raise CellError(f"state '{key}' is neither a when string nor a when string "
+                        f"with its output held at 0 or 1")
+    return when, output, int(level)
+
+
+def supply_terminals(key):
+    """Terminals at VDD in a state, whose currents in make its power over VDD."""
+    _, output, level = split_key(key)
+    return SUPPLY_RAILS + (output,) if level == 1 else SUPPLY_RAILS
 
 
 def parse_when(when, inputs):

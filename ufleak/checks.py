@@ -67,20 +67,29 @@ def weighted_between(cell_name, values, weighted):
 
 # SUPPLY BALANCE
 
-def balance_error(rails):
+def balance_error(rails, when=""):
+    """Error and bound of one state's balance. A held output's current is counted on the
+    side it flows, with the supplies where its source feeds the cell and with the grounds
+    where the cell feeds the source, so the bound scales with the current through the cell."""
     supply = rails["VPWR"] + rails["VPB"]
     ground = rails["VGND"] + rails["VNB"]
+    output = cellmod.split_key(when)[1] if when else None
+    if output is not None:
+        held = rails[output]
+        supply += max(held, 0.0)
+        ground -= min(held, 0.0)
     return abs(supply - ground), max(BALANCE_PERCENT / 100 * max(abs(supply), abs(ground)), BALANCE_FLOOR)
 
 
 def supply_balance(label, points):
-    """VPWR+VPB against VGND+VNB at every simulated point and state; the worst is reported."""
+    """VPWR+VPB against VGND+VNB at every simulated point and state, a held output's
+    current included; the worst is reported."""
     result = Result(f"balance {label}")
     worst = None
     count = 0
     for point in points:
         for when, rails in point["states"].items():
-            error, bound = balance_error(rails)
+            error, bound = balance_error(rails, when)
             count += 1
             ratio = error / bound if math.isfinite(error) else math.inf
             if not ratio <= 1:

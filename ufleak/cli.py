@@ -49,6 +49,9 @@ def parse_arguments(argv=None):
     parser.add_argument("--root", help="the project folder (default: the current directory)")
     parser.add_argument("--cells", default="", help="cell names (default: every built cell)")
     parser.add_argument("--corners", default="", help="corner names (default: conditions/corners.txt)")
+    parser.add_argument("--sets", default="", help="library sets of conditions/libraries.toml that lib merges "
+                                                    "and check reads (default: every set); without --cells, "
+                                                    "their cells")
     parser.add_argument("--cell", help="sweep: the cell")
     parser.add_argument("--process", help="sweep: the process section")
     parser.add_argument("--vdd", default="1.6:1.95:0.05", help="sweep: supply grid (V)")
@@ -83,7 +86,16 @@ def _run(options):
         return _sweep(options)
     if options.step == "records":
         return _records(options)
-    cells, corners = flow.selected(_list(options.cells), _list(options.corners))
+    chosen_sets = _list(options.sets)
+    names = _list(options.cells)
+    if chosen_sets:
+        sets = flow.library_sets(cellmod.load())
+        unknown = [name for name in chosen_sets if name not in sets]
+        if unknown:
+            raise ValueError(f"conditions/libraries.toml has no set {', '.join(unknown)}")
+        if not names:
+            names = list(dict.fromkeys(member for name in chosen_sets for member in sets[name][0]))
+    cells, corners = flow.selected(names, _list(options.corners))
     step = options.step
     if step == "cells":
         flow.write_cells(cells)
@@ -105,9 +117,9 @@ def _run(options):
         for cell_name, corner_name in left:
             print(f"refine: {cell_name} {corner_name} still misses after the last pass")
     elif step == "lib":
-        flow.run_lib(cells, corners)
+        flow.run_lib(cells, corners, chosen_sets or None)
     elif step == "check":
-        return flow.run_checks(cells, corners)
+        return flow.run_checks(cells, corners, chosen_sets or None)
     return 0
 
 
@@ -118,7 +130,8 @@ def _sweep(options):
     rows = flow.sweep(cell, options.process, _grid(options.vdd, "--vdd"), _grid(options.temp, "--temp"),
                       _grid(options.k, "--k"))
     whens = list(rows[0]["states"])
-    print("vdd_V temp_C k " + " ".join(whens) + "  (A, from VPWR and VPB)")
+    print("vdd_V temp_C k " + " ".join(whens) + "  (A into the terminals at VDD; a high-impedance "
+          "state gives the greater of its output held at 0 and at VDD)")
     for row in rows:
         print(f"{row['vdd']:.3f} {row['temp']:g} {row['k']:.4f} " +
               " ".join(f"{row['states'][when]:.4e}" for when in whens))

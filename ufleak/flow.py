@@ -54,7 +54,7 @@ def run_leakage(cells, corners):
                         f"leakage/{process}/{cell.name}", "leakage design")
             for cell, process in work]
     print(f"leakage: {len(jobs)} sessions, {len(design)} points and "
-          f"{sum(len(design) * len(cellmod.states(cell)) for cell, _ in work)} op points")
+          f"{sum(len(design) * len(cellmod.variants(cell)) for cell, _ in work)} op points")
     for (cell, process), results in zip(work, spice.run_jobs(jobs)):
         for (band, _), point in zip(design, results):
             point["band"] = band
@@ -73,7 +73,8 @@ def run_validation(cells, corners):
         plans.append(plan)
         jobs.append(leakage.job(cell, process, [point for _, _, point in plan],
                                 f"validation/{process}/{cell.name}", "leakage validation"))
-    print(f"validation: {len(jobs)} sessions, {sum(len(plan) for plan in plans)} unseen points")
+    print(f"validation: {len(jobs)} sessions, {sum(len(plan) for plan in plans)} unseen points and "
+          f"{sum(len(plan) * len(cellmod.variants(cell)) for (cell, _), plan in zip(work, plans))} op points")
     for (cell, process), plan, results in zip(work, plans, spice.run_jobs(jobs)):
         for (kind, band, _), point in zip(plan, results):
             point["kind"], point["band"] = kind, band
@@ -88,7 +89,10 @@ def run_fit(cells, corners):
     for cell in cells:
         for process in processes(corners):
             source = leakage_path(process, cell.name)
-            model = surface.fit(read_json(source))
+            try:
+                model = surface.fit(read_json(source))
+            except surface.FitError as error:
+                raise surface.FitError(f"{paths.relative(source)}: {error}") from None
             write_json(fit_path(process, cell.name), model,
                        records.make(records.cell_sources(cell), [source]))
             floored = sum(rail["floored"] for band in model["bands"]
@@ -111,11 +115,15 @@ def unseen_pairs(cell_name, process):
     for number, point in enumerate(validation["points"]):
         for when, rails in point["states"].items():
             item = (f"{when} {point['kind']} {point['vdd']:g} V {point['temp']:g} C k {point['k']:g}")
-            measured = rails["VPWR"] + rails["VPB"]
+            try:
+                measured = surface.drawn(when, rails)
+            except KeyError as error:
+                raise ValueError(f"{paths.relative(validation_path(process, cell_name))}: point {number} "
+                                 f"({item}): {error.args[0]}") from None
             if not math.isfinite(measured):
+                terminals = ", ".join(f"{name} {rails[name]!r}" for name in cellmod.supply_terminals(when))
                 raise ValueError(f"{paths.relative(validation_path(process, cell_name))}: state {when} at "
-                                 f"point {number} ({item}) has a current that is not finite: "
-                                 f"VPWR {rails['VPWR']!r}, VPB {rails['VPB']!r}")
+                                 f"point {number} ({item}) has a current that is not finite: {terminals}")
             modelled = surface.predict(model, when, point["vdd"], point["temp"], point["k"])
             if not math.isfinite(modelled):
                 raise ValueError(f"{paths.relative(fit_path(process, cell_name))}: the surface of state "
@@ -140,7 +148,8 @@ def run_unseen_check(cells, corners):
     reports = paths.BUILD / "reports"
     reports.mkdir(parents=True, exist_ok=True)
     lines += ["# Response surfaces at unseen points", "",
-              "Bound: 5% or 1 pA, whichever is larger, on the current drawn from VPWR and VPB.", "",
+              "Bound: 5% or 1 pA, whichever is larger, on the current drawn from VPWR and VPB "
+              "and, in a state whose output is held at VDD, from the hold source.", "",
               "| cell | process | state-points | misses | worst (of the bound) | floored rail points | dropped band rails |",
               "|---|---|---|---|---|---|---|"]
     tables = []
@@ -174,11 +183,29 @@ def run_unseen_check(cells, corners):
 
 # WRITTEN LEAKAGE
 
+def written_value(values, where="state"):
+    """The greatest of a state's variant values; a value that is not finite is refused."""
+    values = list(values)
+    if not values or not all(math.isfinite(value) for value in values):
+        raise ValueError(f"{where}: variant values {values!r} are not all finite")
+    return max(values)
+
+
+def state_values(cell, model, vdd, temp, k=1.0):
+    """{when: {state key: supply current}} from the surfaces, held variants under their when."""
+    values = {}
+    for variant in cellmod.variants(cell):
+        values.setdefault(variant.when, {})[variant.key] = surface.predict(model, variant.key, vdd, temp, k)
+    return values
+
+
 def corner_leakage(cell, corner):
-    """State leakage power in watts at a written corner, from the surface at k = 1."""
+    """State leakage power in watts at a written corner, from the surface at k = 1.
+
+    A high-impedance state takes the greater of its two held variants."""
     model = read_json(fit_path(corner.process, cell.name))
-    return {state.when: corner.vdd * surface.predict(model, state.when, corner.vdd, corner.temp, 1.0)
-            for state in cellmod.states(cell)}
+    return {when: corner.vdd * written_value(held.values(), f"{cell.name} {when} at {corner.name}")
+            for when, held in state_values(cell, model, corner.vdd, corner.temp, 1.0).items()}
 
 
 def run_pareto(cells, corners):
@@ -207,9 +234,10 @@ def sweep(cell, process, vdds, temps, ks):
     for vdd in vdds:
         for temp in temps:
             for k in ks:
+                values = state_values(cell, model, vdd, temp, k)
                 rows.append({"vdd": vdd, "temp": temp, "k": k,
-                             "states": {state.when: surface.predict(model, state.when, vdd, temp, k)
-                                        for state in cellmod.states(cell)}})
+                             "states": {when: written_value(held.values(), f"{cell.name} {when}")
+                                        for when, held in values.items()}})
     return rows
 
 
@@ -244,7 +272,7 @@ def sweep_plot(path, cell, process, rows):
     for panel in axes[-1]:
         panel.set_xlabel("temperature (C)", fontsize=8)
     for panel in axes[:, 0]:
-        panel.set_ylabel("VPWR + VPB (A)", fontsize=8)
+        panel.set_ylabel("supply current (A)", fontsize=8)
     handles, labels = axes.flat[0].get_legend_handles_labels()
     figure.legend(handles, labels, loc="lower center", ncol=min(len(labels), 6), fontsize=7)
     figure.suptitle(f"{cell.name} {process}, from the response surfaces", fontsize=10)
@@ -278,9 +306,9 @@ def _header(corner):
 
 
 def timing_jobs(cells, corners, grids, folder, extra=None):
-    """Sessions of every cell, corner and input pin; extra maps (cell, corner) to more points.
+    """Sessions of every cell, corner, input pin and side state; extra maps (cell, corner) to more points.
 
-    Returns the (cell, corner, pin) of each pin and its list of sessions."""
+    Returns the (cell, corner, pin) of each pin and its [(side state, sessions)]."""
     from . import timing
 
     work = []
@@ -291,19 +319,24 @@ def timing_jobs(cells, corners, grids, folder, extra=None):
             more = (extra or {}).get((cell.name, corner.name), ())
             for pin in cell.inputs:
                 work.append(((cell, corner, pin),
-                             timing.jobs(cell, corner, pin, header, grid,
-                                         f"{folder}/{corner.name}/{cell.name}/{pin}", more)))
+                             timing.side_jobs(cell, corner, pin, header, grid,
+                                              f"{folder}/{corner.name}/{cell.name}/{pin}", more)))
     return work
 
 
 def run_pin_jobs(work, extra_jobs=()):
-    """Run every pin's sessions and any extra jobs in one pool; each pin's results are joined."""
-    flat = [job for _, jobs in work for job in jobs]
+    """Run every pin's sessions and any extra jobs in one pool.
+
+    Each pin's results come back as {side state: its sessions' results joined}."""
+    flat = [job for _, sides in work for _, jobs in sides for job in jobs]
     results = spice.run_jobs(flat + list(extra_jobs))
     joined, position = [], 0
-    for _, jobs in work:
-        joined.append([point for result in results[position:position + len(jobs)] for point in result])
-        position += len(jobs)
+    for _, sides in work:
+        pin = {}
+        for side, jobs in sides:
+            pin[side] = [point for result in results[position:position + len(jobs)] for point in result]
+            position += len(jobs)
+        joined.append(pin)
     return joined, results[position:]
 
 
@@ -315,23 +348,50 @@ def run_timing(cells, corners):
     pairs = [(cell, corner) for corner in corners for cell in cells]
     capacitance_jobs = [capacitance.job(cell, corner, f"capacitance/{corner.name}/{cell.name}")
                         for cell, corner in pairs]
-    for (cell, corner, pin), jobs in work:
-        print(f"timing: {cell.name} {corner.name} {pin}: {len(jobs)} sessions, "
-              f"{sum(len(job.parser.keywords['points']) for job in jobs)} transients")
+    for (cell, corner, pin), sides in work:
+        print(f"timing: {cell.name} {corner.name} {pin}: side states {len(sides)}, "
+              f"{sum(len(jobs) for _, jobs in sides)} sessions, "
+              f"{sum(len(job.parser.keywords['points']) for _, jobs in sides for job in jobs)} transients")
     joined, capacitances = run_pin_jobs(work, capacitance_jobs)
     arcs = {}
     for ((cell, corner, pin), _), result in zip(work, joined):
-        tables, power = timing.arc_tables(cell, pin, grids[(cell.name, corner.name)], result)
-        entry = arcs.setdefault((cell.name, corner.name), {"arcs": [], "pin_power": {}})
-        entry["arcs"].append(tables)
+        grid = grids[(cell.name, corner.name)]
+        tables, power = timing.arc_tables(cell, pin, grid, result)
+        entry = arcs.setdefault((cell.name, corner.name), {"arcs": [], "pin_power": {}, "side_spread": {}})
+        entry["arcs"] += tables
         if power is not None:
             entry["pin_power"][pin] = power
+        spread = timing.side_spread(cell, pin, grid, result)
+        if spread is not None:
+            entry["side_spread"][pin] = spread
+    side_state_report(cells, corners, arcs)
     for (cell, corner), result in zip(pairs, capacitances):
         sources = {**records.cell_sources(cell), **records.model_source(corner.process),
                    **records.grid_source(cell, corner), **records.header_source(corner)}
         write_json(timing_path(corner.name, cell.name),
                    {"cell": cell.name, "corner": corner.name, "capacitance": result,
                     **arcs[(cell.name, corner.name)]}, records.make(sources))
+
+
+def side_state_report(cells, corners, arcs):
+    """build/reports/side_states.md: how far the side states of each pin move its delays and slews."""
+    from . import timing
+
+    lines = ["# Side states", "",
+             "Greatest spread between the side states of a pin over its grid, as a ratio to the arc bound "
+             "(5% or 2 ps), for the cells and corners of the last `python3 -m ufleak timing` run. A pin written as one arc takes the slowest side "
+             "state at each entry; a split pin has one arc per side state.", "",
+             "| cell | corner | pin | side states | written as | cell_rise | cell_fall | rise_transition | fall_transition |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for corner in corners:
+        for cell in cells:
+            entry = arcs.get((cell.name, corner.name), {})
+            for pin, spread in entry.get("side_spread", {}).items():
+                written = [arc for arc in timing.plan(cell) if arc.pin == pin]
+                form = f"{len(written)} arcs by when" if len(written) > 1 else f"one arc, when '{written[0].when}'"
+                lines.append(f"| {cell.name} | {corner.name} | {pin} | {len(timing.pin_sides(cell, pin))} | {form} | "
+                             + " | ".join(f"{spread[name]:.2f}" for name in timing.TABLES) + " |")
+    write_text(paths.BUILD / "reports" / "side_states.md", "\n".join(lines) + "\n")
 
 
 # GRID REFINEMENT
@@ -353,23 +413,29 @@ def run_refine(cells, corners, passes=3):
         extra = {key: [(x1, x2) for _, _, x1, x2 in centres[key]] for key in grids}
         work = [(item, jobs) for item, jobs in timing_jobs(chosen_cells, corners, grids, "refine", extra)
                 if (item[0].name, item[1].name) in open_keys]
-        print(f"refine: check {number}, {sum(len(jobs) for _, jobs in work)} sessions")
+        print(f"refine: check {number}, {sum(len(jobs) for _, sides in work for _, jobs in sides)} sessions")
         joined, _ = run_pin_jobs(work)
         misses = {key: [] for key in open_keys}
         for ((cell, corner, pin), _), result in zip(work, joined):
             key = (cell.name, corner.name)
             grid = grids[key]
             count = len(grid["index_1"]) * len(grid["index_2"])
-            on_grid = result[:count] + result[count + len(centres[key]):]
-            at_centres = result[count:count + len(centres[key])]
-            tables, _ = timing.arc_tables(cell, pin, grid, on_grid)
-            for table in timing.TABLES:
-                simulated = {(i, j): point[table] for (i, j, _, _), point in zip(centres[key], at_centres)}
-                for miss in interpolate.centre_misses(grid["index_1"], grid["index_2"], tables[table], simulated):
-                    i, j, _, value, _ = miss
-                    bound = max(interpolate.PERCENT / 100 * abs(value), interpolate.FLOOR)
-                    axes = interpolate.split_axes(grid["index_1"], grid["index_2"], tables[table], i, j, bound)
-                    misses[key].append((pin, table, *miss, axes))
+            number_of_centres = len(centres[key])
+            on_grid = {side: points[:count] + points[count + number_of_centres:] for side, points in result.items()}
+            at_centres = {side: points[count:count + number_of_centres] for side, points in result.items()}
+            arcs, _ = timing.arc_tables(cell, pin, grid, on_grid)
+            simulated = timing.arc_values(cell, pin, at_centres, number_of_centres)
+            for tables, (arc, values) in zip(arcs, simulated):
+                name = f"{pin}" + (f" {arc.kind}" if arc.kind != "combinational" else "") + (f" when {arc.when}" if arc.when else "")
+                for table, flat in values.items():
+                    if not table.startswith(("cell_", "rise_transition", "fall_transition")):
+                        continue
+                    centre_values = {(i, j): value for (i, j, _, _), value in zip(centres[key], flat)}
+                    for miss in interpolate.centre_misses(grid["index_1"], grid["index_2"], tables[table], centre_values):
+                        i, j, _, value, _ = miss
+                        bound = max(interpolate.PERCENT / 100 * abs(value), interpolate.FLOOR)
+                        axes = interpolate.split_axes(grid["index_1"], grid["index_2"], tables[table], i, j, bound)
+                        misses[key].append((name, table, *miss, axes))
         for key in sorted(open_keys):
             found = misses[key]
             worst, rows, columns = refinement(found)
@@ -475,11 +541,14 @@ def remove_stale_libraries():
             print(f"lib: removed {paths.relative(path)}: {reason}")
 
 
-def run_lib(cells, corners):
+def run_lib(cells, corners, chosen_sets=None):
+    """Per-cell libraries of the selection, then the merged libraries of the chosen sets (default: all)."""
     from . import liberty, timing
 
     built = cellmod.load()
     sets = library_sets(built)
+    if chosen_sets is not None:
+        sets = {name: sets[name] for name in chosen_sets}
     remove_stale_libraries()
     misses = {(cell, process): worst for cell, process, worst in unseen_misses(cells, corners)}
     for corner in corners:
@@ -541,7 +610,9 @@ def write_text(path, text):
 # STATE RE-SIMULATION
 
 def resimulation_jobs(path, corner, cells):
-    """One session per cell of a written library, simulating every when string at its corner."""
+    """One session per cell of a written library, simulating every when string at its corner.
+
+    A high-impedance state is simulated held at 0, held at VDD and with its output free."""
     from . import liberty
 
     written = liberty.read_leakage(path)
@@ -553,75 +624,153 @@ def resimulation_jobs(path, corner, cells):
         cell = known[name]
         point = (written["voltage"], written["temperature"], 1.0)
         job = leakage.job(cell, corner.process, [point],
-                          f"resim/{corner.name}/{name}", "state re-simulation")
+                          f"resim/{corner.name}/{name}", "state re-simulation", floating=True)
         plans.append((cell, entry, job))
     return written, plans
 
 
+def simulated_variants(cell, simulated):
+    """{input vector: {state key: supply current}} of one re-simulated point."""
+    grouped = {}
+    for key, rails in simulated["states"].items():
+        when = cellmod.split_key(key)[0]
+        grouped.setdefault(cellmod.parse_when(when, cell.inputs), {})[key] = surface.drawn(key, rails)
+    return grouped
+
+
+def _greatest(values):
+    values = list(values)
+    return max(values) if values and all(math.isfinite(value) for value in values) else math.nan
+
+
 def resimulation_pairs(cell, entry, voltage, simulated):
-    """(when, ngspice current, Liberty current) per leakage_power group; unparsable whens fail."""
-    measured = {cellmod.parse_when(when, cell.inputs): rails["VPWR"] + rails["VPB"]
-                for when, rails in simulated["states"].items()}
+    """(when, ngspice current, Liberty current) per leakage_power group; unparsable whens fail.
+
+    A high-impedance state is compared with the greater of its two held variants."""
+    grouped = simulated_variants(cell, simulated)
+    keys = {}
+    for variant in cellmod.variants(cell):
+        keys.setdefault(variant.state.values, []).append(variant.key)
     pairs = []
     for when, watts in entry["states"]:
         try:
             vector = cellmod.parse_when(when, cell.inputs)
         except cellmod.CellError:
-            pairs.append((when, float("nan"), watts / voltage))
+            pairs.append((when, math.nan, watts / voltage))
             continue
-        pairs.append((when, measured[vector], watts / voltage))
+        found = grouped.get(vector, {})
+        pairs.append((when, _greatest(found.get(key, math.nan) for key in keys[vector]), watts / voltage))
     return pairs
 
 
-def run_resimulation(corners, cells):
-    results = []
-    for corner in corners:
-        path = library_path(corner.name)
+def held_rows(cell, entry, voltage, simulated):
+    """(when, free, held at 0, held at VDD, written) supply currents of each high-impedance
+    state, and which held value lies nearest the written one."""
+    grouped = simulated_variants(cell, simulated)
+    written = dict(entry["states"])
+    rows = []
+    for state in cellmod.states(cell):
+        if not state.high_z:
+            continue
+        found = grouped.get(state.values, {})
+        free, low, high = (found.get(cellmod.Variant(state, cell.outputs[0], level).key, math.nan)
+                           for level in (None, 0, 1))
+        when = state.when
+        value = written.get(when, math.nan) / voltage
+        nearest = "neither"
+        if abs(high - value) < abs(low - value):
+            nearest = "held at VDD"
+        elif abs(low - value) <= abs(high - value):
+            nearest = "held at 0"
+        rows.append((when, free, low, high, value, nearest))
+    return rows
+
+
+def held_report(rows):
+    """Markdown of (cell, corner, when, free, held at 0, held at VDD, written, nearest) rows."""
+    lines = ["# Held outputs of three-state cells", "",
+             "Each high-impedance state is simulated at its written corner with the output free and "
+             "held at 0 and at VDD. The library takes the greater held value. Values are power over VDD, "
+             "which is the current from VPWR and VPB and, with the output held at VDD, from the hold source.", ""]
+    if not rows:
+        return "\n".join(lines + ["No written library holds a high-impedance state."]) + "\n"
+    lines += ["| cell | corner | state | free (pA) | held at 0 (pA) | held at VDD (pA) | written (pA) | "
+              "written value nearest |", "|---|---|---|---|---|---|---|---|"]
+    for cell_name, corner_name, when, free, low, high, value, nearest in rows:
+        figures = " | ".join(f"{number * 1e12:.4g}" for number in (free, low, high, value))
+        lines.append(f"| {cell_name} | {corner_name} | {when} | {figures} | {nearest} |")
+    return "\n".join(lines) + "\n"
+
+
+def run_resimulation(libraries, cells):
+    """State re-simulation of every (corner, set name, path) library."""
+    results, held = [], []
+    for corner, name, path in libraries:
+        label = f"{corner.name}" + (f" {name}" if name != "ufleak" else "")
         written, plans = resimulation_jobs(path, corner, cells)
         outputs = spice.run_jobs([job for _, _, job in plans])
         for (cell, entry, _), output in zip(plans, outputs):
             pairs = resimulation_pairs(cell, entry, written["voltage"], output[0])
-            results.append(checks.compare_states(f"resim {cell.name} {corner.name}", pairs))
+            results.append(checks.compare_states(f"resim {cell.name} {label}", pairs))
+            rows = held_rows(cell, entry, written["voltage"], output[0])
+            if rows:
+                listed = checks.Result(f"held {cell.name} {label}")
+                for when, free, low, high, value, nearest in rows:
+                    listed.add(when, f"free {free:.4g} A, held at 0 {low:.4g} A, held at VDD {high:.4g} A, "
+                                     f"written {value:.4g} A (nearest {nearest})",
+                               all(math.isfinite(number) for number in (free, low, high, value)))
+                results.append(listed)
+            held += [(cell.name, label, *row) for row in rows]
+    write_text(paths.BUILD / "reports" / "held.md", held_report(held))
     return results
 
 
 # OWN CHECKS
 
-def run_checks(cells, corners):
+def run_checks(cells, corners, chosen_sets=None):
+    """The project's own checks of the chosen library sets (default: every set) at each corner,
+    and of the leakage results of the cells."""
     from . import liberty, readcheck
 
     results = []
     fresh = []
     sets = library_sets(cellmod.load())
+    if chosen_sets is not None:
+        sets = {name: sets[name] for name in chosen_sets}
     for corner in corners:
-        path = library_path(corner.name)
         record = checks.Result(f"record {corner.name}")
-        for name, (_, set_corners) in sets.items():
-            if set_corners is None or corner.name in set_corners:
-                reason = records.stale(library_path(corner.name, name))
-                record.add(f"{name}__{corner.name}", reason or "made from the inputs as they are", reason is None)
+        present = [(name, members) for name, (members, set_corners) in sets.items()
+                   if set_corners is None or corner.name in set_corners]
+        for name, _ in present:
+            reason = records.stale(library_path(corner.name, name))
+            record.add(f"{name}__{corner.name}", reason or "made from the inputs as they are", reason is None)
+        if not present:
+            record.add(corner.name, "no chosen library set is built at this corner", False)
         results.append(record)
         if not record.passed:
             continue
-        fresh.append(corner)
-        written = liberty.read_leakage(path)
-        results.append(checks.temperature(corner.name, written["temperature"]))
-        for cell in cells:
-            if cell.name not in written["cells"]:
-                continue
-            entry = written["cells"][cell.name]
-            results.append(checks.states_once(cell, [when for when, _ in entry["states"]]))
-            results[-1].name += f" {corner.name}"
-            results.append(checks.weighted_between(f"{cell.name} {corner.name}",
-                                                   [value for _, value in entry["states"]],
-                                                   entry["cell_leakage_power"]))
-        read = checks.Result(f"read {corner.name}")
-        try:
-            readcheck.check(path)
-            read.add(path.name, "OpenSTA and Yosys read it with no warning", True)
-        except (RuntimeError, ValueError) as error:
-            read.add(path.name, str(error).splitlines()[0], False)
-        results.append(read)
+        for name, members in present:
+            path = library_path(corner.name, name)
+            label = f"{corner.name}" + (f" {name}" if name != "ufleak" else "")
+            fresh.append((corner, name, path, members))
+            written = liberty.read_leakage(path)
+            results.append(checks.temperature(label, written["temperature"]))
+            for cell in cells:
+                if cell.name not in written["cells"]:
+                    continue
+                entry = written["cells"][cell.name]
+                results.append(checks.states_once(cell, [when for when, _ in entry["states"]]))
+                results[-1].name += f" {label}"
+                results.append(checks.weighted_between(f"{cell.name} {label}",
+                                                       [value for _, value in entry["states"]],
+                                                       entry["cell_leakage_power"]))
+            read = checks.Result(f"read {label}")
+            try:
+                readcheck.check(path)
+                read.add(path.name, "OpenSTA and Yosys read it with no warning", True)
+            except (RuntimeError, ValueError) as error:
+                read.add(path.name, str(error).splitlines()[0], False)
+            results.append(read)
     for cell in cells:
         for process in processes(corners):
             for kind, where in (("design", leakage_path), ("validation", validation_path)):
@@ -634,13 +783,13 @@ def run_checks(cells, corners):
                     continue
                 results.append(checks.supply_balance(name, points))
     results += run_unseen_check(cells, corners)
-    results += run_resimulation(fresh, cells)
-    missing = [(cell, corner) for corner in fresh for cell in cells
-               if cell.name not in liberty.read_leakage(library_path(corner.name))["cells"]]
+    results += run_resimulation([(corner, name, path) for corner, name, path, _ in fresh], cells)
+    missing = sorted({(cell.name, corner.name) for corner, _, path, members in fresh for cell in cells
+                      if cell.name in members and cell.name not in liberty.read_leakage(path)["cells"]})
     listed = checks.Result("left out")
     rows = pendingmod.read()
-    for cell, corner in missing:
-        key = f"liberty:{cell.name}/{corner.name}/present"
+    for cell_name, corner_name in missing:
+        key = f"liberty:{cell_name}/{corner_name}/present"
         present = pendingmod.listed(rows, key)
         listed.add(key, "listed in signoff/pending" if present else "not listed", present)
     if listed.rows:

@@ -329,31 +329,56 @@ def _grid(table, source, names):
     return grid
 
 
-def cell_tables(path, cell_name):
-    """Delay and transition tables of a cell with their values, keyed (related pin, pin, table).
+def _timing_tables(cell, path, cell_name):
+    """(key, table group) of every two-index table in the timing groups of a cell.
 
-    A second table under one key (an arc split by when) is refused rather than one of them
-    taken."""
-    text, line = cell_text(path, cell_name)
-    cell = parse(text, path, first_line=line)[0]
-    tables = {}
+    The key is (related pin, pin, name). The name is the table's, prefixed by a timing_type other
+    than combinational and suffixed by '@' and the when string. Where two groups still share a
+    key, as the S arcs of a MUX2 written once per sense do, each name also takes '~' and the
+    timing_sense. A second table under one key after that is refused rather than one of them taken."""
+    found = []
     for pin in cell.groups("pin"):
         name = pin.args[0] if pin.args else ""
         for arc in pin.groups("timing"):
-            related = arc.find("related_pin")
+            related, kind = arc.find("related_pin"), arc.find("timing_type")
+            when, sense = arc.find("when"), arc.find("timing_sense")
+            prefix = "" if kind is None or kind.value == "combinational" else kind.value + ":"
+            suffix = f"@{when.value}" if when is not None else ""
             for table in arc.items:
                 if table.items is None or table.find("index_1") is None or table.find("index_2") is None:
                     continue
-                grid = _grid(table, path, ("index_1", "index_2"))
-                rows = attribute(table, "values", path)
-                values = [floats(rows, path, row) for row in rows.args]
-                if [len(row) for row in values] != [len(grid["index_2"])] * len(grid["index_1"]):
-                    raise ValueError(f"{path}:{rows.line}: {table.name} values do not match its indices")
-                grid["values"] = values
-                key = (related.value if related else "", name, table.name)
-                if key in tables:
-                    raise ValueError(f"{path}:{table.line}: second {key} table in {cell_name}")
-                tables[key] = grid
+                key = (related.value if related else "", name, prefix + table.name + suffix)
+                found.append((key, sense.value if sense is not None else "", table))
+    counts = {}
+    for key, _, _ in found:
+        counts[key] = counts.get(key, 0) + 1
+    tables = {}
+    for key, sense, table in found:
+        named = (*key[:2], f"{key[2]}~{sense}") if counts[key] > 1 and sense else key
+        if named in tables:
+            raise ValueError(f"{path}:{table.line}: second {key} table in {cell_name}")
+        tables[named] = table
+    return list(tables.items())
+
+
+def table_name(name):
+    """The bare Liberty table name of a key name such as 'three_state_enable:cell_rise@A'."""
+    return re.split(r"[@~]", name.rpartition(":")[2])[0]
+
+
+def cell_tables(path, cell_name):
+    """Delay and transition tables of a cell with their values, keyed as _timing_tables keys them."""
+    text, line = cell_text(path, cell_name)
+    cell = parse(text, path, first_line=line)[0]
+    tables = {}
+    for key, table in _timing_tables(cell, path, cell_name):
+        grid = _grid(table, path, ("index_1", "index_2"))
+        rows = attribute(table, "values", path)
+        values = [floats(rows, path, row) for row in rows.args]
+        if [len(row) for row in values] != [len(grid["index_2"])] * len(grid["index_1"]):
+            raise ValueError(f"{path}:{rows.line}: {table.name} values do not match its indices")
+        grid["values"] = values
+        tables[key] = grid
     return tables
 
 
@@ -361,19 +386,10 @@ def cell_grids(path, cell_name):
     text, line = cell_text(path, cell_name)
     cell = parse(text, path, first_line=line)[0]
     timing, power = {}, {}
+    for key, table in _timing_tables(cell, path, cell_name):
+        timing[key] = _grid(table, path, ("index_1", "index_2"))
     for pin in cell.groups("pin"):
         name = pin.args[0] if pin.args else ""
-        for arc in pin.groups("timing"):
-            related = arc.find("related_pin")
-            kind = arc.find("timing_type")
-            prefix = "" if kind is None or kind.value == "combinational" else kind.value + ":"
-            for table in arc.items:
-                if table.items is None or table.find("index_1") is None:
-                    continue
-                key = (related.value if related else "", name, prefix + table.name)
-                if key in timing:
-                    raise ValueError(f"{path}:{table.line}: second {key} table in {cell_name}")
-                timing[key] = _grid(table, path, ("index_1", "index_2"))
         direction = pin.find("direction")
         if direction is None or direction.value != "input":
             continue

@@ -137,29 +137,40 @@ def _number(value):
     return f"{value:.9g}"
 
 
-def deck(cell, process, points, title="leakage"):
+def deck(cell, process, points, title="leakage", floating=False):
     """A leakage deck: one session, one op per state at each point.
 
     points is a list of (vdd, temp, k). Per point the length factor is set
     first by alterparam and reset, because reset restores the netlist's
-    temperature and source values, then temperature and every source."""
-    states = cellmod.states(cell)
+    temperature and source values, then temperature and every source.
+    A three-state output is tied through rhold to its own source vhold."""
+    variants = cellmod.variants(cell, floating)
     xdut = instance(cell)
     sources = [f"vin_{pin.lower()} {node('pin', pin)} 0 dc 0" for pin in cell.inputs]
     pins = " ".join(f"v({node('pin', pin)})" for pin in cell.inputs)
+    hold, probes = "", ""
+    if cell.three_state:
+        output = node("pin", cell.outputs[0])
+        hold = fill("leakage_hold.sp", output=output).rstrip("\n")
+        probes = f" v({output}) v(node_hold) i(vhold)"
     blocks = []
     for index, (vdd, temp, k) in enumerate(points):
         runs = []
-        for number, state in enumerate(states):
-            levels = [f"alter vin_{pin.lower()} dc={_number(vdd * level)}" for pin, level in state.values]
-            runs.append(fill("leakage_state.sp", levels="\n".join(levels), index=index,
-                             number=number, pins=pins).rstrip("\n"))
+        for number, variant in enumerate(variants):
+            levels = [f"alter vin_{pin.lower()} dc={_number(vdd * level)}" for pin, level in variant.state.values]
+            holding = ""
+            if cell.three_state and variant.hold is None:
+                holding = fill("leakage_free.sp").rstrip("\n")
+            elif cell.three_state:
+                holding = fill("leakage_held.sp", level=_number(vdd * variant.hold)).rstrip("\n")
+            runs.append(fill("leakage_state.sp", levels="\n".join(levels), hold=holding, index=index,
+                             number=number, pins=pins, probes=probes).rstrip("\n"))
         blocks.append(fill("leakage_point.sp", k=_number(k), temp=_number(temp), vdd=_number(vdd),
                            states="\n".join(runs)).rstrip("\n"))
     return fill("leakage.sp", title=title, cell=cell.name, process=process,
                 library=spice.model_library(), options=spice.OPTIONS,
                 netlist=cellmod.scaled_netlist(cell).rstrip(), instance=xdut,
-                sources="\n".join(sources), points="\n".join(blocks))
+                sources="\n".join(sources), hold=hold, points="\n".join(blocks))
 
 
 # PARSER
@@ -167,8 +178,10 @@ def deck(cell, process, points, title="leakage"):
 def parse(log, label, cell_inputs, points, whens, tolerance=2e-6):
     """Rail currents per point and state, after checking every echoed condition.
 
-    Currents are returned as drawn from VPWR and VPB and as returned to VGND
-    and VNB, so a positive number is the normal direction."""
+    whens holds the state keys of the deck. Currents are returned as drawn from
+    VPWR and VPB and as returned to VGND and VNB, so a positive number is the
+    normal direction. A held output's current is returned as fed into the cell
+    by its hold source, under the output's pin name."""
     blocks = spice.printed_blocks(log, "@point", label)
     results = []
     for index, (vdd, temp, k) in enumerate(points):
@@ -178,10 +191,13 @@ def parse(log, label, cell_inputs, points, whens, tolerance=2e-6):
             values = blocks.get((index, number))
             if values is None:
                 raise spice.SimulationError(f"{where}: no operating point printed")
-            levels = dict(cellmod.parse_when(when, cell_inputs))
+            vector, output, hold = cellmod.split_key(when)
+            levels = dict(cellmod.parse_when(vector, cell_inputs))
             expected = {"v(echo_temp)": temp, "v(echo_k)": k,
                         "v(rail_vpwr)": vdd, "v(rail_vpb)": vdd, "v(rail_vgnd)": 0.0, "v(rail_vnb)": 0.0}
             expected.update({f"v(pin_{pin.lower()})": vdd * level for pin, level in levels.items()})
+            if output is not None:
+                expected.update({"v(node_hold)": vdd * hold, f"v({node('pin', output)})": vdd * hold})
             for name, want in expected.items():
                 if name not in values:
                     raise spice.SimulationError(f"{where}: {name} missing from the output")
@@ -195,17 +211,21 @@ def parse(log, label, cell_inputs, points, whens, tolerance=2e-6):
                     raise spice.SimulationError(f"{where}: {name} missing or not finite")
                 sign = -1.0 if rail in ("VPWR", "VPB") else 1.0
                 rails[rail] = sign * values[name]
+            if output is not None:
+                if "i(vhold)" not in values or not math.isfinite(values["i(vhold)"]):
+                    raise spice.SimulationError(f"{where}: i(vhold) missing or not finite")
+                rails[output] = -values["i(vhold)"]
             states[when] = rails
         results.append({"vdd": vdd, "temp": temp, "k": k, "states": states})
     return results
 
 
-def job(cell, process, points, name, title="leakage"):
-    whens = [state.when for state in cellmod.states(cell)]
+def job(cell, process, points, name, title="leakage", floating=False):
+    whens = [variant.key for variant in cellmod.variants(cell, floating)]
     points = [tuple(float(value) for value in point) for point in points]
     for vdd, temp, k in points:
         check_point(vdd, temp, k, where=f"{cell.name} {title}")
     parser = functools.partial(parse, cell_inputs=tuple(cell.inputs), points=tuple(points),
                                whens=tuple(whens))
-    return spice.Job(name, deck(cell, process, points, title), process, parser,
+    return spice.Job(name, deck(cell, process, points, title, floating), process, parser,
                      f"{cell.name} {title} {process}")

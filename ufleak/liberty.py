@@ -55,6 +55,8 @@ def _check_capacitance(cell, capacitance):
 # TIMING
 
 KIT_TEMPLATES = {"delay": "del_1_7_7", "power": "power_outputs_1", "pin_power": "power_inputs_1"}
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+ARC_KINDS = ("combinational", "three_state_enable", "three_state_disable")
 
 
 def template_names(grid_sizes):
@@ -112,15 +114,27 @@ def _scales(header):
 
 
 def timing_groups(arc, header):
-    """timing () and internal_power () groups of one arc, for the output pin."""
+    """timing () and internal_power () groups of one arc, for the output pin.
+
+    A three_state_disable arc has delays only, cell_rise for an output leaving 0 and
+    cell_fall for one leaving 1, with transitions of zero."""
     time, capacitance, energy = _scales(header)
     names = template_names((len(arc["index_1"]), len(arc["index_2"])))
+    kind = arc.get("kind", "combinational")
+    when = [f'    when : "{arc["when"]}";'] if arc.get("when") else []
     lines = ["timing () {", f'    related_pin : "{arc["pin"]}";', f'    timing_sense : "{arc["sense"]}";',
-             '    timing_type : "combinational";']
-    for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+             f'    timing_type : "{kind}";', *when]
+    delays = ("cell_rise", "cell_fall") if kind == "three_state_disable" else DELAY_TABLES
+    for table in delays:
         lines += _table(table, names["delay"], arc["index_1"], arc[table], (time, capacitance, time),
                         arc["index_2"])
-    lines += ["}", "internal_power () {", f'    related_pin : "{arc["pin"]}";']
+    if kind == "three_state_disable":
+        # OpenSTA asks for transitions here, and a released output has no edge of its own
+        for table in ("rise_transition", "fall_transition"):
+            lines += [f'    {table} ("scalar") {{', '        values("0");', "    }"]
+        return lines + ["}"]
+    lines.append("}")
+    lines += ["internal_power () {", f'    related_pin : "{arc["pin"]}";', *when]
     for table in ("rise_power", "fall_power"):
         lines += _table(table, names["power"], arc["index_1"], arc[table], (time, capacitance, energy),
                         arc["index_2"])
@@ -142,11 +156,20 @@ def pin_power_group(power, header):
 def _check_timing(cell, timing):
     arcs = timing.get("arcs", [])
     pins = [arc["pin"] for arc in arcs]
-    if sorted(pins) != sorted(cell.inputs) or len(set(pins)) != len(pins):
-        raise ValueError(f"{cell.name}: timing arcs from {sorted(pins)}, not once from each of {cell.inputs}")
+    if sorted(set(pins)) != sorted(cell.inputs) or any(pin not in cell.inputs for pin in pins):
+        raise ValueError(f"{cell.name}: timing arcs from {sorted(set(pins))}, not from each of {cell.inputs}")
+    seen = set()
     for arc in arcs:
+        kind = arc.get("kind", "combinational")
+        key = (arc["pin"], kind, arc.get("when", ""), arc["sense"])
+        if kind not in ARC_KINDS:
+            raise ValueError(f"{cell.name}: {arc['pin']} arc of unknown timing_type {kind}")
+        if key in seen:
+            raise ValueError(f"{cell.name}: two {kind} arcs from {arc['pin']} with when '{key[2]}'")
+        seen.add(key)
         first, second = len(arc["index_1"]), len(arc["index_2"])
-        for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"):
+        tables = ("cell_rise", "cell_fall") if kind == "three_state_disable" else DELAY_TABLES + ("rise_power", "fall_power")
+        for table in tables:
             rows = arc.get(table)
             if rows is None or [len(row) for row in rows] != [second] * first:
                 raise ValueError(f"{cell.name}: {arc['pin']} {table} does not match its {first} by {second} grid")

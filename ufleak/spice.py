@@ -117,7 +117,7 @@ def cache_key(deck, process):
 
 # OUTPUT
 
-PRINTED = re.compile(r"^([vi]\([^)]*\)|[a-z_]+)\s*=\s*(\S+)\s*$")
+PRINTED = re.compile(r"^([vi]\([^)]*\)|[a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 def printed_blocks(log, marker, label):

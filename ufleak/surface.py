@@ -6,7 +6,6 @@ from . import cells as cellmod
 from . import leakage
 
 FLOOR = 1e-15                       # A, applied before the log
-SUPPLY_RAILS = ("VPWR", "VPB")
 
 
 class FitError(ValueError):
@@ -38,8 +37,20 @@ def fit_rail(coded, currents):
 
 
 def fit(data):
-    """Surfaces of every state and rail in every band from one design run."""
+    """Surfaces of every state and rail in every band from one design run.
+
+    A held output is fitted like a rail."""
     whens = list(data["points"][0]["states"])
+    terminals = {}
+    for when in whens:
+        output = cellmod.split_key(when)[1]
+        terminals[when] = cellmod.RAILS + ((output,) if output else ())
+    for number, point in enumerate(data["points"]):
+        for when in whens:
+            found = point["states"].get(when)
+            if found is None or set(found) != set(terminals[when]):
+                raise FitError(f"design point {number}: state {when} has rails "
+                               f"{', '.join(found or []) or 'none'}, not {', '.join(terminals[when])}")
     bands = []
     for band in range(len(leakage.BANDS)):
         chosen = [point for point in data["points"] if point["band"] == band]
@@ -49,7 +60,7 @@ def fit(data):
         states = {}
         for when in whens:
             rails = {}
-            for rail in cellmod.RAILS:
+            for rail in terminals[when]:
                 currents = [point["states"][when][rail] for point in chosen]
                 coefficients, floored = fit_rail(coded, currents)
                 rails[rail] = {"coefficients": coefficients, "floored": floored,
@@ -74,8 +85,18 @@ def predict_rail(model, when, rail, vdd, temp, k=1.0):
 
 
 def predict(model, when, vdd, temp, k=1.0):
-    """Leakage current drawn from the supplies (VPWR and VPB) of one state."""
-    return sum(predict_rail(model, when, rail, vdd, temp, k) for rail in SUPPLY_RAILS)
+    """Leakage power over VDD of one state: the current into every terminal at VDD,
+    which is VPWR and VPB and an output held at VDD."""
+    return sum(predict_rail(model, when, rail, vdd, temp, k) for rail in cellmod.supply_terminals(when))
+
+
+def drawn(when, rails):
+    """The same sum from simulated rail currents; a held output without its current is refused."""
+    terminals = cellmod.supply_terminals(when)
+    missing = [terminal for terminal in terminals if terminal not in rails]
+    if missing:
+        raise KeyError(f"state {when} has no current for {', '.join(missing)}")
+    return sum(rails[terminal] for terminal in terminals)
 
 
 def within(measured, modelled, percent=5.0, floor=1e-12):

@@ -1,12 +1,14 @@
 import functools
+import itertools
 import json
 import math
+import re
 import string
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import cells as cellmod
 from . import interpolate, kitlib, paths, spice
-from .capacitance import side_state
 from .leakage import instance, node
 
 DECKS = Path(__file__).resolve().parent / "decks"
@@ -19,6 +21,9 @@ TOLERANCE = 2e-6
 EDGES = ("rise", "fall")
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER = ("rise_power", "fall_power")
+PRECHARGE_SIEMENS = 1e-3        # holds a three-state output at the other rail until the enable edge
+DISABLE_MOVE = 0.1              # share of VDD a disabled output moves from its rail
+DISABLE_SELF = 10e-15           # allowance for the output's own capacitance in the disable window
 
 
 class TimingError(ValueError):
@@ -45,12 +50,16 @@ def sense(cell, pin, side):
     return "positive_unate" if high else "negative_unate"
 
 
+def _high_z(cell, vector):
+    return bool(cell.three_state) and cellmod.evaluate(cell.three_state, vector)
+
+
 def hidden_side(cell, pin):
     """Side levels at which the pin toggles and the output holds, or None."""
     for state in cellmod.states(cell):
         side = tuple((other, level) for other, level in state.values if other != pin)
         vectors = [dict(side, **{pin: level}) for level in (0, 1)]
-        if cell.three_state and any(cellmod.evaluate(cell.three_state, vector) for vector in vectors):
+        if any(_high_z(cell, vector) for vector in vectors):
             continue
         if cellmod.evaluate(cell.function, vectors[0]) == cellmod.evaluate(cell.function, vectors[1]):
             return side
@@ -61,6 +70,90 @@ def output_edge(sense_name, input_edge):
     if sense_name == "positive_unate":
         return input_edge
     return "fall" if input_edge == "rise" else "rise"
+
+
+def enable_pins(cell):
+    """Inputs named in the three_state expression."""
+    if not cell.three_state:
+        return []
+    return [pin for pin in cell.inputs if re.search(rf"\b{re.escape(pin)}\b", cell.three_state)]
+
+
+def side_states(cell, pin):
+    """Every level of the other inputs at which the pin switches the output, in cells.states order."""
+    sides = []
+    for state in cellmod.states(cell):
+        side = tuple((other, level) for other, level in state.values if other != pin)
+        vectors = [dict(side, **{pin: level}) for level in (0, 1)]
+        if side in sides or any(_high_z(cell, vector) for vector in vectors):
+            continue
+        if cellmod.evaluate(cell.function, vectors[0]) != cellmod.evaluate(cell.function, vectors[1]):
+            sides.append(side)
+    return sides
+
+
+def when_string(levels):
+    return "&".join(pin if level else "!" + pin for pin, level in levels)
+
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str
+    kind: str                   # combinational, three_state_enable or three_state_disable
+    sense: str
+    when: str                   # empty where the arc holds in every side state
+    sides: tuple                # side states simulated; each table entry is the slowest of them
+
+
+def plan(cell):
+    """The timing arcs of a cell, each with the side states its tables are taken from.
+
+    A pin with one side state gets one arc. Where the side states differ in sense, or the
+    cell list says side_states = "split", each side state is an arc of its own, written
+    with its full when string (non_unate where the senses differ). Otherwise one arc takes
+    the slowest side state at each table entry, with the levels they share as its when.
+    An enable pin of a three-state output gets three_state_enable and three_state_disable
+    arcs over every level of the other inputs."""
+    arcs = []
+    split = cell.info.get("side_states") == "split"
+    for pin in cell.inputs:
+        if pin in enable_pins(cell):
+            others = [other for other in cell.inputs if other != pin]
+            sides = tuple(tuple(zip(others, levels)) for levels in itertools.product((1, 0), repeat=len(others)))
+            enabling = [level for level in (0, 1)
+                        if not _high_z(cell, dict(sides[0], **{pin: level}))]
+            if len(enabling) != 1 or any(_high_z(cell, dict(side, **{pin: enabling[0]}))
+                                         or not _high_z(cell, dict(side, **{pin: 1 - enabling[0]}))
+                                         for side in sides):
+                raise TimingError(f"{cell.name}: {pin} does not enable the output alone")
+            rising = "positive_unate" if enabling[0] else "negative_unate"
+            falling = "negative_unate" if enabling[0] else "positive_unate"
+            arcs += [Arc(pin, "three_state_enable", rising, "", sides),
+                     Arc(pin, "three_state_disable", falling, "", sides)]
+            continue
+        sides = side_states(cell, pin)
+        if not sides:
+            raise TimingError(f"{cell.name}: no side state lets {pin} switch {cell.function}")
+        senses = [sense(cell, pin, side) for side in sides]
+        if len(sides) == 1:
+            arcs.append(Arc(pin, "combinational", senses[0], "", tuple(sides)))
+        elif split or len(set(senses)) > 1:
+            for side, one in zip(sides, senses):
+                arcs.append(Arc(pin, "combinational", one if split else "non_unate",
+                                when_string(side), (side,)))
+        else:
+            shared = [pair for pair in sides[0] if all(pair in side for side in sides)]
+            arcs.append(Arc(pin, "combinational", senses[0], when_string(shared), tuple(sides)))
+    return arcs
+
+
+def pin_sides(cell, pin):
+    """Side states simulated for a pin, in the order of its sessions."""
+    sides = []
+    for arc in plan(cell):
+        if arc.pin == pin:
+            sides += [side for side in arc.sides if side not in sides]
+    return sides
 
 
 # HEADER FIGURES
@@ -151,7 +244,7 @@ def kit_grid(cell, corner):
     """The kit's own index grid of the cell's grid cell at the nearest shipped corner."""
     shipped = kitlib.nearest_shipped(corner)
     grids = kitlib.cell_grids(shipped, cell.grid_cell)["timing"]
-    delay = [grid for (_, _, name), grid in grids.items() if name in TABLES]
+    delay = [grid for (_, _, name), grid in grids.items() if kitlib.table_name(name) in TABLES]
     if not delay:
         raise TimingError(f"{shipped}: {cell.grid_cell} has no delay tables")
     first = delay[0]
@@ -172,7 +265,8 @@ def _estimate_tables(path, cell_name):
     time = kitlib.time_scale_seconds(header["time_unit"])
     capacitance = kitlib.capacitance_scale_farads(header["capacitive_load_unit"])
     delays, slews = [], []
-    for (_, _, name), table in kitlib.cell_tables(path, cell_name).items():
+    for (_, _, key), table in kitlib.cell_tables(path, cell_name).items():
+        name = kitlib.table_name(key)
         scaled = ([value * time for value in table["index_1"]],
                   [value * capacitance for value in table["index_2"]],
                   [[value * time for value in row] for row in table["values"]])
@@ -196,8 +290,11 @@ def estimate(cell, corner, slew, load):
     return delay, output
 
 
-def schedule(cell, corner, slew, load, factor):
-    """Edge times of one point: the input moves at tedge and back at tback."""
+def schedule(cell, corner, slew, load, factor, disable=None):
+    """Edge times of one point: the input moves at tedge and back at tback.
+
+    With a disable resistance the second window is long enough for the released output
+    to move DISABLE_MOVE of VDD through it, about a tenth of its RC time, with margin."""
     ramp = slew * factor
     delay, output = estimate(cell, corner, slew, load)
     settle = max(2 * delay + 6 * output, SETTLE_FLOOR)
@@ -205,9 +302,10 @@ def schedule(cell, corner, slew, load, factor):
     step = max(min(ramp, output) / STEPS_PER_EDGE, 0.1e-12)
     tedge = LEAD
     tback = tedge + window
+    second = window if disable is None else window + 0.25 * disable * (load + DISABLE_SELF)
     # The run goes on past the last window, because find at= the final time point fails
-    return {"ramp": ramp, "tedge": tedge, "tback": tback, "stop": tback + window,
-            "end": tback + window + LEAD, "step": step}
+    return {"ramp": ramp, "tedge": tedge, "tback": tback, "stop": tback + second,
+            "end": tback + second + LEAD, "step": step}
 
 
 # DECK
@@ -243,6 +341,38 @@ def measures(cell, pin, edge_sense, times, share, vdd):
     return lines, names
 
 
+def enable_measures(cell, pin, level, times, share, vdd):
+    """meas lines of one point of an enable pin's session with the output enabled to level.
+
+    The pin's rise enables the output, which starts at the other rail. Its fall disables
+    the output, and the delay runs until the output has moved DISABLE_MOVE of VDD from its
+    rail towards the other one, through the disable resistor."""
+    node_in, node_out = node("pin", pin), node("pin", cell.outputs[0])
+    out = "rise" if level else "fall"
+    away = "fall" if level else "rise"
+    lower = vdd * share[f"slew_lower_threshold_pct_{out}"]
+    upper = vdd * share[f"slew_upper_threshold_pct_{out}"]
+    first, last = (lower, upper) if out == "rise" else (upper, lower)
+    moved = vdd * (1 - DISABLE_MOVE) if level else vdd * DISABLE_MOVE
+    after = f" td={_number(times['tback'])}"
+    lines = [f"meas tran delay_rise trig v({node_in}) val={_number(vdd * share['input_threshold_pct_rise'])} rise=1 "
+             f"targ v({node_out}) val={_number(vdd * share[f'output_threshold_pct_{out}'])} {out}=1",
+             f"meas tran slew_rise trig v({node_out}) val={_number(first)} {out}=1 "
+             f"targ v({node_out}) val={_number(last)} {out}=1",
+             f"meas tran delay_fall trig v({node_in}) val={_number(vdd * share['input_threshold_pct_fall'])} fall=1{after} "
+             f"targ v({node_out}) val={_number(moved)} {away}=1{after}"]
+    windows = {"rise": (0.0, times["tback"]), "fall": (times["tback"], times["stop"])}
+    starts = {"rise": times["tedge"], "fall": times["tback"]}
+    for input_edge in EDGES:
+        begin, end = windows[input_edge]
+        lines += [f"meas tran charge_{input_edge} integ i(vvpwr) from={_number(begin)} to={_number(end)}",
+                  f"meas tran before_{input_edge} find i(vvpwr) at={_number(starts[input_edge] - LEAD / 2)}",
+                  f"meas tran after_{input_edge} find i(vvpwr) at={_number(end)}",
+                  f"meas tran level_{input_edge} find v({node_out}) at={_number(end)}"]
+    lines.append(f"meas tran echo_start find v({node_out}) at=0")
+    return lines, [line.split()[2] for line in lines]
+
+
 def deck(cell, corner, pin, points, header):
     """One session over every point of one input pin.
 
@@ -255,14 +385,28 @@ def deck(cell, corner, pin, points, header):
                f"{{tback}} {{vdd}} {{tback+ramp}} 0)"]
     sources += [f"vin_{other.lower()} {node('pin', other)} 0 dc {{level_{other.lower()}*vdd}}"
                 for other in others]
+    enable = "enabled" in first
+    if enable:
+        # The output is held at the other rail until the enable edge, and the disable
+        # resistor to that rail is switched in as the pin starts to move back.
+        output = node("pin", cell.outputs[0])
+        sources += ["vprecharge precharge_on 0 pwl(0 1 {tedge*0.5} 1 {tedge*0.75} 0)",
+                    "vdisable disable_on 0 pwl(0 0 {tback} 0 {tback+1e-12} 1)",
+                    f"bpull {output} 0 i=(v({output})-{{other*vdd}})*(v(precharge_on)*{PRECHARGE_SIEMENS:g}"
+                    f"+v(disable_on)/{_number(first['resistor'])})"]
     blocks = []
     point_template = template("delay_point.sp")
     for index, point in enumerate(points):
         times = point["times"]
-        levels = "\n".join(f"alterparam level_{other.lower()}={point['side'][other]}" for other in others)
+        params = [(f"level_{other.lower()}", point["side"][other]) for other in others]
+        params += [("other", 1 - point["enabled"])] if enable else []
+        levels = "\n".join(f"alterparam {name}={value}" for name, value in params)
         echoes = [f"meas tran echo_{rail.lower()} find v({node('rail', rail)}) at=0" for rail in cellmod.RAILS]
         echoes += [f"meas tran echo_{other.lower()} find v({node('pin', other)}) at=0" for other in others]
-        lines, names = measures(cell, pin, point["sense"], times, share, corner.vdd)
+        if enable:
+            lines, names = enable_measures(cell, pin, point["enabled"], times, share, corner.vdd)
+        else:
+            lines, names = measures(cell, pin, point["sense"], times, share, corner.vdd)
         names = ["echo_ramp", "echo_load", "echo_temp"] + [line.split()[2] for line in echoes] + names
         blocks.append(point_template.substitute(
             ramp=_number(times["ramp"]), load=_number(point["load"]), tback=_number(times["tback"]),
@@ -273,7 +417,8 @@ def deck(cell, corner, pin, points, header):
         options=spice.DELAY_OPTIONS, temp=_number(corner.temp), vdd=_number(corner.vdd),
         ramp=_number(first["times"]["ramp"]), load=_number(first["load"]),
         tedge=_number(first["times"]["tedge"]), tback=_number(first["times"]["tback"]),
-        levels=" ".join(f"level_{other.lower()}={first['side'][other]}" for other in others),
+        levels=" ".join([f"level_{other.lower()}={first['side'][other]}" for other in others]
+                        + ([f"other={1 - first['enabled']}"] if enable else [])),
         netlist=cell.netlist.rstrip(), instance=instance(cell), sources="\n".join(sources),
         output=node("pin", cell.outputs[0]), points="\n".join(blocks))
     return text
@@ -313,18 +458,31 @@ def parse(log, label, cell_name, pin, output, points, vdd, temp):
             _check(values, f"echo_{other.lower()}", vdd * level, where)
         result = {"slew": point["slew"], "load": point["load"]}
         windows = {"rise": times["tback"], "fall": times["stop"] - times["tback"]}
+        if "enabled" in point:
+            _check(values, "echo_start", vdd * (1 - point["enabled"]), where, absolute=LEVEL_TOLERANCE * vdd)
         for input_edge in EDGES:
             at = f"{where}, input {input_edge}"
             for name in ("charge", "before", "after", "level"):
                 if f"{name}_{input_edge}" not in values:
                     raise spice.SimulationError(f"{at}: {name}_{input_edge} missing from the output")
-            if point["sense"] is None:
+            level = values[f"level_{input_edge}"]
+            if "enabled" in point and input_edge == "fall":
+                enabled = point["enabled"]
+                moved = vdd * (1 - DISABLE_MOVE if enabled else DISABLE_MOVE)
+                if not (level < moved if enabled else level > moved) or "delay_fall" not in values:
+                    raise spice.SimulationError(f"{at}: {output} is at {level:.4g} V at the window's end and has "
+                                                f"not moved {DISABLE_MOVE:g} of VDD from its rail; the window is too short")
+                result[f"disable_{'fall' if enabled else 'rise'}"] = values["delay_fall"]
+                continue
+            if "enabled" in point:
+                out = "rise" if point["enabled"] else "fall"
+                settled = vdd * point["enabled"]
+            elif point["sense"] is None:
                 settled = vdd * point["held"]
                 out = None
             else:
                 out = output_edge(point["sense"], input_edge)
                 settled = vdd if out == "rise" else 0.0
-            level = values[f"level_{input_edge}"]
             if not abs(level - settled) <= LEVEL_TOLERANCE * vdd:
                 raise spice.SimulationError(f"{at}: {output} is at {level:.4g} V at the window's end, "
                                             f"not settled at {settled:g} V; the window is too short")
@@ -353,23 +511,39 @@ def parse(log, label, cell_name, pin, output, points, vdd, temp):
 
 # JOBS
 
-def pin_points(cell, corner, pin, header, grid, extra=()):
-    """Points of one pin's session: the arc over the grid (and extra points), then hidden power."""
+def pin_points(cell, corner, pin, header, grid, extra=(), side=None):
+    """Points of one session of a pin at one side state: the grid (and extra points), then,
+    in the session of the pin's first side state, the points of its hidden power."""
     factor = ramp_factor(header)
     derate = header["slew_derate_from_library"]
-    side = dict(side_state(cell, pin))
-    arc_sense = sense(cell, pin, side)
+    sides = pin_sides(cell, pin)
+    side = tuple(side) if side is not None else sides[0]
     pairs = [(slew, load) for slew in grid["index_1"] for load in grid["index_2"]] + list(extra)
-    points = [{"slew": slew, "load": load, "side": side, "sense": arc_sense, "derate": derate,
+    if pin in enable_pins(cell):
+        resistor = disable_resistor(cell)
+        enabled = int(cellmod.evaluate(cell.function, dict(side)))
+        return [{"slew": slew, "load": load, "side": dict(side), "sense": None, "enabled": enabled,
+                 "resistor": resistor, "derate": derate,
+                 "times": schedule(cell, corner, slew, load, factor, resistor)} for slew, load in pairs]
+    arc_sense = sense(cell, pin, side)
+    points = [{"slew": slew, "load": load, "side": dict(side), "sense": arc_sense, "derate": derate,
                "times": schedule(cell, corner, slew, load, factor)} for slew, load in pairs]
     hidden = hidden_side(cell, pin)
-    if hidden is not None:
+    if hidden is not None and side == sides[0]:
         held = int(cellmod.evaluate(cell.function, dict(hidden, **{pin: 0})))
         load = grid["index_2"][0]
         points += [{"slew": slew, "load": load, "side": dict(hidden), "sense": None, "held": held,
                     "derate": derate, "times": schedule(cell, corner, slew, load, factor)}
                    for slew in grid["index_1"]]
     return points
+
+
+def disable_resistor(cell):
+    value = cell.info.get("disable_resistor")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+        raise TimingError(f"{cell.name}: the cell list gives no disable_resistor in ohms for its "
+                          f"three_state_disable arcs")
+    return float(value)
 
 
 def session(cell, corner, pin, header, points, name):
@@ -381,35 +555,101 @@ def session(cell, corner, pin, header, points, name):
     return spice.Job(name, deck(cell, corner, pin, points, header), corner.process, parser, label)
 
 
-def job(cell, corner, pin, header, grid, name, extra=()):
-    """Every point of one pin in one session."""
-    return session(cell, corner, pin, header, pin_points(cell, corner, pin, header, grid, extra), name)
+def job(cell, corner, pin, header, grid, name, extra=(), side=None):
+    """Every point of one pin at one side state in one session."""
+    return session(cell, corner, pin, header, pin_points(cell, corner, pin, header, grid, extra, side), name)
 
 
-def jobs(cell, corner, pin, header, grid, name, extra=()):
-    """The points of one pin split into sessions of at most CHUNK points, so that a large
-    grid spreads over the pool; their results joined in order are the pin's results."""
-    points = pin_points(cell, corner, pin, header, grid, extra)
+def jobs(cell, corner, pin, header, grid, name, extra=(), side=None):
+    """The points of one pin at one side state split into sessions of at most CHUNK points,
+    so that a large grid spreads over the pool; their results joined in order are the side's results."""
+    points = pin_points(cell, corner, pin, header, grid, extra, side)
     return [session(cell, corner, pin, header, points[start:start + CHUNK], f"{name}/{start // CHUNK}")
             for start in range(0, len(points), CHUNK)]
 
 
+def side_jobs(cell, corner, pin, header, grid, name, extra=()):
+    """[(side, sessions)] of every side state of a pin. The run folders of a pin with one side
+    state keep the names they had before side states were split."""
+    sides = pin_sides(cell, pin)
+    return [(side, jobs(cell, corner, pin, header, grid, name if len(sides) == 1 else f"{name}/{number}", extra, side))
+            for number, side in enumerate(sides)]
+
+
 # TABLES
 
+def arc_values(cell, pin, results, count):
+    """[(arc, {table name: value per point})] of one pin over its first count points.
+
+    results maps each side state of the pin to its points' results in session order. Each
+    entry takes the side state with the greatest delay on its output edge, with that side
+    state's slew and energy."""
+    found = []
+    for arc in (arc for arc in plan(cell) if arc.pin == pin):
+        values = {}
+        for edge in EDGES:
+            measured = f"disable_{edge}" if arc.kind == "three_state_disable" else f"cell_{edge}"
+            chosen = []
+            for entry in range(count):
+                candidates = [results[side][entry] for side in arc.sides if measured in results[side][entry]]
+                if not candidates:
+                    raise TimingError(f"{cell.name}: no side state of {pin} {arc.kind} {arc.when} "
+                                      f"makes a {edge} edge")
+                chosen.append(max(candidates, key=lambda point: point[measured]))
+            if arc.kind == "three_state_disable":
+                values[f"cell_{edge}"] = [point[measured] for point in chosen]
+                continue
+            for name in (f"cell_{edge}", f"{edge}_transition", f"{edge}_power"):
+                values[name] = [point[name] for point in chosen]
+        found.append((arc, values))
+    return found
+
+
 def arc_tables(cell, pin, grid, results):
-    """The arc's tables on the grid and the pin's hidden-power rows, from one session's results."""
+    """Arcs of one pin on the grid and the pin's hidden-power rows.
+
+    results maps each side state of the pin to its points' results in session order:
+    the grid, then the hidden-power points in the first side state's session."""
+    results = {tuple(side): points for side, points in results.items()}
     count = len(grid["index_1"]) * len(grid["index_2"])
-    arc, hidden = results[:count], results[count:]
     width = len(grid["index_2"])
-    side = dict(side_state(cell, pin))
-    tables = {"pin": pin, "output": cell.outputs[0], "sense": sense(cell, pin, side), "side": side,
-              "index_1": grid["index_1"], "index_2": grid["index_2"]}
-    for name in TABLES + POWER:
-        tables[name] = [[arc[row * width + column][name] for column in range(width)]
-                        for row in range(len(grid["index_1"]))]
+    arcs = []
+    for arc, values in arc_values(cell, pin, results, count):
+        tables = {"pin": pin, "output": cell.outputs[0], "kind": arc.kind, "sense": arc.sense,
+                  "when": arc.when, "sides": [dict(side) for side in arc.sides],
+                  "index_1": grid["index_1"], "index_2": grid["index_2"]}
+        for name, flat in values.items():
+            tables[name] = [flat[row * width:(row + 1) * width] for row in range(len(grid["index_1"]))]
+        arcs.append(tables)
     power = None
+    hidden = results[pin_sides(cell, pin)[0]][count:]
     if hidden:
         power = {"side": dict(hidden_side(cell, pin)), "index_1": grid["index_1"],
                  "rise_power": [point["rise_power"] for point in hidden],
                  "fall_power": [point["fall_power"] for point in hidden]}
-    return tables, power
+    return arcs, power
+
+
+# SIDE STATES
+
+ARC_PERCENT = 5.0               # signoff's arc bound: 5% or 2 ps, whichever is larger
+ARC_FLOOR = 2e-12
+
+
+def side_spread(cell, pin, grid, results):
+    """Per delay and slew table, the greatest spread between a pin's side states over the grid,
+    as a ratio to the arc bound, or None for a pin with one side state or an enable pin."""
+    sides = pin_sides(cell, pin)
+    if len(sides) < 2 or pin in enable_pins(cell):
+        return None
+    count = len(grid["index_1"]) * len(grid["index_2"])
+    spread = {}
+    for name in TABLES:
+        worst = 0.0
+        for entry in range(count):
+            values = [results[tuple(side)][entry][name] for side in sides]
+            ratio = (max(values) - min(values)) / max(ARC_PERCENT / 100 * abs(max(values)), ARC_FLOOR)
+            if not ratio <= worst:
+                worst = ratio
+        spread[name] = worst
+    return spread

@@ -15,8 +15,8 @@ def expression(function):
 
 
 def specify_delays(library, cell):
-    """(input, output, rise, fall) per arc: the table entry at the middle slew and load, in
-    library time units.
+    """(input, output, rise, fall) per input: the table entry at the middle slew and load, in
+    library time units, of the slowest of the input's combinational or enabling arcs.
 
     A Verilog model has one delay per edge for every corner, and the middle entry of the
     typical tables lies inside the range of each corner's tables."""
@@ -26,10 +26,13 @@ def specify_delays(library, cell):
         for output in cell.outputs:
             entry = {}
             for name in ("cell_rise", "cell_fall"):
-                table = tables.get((pin, output, name))
-                if table is None:
+                found = [table for (related, to, key), table in tables.items()
+                         if (related, to) == (pin, output) and kitlib.table_name(key) == name
+                         and not key.startswith("three_state_disable:")]
+                if not found:
                     raise ValueError(f"{library}: {cell.name} has no {name} table from {pin} to {output}")
-                entry[name] = table["values"][len(table["index_1"]) // 2][len(table["index_2"]) // 2]
+                entry[name] = max(table["values"][len(table["index_1"]) // 2][len(table["index_2"]) // 2]
+                                  for table in found)
             delays.append((pin, output, entry["cell_rise"], entry["cell_fall"]))
     return delays
 
@@ -42,9 +45,13 @@ def module(cell, library):
              f"    output {', '.join(cell.outputs)};",
              f"    input {', '.join(cell.inputs)};",
              ""]
-    if len(cell.outputs) != 1 or cell.three_state:
-        raise ValueError(f"{cell.name}: models are written for one output that is never high impedance")
-    lines.append(f"    assign {cell.outputs[0]} = {expression(cell.function)};")
+    if len(cell.outputs) != 1:
+        raise ValueError(f"{cell.name}: models are written for one output")
+    if cell.three_state:
+        lines.append(f"    assign {cell.outputs[0]} = ({expression(cell.three_state)}) ? 1'bz : "
+                     f"({expression(cell.function)});")
+    else:
+        lines.append(f"    assign {cell.outputs[0]} = {expression(cell.function)};")
     lines += ["", "    specify"]
     for pin, output, rise, fall in specify_delays(library, cell):
         lines.append(f"        ({pin} => {output}) = ({rise:.6g}, {fall:.6g});")

@@ -1,0 +1,1 @@
+alter rhold = 1e20

@@ -1,0 +1,2 @@
+alter rhold = 1
+alter vhold dc = $level

@@ -14,15 +14,15 @@ Every deck is a SPICE template in `ufleak/decks/`, filled by `string.Template`: 
 | `make leakage` | one ngspice session per cell and process over every state and design point | build/leakage/PROCESS/CELL.json |
 | `make validate` | the same deck writer at unseen points (cube vertices, 12 seeded interior points per band, every written corner) | build/validation/PROCESS/CELL.json |
 | `make fit` | log-quadratic surfaces per rail and temperature band, and the Pareto table | build/fit/, build/reports/pareto.md |
-| `make timing` | NLDM delay, slew and internal power on the committed grids, and pin capacitance as charge over swing | build/timing/CORNER/CELL.json |
+| `make timing` | NLDM delay, slew and internal power on the committed grids, and pin capacitance as charge over swing | build/timing/CORNER/CELL.json, build/reports/side_states.md |
 | `make grids` | refines each cell's index grid (a development step, never run in CI) | cells/grids/CELL.json, build/reports/grids.md |
 | `make lib` | one Liberty per cell and corner, merged per library set and corner | build/lib/SET__CORNER.lib |
 | `make verilog` | functional Verilog models whose specify delays are the tt_025C_1v80 table entries at the middle slew and load | verilog/CELL.v |
-| `make check` | the project's own checks | build/reports/checks.md, unseen.md, unseen.png |
+| `make check` | the project's own checks | build/reports/checks.md, unseen.md, unseen.png, held.md |
 | `make signoff` | `signoff run signoff/ufleak.toml` | build/signoff/ufleak/ |
 | `make test` | pytest | |
 
-`CORNERS="tt_025C_1v80 ss_100C_1v60"` and `CELLS=...` narrow any step. Without them every corner in `conditions/corners.txt` and every built cell of `cells/cells.toml` is made.
+`CORNERS="tt_025C_1v80 ss_100C_1v60"` and `CELLS=...` narrow any step. Without them every corner in `conditions/corners.txt` and every built cell of `cells/cells.toml` is made. `SETS=ufleak_hot` makes `make lib` merge only the named sets of `conditions/libraries.toml` and `make check` read only their libraries, and without `CELLS` it takes the sets' cells. CI builds every cell at tt_025C_1v80 and only the hot sample at ss_100C_1v60 this way.
 
 ### Leakage
 
@@ -30,18 +30,22 @@ Every deck is a SPICE template in `ufleak/decks/`, filled by `string.Template`: 
 - Every deck sets `gmin=1e-18` and `abstol=1e-16` as `.option` cards and `set num_threads=1`. The rails VPWR, VPB, VGND and VNB are separate sources, and the cell's ground is never node 0.
 - The length factor k multiplies each device's own drawn length, from 1.0 to 1.0667. Written corners take k = 1.
 - Temperature is split into four bands (-40, 1.25, 42.5, 83.75 and 125 C), each with the 13-point Box-Behnken layout in VDD (1.60 to 1.95 V), temperature and k. The log of each rail current is fitted separately, after flooring at 1 fA. A rail below 1 fA at every point of a band is dropped for that band.
-- State leakage power is VDD times the current drawn from VPWR and VPB.
+- State leakage power is the sum of each terminal's voltage times the current into it, which is VDD times the current drawn from VPWR and VPB.
+- A three-state cell's high-impedance states are simulated with the output held through its own source, once at 0 and once at VDD, because on a bus another driver holds it. Each held variant is a state of the deck (`A&!TE Z=0`, `A&!TE Z=1`) with its own surfaces. Held at VDD, the hold source's current adds to the power, and the supply balance counts it with the rails. The written value is the greater of the two predictions at the written corner. The state re-simulation compares it with the greater simulated variant and writes build/reports/held.md, which gives the free output's value beside the two held ones.
 - A corner or sweep point outside 1.60 to 1.95 V, -40 to 125 C or k 1.0 to 1.0667 is refused, because the surfaces are not fitted there.
 
 `python3 -m ufleak sweep --cell ufl_nand3_svt_1 --process tt --vdd 1.6:1.95:0.05 --temp -40,25,125 --k 1.0,1.05 --plot sweep.png` prints state leakage from the surfaces.
 
 ### Timing and power
 
-- One ngspice session per cell, corner and input pin runs a transient at every grid point. The input rises and then falls, so one transient gives both edges of the arc. The side inputs sit at the level that lets the pin switch the output, and the timing sense follows from the function.
+- One ngspice session per cell, corner, input pin and side state runs a transient at every grid point. The input rises and then falls, so one transient gives both edges of the arc. The side inputs sit at a level that lets the pin switch the output, and the timing sense follows from the function.
+- A pin with one such side state has one arc. Where a pin has several, each is simulated. A cell with `side_states = "split"` in the cell list, or a pin whose sense differs between side states (the MUX2's S), gets one arc per side state, written with its full `when`. Otherwise one arc takes the slowest side state at every table entry, with the slew and energy of that state, and the levels the side states share as its `when` (the MUX2's A0 arc holds when `!S`). `python3 -m ufleak timing` writes build/reports/side_states.md, which gives how far the side states of each such pin move its delays and slews, as a ratio to the 5% or 2 ps arc bound.
+- A three-state output's enable pin has a `three_state_enable` and a `three_state_disable` arc, simulated once for each level of the other inputs. Until the enable edge, the output is held at the other rail through 1 kOhm, so it starts there as signoff's arc check starts it. The disable edge switches in the cell list's `disable_resistor` to that other rail as the pin starts to move, and its delay runs from the pin's 50% point until the output has moved 10% of VDD from its rail. `cell_rise` of the disable arc is an output leaving 0 and `cell_fall` one leaving 1. The disable arc has no energy tables, and its transitions are zero in the scalar template as in the kit's ebufn cells, because OpenSTA asks for them and a released output makes no edge of its own.
 - The input edge is the library's `normalized_driver_waveform`, a straight ramp whose 0 to 100% time is the slew divided by 0.6. Delay is taken at the header's 50% points and slew between its 20% and 80% points, all by `meas`. The deck templates are `ufleak/decks/delay.sp` and `delay_point.sp`.
 - Each edge's window is the ramp plus twice the expected delay and six times the expected output slew (0.2 ns at least), with the expectations read from the kit tables of the cell's grid cell. The time step is a fortieth of the faster of the ramp and the output edge. A point whose output has not settled within 2% of VDD at the end of its window fails.
 - Internal energy is the energy drawn from VPWR over the edge's window, less leakage over the window, and less C VDD^2 of the load on a rising output. Each input pin also gets `internal_power` for a toggle that leaves the output unchanged, with the other inputs at the level that holds it.
 - Delay decks set `abstol=1e-15` instead of `1e-16`, because at `1e-16` ngspice stops some points with "timestep too small" on an input source's branch. On the two points where it stopped (inv_8 at 10 ps and 0.5 fF, and a ufl_nand3_svt_1 B-pin centre point, both at tt), single-point decks at `1e-15` and `1e-14` gave the same delays and slews to 7 digits.
+- Pin capacitance is the charge drawn over the swing of a ramped input, rise and fall apart, at the side state that lets the pin switch the output. An enable pin never switches the function, so its edges are measured with the output driven and then released at the level its data drives, and a run in which the output moves more than 10% of VDD from that level fails. An enable edge couples about 47 mV onto the released output on the 5 fF load. A three-state output's capacitance is measured with the enable low, on a second, unloaded copy of the cell whose output is ramped by its own source, and the greater over the data levels is written. A test compares it with the mean small-signal capacitance from an AC run swept over 0 to VDD, within 10%.
 - Index grids start from the kit's own grid of the grid cell at the nearest shipped corner. `make grids` adds points where bilinear interpolation misses ngspice at a grid-cell centre by more than 2.5% or 1 ps, half of signoff's bound, for at most three passes. A missed cell is split on the axis whose curvature explains the miss, or on both. The grids are committed in cells/grids/, so CI simulates the final grids only, and cells/grids/README.md says how they were made.
 
 ### Library sets
@@ -79,7 +83,7 @@ The limits files in signoff/ are unchanged copies of the locked ones. Committed 
 
 | file | contents |
 |---|---|
-| cells/cells.toml | per cell: netlist source, pins, function, three_state, area, kit reference, grid cell |
+| cells/cells.toml | per cell: netlist source, pins, function, three_state, area, kit reference, grid cell, and where needed `side_states = "split"` and the three-state disable resistor in ohms |
 | cells/*.spice | subcircuits of the project's own cells |
 | conditions/corners.txt | corner names, PROCESS_TEMPC_VvMM |
 | conditions/state_probability.toml | per cell, each input's probability of being high, or a state table |
