@@ -23,6 +23,23 @@ Bilinear interpolation at every grid-cell centre against ngspice, bound 2.5% or 
 | sky130_fd_sc_hd__inv_8 | tt_025C_1v80 | 1 | 12 x 12 | 21 | 2.3 |
 | sky130_fd_sc_hd__inv_8 | tt_025C_1v80 | 2 | 15 x 17 | 1 | 1.04 |
 | sky130_fd_sc_hd__inv_8 | tt_025C_1v80 | 3 | 15 x 18 | 0 | 0 |
+| sky130_fd_sc_hd__o22ai_1 | ss_100C_1v60 | 0 | 7 x 7 | 526 | 7.79 |
+| sky130_fd_sc_hd__o22ai_1 | ss_100C_1v60 | 1 | 12 x 13 | 76 | 2.68 |
+| sky130_fd_sc_hd__o22ai_1 | ss_100C_1v60 | 2 | 15 x 18 | 0 | 0 |
+| sky130_fd_sc_hd__o22ai_1 | tt_025C_1v80 | 0 | 7 x 7 | 272 | 4.41 |
+| sky130_fd_sc_hd__o22ai_1 | tt_025C_1v80 | 1 | 11 x 12 | 15 | 1.6 |
+| sky130_fd_sc_hd__o22ai_1 | tt_025C_1v80 | 2 | 13 x 14 | 0 | 0 |
+| ufl_mux2_tg_1 | ss_100C_1v60 | 0 | 7 x 7 | 73 | 2.58 |
+| ufl_mux2_tg_1 | ss_100C_1v60 | 1 | 10 x 9 | 1 | 1.04 |
+| ufl_mux2_tg_1 | ss_100C_1v60 | 2 | 11 x 9 | 0 | 0 |
+| ufl_mux2_tg_1 | tt_025C_1v80 | 0 | 7 x 7 | 27 | 1.8 |
+| ufl_mux2_tg_1 | tt_025C_1v80 | 1 | 10 x 9 | 0 | 0 |
+| ufl_ebuf_1 | ss_100C_1v60 | 0 | 7 x 7 | 51 | 5.83 |
+| ufl_ebuf_1 | ss_100C_1v60 | 1 | 11 x 11 | 15 | 1.87 |
+| ufl_ebuf_1 | ss_100C_1v60 | 2 | 14 x 14 | 0 | 0 |
+| ufl_ebuf_1 | tt_025C_1v80 | 0 | 7 x 7 | 17 | 3.23 |
+| ufl_ebuf_1 | tt_025C_1v80 | 1 | 10 x 11 | 2 | 1.03 |
+| ufl_ebuf_1 | tt_025C_1v80 | 2 | 11 x 11 | 0 | 0 |
 
 Centres still missing after the last pass (pin, table, cell, ratio to the bound):
 
