@@ -244,6 +244,20 @@ def test_committed_cells_load_unchanged():
     assert len(inverter.devices) == 16
 
 
+@pytest.mark.parametrize("rule, loads", [('high_z_output = "held"\n', True), ('high_z_output = "floating"\n', False), ("", False)])
+def test_three_state_cell_states_the_held_rule(tmp_path, rule, loads):
+    text = (paths.ROOT / "cells" / "cells.toml").read_text()
+    start = text.index("[ufl_ebuf_1]")
+    entry = text[start:].replace('high_z_output = "held"\n', rule).replace(
+        'netlist = "cells/ufl_ebuf_1.spice"', f'netlist = "{paths.ROOT / "cells" / "ufl_ebuf_1.spice"}"')
+    (tmp_path / "cells.toml").write_text(entry)
+    if loads:
+        assert cells.load(["ufl_ebuf_1"], cell_list=tmp_path / "cells.toml")[0].three_state == "!TE"
+        return
+    with pytest.raises(cells.CellError, match=r"cells.toml:\d+: \[ufl_ebuf_1\] is three-state and needs high_z_output"):
+        cells.load(["ufl_ebuf_1"], cell_list=tmp_path / "cells.toml")
+
+
 # PROBABILITY FILE FAULTS
 
 GOOD_PROBABILITIES = """# input probabilities

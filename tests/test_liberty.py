@@ -243,6 +243,15 @@ def test_bad_timing_tables_are_refused(change, message):
         liberty.write_cell(INV, TT, INV_LEAKAGE, {"!A": 0.5, "A": 0.5}, {"A": PIN}, HEADER, timing=timing)
 
 
+def test_two_arcs_of_one_pin_kind_and_when_are_refused():
+    timing = inv_timing()
+    timing["arcs"].append(dict(timing["arcs"][0]))
+    with pytest.raises(ValueError, match="two combinational arcs from A with when ''"):
+        liberty.write_cell(INV, TT, INV_LEAKAGE, {"!A": 0.5, "A": 0.5}, {"A": PIN}, HEADER, timing=timing)
+    timing["arcs"][1]["when"] = "B"
+    assert liberty.write_cell(INV, TT, INV_LEAKAGE, {"!A": 0.5, "A": 0.5}, {"A": PIN}, HEADER, timing=timing)
+
+
 def test_input_pin_power_is_written_in_its_pin(tmp_path):
     timing = inv_timing()
     timing["arcs"][0]["pin"] = "A"

@@ -178,6 +178,16 @@ def test_narrowed_merge_refuses_a_missing_member_outside_the_selection(project):
     assert "sky130_fd_sc_hd__inv_8" not in liberty.read_leakage(flow.library_path(TT.name))["cells"]
 
 
+def test_a_chosen_set_merges_alone_and_a_set_absent_at_the_corner_fails_the_check(project, capsys):
+    """CI builds only the hot set at ss: the full set's library must stay as it was."""
+    write_cell_libraries(TT)
+    sets = flow.library_sets(cells.load())
+    flow.merge_sets(TT, {"ufleak_hot": sets["ufleak_hot"]}, [])
+    assert not flow.library_path(TT.name).exists()
+    assert flow.run_checks(cells.load(), [TT], ["ufleak_hot"]) == 1
+    assert "no chosen library set is built at this corner" in (project / "build" / "reports" / "checks.md").read_text()
+
+
 # NOTHING TO CHECK
 
 def test_empty_corner_list_fails(project):

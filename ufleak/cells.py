@@ -311,6 +311,9 @@ def make_cell(name, entry, cell_list=None, cell_list_text=None):
     if area != "lef" and (isinstance(area, bool) or not isinstance(area, (int, float)) or area <= 0):
         raise CellError(f"{where('area')}: [{name}] area {area!r} is neither \"lef\" nor a positive number")
 
+    if entry.get("three_state") and entry.get("high_z_output") != "held":
+        raise CellError(f"{where('high_z_output')}: [{name}] is three-state and needs high_z_output = \"held\", "
+                        f"the rule by which its high-impedance states are simulated")
     source, block = _netlist_block(name, entry, where)
     ports, devices = _parse_block(block, source, model_names())
     header = f"{source}:{block[0][0]}"
