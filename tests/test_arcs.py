@@ -118,6 +118,38 @@ def test_side_spread_just_inside_and_past_the_bound(slower, ratio):
     assert spread["cell_fall"] == 0
 
 
+def test_hidden_power_prefers_a_driven_hold_and_else_a_released_output():
+    gated = logic_cell("ufl_test_and_enable", ["A", "B", "TE"], "A&B", "!TE")
+    assert timing.hidden_side(gated, "A") == (("B", 0), ("TE", 1))
+    assert timing.hidden_side(ebuf(), "A") == (("TE", 0),)
+    assert timing.hidden_side(ebuf(), "TE") is None
+
+
+def test_released_hidden_point_takes_no_rail_but_a_driven_one_does():
+    cell = ebuf()
+    points = timing.pin_points(cell, TT, "A", HEADER, GRID)
+    hidden = [point for point in points if point["sense"] is None]
+    assert len(hidden) == 2 and all(point["held"] is None and point["side"] == {"TE": 0} for point in hidden)
+    log = []
+    for index, point in enumerate(points):
+        times = point["times"]
+        values = {"echo_ramp": times["ramp"], "echo_load": point["load"], "echo_temp": 25.0,
+                  "echo_vpwr": 1.8, "echo_vpb": 1.8, "echo_vgnd": 0.0, "echo_vnb": 0.0,
+                  "echo_te": 1.8 * point["side"]["TE"]}
+        for edge in timing.EDGES:
+            values.update({f"charge_{edge}": -1e-15, f"before_{edge}": -1e-12, f"after_{edge}": -1e-12,
+                           f"level_{edge}": 0.7})
+            if point["sense"] is not None:
+                values.update({f"delay_{edge}": 50e-12, f"slew_{edge}": 30e-12,
+                               f"level_{edge}": 1.8 if edge == "rise" else 0.0})
+        log += [f"@point {index}"] + [f"{name} = {value:.9e}" for name, value in values.items()]
+    results = timing.parse("\n".join(log) + "\n", "test", cell.name, "A", "Z", points, 1.8, 25.0)
+    assert set(results[-1]) == {"slew", "load", "rise_power", "fall_power"}
+    driven = [dict(point, held=0) for point in points]
+    with pytest.raises(spice.SimulationError, match="not settled at 0 V"):
+        timing.parse("\n".join(log) + "\n", "test", cell.name, "A", "Z", driven, 1.8, 25.0)
+
+
 # ENABLE SESSIONS
 
 def enable_log(points, vdd=1.8, changes=None):

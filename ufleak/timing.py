@@ -55,15 +55,22 @@ def _high_z(cell, vector):
 
 
 def hidden_side(cell, pin):
-    """Side levels at which the pin toggles and the output holds, or None."""
+    """Side levels at which the pin toggles and the output holds, or None.
+
+    A driven output that holds is preferred; else one that stays high impedance,
+    as a three-state buffer's data input toggling while the buffer is disabled."""
+    released = None
     for state in cellmod.states(cell):
         side = tuple((other, level) for other, level in state.values if other != pin)
         vectors = [dict(side, **{pin: level}) for level in (0, 1)]
-        if any(_high_z(cell, vector) for vector in vectors):
+        high_z = [_high_z(cell, vector) for vector in vectors]
+        if all(high_z) and released is None:
+            released = side
+        if any(high_z):
             continue
         if cellmod.evaluate(cell.function, vectors[0]) == cellmod.evaluate(cell.function, vectors[1]):
             return side
-    return None
+    return released
 
 
 def output_edge(sense_name, input_edge):
@@ -477,6 +484,10 @@ def parse(log, label, cell_name, pin, output, points, vdd, temp):
             if "enabled" in point:
                 out = "rise" if point["enabled"] else "fall"
                 settled = vdd * point["enabled"]
+            elif point["sense"] is None and point["held"] is None:
+                # a high-impedance output keeps whatever level it had and settles at no rail
+                settled = level
+                out = None
             elif point["sense"] is None:
                 settled = vdd * point["held"]
                 out = None
@@ -530,7 +541,7 @@ def pin_points(cell, corner, pin, header, grid, extra=(), side=None):
                "times": schedule(cell, corner, slew, load, factor)} for slew, load in pairs]
     hidden = hidden_side(cell, pin)
     if hidden is not None and side == sides[0]:
-        held = int(cellmod.evaluate(cell.function, dict(hidden, **{pin: 0})))
+        held = None if _high_z(cell, dict(hidden, **{pin: 0})) else int(cellmod.evaluate(cell.function, dict(hidden, **{pin: 0})))
         load = grid["index_2"][0]
         points += [{"slew": slew, "load": load, "side": dict(hidden), "sense": None, "held": held,
                     "derate": derate, "times": schedule(cell, corner, slew, load, factor)}
