@@ -167,6 +167,12 @@ def test_error_names_the_analysis_it_followed():
     assert spice._place("Error: x", 0) == "before the first analysis "
 
 
+def test_printed_names_with_digits_are_read():
+    """Pin names such as A1 gave echo_a1, which a pattern without digits passed over."""
+    log = "@point 0\necho_a1 = 1.800000e+00\ndelay_rise = 3.0e-11\n1echo = 2\n"
+    assert spice.printed_blocks(log, "@point", "t") == {(0,): {"echo_a1": 1.8, "delay_rise": 3.0e-11}}
+
+
 def test_printed_blocks_refuse_garbled_and_repeated_output():
     log = "@point 0 state 1\ni(vvpwr) = 1.5e-12\n@point 0 state 2\nv(echo_k) = 1.05\n"
     assert spice.printed_blocks(log, "@point", "t") == {(0, 1): {"i(vvpwr)": 1.5e-12},

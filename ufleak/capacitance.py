@@ -23,10 +23,7 @@ EDGES = ("rise", "fall")
 
 # SIDE STATES
 
-def enable_pins(cell):
-    """Inputs named in the three_state expression."""
-    named = set(re.findall(r"[A-Za-z_]\w*", cell.three_state or ""))
-    return [pin for pin in cell.inputs if pin in named]
+enable_pins = cellmod.enable_pins
 
 
 def side_state(cell, pin):
@@ -42,14 +39,10 @@ def side_state(cell, pin):
         side = tuple((other, level) for other, level in first.values if other != pin)
         driving_level(cell, pin, side)
         return side
-    for state in cellmod.states(cell):
-        side = tuple((other, level) for other, level in state.values if other != pin)
-        vectors = [dict(side, **{pin: level}) for level in (0, 1)]
-        if cell.three_state and any(cellmod.evaluate(cell.three_state, vector) for vector in vectors):
-            continue
-        if cellmod.evaluate(cell.function, vectors[0]) != cellmod.evaluate(cell.function, vectors[1]):
-            return side
-    raise cellmod.CellError(f"{cell.name}: no side state lets {pin} switch {cell.function}")
+    sides = cellmod.side_states(cell, pin)
+    if not sides:
+        raise cellmod.CellError(f"{cell.name}: no side state lets {pin} switch {cell.function}")
+    return sides[0]
 
 
 def driving_level(cell, pin, side):

@@ -372,6 +372,30 @@ def states(cell):
     return result
 
 
+def high_z(cell, vector):
+    """True where the three_state expression holds at an input vector."""
+    return bool(cell.three_state) and evaluate(cell.three_state, vector)
+
+
+def enable_pins(cell):
+    """Inputs named in the three_state expression."""
+    named = set(re.findall(r"[A-Za-z_]\w*", cell.three_state or ""))
+    return [pin for pin in cell.inputs if pin in named]
+
+
+def side_states(cell, pin):
+    """Every level of the other inputs at which the pin switches a driven output, in states order."""
+    sides = []
+    for state in states(cell):
+        side = tuple((other, level) for other, level in state.values if other != pin)
+        vectors = [dict(side, **{pin: level}) for level in (0, 1)]
+        if side in sides or any(high_z(cell, vector) for vector in vectors):
+            continue
+        if evaluate(cell.function, vectors[0]) != evaluate(cell.function, vectors[1]):
+            sides.append(side)
+    return sides
+
+
 @dataclass(frozen=True)
 class Variant:
     state: State

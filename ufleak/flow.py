@@ -428,7 +428,7 @@ def run_refine(cells, corners, passes=3):
             for tables, (arc, values) in zip(arcs, simulated):
                 name = f"{pin}" + (f" {arc.kind}" if arc.kind != "combinational" else "") + (f" when {arc.when}" if arc.when else "")
                 for table, flat in values.items():
-                    if not table.startswith(("cell_", "rise_transition", "fall_transition")):
+                    if table not in timing.TABLES:
                         continue
                     centre_values = {(i, j): value for (i, j, _, _), value in zip(centres[key], flat)}
                     for miss in interpolate.centre_misses(grid["index_1"], grid["index_2"], tables[table], centre_values):

@@ -2,7 +2,6 @@ import functools
 import itertools
 import json
 import math
-import re
 import string
 from dataclasses import dataclass
 from pathlib import Path
@@ -50,10 +49,6 @@ def sense(cell, pin, side):
     return "positive_unate" if high else "negative_unate"
 
 
-def _high_z(cell, vector):
-    return bool(cell.three_state) and cellmod.evaluate(cell.three_state, vector)
-
-
 def hidden_side(cell, pin):
     """Side levels at which the pin toggles and the output holds, or None.
 
@@ -63,7 +58,7 @@ def hidden_side(cell, pin):
     for state in cellmod.states(cell):
         side = tuple((other, level) for other, level in state.values if other != pin)
         vectors = [dict(side, **{pin: level}) for level in (0, 1)]
-        high_z = [_high_z(cell, vector) for vector in vectors]
+        high_z = [cellmod.high_z(cell, vector) for vector in vectors]
         if all(high_z) and released is None:
             released = side
         if any(high_z):
@@ -79,24 +74,8 @@ def output_edge(sense_name, input_edge):
     return "fall" if input_edge == "rise" else "rise"
 
 
-def enable_pins(cell):
-    """Inputs named in the three_state expression."""
-    if not cell.three_state:
-        return []
-    return [pin for pin in cell.inputs if re.search(rf"\b{re.escape(pin)}\b", cell.three_state)]
-
-
-def side_states(cell, pin):
-    """Every level of the other inputs at which the pin switches the output, in cells.states order."""
-    sides = []
-    for state in cellmod.states(cell):
-        side = tuple((other, level) for other, level in state.values if other != pin)
-        vectors = [dict(side, **{pin: level}) for level in (0, 1)]
-        if side in sides or any(_high_z(cell, vector) for vector in vectors):
-            continue
-        if cellmod.evaluate(cell.function, vectors[0]) != cellmod.evaluate(cell.function, vectors[1]):
-            sides.append(side)
-    return sides
+enable_pins = cellmod.enable_pins
+side_states = cellmod.side_states
 
 
 def when_string(levels):
@@ -128,9 +107,9 @@ def plan(cell):
             others = [other for other in cell.inputs if other != pin]
             sides = tuple(tuple(zip(others, levels)) for levels in itertools.product((1, 0), repeat=len(others)))
             enabling = [level for level in (0, 1)
-                        if not _high_z(cell, dict(sides[0], **{pin: level}))]
-            if len(enabling) != 1 or any(_high_z(cell, dict(side, **{pin: enabling[0]}))
-                                         or not _high_z(cell, dict(side, **{pin: 1 - enabling[0]}))
+                        if not cellmod.high_z(cell, dict(sides[0], **{pin: level}))]
+            if len(enabling) != 1 or any(cellmod.high_z(cell, dict(side, **{pin: enabling[0]}))
+                                         or not cellmod.high_z(cell, dict(side, **{pin: 1 - enabling[0]}))
                                          for side in sides):
                 raise TimingError(f"{cell.name}: {pin} does not enable the output alone")
             rising = "positive_unate" if enabling[0] else "negative_unate"
@@ -541,7 +520,8 @@ def pin_points(cell, corner, pin, header, grid, extra=(), side=None):
                "times": schedule(cell, corner, slew, load, factor)} for slew, load in pairs]
     hidden = hidden_side(cell, pin)
     if hidden is not None and side == sides[0]:
-        held = None if _high_z(cell, dict(hidden, **{pin: 0})) else int(cellmod.evaluate(cell.function, dict(hidden, **{pin: 0})))
+        released = cellmod.high_z(cell, dict(hidden, **{pin: 0}))
+        held = None if released else int(cellmod.evaluate(cell.function, dict(hidden, **{pin: 0})))
         load = grid["index_2"][0]
         points += [{"slew": slew, "load": load, "side": dict(hidden), "sense": None, "held": held,
                     "derate": derate, "times": schedule(cell, corner, slew, load, factor)}
