@@ -30,7 +30,7 @@ timing: cells
 grids: cells
 	$(UFLEAK) refine $(SELECT)
 
-lib: fit validate timing
+lib: fit validate timing vt
 	$(UFLEAK) lib $(SELECT)
 
 # Rewrites verilog/, which is committed: the specify delays come from the tt library.
@@ -40,8 +40,9 @@ verilog:
 check: lib
 	$(UFLEAK) check $(SELECT)
 
-vt:
-	@echo "make vt: the threshold-voltage sweeps are not built yet (signoff/pending)"; exit 1
+# Every process section of PROCESSES in ufleak/vt.py, whatever CORNERS and CELLS say
+vt: cells
+	$(UFLEAK) vt
 
 signoff:
 	signoff run signoff/ufleak.toml

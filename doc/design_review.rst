@@ -39,7 +39,7 @@ First review
      - The VT-and-swing prediction of the flavours' leakage ratio cannot meet a factor of 2 on correct models.
      - serious
      - The gated cross-check compares the cells' ratio with single-device source currents at the same bias.
-     - pending (``make vt`` is not built yet).
+     - ``make check``, check ``vt cross-check ufl_nand3_svt_1 against sky130_fd_sc_hd__nand3_1``: cells 61,009 against devices 61,012 at tt, 25 C and 1.8 V (-0.004%, first ``make vt`` run). ``tests/test_vt.py`` (``test_cross_check_five_percent_both_ways``, ``test_vt_order_follows_the_leakage_ratio``), and fault ``svt_x0_double_length_vt`` in ``signoff/ufleak.toml``.
    * - DR-6
      - ngspice's default gmin and abstol hide or inflate femtoampere leakage, in signoff's decks too.
      - serious
@@ -107,8 +107,6 @@ Second review
 Review of the changed plan
 --------------------------
 
-Cases R3-2 to R3-4 enter this table with the checks they concern.
-
 .. list-table::
    :header-rows: 1
    :widths: 6 30 8 28 28
@@ -123,6 +121,21 @@ Cases R3-2 to R3-4 enter this table with the checks they concern.
      - serious
      - Each high-impedance state is simulated with Z held through its own source at 0 and at VDD (``cells.variants``, ``ufleak/decks/leakage_hold.sp``), and each held variant has its own surfaces. A state's power is the sum of terminal voltage times current, so a variant held at VDD adds the hold source's current. The balance counts that current, the written value is the greater of the two predictions at the written corner (``flow.written_value``), the unseen-point check covers both variants, and the state re-simulation compares each written high-impedance value with the greater simulated variant and lists the free value beside the two held ones (build/reports/held.md).
      - ``tests/test_held.py`` (``test_held_output_counts_in_the_balance`` on the case's figures, ``test_written_value_is_the_greater_and_nan_fails``, ``test_resimulation_compares_the_greater_held_variant``, ``test_parsed_currents_match_a_hand_written_deck``), the ``held_smaller`` fault of ``signoff/ufleak_hot.toml``, which writes the smaller held value and must fail ``resim ufl_ebuf_1 ss_100C_1v60``, and ``make check`` at both CI corners.
+   * - R3-2
+     - pfet_01v8_lvt (W 1 um, L 0.35 um, tt, 25 C): peak-gm VT 0.484 V against BSIM4's 0.287 V, so a 0.1 V bound between them fails on correct models.
+     - serious
+     - BSIM4's threshold is listed beside the VT as a reference only. The second simulation of the peak-gm VT is the tangent intercept from an op at the peak gate voltage, within 5 mV. The model's own ``@m[gm]`` turned out to be intrinsic, 3 to 9% above the terminal gm because the kit's sheet-resistance source and drain resistors lie outside it, and its tangent misses the sweep's by 6 to 64 mV. So the op's gm is the terminal one, from a 1 Hz AC run (``ufleak/decks/vt_ac.sp``).
+     - ``make check``, checks ``vt tt``, ``vt ss`` and ``vt ff`` (every device, temperature and VDS). ``tests/test_vt.py`` (``test_peak_tangent_five_millivolts_both_ways``, ``test_peak_gm_meets_the_tangent_worked_out_from_the_formula``). The first ``make vt`` run gave 0.4841 V against BSIM4's 0.2871 V for this device.
+   * - R3-3
+     - The plan read the kit's nand3_1 entry 0.0003124 (unit 1nW) as 312 pW instead of 0.31 pW.
+     - serious
+     - The kit's value is read in its own header's ``leakage_power_unit`` (``kitlib.cell_leakage``), and every state of each kit-topology cell must lie within a factor of 10 of it (``ufleak/kitleakage.py``, build/reports/kit_leakage.md).
+     - ``tests/test_kitleakage.py`` (``test_kit_nand3_all_high_reads_as_picowatts``: A&B&C is 7.21 pW; ``test_factor_ten_either_way``; garbled units and values name their line), and ``make check`` at tt_025C_1v80, checks ``kit leakage CELL``.
+   * - R3-4
+     - The cells' ratio was 61,009 against the devices' 61,021, so a factor-2 gate passed the doubled-length fault (1.5 times). Beta, theta and the swing had no second simulation, and the constant-current check reused its own target.
+     - moderate
+     - The gate is 5%. Beta and theta are checked by an op at VGS = 1.8 V (20%), the swing by two ops one swing apart (ten times within 20%), and the constant-current VT by an op whose target comes from the W and L that ngspice reports for the device (2%).
+     - Fault ``svt_x0_double_length_vt`` in ``signoff/ufleak.toml`` must print ``FAIL  vt cross-check ufl_nand3_svt_1``. ``tests/test_vt.py`` (``test_constant_current_two_percent_both_ways``, ``test_swing_decade_twenty_percent_both_ways``, ``test_linear_current_twenty_percent_both_ways``), and checks ``vt tt``, ``vt ss``, ``vt ff`` of ``make check``.
    * - R3-5
      - After a full ``make lib``, the ss library holds every built cell while ``signoff/ufleak_hot.toml`` lists fewer, so signoff's liberty check fails. ``make lib CELLS=ufl_nand3_svt_1`` rewrote the merged corner library with that one cell (first review of the leakage flow, case 4).
      - moderate

@@ -393,3 +393,49 @@ def test_missing_probability_file_is_refused(tmp_path):
     cell = cells.load(["sky130_fd_sc_hd__inv_8"])[0]
     with pytest.raises(cells.CellError, match="none.toml is missing"):
         cells.state_probabilities(cell, path=tmp_path / "none.toml")
+
+
+# FLAVOUR CROSS-CHECK ENTRY
+
+def test_svt_cell_states_its_flavour_check():
+    cell = cells.load(["ufl_nand3_svt_1"])[0]
+    assert cell.flavour_check == {"twin": "sky130_fd_sc_hd__nand3_1", "state": "A&B&C", "w": 1.0, "l": 0.15}
+    assert cells.pull_up_models(cell) == ["sky130_fd_pr__pfet_01v8"]
+    assert cells.pull_up_models(cells.load(["sky130_fd_sc_hd__nand3_1"])[0]) == ["sky130_fd_pr__pfet_01v8_hvt"]
+
+
+@pytest.mark.parametrize("entry, message", [
+    ('{ twin = "ufl_other_1", state = "A&B&C", w = 1.0, l = 0.15 }', None),
+    ('{ twin = "ufl_none_1", state = "A&B&C", w = 1.0, l = 0.15 }', "twin ufl_none_1 is not a cell of"),
+    ('{ twin = "ufl_bad_1", state = "A&B&C", w = 1.0, l = 0.15 }', "must name another cell"),
+    ('{ twin = "ufl_other_1", state = "A&B", w = 1.0, l = 0.15 }', "state 'A&B' is not a full vector"),
+    ('{ twin = "ufl_other_1", state = "A&B&C", w = 0, l = 0.15 }', "w = 0 is not a size in um"),
+    ('{ twin = "ufl_other_1", state = "A&B&C", w = 1.0, l = true }', "l = True is not a size in um"),
+    ('{ twin = "ufl_other_1", state = "A&B&C", w = 1.0 }', "must be a table of exactly l, state, twin, w"),
+    ('{ twin = "ufl_other_1", state = "A&B&C", w = 1.0, l = 0.15, k = 1 }', "must be a table of exactly"),
+    ('"ufl_other_1"', "must be a table of exactly"),
+])
+def test_flavour_check_entry_is_refused_with_its_line(tmp_path, entry, message):
+    netlist = tmp_path / "ufl_bad_1.spice"
+    netlist.write_text(NAND3.replace("ufl_nand3_svt_1", "ufl_bad_1"))
+    cell_list = write_cell_list(tmp_path, netlist)
+    cell_list.write_text(cell_list.read_text() + f"flavour_check = {entry}\n")
+    if message is None:
+        assert cells.load(["ufl_bad_1"], cell_list=cell_list)[0].flavour_check["twin"] == "ufl_other_1"
+        return
+    with pytest.raises(cells.CellError, match=at(paths.relative(cell_list), 12) + ".*" + re.escape(message)):
+        cells.load(["ufl_bad_1"], cell_list=cell_list)
+
+
+def test_device_sizes_are_sorted_once_each():
+    built = cells.load(["sky130_fd_sc_hd__nand3_1", "ufl_nand3_svt_1", "sky130_fd_sc_hd__inv_8"])
+    assert cells.fets(built) == [("sky130_fd_pr__nfet_01v8", 0.65, 0.15), ("sky130_fd_pr__pfet_01v8", 1.0, 0.15),
+                                 ("sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15)]
+    assert cells.fets(list(reversed(built))) == cells.fets(built)
+
+
+def test_device_drawn_at_an_expression_is_refused(tmp_path):
+    text = NAND3.replace("ufl_nand3_svt_1", "ufl_bad_1").replace("w=650000u l=150000u", "w=650000u l={0.15*2}", 1)
+    cell = load_netlist(tmp_path, text)[0]
+    with pytest.raises(cells.CellError, match=r"ufl_bad_1: X3 is drawn at w=650000u l=\{0.15\*2\}, not at numbers"):
+        cells.fets([cell])

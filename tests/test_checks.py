@@ -99,3 +99,41 @@ def test_compare_states_bound_and_worst():
     assert checks.worst_ratio(pairs) == pytest.approx(0.8)
     assert checks.worst_ratio(list(reversed(pairs))) == pytest.approx(0.8)
     assert checks.worst_ratio([]) == math.inf
+
+
+# LISTED MISSES
+
+def keyed(name, passed, key="plan:check:kit_leakage:c"):
+    result = checks.Result(name, key=key)
+    result.add("A", "figure", passed)
+    return result
+
+
+def test_listed_miss_does_not_count_in_either_order():
+    rows = [("plan:check:kit_leakage:c", "two states outside a factor of 10")]
+    for listed_first in (True, False):
+        listed, plain = keyed("listed", False), keyed("plain", False, key="")
+        results = [listed, plain] if listed_first else [plain, listed]
+        assert checks.mark_listed(results, rows) == [plain]
+        assert listed.listed == "two states outside a factor of 10" and plain.listed is None
+
+
+def test_row_under_which_nothing_fails_fails():
+    result = keyed("c", True)
+    failed = checks.mark_listed([result], [("plan:check:kit_leakage:c", "reason")])
+    assert failed == [result] and result.listed is None
+    assert "remove the row" in result.failures()[0][1]
+
+
+def test_unlisted_or_other_key_still_fails():
+    result = keyed("c", False)
+    assert checks.mark_listed([result], [("plan:check:kit_leakage:other", "reason")]) == [result]
+    assert checks.mark_listed([result], []) == [result]
+    unkeyed = keyed("c", False, key="")
+    assert checks.mark_listed([unkeyed], [("plan:check:kit_leakage:c", "reason")]) == [unkeyed]
+
+
+def test_listed_miss_reads_as_listed_in_the_report():
+    result = keyed("c", False)
+    checks.mark_listed([result], [("plan:check:kit_leakage:c", "reason")])
+    assert "FAIL, listed in signoff/pending" in checks.markdown([result])

@@ -46,6 +46,7 @@ class Cell:
     kit_reference: bool = False
     grid_cell: str = ""
     area_note: str = ""
+    flavour_check: dict | None = None
     info: dict = field(default_factory=dict)
 
 
@@ -260,6 +261,10 @@ def load(names=None, cell_list=None, built_only=True):
         if name not in table:
             raise CellError(f"{paths.relative(cell_list)}: no cell {name}")
         cells.append(make_cell(name, table[name], cell_list, text))
+        twin = cells[-1].flavour_check and cells[-1].flavour_check["twin"]
+        if twin and twin not in table:
+            raise CellError(f"{_located(cell_list, text, name, 'flavour_check')}: [{name}] flavour_check "
+                            f"twin {twin} is not a cell of {paths.relative(cell_list)}")
     return cells
 
 
@@ -327,12 +332,57 @@ def make_cell(name, entry, cell_list=None, cell_list_text=None):
 
     text = "\n".join(line for _, line in block) + "\n"
     area = lef_area(name) if area == "lef" else float(area)
+    flavour = _flavour_check(name, entry, where) if "flavour_check" in entry else None
     return Cell(name=name, inputs=list(entry["inputs"]), outputs=list(entry["outputs"]),
                 function=entry["function"], area=area, netlist=text, ports=ports,
                 devices=devices, three_state=entry.get("three_state", ""),
                 kit_reference=bool(entry.get("kit_reference", False)),
                 grid_cell=entry.get("grid_cell", ""), area_note=entry.get("area_note", ""),
-                info=dict(entry))
+                flavour_check=flavour, info=dict(entry))
+
+
+FLAVOUR_KEYS = {"twin", "state", "w", "l"}
+
+
+def _flavour_check(name, entry, where):
+    """The twin, state and pull-up size (um) of a cell's threshold-flavour cross-check."""
+    check = entry["flavour_check"]
+    here = where("flavour_check")
+    if not isinstance(check, dict) or set(check) != FLAVOUR_KEYS:
+        raise CellError(f"{here}: [{name}] flavour_check must be a table of exactly "
+                        f"{', '.join(sorted(FLAVOUR_KEYS))}")
+    if not isinstance(check["twin"], str) or check["twin"] == name:
+        raise CellError(f"{here}: [{name}] flavour_check twin must name another cell")
+    for key in ("w", "l"):
+        value = check[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise CellError(f"{here}: [{name}] flavour_check {key} = {value!r} is not a size in um")
+    try:
+        parse_when(check["state"], entry["inputs"])
+    except (CellError, AttributeError):
+        raise CellError(f"{here}: [{name}] flavour_check state {check['state']!r} is not a full "
+                        f"vector of {', '.join(entry['inputs'])}") from None
+    return {"twin": check["twin"], "state": check["state"], "w": float(check["w"]), "l": float(check["l"])}
+
+
+def fets(cells):
+    """(model, W um, L um) of every device the cells draw, sorted; a drawn size that is an
+    expression is refused, because the sweeps need numbers."""
+    sizes = set()
+    for cell in cells:
+        for device in cell.devices:
+            try:
+                sizes.add((device.model, spice_number(device.params["w"]), spice_number(device.params["l"])))
+            except CellError:
+                raise CellError(f"{cell.name}: {device.name} is drawn at w={device.params['w']} "
+                                f"l={device.params['l']}, not at numbers") from None
+    return sorted(sizes)
+
+
+def pull_up_models(cell):
+    """Models of the PMOS devices with a terminal on VPWR."""
+    return sorted({device.model for device in cell.devices
+                   if "pfet" in device.model and "VPWR" in (device.nodes[0], device.nodes[2])})
 
 
 # STATES

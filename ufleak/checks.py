@@ -15,6 +15,8 @@ TEMP_RANGE = (-40.0, 125.0)
 class Result:
     name: str
     rows: list = field(default_factory=list)        # (item, figure text, passed)
+    key: str = ""                   # signoff/pending key under which a miss may be listed
+    listed: str | None = None       # the reason of that row, once the miss is listed
 
     def add(self, item, text, passed):
         self.rows.append((item, text, bool(passed)))
@@ -135,11 +137,30 @@ def worst_ratio(pairs):
     return max(ratios) if ratios else math.inf
 
 
+# LISTED MISSES
+
+def mark_listed(results, rows):
+    """A failing result whose key stands in signoff/pending becomes a listed miss. A passing
+    one whose key still stands there fails, because a row under which nothing fails must go."""
+    for result in results:
+        if not result.key:
+            continue
+        reason = next((text for key, text in rows if key == result.key), None)
+        if reason is None:
+            continue
+        if result.passed:
+            result.add(result.key, "passes, but signoff/pending still lists it; remove the row", False)
+        else:
+            result.listed = reason
+    return [result for result in results if not result.passed and result.listed is None]
+
+
 # REPORT
 
 def markdown(results):
     lines = ["| check | item | figure | verdict |", "|---|---|---|---|"]
     for result in results:
         for item, text, passed in result.rows:
-            lines.append(f"| {result.name} | {item} | {text} | {'pass' if passed else 'FAIL'} |")
+            verdict = "pass" if passed else "FAIL, listed in signoff/pending" if result.listed else "FAIL"
+            lines.append(f"| {result.name} | {item} | {text} | {verdict} |")
     return "\n".join(lines) + "\n"

@@ -45,7 +45,7 @@ def _joined(argv):
 def parse_arguments(argv=None):
     parser = argparse.ArgumentParser(prog="ufleak")
     parser.add_argument("step", choices=["cells", "leakage", "validate", "fit", "timing", "lib",
-                                         "check", "sweep", "refine", "verilog", "records"])
+                                         "check", "sweep", "refine", "verilog", "records", "vt"])
     parser.add_argument("--root", help="the project folder (default: the current directory)")
     parser.add_argument("--cells", default="", help="cell names (default: every built cell)")
     parser.add_argument("--corners", default="", help="corner names (default: conditions/corners.txt)")
@@ -108,6 +108,8 @@ def _run(options):
         flow.run_pareto(cells, corners)
     elif step == "timing":
         flow.run_timing(cells, corners)
+    elif step == "vt":
+        flow.run_vt()
     elif step == "verilog":
         from . import verilog
         records.check(flow.library_path(verilog.CORNER))

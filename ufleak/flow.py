@@ -283,6 +283,86 @@ def sweep_plot(path, cell, process, rows):
     return titles
 
 
+# THRESHOLD VOLTAGES
+
+def vt_path(process):
+    return paths.BUILD / "vt" / f"{process}.json"
+
+
+def flavour_pairs(built):
+    """(cell, twin) of every cell with a flavour cross-check."""
+    known = {cell.name: cell for cell in built}
+    pairs = []
+    for cell in built:
+        if cell.flavour_check:
+            twin = known.get(cell.flavour_check["twin"])
+            if twin is None:
+                twin = cellmod.load([cell.flavour_check["twin"]], built_only=False)[0]
+            pairs.append((cell, twin))
+    return pairs
+
+
+def run_vt():
+    """Sweeps of every drawn device flavour and size at each process, the extraction, the
+    operating points that check each figure, and the pair cells' supply current at tt."""
+    from . import vt
+
+    built = cellmod.load()
+    fets = vt.fets(built)
+    pairs = flavour_pairs(built)
+    members = list({cell.name: cell for pair in pairs for cell in pair}.values())
+    for cell in members:
+        if len(cellmod.pull_up_models(cell)) != 1:
+            raise cellmod.CellError(f"{cell.name}: the flavour cross-check needs one pull-up model on VPWR, "
+                                    f"not {', '.join(cellmod.pull_up_models(cell)) or 'none'}")
+    print(f"vt: {len(fets)} devices, {len(vt.PROCESSES)} processes, {len(vt.sweep_plan())} sweeps each, "
+          f"and {len(members)} cells for the flavour cross-check")
+    outputs = spice.run_jobs([vt.sweep_job(process, fets) for process in vt.PROCESSES]
+                             + [vt.pair_job(cell) for cell in members])
+    sweeps, supplies = outputs[:len(vt.PROCESSES)], outputs[len(vt.PROCESSES):]
+    rows = {process: [row for fet in fets for row in vt.extract(fet, sweep)]
+            for process, sweep in zip(vt.PROCESSES, sweeps)}
+    jobs, plans = zip(*(vt.op_job(process, fets, rows[process]) for process in vt.PROCESSES))
+    for process, plan, result in zip(vt.PROCESSES, plans, spice.run_jobs(list(jobs))):
+        vt.attach(rows[process], plan, result)
+    vpwr = {cell.name: supply[0]["states"] for cell, supply in zip(members, supplies)}
+    flavour = []
+    for cell, twin in pairs:
+        check = cell.flavour_check
+        flavour.append({"cell": cell.name, "twin": twin.name, "state": check["state"], "w": check["w"],
+                        "l": check["l"], "models": [cellmod.pull_up_models(cell)[0], cellmod.pull_up_models(twin)[0]],
+                        "vpwr": [vpwr[cell.name][check["state"]]["VPWR"], vpwr[twin.name][check["state"]]["VPWR"]]})
+    sources = {}
+    for cell in {cell.name: cell for cell in [*built, *members]}.values():
+        sources.update(records.cell_sources(cell))
+    for process in vt.PROCESSES:
+        data = {"process": process, "vdd": vt.VDD, "devices": [fet.__dict__ for fet in fets], "rows": rows[process]}
+        if process == vt.CROSS_PROCESS:
+            data["flavour_checks"] = flavour
+        write_json(vt_path(process), data, records.make({**sources, **records.model_source(process)}))
+    write_text(paths.BUILD / "reports" / "vt.md", vt.report({process: read_json(vt_path(process))
+                                                             for process in vt.PROCESSES}))
+    print(f"vt: {paths.relative(paths.BUILD / 'reports' / 'vt.md')}")
+
+
+def run_vt_checks():
+    """Each extracted figure against its operating points, and the flavour cross-check at tt."""
+    from . import vt
+
+    results = []
+    for process in vt.PROCESSES:
+        try:
+            data = read_json(vt_path(process))
+        except (records.StaleError, FileNotFoundError) as error:
+            results.append(checks.Result(f"vt {process}"))
+            results[-1].add(process, str(error), False)
+            continue
+        results.append(vt.check_rows(process, data["rows"]))
+        if process == vt.CROSS_PROCESS:
+            results += vt.flavour_results(data)
+    return results
+
+
 # CELLS
 
 def write_cells(cells):
@@ -571,7 +651,17 @@ def run_lib(cells, corners, chosen_sets=None):
                                       cellmod.state_probabilities(cell), result["capacitance"], header,
                                       timing={"arcs": result["arcs"], "pin_power": result["pin_power"]})
             write_text(path, liberty.write_library(corner, [text], header, templates, record))
-        merge_sets(corner, sets, [cell.name for cell in cells])
+        vt_data = read_json(vt_path(corner.process))
+        for library in merge_sets(corner, sets, [cell.name for cell in cells]):
+            write_text(library.with_suffix(".vt.md"), vt_table(corner, vt_data))
+
+
+def vt_table(corner, data):
+    """The threshold voltages of a corner's process section, written beside its libraries."""
+    from . import vt
+
+    return (f"# Threshold voltages at {corner.process}\n\nFrom {paths.relative(vt_path(corner.process))}, made by "
+            f"`make vt`; build/reports/vt.md gives the methods.\n\n" + vt.table({corner.process: data}))
 
 
 def merge_sets(corner, sets, selected):
@@ -581,6 +671,7 @@ def merge_sets(corner, sets, selected):
     run never shrinks a set. A member of the selection without a file was left out."""
     from . import liberty
 
+    written = []
     for name, (members, set_corners) in sets.items():
         if set_corners is not None and corner.name not in set_corners:
             continue
@@ -596,6 +687,8 @@ def merge_sets(corner, sets, selected):
         liberty.merge(corner, present, out, library_name=f"{name}__{corner.name}",
                       record=records.make(records.set_source(name, members, set_corners), present))
         print(f"lib: {paths.relative(out)} with {len(present)} cells")
+        written.append(out)
+    return written
 
 
 def write_text(path, text):
@@ -725,6 +818,38 @@ def run_resimulation(libraries, cells):
     return results
 
 
+# KIT LEAKAGE REFERENCE
+
+def run_kit_leakage(cells, libraries):
+    """Every state of each kit-topology cell against the kit's shipped tt_025C_1v80 table,
+    from the chosen ufleak library at that corner; build/reports/kit_leakage.md."""
+    from . import kitleakage, liberty, vt
+
+    chosen = [path for corner, name, path in libraries if corner.name == kitleakage.CORNER and name == "ufleak"]
+    if not chosen:
+        print(f"check: skip  kit leakage: made from ufleak__{kitleakage.CORNER}, which this run does not check")
+        return []
+    written = liberty.read_leakage(chosen[0])
+    rows = read_json(vt_path(vt.CROSS_PROCESS))["rows"]
+    results, sections = [], []
+    for cell in cells:
+        if not cell.kit_reference:
+            continue
+        try:
+            entry = written["cells"][cell.name]
+            compared = kitleakage.pairs(cell, dict(entry["states"]), kitleakage.kit_states(cell.name))
+            off = [(model.removeprefix("sky130_fd_pr__"), f"{w:g}/{l:g}", vt.off_current(rows, model, w, l))
+                   for model, w, l in cellmod.fets([cell])]
+        except (KeyError, ValueError) as error:
+            results.append(checks.Result(f"kit leakage {cell.name}"))
+            results[-1].add(cell.name, str(error), False)
+            continue
+        results.append(kitleakage.check(cell.name, compared))
+        sections.append((cell.name, compared, off))
+    write_text(paths.BUILD / "reports" / "kit_leakage.md", kitleakage.report(sections))
+    return results
+
+
 # OWN CHECKS
 
 def run_checks(cells, corners, chosen_sets=None):
@@ -783,7 +908,10 @@ def run_checks(cells, corners, chosen_sets=None):
                     continue
                 results.append(checks.supply_balance(name, points))
     results += run_unseen_check(cells, corners)
+    if corners:
+        results += run_vt_checks()
     results += run_resimulation([(corner, name, path) for corner, name, path, _ in fresh], cells)
+    results += run_kit_leakage(cells, [(corner, name, path) for corner, name, path, _ in fresh])
     missing = sorted({(cell.name, corner.name) for corner, _, path, members in fresh for cell in cells
                       if cell.name in members and cell.name not in liberty.read_leakage(path)["cells"]})
     listed = checks.Result("left out")
@@ -797,14 +925,16 @@ def run_checks(cells, corners, chosen_sets=None):
     if not results:
         print("check: no check ran, so nothing is checked", file=sys.stderr)
         return 1
+    failed = checks.mark_listed(results, rows)
     text = "# Own checks\n\n" + checks.markdown(results)
     report_path = paths.BUILD / "reports" / "checks.md"
     write_text(report_path, text)
-    failed = [result for result in results if not result.passed]
     for result in results:
-        print(f"check: {'pass' if result.passed else 'FAIL'}  {result.name}")
+        print(f"check: {'pass' if result.passed else 'FAIL'}  {result.name}"
+              + (" (listed in signoff/pending)" if result.listed else ""))
         for item, figure, _ in result.failures()[:5]:
             print(f"         {item}: {figure}")
-    print(f"check: {len(results) - len(failed)} of {len(results)} checks pass, report in "
-          f"{paths.relative(report_path)}")
+    listed_misses = sum(result.listed is not None for result in results)
+    print(f"check: {sum(result.passed for result in results)} of {len(results)} checks pass and "
+          f"{listed_misses} fail as listed misses, report in {paths.relative(report_path)}")
     return 1 if failed else 0

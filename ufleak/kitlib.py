@@ -401,3 +401,28 @@ def cell_grids(path, cell_name):
                 if power.setdefault((name, table.name), grid) != grid:
                     raise ValueError(f"{path}:{table.line}: {cell_name} pin {name} has unequal {table.name} grids")
     return {"timing": timing, "power": power}
+
+
+# LEAKAGE
+
+def cell_leakage(path, cell_name):
+    """{when: watts} of a shipped cell's leakage_power groups, in the unit its header states."""
+    path = Path(path)
+    unit = attribute(library_group(parse(_header_text(path), path), path), "leakage_power_unit", path)
+    try:
+        scale = leakage_scale_watts(unit.value)
+    except ValueError as error:
+        raise ValueError(f"{path}:{unit.line}: {error}") from None
+    text, line = cell_text(path, cell_name)
+    cell = parse(text, path, first_line=line)[0]
+    states = {}
+    for group in cell.groups("leakage_power"):
+        when = group.find("when")
+        if when is None:
+            raise ValueError(f"{path}:{group.line}: leakage_power of {cell_name} without when")
+        if when.value in states:
+            raise ValueError(f"{path}:{group.line}: second leakage_power of {cell_name} when {when.value}")
+        states[when.value] = number(attribute(group, "value", path), path) * scale
+    if not states:
+        raise ValueError(f"{path}: {cell_name} has no leakage_power group")
+    return states

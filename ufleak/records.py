@@ -10,7 +10,7 @@ KEY = "made_from"
 
 # Step that writes each folder of build/, for the message that refuses a stale file
 STEPS = {"leakage": "make leakage", "validation": "make validate", "fit": "make fit",
-         "timing": "make timing", "lib": "make lib"}
+         "timing": "make timing", "lib": "make lib", "vt": "make vt"}
 
 
 class StaleError(ValueError):

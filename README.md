@@ -16,9 +16,10 @@ Every deck is a SPICE template in `ufleak/decks/`, filled by `string.Template`: 
 | `make fit` | log-quadratic surfaces per rail and temperature band, and the Pareto table | build/fit/, build/reports/pareto.md |
 | `make timing` | NLDM delay, slew and internal power on the committed grids, and pin capacitance as charge over swing | build/timing/CORNER/CELL.json, build/reports/side_states.md |
 | `make grids` | refines each cell's index grid (a development step, never run in CI) | cells/grids/CELL.json, build/reports/grids.md |
-| `make lib` | one Liberty per cell and corner, merged per library set and corner | build/lib/SET__CORNER.lib |
+| `make vt` | gate sweeps of every drawn device flavour and size at tt, ss and ff, threshold voltages by two methods, the operating points that check each figure, and the NAND3 pair at tt | build/vt/PROCESS.json, build/reports/vt.md |
+| `make lib` | one Liberty per cell and corner, merged per library set and corner, with the corner's threshold voltages beside it | build/lib/SET__CORNER.lib, build/lib/SET__CORNER.vt.md |
 | `make verilog` | functional Verilog models whose specify delays are the tt_025C_1v80 table entries at the middle slew and load | verilog/CELL.v |
-| `make check` | the project's own checks | build/reports/checks.md, unseen.md, unseen.png, held.md |
+| `make check` | the project's own checks | build/reports/checks.md, unseen.md, unseen.png, held.md, kit_leakage.md |
 | `make signoff` | `signoff run signoff/ufleak.toml` | build/signoff/ufleak/ |
 | `make test` | pytest | |
 
@@ -47,6 +48,23 @@ Every deck is a SPICE template in `ufleak/decks/`, filled by `string.Template`: 
 - Delay decks set `abstol=1e-15` instead of `1e-16`, because at `1e-16` ngspice stops some points with "timestep too small" on an input source's branch. On the two points where it stopped (inv_8 at 10 ps and 0.5 fF, and a ufl_nand3_svt_1 B-pin centre point, both at tt), single-point decks at `1e-15` and `1e-14` gave the same delays and slews to 7 digits.
 - Pin capacitance is the charge drawn over the swing of a ramped input, rise and fall apart, at the side state that lets the pin switch the output. An enable pin never switches the function, so its edges are measured with the output driven and then released at the level its data drives, and a run in which the output moves more than 10% of VDD from that level fails. An enable edge couples about 47 mV onto the released output on the 5 fF load. A three-state output's capacitance is measured with the enable low, on a second, unloaded copy of the cell whose output is ramped by its own source, and the greater over the data levels is written. A test compares it with the mean small-signal capacitance from an AC run swept over 0 to VDD, within 10%.
 - Index grids start from the kit's own grid of the grid cell at the nearest shipped corner. `make grids` adds points where bilinear interpolation misses ngspice at a grid-cell centre by more than 2.5% or 1 ps, half of signoff's bound, for at most three passes. A missed cell is split on the axis whose curvature explains the miss, or on both. The grids are committed in cells/grids/, so CI simulates the final grids only, and cells/grids/README.md says how they were made.
+
+### Threshold voltages
+
+`make vt` sweeps the gate of every device flavour and size that the built cells draw in one session per process section (tt, ss and ff). nfet_01v8_lvt and pfet_01v8_lvt, which no cell draws, are swept at W 1 um and their least drawn lengths (0.15 and 0.35 um). Each sweep runs from -0.5 to 1.8 V in 2 mV steps at VDS = 50 mV and 1.8 V, at -40, 25 and 125 C. The bulk sits on a source of its own at the source potential and the current is read at the source, because near VGS = 0 the hvt device's drain current is mostly GIDL to the well (at tt, 25 C and VDS = 1.8 V, pfet_01v8_hvt at W 1 um draws 1.51 pA at its drain and 4.57 fA at its source, in a single-device op run for this paragraph). The sweeps start below 0 V because pfet_01v8_lvt at 125 C and VDS = 1.8 V already passes the constant-current level at VGS = 0.
+
+| figure | extraction | second simulation, in `make check` | bound |
+|---|---|---|---|
+| VT, peak gm | tangent at the greatest gm at 50 mV, extrapolated to zero current, less VDS/2 (Jeppson, section 2.1) | an op at the peak gate voltage, tangent from the model's drain current and the terminal gm of a 1 Hz AC run | 5 mV |
+| VT, constant current | gate voltage at 100 nA times W/L, interpolated in log current, never extrapolated | an op at that VT, against 100 nA times the W/L that ngspice reports for the device | 2% |
+| swing | least gate step that raises the current tenfold, between 10 fA and the constant-current level | two ops one swing apart | ten times, within 20% |
+| VT, beta and theta | I = beta (VGS - VT - VDS/2) VDS / (1 + theta (VGS - VT)) fitted from the peak-gm gate voltage to 1.8 V at 50 mV (Jeppson, section 2.4) | an op at VGS = 1.8 V and VDS = 50 mV | 20% |
+
+The model's own gm (`@m[gm]`) is intrinsic. The sheet-resistance source and drain resistors of the kit's devices lie outside it, so it is 3 to 9% above the terminal gm, and a tangent drawn with it misses the sweep's by 6 to 64 mV on correct models (first `make vt` run of this tree). The AC run gives the terminal gm. BSIM4's own threshold (`@m[vth]`) is listed beside the VT as a reference only. For pfet_01v8_lvt at tt and 25 C it lies 197 mV below the peak-gm VT.
+
+The flavour cross-check takes the cell list's `flavour_check` entry of ufl_nand3_svt_1. In state A&B&C at tt, 25 C and 1.8 V, the three pull-ups carry all of VPWR's current, so the VPWR current of ufl_nand3_svt_1 over that of its hvt twin must equal, within 5%, the ratio of the pfet_01v8 and pfet_01v8_hvt source currents at VGS = 0, VDS = 1.8 V, W 1 um and L 0.15 um. The cells are simulated by the leakage deck writer. In the first run the cells gave 61,009 and the devices 61,012. Every VT method must also order the two flavours as the leakage does. The ratio that a VT difference and one swing predict is reported beside them and gates nothing, because it misses by 37 to 3,000 times on correct models: the pfet_01v8 off current rises 164 times from VDS = 50 mV to 1.8 V, against 10 times for pfet_01v8_hvt, and no VT taken at one drain voltage describes that.
+
+The kit-topology cells (`kit_reference = true`) are compared state by state with the kit's shipped tt_025C_1v80 Liberty, read in its own `leakage_power_unit`, in build/reports/kit_leakage.md (committed as reports/kit_leakage.md) with the single-device off currents of their flavours beside them. This is a reference and not an accuracy bound, because the kit's tables come from other models than the installed ones. In the first `make check` with it, our nand3_1 read 0.65 to 2.48 times the kit's values (1.13 in A&B&C, where junction and GIDL current to the well carries it) and inv_8 0.46 and 2.63 times. A check that every state lies within a factor of 10 of the kit's value catches a unit or sense error in the comparison. o22ai_1 misses it in two states (17.1 and 11.2 times) because the kit's o22ai_1 entries disagree with its own nand3_1 entries, and it stands in signoff/pending. A check keyed there (`plan:check:kit_leakage:CELL`) is printed as a listed miss and does not fail `make check`, and once it passes its row must go, or the check fails.
 
 ### Library sets
 
