@@ -417,7 +417,7 @@ def test_svt_cell_states_its_flavour_check():
 ])
 def test_flavour_check_entry_is_refused_with_its_line(tmp_path, entry, message):
     netlist = tmp_path / "ufl_bad_1.spice"
-    netlist.write_text(NAND3.replace("ufl_nand3_svt_1", "ufl_bad_1"))
+    netlist.write_text(NAND3)
     cell_list = write_cell_list(tmp_path, netlist)
     cell_list.write_text(cell_list.read_text() + f"flavour_check = {entry}\n")
     if message is None:
@@ -435,7 +435,7 @@ def test_device_sizes_are_sorted_once_each():
 
 
 def test_device_drawn_at_an_expression_is_refused(tmp_path):
-    text = NAND3.replace("ufl_nand3_svt_1", "ufl_bad_1").replace("w=650000u l=150000u", "w=650000u l={0.15*2}", 1)
+    text = NAND3.replace("w=650000u l=150000u", "w=650000u l={0.15*2}", 1)
     cell = load_netlist(tmp_path, text)[0]
     with pytest.raises(cells.CellError, match=r"ufl_bad_1: X3 is drawn at w=650000u l=\{0.15\*2\}, not at numbers"):
         cells.fets([cell])

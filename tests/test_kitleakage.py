@@ -1,9 +1,10 @@
 import math
+import shutil
 
 import pytest
 
-from conftest import CASES
-from ufleak import cells, kitleakage, kitlib
+from conftest import CASES, ROOT
+from ufleak import cells, corners, flow, kitleakage, kitlib, paths
 
 
 @pytest.fixture(scope="module")
@@ -90,3 +91,25 @@ def test_one_failing_state_fails_the_cell_in_either_order():
     for rows in ([good, bad], [bad, good]):
         result = kitleakage.check("c", rows)
         assert not result.passed and [row[0] for row in result.failures()] == ["!A"]
+
+
+def test_kit_leakage_without_the_vt_result_fails(tmp_path):
+    for folder in ("cells", "conditions", "signoff"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    paths.set_root(tmp_path)
+    try:
+        library = tmp_path / "build" / "lib" / "ufleak__tt_025C_1v80.lib"
+        library.parent.mkdir(parents=True)
+        shutil.copy(ROOT / "lib" / "ufleak__tt_025C_1v80.lib", library)
+        tt = corners.Corner("tt_025C_1v80", "tt", 25.0, 1.8)
+        results = flow.run_kit_leakage(cells.load(), [(tt, "ufleak", library)])
+    finally:
+        paths.set_root(ROOT)
+    assert len(results) == 1 and not results[0].passed
+    assert "build/vt/tt.json is missing; run make vt" in results[0].rows[0][1]
+
+
+def test_kit_leakage_is_skipped_without_the_tt_library(capsys):
+    ss = corners.Corner("ss_100C_1v60", "ss", 100.0, 1.6)
+    assert flow.run_kit_leakage(cells.load(), [(ss, "ufleak", ROOT / "lib" / "x.lib")]) == []
+    assert "check: skip  kit leakage" in capsys.readouterr().out

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from ufleak import cells, flow, paths, records, spice, vt
+from ufleak import cells, corners, flow, paths, records, spice, vt
 
 NFET = vt.Fet("d0", "sky130_fd_pr__nfet_01v8", 1.0, 0.15)
 PFET = vt.Fet("d1", "sky130_fd_pr__pfet_01v8", 1.0, 0.15)
@@ -71,6 +71,16 @@ def test_constant_current_exact_on_an_exponential_off_the_grid():
     expected = swing_volts * math.log10(target / start)
     assert np.min(np.abs(vgs - expected)) > 1e-4
     assert abs(vt.constant_current(vgs, current, target) - expected) <= 1e-9
+
+
+def test_constant_current_and_swing_in_the_last_interval():
+    vgs = vt.gate_points()
+    swing_volts, start = 0.09, 1e-12
+    current = start * 10 ** (vgs / swing_volts)
+    target = float(np.sqrt(current[-2] * current[-1]))
+    assert abs(vt.constant_current(vgs, current, target) - (vgs[-2] + vgs[-1]) / 2) <= 1e-9
+    found, begin = vt.swing(vgs, current, ceiling=current[-1], floor=current[-1] / 10.5)
+    assert abs(found - swing_volts) <= 1e-9 and begin > vgs[-1] - 0.1
 
 
 def test_constant_current_outside_the_sweep_refused():
@@ -411,3 +421,13 @@ def test_pair_without_its_device_sweep_fails():
     results = vt.flavour_results({"process": "tt", "rows": [], "flavour_checks": [check]})
     assert len(results) == 1 and not results[0].passed
     assert "no sweep of sky130_fd_pr__pfet_01v8 at W 1 um" in results[0].rows[0][1]
+
+
+def test_table_beside_a_library_holds_its_process_alone():
+    row = {**linear_row(), "ops": {}}
+    data = {"rows": [row, {**row, "vds": vt.VDD, "temp": 125.0}]}
+    text = flow.vt_table(corners.Corner("ss_100C_1v60", "ss", 100.0, 1.6), data)
+    assert text.startswith("# Threshold voltages at ss")
+    lines = [line for line in text.splitlines() if line.startswith("| nfet_01v8 ")]
+    assert len(lines) == 2 and all(" | ss | " in line for line in lines)
+    assert "| 0.5000 | 0.4800 | 0.4200 |" in lines[0]

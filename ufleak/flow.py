@@ -830,7 +830,12 @@ def run_kit_leakage(cells, libraries):
         print(f"check: skip  kit leakage: made from ufleak__{kitleakage.CORNER}, which this run does not check")
         return []
     written = liberty.read_leakage(chosen[0])
-    rows = read_json(vt_path(vt.CROSS_PROCESS))["rows"]
+    try:
+        rows = read_json(vt_path(vt.CROSS_PROCESS))["rows"]
+    except (records.StaleError, FileNotFoundError) as error:
+        result = checks.Result("kit leakage")
+        result.add("off currents", str(error), False)
+        return [result]
     results, sections = [], []
     for cell in cells:
         if not cell.kit_reference:

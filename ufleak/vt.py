@@ -75,14 +75,6 @@ def fets(cells):
     return [Fet(f"d{number}", model, w, l) for number, (model, w, l) in enumerate(sorted(sizes))]
 
 
-def find(fets_list, model, w, l):
-    """The swept device of a model and size."""
-    for fet in fets_list:
-        if fet.model == model and math.isclose(fet.w, w) and math.isclose(fet.l, l):
-            return fet
-    raise ExtractionError(f"no swept device {model} at W {w:g} um, L {l:g} um")
-
-
 def _number(value):
     return f"{value:.9g}"
 
@@ -461,13 +453,18 @@ def pair_job(cell, process=CROSS_PROCESS):
                        "flavour cross-check")
 
 
-def off_current(rows, model, w, l, temp=CROSS_TEMP):
-    """Source current at VGS = 0 and VDS = VDD of a swept device."""
+def sweep_row(rows, model, w, l, temp, vds):
+    """The extracted row of a swept device at a temperature and VDS."""
     for row in rows:
         if (row["model"] == model and math.isclose(row["w"], w) and math.isclose(row["l"], l)
-                and row["temp"] == temp and row["vds"] == VDD):
-            return row["off"]
-    raise ExtractionError(f"no sweep of {model} at W {w:g} um, L {l:g} um, {temp:g} C, VDS {VDD:g} V")
+                and row["temp"] == temp and row["vds"] == vds):
+            return row
+    raise ExtractionError(f"no sweep of {model} at W {w:g} um, L {l:g} um, {temp:g} C, VDS {vds:g} V")
+
+
+def off_current(rows, model, w, l, temp=CROSS_TEMP):
+    """Source current at VGS = 0 and VDS = VDD of a swept device."""
+    return sweep_row(rows, model, w, l, temp, VDD)["off"]
 
 
 def cross_check(name, cell_ratio, device_ratio):
@@ -496,14 +493,6 @@ def predicted_ratio(own_vt, twin_vt, swing_volts):
     return 10 ** ((twin_vt - own_vt) / swing_volts)
 
 
-def _row(rows, model, w, l, temp, vds):
-    for row in rows:
-        if (row["model"] == model and math.isclose(row["w"], w) and math.isclose(row["l"], l)
-                and row["temp"] == temp and row["vds"] == vds):
-            return row
-    raise ExtractionError(f"no sweep of {model} at W {w:g} um, L {l:g} um, {temp:g} C, VDS {vds:g} V")
-
-
 METHODS = (("peak gm", "vt_peak_gm", LINEAR_VDS), ("miniset", "vt_miniset", LINEAR_VDS),
            ("constant current", "vt_constant", LINEAR_VDS), ("constant current", "vt_constant", VDD))
 
@@ -514,10 +503,10 @@ def flavour_figures(data, check):
     own, twin = check["models"]
     cell_ratio = check["vpwr"][0] / check["vpwr"][1] if check["vpwr"][1] > 0 else math.nan
     device_ratio = (off_current(rows, own, check["w"], check["l"]) / off_current(rows, twin, check["w"], check["l"]))
-    swings = [_row(rows, model, check["w"], check["l"], CROSS_TEMP, VDD)["swing"] for model in (own, twin)]
+    swings = [sweep_row(rows, model, check["w"], check["l"], CROSS_TEMP, VDD)["swing"] for model in (own, twin)]
     methods = {}
     for method, key, vds in METHODS:
-        vts = [_row(rows, model, check["w"], check["l"], CROSS_TEMP, vds)[key] for model in (own, twin)]
+        vts = [sweep_row(rows, model, check["w"], check["l"], CROSS_TEMP, vds)[key] for model in (own, twin)]
         methods[f"{method} at VDS {vds:g} V"] = (*vts, [predicted_ratio(*vts, value) for value in swings])
     return cell_ratio, device_ratio, swings, methods
 
@@ -617,9 +606,10 @@ def report(data_by_process):
     for check in cross:
         cell_ratio, device_ratio, swings, methods = flavour_figures(data_by_process[CROSS_PROCESS], check)
         own, twin = (model.removeprefix("sky130_fd_pr__") for model in check["models"])
-        rises = [_row(data_by_process[CROSS_PROCESS]["rows"], model, check["w"], check["l"], CROSS_TEMP, VDD)["off"]
-                 / _row(data_by_process[CROSS_PROCESS]["rows"], model, check["w"], check["l"], CROSS_TEMP,
-                        LINEAR_VDS)["off"] for model in check["models"]]
+        rows = data_by_process[CROSS_PROCESS]["rows"]
+        rises = [off_current(rows, model, check["w"], check["l"])
+                 / sweep_row(rows, model, check["w"], check["l"], CROSS_TEMP, LINEAR_VDS)["off"]
+                 for model in check["models"]]
         lines += [f"## Flavour cross-check: {check['cell']} against {check['twin']}", "",
                   f"State {check['state']} at {CROSS_PROCESS}, {CROSS_TEMP:g} C and {VDD:g} V. VPWR current "
                   f"{check['vpwr'][0]:.4g} A against {check['vpwr'][1]:.4g} A, a ratio of {cell_ratio:.6g}. The "
