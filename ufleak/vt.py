@@ -587,7 +587,8 @@ def report(data_by_process):
              "(1.8 V), as a reference only.",
              f"- swing: the least gate-voltage step that raises the current tenfold below the constant-current "
              f"level and above {SWING_FLOOR:g} A.",
-             "- off current: the source current at VGS = 0.", "",
+             "- off current: the source current at VGS = 0. A current below 1e-16 A, the decks' abstol, lies "
+             "under ngspice's resolution and is shown as printed.", "",
              "Each figure is checked by an operating point of a second session (`make check`, checks `vt PROCESS`).",
              "", "## Each flavour at its widest drawn size", "", table(data_by_process)]
     others = []

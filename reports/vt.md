@@ -7,7 +7,7 @@ Made by `python3 -m ufleak vt` (`make vt`) from one ngspice session per process 
 - VT constant current: the gate voltage at 100 nA times W/L.
 - BSIM4 vth: the model's own threshold at the peak-gm point (50 mV) or at the constant-current VT (1.8 V), as a reference only.
 - swing: the least gate-voltage step that raises the current tenfold below the constant-current level and above 1e-14 A.
-- off current: the source current at VGS = 0.
+- off current: the source current at VGS = 0. A current below 1e-16 A, the decks' abstol, lies under ngspice's resolution and is shown as printed.
 
 Each figure is checked by an operating point of a second session (`make check`, checks `vt PROCESS`).
 
