@@ -1,5 +1,8 @@
+import shutil
 import sys
 from pathlib import Path
+
+import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -9,3 +12,13 @@ if str(ROOT) not in sys.path:
 from ufleak import paths  # noqa: E402
 
 paths.set_root(ROOT)
+
+
+@pytest.fixture
+def project(tmp_path):
+    """A copy of the project's inputs, with the copy as the project folder."""
+    for folder in ("cells", "conditions", "signoff", "sta"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    paths.set_root(tmp_path)
+    yield tmp_path
+    paths.set_root(ROOT)

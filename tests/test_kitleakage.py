@@ -4,7 +4,7 @@ import shutil
 import pytest
 
 from conftest import CASES, ROOT
-from ufleak import cells, corners, flow, kitleakage, kitlib, paths
+from ufleak import cells, corners, flow, kitleakage, kitlib
 
 
 @pytest.fixture(scope="module")
@@ -32,8 +32,8 @@ def test_leakage_unit_is_read_from_the_header(tmp_path):
     ('leakage_power_unit : "1nW";', 'leakage_power_unit : "1nJ";', r"one_cell.lib:7: .*not a power unit"),
     ('leakage_power_unit : "1nW";', "", r"no leakage_power_unit"),
     ("value : 0.0045;", "value : 0.00x45;", r"one_cell.lib:51: value '0.00x45' is not a number"),
-    ('            when : "A";\n', "", r"one_cell.lib:50: leakage_power of ufl_case_inv without when"),
-    ('when : "A";', 'when : "!A";', r"one_cell.lib:50: second leakage_power of ufl_case_inv when !A"),
+    ('            when : "A";\n', "", r"one_cell.lib:50: leakage_power without when"),
+    ('when : "A";', 'when : "!A";', r"one_cell.lib:50: ufl_case_inv has a second leakage_power when !A"),
 ])
 def test_garbled_kit_leakage_names_its_line(tmp_path, old, new, message):
     text = (CASES / "one_cell.lib").read_text()
@@ -93,18 +93,12 @@ def test_one_failing_state_fails_the_cell_in_either_order():
         assert not result.passed and [row[0] for row in result.failures()] == ["!A"]
 
 
-def test_kit_leakage_without_the_vt_result_fails(tmp_path):
-    for folder in ("cells", "conditions", "signoff"):
-        shutil.copytree(ROOT / folder, tmp_path / folder)
-    paths.set_root(tmp_path)
-    try:
-        library = tmp_path / "build" / "lib" / "ufleak__tt_025C_1v80.lib"
-        library.parent.mkdir(parents=True)
-        shutil.copy(ROOT / "lib" / "ufleak__tt_025C_1v80.lib", library)
-        tt = corners.Corner("tt_025C_1v80", "tt", 25.0, 1.8)
-        results = flow.run_kit_leakage(cells.load(), [(tt, "ufleak", library)])
-    finally:
-        paths.set_root(ROOT)
+def test_kit_leakage_without_the_vt_result_fails(project):
+    library = project / "build" / "lib" / "ufleak__tt_025C_1v80.lib"
+    library.parent.mkdir(parents=True)
+    shutil.copy(ROOT / "lib" / "ufleak__tt_025C_1v80.lib", library)
+    tt = corners.Corner("tt_025C_1v80", "tt", 25.0, 1.8)
+    results = flow.run_kit_leakage(cells.load(), [(tt, "ufleak", library)])
     assert len(results) == 1 and not results[0].passed
     assert "build/vt/tt.json is missing; run make vt" in results[0].rows[0][1]
 

@@ -1,25 +1,14 @@
 import json
 import math
-import shutil
 
 import pytest
 
 from conftest import ROOT
-from ufleak import cells, corners, flow, liberty, paths, records
+from ufleak import cells, corners, flow, liberty, records
 
 TT = corners.Corner("tt_025C_1v80", "tt", 25.0, 1.8)
 SAMPLE = ROOT / "lib" / "ufleak__tt_025C_1v80.lib"
 SVT = "ufl_nand3_svt_1"
-
-
-@pytest.fixture
-def project(tmp_path):
-    """A copy of the project's inputs, with the copy as the project folder."""
-    for folder in ("cells", "conditions", "signoff", "sta"):
-        shutil.copytree(ROOT / folder, tmp_path / folder)
-    paths.set_root(tmp_path)
-    yield tmp_path
-    paths.set_root(ROOT)
 
 
 def per_cell_library(corner, name, record):

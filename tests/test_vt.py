@@ -1,10 +1,8 @@
 import math
-import shutil
 
 import numpy as np
 import pytest
 
-from conftest import ROOT
 from ufleak import cells, corners, flow, paths, records, spice, vt
 
 NFET = vt.Fet("d0", "sky130_fd_pr__nfet_01v8", 1.0, 0.15)
@@ -352,23 +350,25 @@ def test_sweep_of_a_model_missing_from_the_kit_refused(monkeypatch):
 
 def test_devices_cover_every_drawn_size_the_pair_and_lvt():
     built = cells.load()
-    found = {(fet.model, fet.w, fet.l) for fet in vt.fets(built)}
+    found = {(fet.model, fet.w, fet.l) for fet in vt.fets(built, cells.flavour_pairs(built))}
     assert set(cells.fets(built)) <= found
     assert set(vt.LVT) <= found
     assert ("sky130_fd_pr__pfet_01v8", 1.0, 0.15) in found and ("sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15) in found
-    assert [fet.name for fet in vt.fets(built)] == [f"d{number}" for number in range(len(found))]
+    names = [fet.name for fet in vt.fets(built, cells.flavour_pairs(built))]
+    assert names == [f"d{number}" for number in range(len(found))]
 
 
 def test_pair_size_comes_from_the_cell_list_not_the_netlist():
     """With X0 drawn at twice its length, the pair is still swept at W 1 um and L 0.15 um."""
     svt, kit = cells.load(["ufl_nand3_svt_1", "sky130_fd_sc_hd__nand3_1"])
     svt.devices[0].params["l"] = "300000u"
-    found = {(fet.model, fet.w, fet.l) for fet in vt.fets([svt, kit])}
+    found = {(fet.model, fet.w, fet.l) for fet in vt.fets([svt, kit], cells.flavour_pairs([svt, kit]))}
     assert ("sky130_fd_pr__pfet_01v8", 1.0, 0.3) in found and ("sky130_fd_pr__pfet_01v8", 1.0, 0.15) in found
 
 
 def test_sweep_deck_runs_one_thread_with_the_leakage_options():
-    deck = vt.sweep_deck("tt", vt.fets(cells.load()))
+    built = cells.load()
+    deck = vt.sweep_deck("tt", vt.fets(built, cells.flavour_pairs(built)))
     assert "set num_threads=1" in deck and ".option gmin=1e-18 abstol=1e-16" in deck
     assert "vbulk_d0 bulk_d0 0 dc 0" in deck and "vsource_d0 source_d0 0 dc 0" in deck
     assert deck.count("dc vgate -0.5 1.8 0.002") == len(vt.sweep_plan()) == 6
@@ -376,16 +376,6 @@ def test_sweep_deck_runs_one_thread_with_the_leakage_options():
 
 
 # RESULTS AND THEIR RECORDS
-
-@pytest.fixture
-def project(tmp_path):
-    """A copy of the project's inputs, with the copy as the project folder."""
-    for folder in ("cells", "conditions", "signoff"):
-        shutil.copytree(ROOT / folder, tmp_path / folder)
-    paths.set_root(tmp_path)
-    yield tmp_path
-    paths.set_root(ROOT)
-
 
 def test_missing_results_fail_every_vt_check(project):
     results = flow.run_vt_checks()

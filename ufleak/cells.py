@@ -365,6 +365,17 @@ def _flavour_check(name, entry, where):
     return {"twin": check["twin"], "state": check["state"], "w": float(check["w"]), "l": float(check["l"])}
 
 
+def flavour_pairs(cells):
+    """(cell, twin) of every cell with a flavour cross-check; a twin outside cells is loaded."""
+    known = {cell.name: cell for cell in cells}
+    pairs = []
+    for cell in cells:
+        if cell.flavour_check:
+            twin = cell.flavour_check["twin"]
+            pairs.append((cell, known.get(twin) or load([twin], built_only=False)[0]))
+    return pairs
+
+
 def fets(cells):
     """(model, W um, L um) of every device the cells draw, sorted; a drawn size that is an
     expression is refused, because the sweeps need numbers."""

@@ -289,27 +289,14 @@ def vt_path(process):
     return paths.BUILD / "vt" / f"{process}.json"
 
 
-def flavour_pairs(built):
-    """(cell, twin) of every cell with a flavour cross-check."""
-    known = {cell.name: cell for cell in built}
-    pairs = []
-    for cell in built:
-        if cell.flavour_check:
-            twin = known.get(cell.flavour_check["twin"])
-            if twin is None:
-                twin = cellmod.load([cell.flavour_check["twin"]], built_only=False)[0]
-            pairs.append((cell, twin))
-    return pairs
-
-
 def run_vt():
     """Sweeps of every drawn device flavour and size at each process, the extraction, the
     operating points that check each figure, and the pair cells' supply current at tt."""
     from . import vt
 
     built = cellmod.load()
-    fets = vt.fets(built)
-    pairs = flavour_pairs(built)
+    pairs = cellmod.flavour_pairs(built)
+    fets = vt.fets(built, pairs)
     members = list({cell.name: cell for pair in pairs for cell in pair}.values())
     for cell in members:
         if len(cellmod.pull_up_models(cell)) != 1:

@@ -1,4 +1,5 @@
 import copy
+import math
 import re
 from pathlib import Path
 from typing import NamedTuple
@@ -405,24 +406,40 @@ def cell_grids(path, cell_name):
 
 # LEAKAGE
 
-def cell_leakage(path, cell_name):
-    """{when: watts} of a shipped cell's leakage_power groups, in the unit its header states."""
-    path = Path(path)
-    unit = attribute(library_group(parse(_header_text(path), path), path), "leakage_power_unit", path)
+def leakage_scale(library, path):
+    """Watts per unit of a library's leakage_power_unit."""
+    unit = attribute(library, "leakage_power_unit", path)
     try:
-        scale = leakage_scale_watts(unit.value)
+        return leakage_scale_watts(unit.value)
     except ValueError as error:
         raise ValueError(f"{path}:{unit.line}: {error}") from None
-    text, line = cell_text(path, cell_name)
-    cell = parse(text, path, first_line=line)[0]
-    states = {}
+
+
+def leakage_states(cell, path, scale):
+    """(when, watts) of every leakage_power group of a cell, in file order."""
+    states = []
     for group in cell.groups("leakage_power"):
         when = group.find("when")
         if when is None:
-            raise ValueError(f"{path}:{group.line}: leakage_power of {cell_name} without when")
-        if when.value in states:
-            raise ValueError(f"{path}:{group.line}: second leakage_power of {cell_name} when {when.value}")
-        states[when.value] = number(attribute(group, "value", path), path) * scale
+            raise ValueError(f"{path}:{group.line}: leakage_power without when")
+        value = number(attribute(group, "value", path), path)
+        if not math.isfinite(value):
+            raise ValueError(f"{path}:{group.line}: leakage_power value '{value}' is not finite")
+        states.append((when.value, value * scale))
+    return states
+
+
+def cell_leakage(path, cell_name):
+    """{when: watts} of a shipped cell's leakage_power groups, in the unit its header states."""
+    path = Path(path)
+    scale = leakage_scale(library_group(parse(_header_text(path), path), path), path)
+    text, line = cell_text(path, cell_name)
+    cell = parse(text, path, first_line=line)[0]
+    states = {}
+    for group, (when, watts) in zip(cell.groups("leakage_power"), leakage_states(cell, path, scale)):
+        if when in states:
+            raise ValueError(f"{path}:{group.line}: {cell_name} has a second leakage_power when {when}")
+        states[when] = watts
     if not states:
         raise ValueError(f"{path}: {cell_name} has no leakage_power group")
     return states

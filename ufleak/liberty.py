@@ -359,11 +359,7 @@ def _value(node, path, what):
 
 def read_leakage(path):
     library, path = _library(path)
-    unit = kitlib.attribute(library, "leakage_power_unit", path)
-    try:
-        scale = kitlib.leakage_scale_watts(unit.value)
-    except ValueError as error:
-        raise ValueError(f"{path}:{unit.line}: {error}") from None
+    scale = kitlib.leakage_scale(library, path)
     conditions = library.groups("operating_conditions")
     if not conditions:
         raise ValueError(f"{path}: no operating_conditions")
@@ -372,12 +368,7 @@ def read_leakage(path):
               "voltage": _value(conditions[0].find("voltage"), path, "operating voltage"),
               "cells": {}}
     for cell in library.groups("cell"):
-        states = []
-        for group in cell.groups("leakage_power"):
-            when = group.find("when")
-            if when is None:
-                raise ValueError(f"{path}:{group.line}: leakage_power without when")
-            states.append((when.value, _value(group.find("value"), path, f"value at line {group.line}") * scale))
+        states = kitlib.leakage_states(cell, path, scale)
         total = _value(cell.find("cell_leakage_power"), path, f"cell_leakage_power in cell at line {cell.line}")
         result["cells"][cell.args[0]] = {"states": states, "cell_leakage_power": total * scale}
     return result

@@ -60,17 +60,13 @@ class Fet:
         return f"{self.w:g}/{self.l:g}"
 
 
-def fets(cells):
-    """Every device size the cells draw, the flavour cross-check's pull-up size of each pair,
-    and the lvt flavours, named d0, d1 ... in that sorted order."""
+def fets(cells, pairs):
+    """Every device size the cells draw, the pull-up size of each flavour cross-check pair at
+    both flavours, and the lvt flavours, named d0, d1 ... in that sorted order."""
     sizes = set(cellmod.fets(cells))
-    known = {cell.name: cell for cell in cells}
-    for cell in cells:
-        if cell.flavour_check:
-            check = cell.flavour_check
-            for member in (cell, known.get(check["twin"]) or cellmod.load([check["twin"]], built_only=False)[0]):
-                for model in cellmod.pull_up_models(member):
-                    sizes.add((model, check["w"], check["l"]))
+    for cell, twin in pairs:
+        for model in cellmod.pull_up_models(cell) + cellmod.pull_up_models(twin):
+            sizes.add((model, cell.flavour_check["w"], cell.flavour_check["l"]))
     sizes.update(LVT)
     return [Fet(f"d{number}", model, w, l) for number, (model, w, l) in enumerate(sorted(sizes))]
 
