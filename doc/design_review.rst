@@ -58,7 +58,7 @@ First review
    * - DR-9
      - Grid refinement had no margin and looked at one axis only.
      - serious
-     - ``make grids`` refines to half signoff's bound (2.5% or 1 ps) at grid-cell centres, off the grid in both axes, for at most three passes, and records what still misses in ``cells/grids/``.
+     - ``make grids`` checks the committed grids at grid-cell centres and refines to half signoff's bound (2.5% or 1 ps) there, off the grid in both axes, for at most three passes a run, and records every check and what still misses in ``cells/grids/``.
      - ``tests/test_interpolate.py``: lookup off the grid in both axes and in the last interval on tables whose corners all differ, the miss rule just inside and just past 2.5% and 1 ps, the axis choice in both orders. ``reports/grids.md`` gives each check of the committed grids.
    * - DR-10
      - The MUX2 as described inverted its output.
@@ -215,3 +215,7 @@ The leakage flow was run on a clean clone and with bad inputs, and each fault fo
      - The model-file walk behind the cache key matched an include's section word across the line end, so the second of two adjacent ``.include`` lines (``models_fet.spice`` among them) was never hashed.
      - The section word is matched within its own line.
      - ``tests/test_spice.py`` (``test_adjacent_includes_are_both_walked``)
+   * - 16
+     - Every timing transient drove its input one way and back, so the second edge started where the first had left the internal nodes. In sky130_fd_sc_hd__o22ai_1, B2 falling with A1 high and A2, B1 low, the node between the A1 and A2 pull-ups started at 0.81 V instead of its DC 0.39 V, and rise_transition at 10 ps and 0.5 fF read 58.52 ps against 63.81 ps from a single-edge deck. signoff's between-point of that arc stood at 0.986 of its bound.
+     - Two transients a point, one per input edge, each from the DC operating point of its initial levels. The enable and disable transients keep their holds from the DC point on. Pin capacitance runs one transient per edge too.
+     - ``tests/test_timing.py`` (``test_o22ai_b2_written_entry_agrees_with_a_single_edge_reference_deck``, ``test_no_edge_of_a_timing_deck_follows_another``, ``test_deck_shape_check_finds_a_second_edge_and_a_missing_reset``), ``tests/test_capacitance.py`` (``test_each_run_starts_from_the_dc_point_and_moves_one_source_once``)

@@ -2,6 +2,7 @@ import os
 from pathlib import Path
 
 import pytest
+from conftest import timing_log
 
 from ufleak import cells, kitlib, liberty, spice, timing, verilog
 from ufleak.cells import Cell
@@ -130,45 +131,46 @@ def test_released_hidden_point_takes_no_rail_but_a_driven_one_does():
     points = timing.pin_points(cell, TT, "A", HEADER, GRID)
     hidden = [point for point in points if point["sense"] is None]
     assert len(hidden) == 2 and all(point["held"] is None and point["side"] == {"TE": 0} for point in hidden)
-    log = []
-    for index, point in enumerate(points):
+    values = []
+    for point in points:
         times = point["times"]
-        values = {"echo_ramp": times["ramp"], "echo_load": point["load"], "echo_temp": 25.0,
-                  "echo_vpwr": 1.8, "echo_vpb": 1.8, "echo_vgnd": 0.0, "echo_vnb": 0.0,
-                  "echo_te": 1.8 * point["side"]["TE"]}
+        printed = {"echo_ramp": times["ramp"], "echo_load": point["load"], "echo_temp": 25.0,
+                   "echo_vpwr": 1.8, "echo_vpb": 1.8, "echo_vgnd": 0.0, "echo_vnb": 0.0,
+                   "echo_te": 1.8 * point["side"]["TE"]}
         for edge in timing.EDGES:
-            values.update({f"charge_{edge}": -1e-15, f"before_{edge}": -1e-12, f"after_{edge}": -1e-12,
-                           f"level_{edge}": 0.7})
+            printed.update({f"charge_{edge}": -1e-15, f"before_{edge}": -1e-12, f"after_{edge}": -1e-12,
+                            f"level_{edge}": 0.7})
             if point["sense"] is not None:
-                values.update({f"delay_{edge}": 50e-12, f"slew_{edge}": 30e-12,
-                               f"level_{edge}": 1.8 if edge == "rise" else 0.0})
-        log += [f"@point {index}"] + [f"{name} = {value:.9e}" for name, value in values.items()]
-    results = timing.parse("\n".join(log) + "\n", "test", cell.name, "A", "Z", points, 1.8, 25.0)
+                printed.update({f"delay_{edge}": 50e-12, f"slew_{edge}": 30e-12,
+                                f"level_{edge}": 1.8 if edge == "rise" else 0.0})
+        values.append(printed)
+    log = timing_log(points, values)
+    results = timing.parse(log, "test", cell.name, "A", "Z", points, 1.8, 25.0)
     assert set(results[-1]) == {"slew", "load", "rise_power", "fall_power"}
     driven = [dict(point, held=0) for point in points]
     with pytest.raises(spice.SimulationError, match="not settled at 0 V"):
-        timing.parse("\n".join(log) + "\n", "test", cell.name, "A", "Z", driven, 1.8, 25.0)
+        timing.parse(log, "test", cell.name, "A", "Z", driven, 1.8, 25.0)
 
 
 # ENABLE SESSIONS
 
 def enable_log(points, vdd=1.8, changes=None):
-    lines = []
+    values = []
     for index, point in enumerate(points):
         times, level = point["times"], point["enabled"]
-        values = {"echo_ramp": times["ramp"], "echo_load": point["load"], "echo_temp": 25.0,
-                  "echo_vpwr": vdd, "echo_vpb": vdd, "echo_vgnd": 0.0, "echo_vnb": 0.0,
-                  "echo_a": vdd * level, "echo_start": vdd * (1 - level),
-                  "delay_rise": 80e-12, "slew_rise": 40e-12, "delay_fall": 150e-12,
-                  "level_rise": vdd * level, "level_fall": vdd * 0.5}
+        printed = {"echo_ramp": times["ramp"], "echo_load": point["load"], "echo_temp": 25.0,
+                   "echo_vpwr": vdd, "echo_vpb": vdd, "echo_vgnd": 0.0, "echo_vnb": 0.0,
+                   "echo_a": vdd * level, "echo_output_rise": vdd * (1 - level),
+                   "echo_output_fall": vdd * level,
+                   "delay_rise": 80e-12, "slew_rise": 40e-12, "delay_fall": 150e-12,
+                   "level_rise": vdd * level, "level_fall": vdd * 0.5}
         for edge in timing.EDGES:
-            values[f"charge_{edge}"] = -1e-15
-            values[f"before_{edge}"] = -1e-12
-            values[f"after_{edge}"] = -1e-12
-        values.update((changes or {}).get(index, {}))
-        lines.append(f"@point {index}")
-        lines += [f"{name} = {value:.9e}" for name, value in values.items() if value is not None]
-    return "\n".join(lines) + "\n"
+            printed[f"charge_{edge}"] = -1e-15
+            printed[f"before_{edge}"] = -1e-12
+            printed[f"after_{edge}"] = -1e-12
+        printed.update((changes or {}).get(index, {}))
+        values.append(printed)
+    return timing_log(points, values, vdd)
 
 
 def enable_points(level):
@@ -186,7 +188,8 @@ def test_enable_parse_gives_enable_and_disable_by_the_output_level():
 
 
 @pytest.mark.parametrize("changes, message", [
-    ({0: {"echo_start": 1.8}}, "echoed echo_start"),
+    ({0: {"echo_output_rise": 1.8}}, "input rise: echoed echo_output"),
+    ({0: {"echo_output_fall": 0.0}}, "input fall: echoed echo_output"),
     ({0: {"level_fall": 1.8 * 0.91}}, "has not moved"),
     ({0: {"level_fall": 1.8 * 0.89}}, None),
     ({0: {"delay_fall": None}}, "has not moved"),
@@ -207,7 +210,9 @@ def test_enable_deck_precharges_and_switches_the_disable_resistor():
     text = timing.deck(cell, TT, "TE", points, HEADER)
     assert "bpull pin_z 0 i=(v(pin_z)-{other*vdd})*(v(precharge_on)*0.001+v(disable_on)/200000)" in text
     assert "alterparam other=0" in text and "other=0" in text.split(".subckt")[0]
-    assert "meas tran delay_fall trig v(pin_te)" in text and "fall=1 td=" in text
+    assert "vprecharge precharge_on 0 pwl(0 {1-start} {tedge*0.5} {1-start} {tedge*0.75} 0)" in text
+    assert "vdisable disable_on 0 pwl(0 0 {tedge} 0 {tedge+1e-12} {start})" in text
+    assert "meas tran delay_fall trig v(pin_te)" in text and " td=" not in text
 
 
 def test_missing_disable_resistor_is_refused():
@@ -220,8 +225,8 @@ def test_missing_disable_resistor_is_refused():
 def test_disable_window_grows_with_the_resistor_and_load():
     plain = timing.schedule(ebuf(), TT, 0.1e-9, 5e-15, 1 / 0.6)
     held = timing.schedule(ebuf(), TT, 0.1e-9, 5e-15, 1 / 0.6, 200000)
-    assert held["tback"] == plain["tback"]
-    assert held["stop"] - plain["stop"] == pytest.approx(0.25 * 200000 * (5e-15 + timing.DISABLE_SELF), rel=1e-9, abs=0)
+    assert held["stop"]["rise"] == plain["stop"]["rise"] == plain["stop"]["fall"]
+    assert held["stop"]["fall"] - plain["stop"]["fall"] == pytest.approx(0.25 * 200000 * (5e-15 + timing.DISABLE_SELF), rel=1e-9, abs=0)
 
 
 # KIT KEYS AND WRITTEN VIEWS

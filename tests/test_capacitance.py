@@ -3,7 +3,7 @@ import re
 from pathlib import Path
 
 import pytest
-from conftest import CASES
+from conftest import CASES, input_edges_per_run
 
 from ufleak import capacitance, cells, corners, leakage, liberty, spice
 from ufleak.cells import Cell, CellError
@@ -111,50 +111,61 @@ def test_deck_of_a_cell_without_three_state_output_is_unchanged(monkeypatch):
     assert capacitance.deck(cell, TT) == kept
 
 
-def test_enable_pin_settles_driven_before_its_edges():
-    cell = ebuf()
-    phases, windows, stop = capacitance.timeline(cell)
-    window = capacitance.RAMP + capacitance.SETTLE
-    assert [levels for _, levels in phases] == [
-        {"A": 0, "TE": 1}, {"A": 1, "TE": 1}, {"A": 0, "TE": 1},
-        {"A": 0, "TE": 1}, {"A": 0, "TE": 0}, {"A": 0, "TE": 1}, {"A": 0, "TE": 0}]
-    assert windows["TE"]["rise"] == pytest.approx((5 * window, 6 * window), rel=1e-9, abs=0)
-    assert windows["TE"]["fall"] == pytest.approx((6 * window, 7 * window), rel=1e-9, abs=0)
+def test_enable_pin_edge_out_of_high_impedance_starts_held_at_its_data():
+    runs = capacitance.runs(ebuf())
+    assert [(pin, state, edge, before, hold) for pin, state, edge, before, hold in runs[:4]] == [
+        ("A", None, "rise", {"A": 0, "TE": 1}, None), ("A", None, "fall", {"A": 1, "TE": 1}, None),
+        ("TE", None, "rise", {"A": 0, "TE": 0}, 0), ("TE", None, "fall", {"A": 0, "TE": 1}, None)]
+    assert capacitance.runs(ebuf("!A"))[2][4] == 1
     active_low = fake_cell("A", ("A", "TE"), three_state="TE")
-    phases, windows, _ = capacitance.timeline(active_low)
-    assert [levels["TE"] for _, levels in phases[3:]] == [0, 1, 0]
+    assert [(edge, hold) for pin, _, edge, _, hold in capacitance.runs(active_low) if pin == "TE"] == [
+        ("rise", None), ("fall", 0)]
 
 
-def test_output_phases_cover_every_high_impedance_state():
-    phases, windows, stop = capacitance.output_timeline(ebuf())
-    assert list(windows) == ["!A&!TE", "A&!TE"]
-    assert [levels for _, levels in phases] == [
-        {"A": a, "TE": 0, "Z": z} for a in (0, 1) for z in (0, 1, 0)]
-    assert windows["A&!TE"]["fall"][1] <= stop
-    assert capacitance.output_timeline(fake_cell()) == ([], {}, capacitance.RAMP)
+def test_output_runs_cover_every_high_impedance_state():
+    runs = [run for run in capacitance.runs(ebuf()) if run[1] is not None]
+    assert [(pin, state, edge, before) for pin, state, edge, before, _ in runs] == [
+        ("Z", index, edge, {"A": a, "TE": 0, "Z": 0 if edge == "rise" else 1})
+        for index, a in enumerate((0, 1)) for edge in ("rise", "fall")]
+    assert all(run[1] is None for run in capacitance.runs(fake_cell()))
 
 
 def test_three_state_deck_drives_a_copy_of_the_cell():
     text = capacitance.deck(ebuf(), TT)
     lines = text.splitlines()
     assert "xoutput output_a output_te rail_vgnd rail_vnb rail_vpb rail_vpwr output_z ufl_ebuf_1" in lines
-    assert "voutput_te output_te 0 pwl(0 0)" in lines
+    assert ("voutput_te output_te 0 pwl(0 {from_output_te*vdd} {lead} {from_output_te*vdd} {lead+ramp} "
+            "{to_output_te*vdd})") in lines
     assert [line for line in lines if line.startswith("cload")] == ["cload pin_z 0 5e-15"]
     assert not any(line.startswith("meas tran t_te_") for line in lines)
-    assert "meas tran low_te_fall min v(pin_z) from=1.3e-08 to=1.51666667e-08" in lines
-    assert "meas tran q_z_1_rise integ i(voutput_z) from=8.66666667e-09 to=1.08333333e-08" in lines
-    assert "meas tran side_z_1_a find v(output_a) at=8.66666667e-09" in lines
+    assert "meas tran low_te_fall min v(pin_z) from=1e-09 to=3.16666667e-09" in lines
+    assert "meas tran q_z_1_rise integ i(voutput_z) from=1e-09 to=3.16666667e-09" in lines
+    assert "meas tran side_z_1_rise_a find v(output_a) at=0" in lines
     assert "" not in lines and all(line == line.rstrip() for line in lines)
+    # the TE rise out of high impedance starts with Z held at A's level
+    run = text.split("echo @run 2")[0].split("reset")[-2]
+    assert "alterparam holding=1" in run and "alterparam held=0" in run
+    assert "vholding hold_on 0 pwl(0 {holding} {lead*0.5} {holding} {lead*0.75} 0)" in lines
+    assert "bhold pin_z 0 i=(v(pin_z)-{held*vdd})*v(hold_on)*0.001" in lines
 
 
-def test_windows_follow_the_ramp_and_settle_time():
+def test_each_run_starts_from_the_dc_point_and_moves_one_source_once():
+    for cell in (fake_cell(), ebuf(), inverter()):
+        text = capacitance.deck(cell, TT)
+        runs = input_edges_per_run(text, ("vin_", "voutput_"))
+        expected = [{f"{'vin' if state is None else 'voutput'}_{pin.lower()}": 1}
+                    for pin, state, _, _, _ in capacitance.runs(cell)]
+        assert runs == expected
+
+
+def test_window_follows_the_ramp_and_settle_time():
     assert capacitance.RAMP == pytest.approx(capacitance.SLEW / 0.6, rel=1e-6, abs=0)
-    phases, windows, stop = capacitance.timeline(fake_cell())
-    assert [levels for _, levels in phases[:3]] == [{"A": 0, "B": 0}, {"A": 1, "B": 0}, {"A": 0, "B": 0}]
-    for edges in windows.values():
-        for begin, end in edges.values():
-            assert end - begin == pytest.approx(capacitance.RAMP + capacitance.SETTLE, rel=1e-6, abs=0)
-            assert end <= stop
+    begin, end = capacitance.window()
+    assert begin == capacitance.LEAD
+    assert end - begin == pytest.approx(capacitance.RAMP + capacitance.SETTLE, rel=1e-6, abs=0)
+    assert [(pin, edge, before) for pin, _, edge, before, _ in capacitance.runs(fake_cell())] == [
+        ("A", "rise", {"A": 0, "B": 0}), ("A", "fall", {"A": 1, "B": 0}),
+        ("B", "rise", {"A": 0, "B": 0}), ("B", "fall", {"A": 0, "B": 1})]
 
 
 def test_ground_port_named_gnd_is_refused():
@@ -186,7 +197,7 @@ def test_capacitance_templates_hold_title_and_end():
         assert lines[0] == title and lines[-1] == ".end"
         assert lines.count(".end") == 1 and lines.count(".endc") == 1
     for piece in ("capacitance_pin.sp", "capacitance_ac_bias.sp", "capacitance_enable.sp",
-                  "capacitance_output.sp"):
+                  "capacitance_output.sp", "capacitance_run.sp"):
         lines = (leakage.DECKS / piece).read_text().splitlines()
         assert not lines[0].startswith("*") and ".end" not in lines and ".endc" not in lines
 
@@ -201,11 +212,12 @@ def test_side_lines_follow_the_pin_count():
     assert not any(line.startswith("meas tran side_") for line in capacitance.deck(inverter(), TT).splitlines())
     double = capacitance.ac_deck(fake_cell(), TT, "A").splitlines()
     assert "print v(echo_temp) v(pin_a) v(rail_vpwr) v(rail_vpb) v(rail_vgnd) v(rail_vnb) v(pin_b)" in double
-    assert "meas tran side_a_b find v(pin_b) at=2.16666667e-09" in capacitance.deck(fake_cell(), TT)
+    assert "meas tran side_a_rise_b find v(pin_b) at=0" in capacitance.deck(fake_cell(), TT)
 
 
 @pytest.mark.parametrize("piece, build", [
     ("capacitance_pin.sp", lambda cell: capacitance.deck(cell, TT)),
+    ("capacitance_run.sp", lambda cell: capacitance.deck(cell, TT)),
     ("capacitance_ac_bias.sp", lambda cell: capacitance.ac_deck(cell, TT, "A")),
     ("capacitance_enable.sp", lambda cell: capacitance.deck(ebuf(), TT)),
     ("capacitance_output.sp", lambda cell: capacitance.deck(ebuf(), TT)),
@@ -227,17 +239,17 @@ def transient_log(cell, corner, charges=None, crossings=None, temp=None, outputs
 
     An enable pin's output stays at held (0 V unless given) through both edges, and outputs
     gives the output's capacitance per (high-impedance state, edge), 1 fF unless given."""
-    _, windows, _ = capacitance.timeline(cell)
+    begin, end = capacitance.window()
     lines = [f"echo_temp           =  {corner.temp if temp is None else temp:e}",
              f"vpwr                =  {corner.vdd:e}", f"vpb                 =  {corner.vdd:e}",
              "vgnd                =  0.000000e+00", "vnb                 =  0.000000e+00"]
     enables = capacitance.enable_pins(cell)
     for pin in cell.inputs:
         name = pin.lower()
-        for other, level in capacitance.side_state(cell, pin):
-            lines.append(f"side_{name}_{other.lower()}          =  {corner.vdd * level:e}")
         for edge in capacitance.EDGES:
-            begin, end = windows[pin][edge]
+            for other, level in capacitance.side_state(cell, pin):
+                lines.append(f"side_{name}_{edge}_{other.lower()}          =  {corner.vdd * level:e}")
+            lines.append(f"start_{name}_{edge}          =  {corner.vdd * (edge == 'fall'):e}")
             charge = (charges or {}).get((pin, edge), 2e-15 * corner.vdd * (-1 if edge == "rise" else 1))
             lines.append(f"q_{name}_{edge}            =  {charge:e} from=  {begin:e} to=  {end:e}")
             if pin in enables:
@@ -250,9 +262,10 @@ def transient_log(cell, corner, charges=None, crossings=None, temp=None, outputs
     if cell.three_state:
         output = cell.outputs[0].lower()
         for index, state in enumerate(capacitance.high_z_states(cell)):
-            for other, level in state.values:
-                lines.append(f"side_{output}_{index}_{other.lower()}       =  {corner.vdd * level:e}")
             for edge in capacitance.EDGES:
+                for other, level in state.values:
+                    lines.append(f"side_{output}_{index}_{edge}_{other.lower()}       =  {corner.vdd * level:e}")
+                lines.append(f"start_{output}_{index}_{edge}       =  {corner.vdd * (edge == 'fall'):e}")
                 value = (outputs or {}).get((state.when, edge), 1e-15)
                 charge = value * corner.vdd * (-1 if edge == "rise" else 1)
                 lines.append(f"q_{output}_{index}_{edge}          =  {charge:e} from=  0 to=  1")
@@ -302,8 +315,7 @@ def test_echoed_temperature_must_match():
 
 def test_output_crossing_must_lie_in_the_window():
     cell = fake_cell()
-    _, windows, _ = capacitance.timeline(cell)
-    end = windows["A"]["rise"][1]
+    end = capacitance.window()[1]
     assert parse(cell, transient_log(cell, TT, crossings={("A", "rise"): end * (1 - 1e-6)}))
     with pytest.raises(spice.SimulationError, match="pin A rise: output crossed"):
         parse(cell, transient_log(cell, TT, crossings={("A", "rise"): end * (1 + 1e-6)}))
@@ -394,8 +406,10 @@ def test_missing_or_wrong_output_measurement_is_refused():
     for job in (capacitance.job(cell, TT, "unused"), capacitance.output_job(cell, TT, "unused")):
         with pytest.raises(spice.SimulationError, match="pin Z at A&!TE fall: q_z_1_fall missing"):
             job.parser(missing, job.label)
-    with pytest.raises(spice.SimulationError, match="pin Z at !A&!TE: echoed side_z_0_te"):
-        parse(cell, log.replace(f"side_z_0_te       =  {0:e}", f"side_z_0_te       =  {TT.vdd:e}"))
+    with pytest.raises(spice.SimulationError, match="pin Z at !A&!TE rise: echoed side_z_0_rise_te"):
+        parse(cell, log.replace(f"side_z_0_rise_te       =  {0:e}", f"side_z_0_rise_te       =  {TT.vdd:e}"))
+    with pytest.raises(spice.SimulationError, match="pin Z at A&!TE fall: echoed start_z_1_fall"):
+        parse(cell, log.replace(f"start_z_1_fall       =  {TT.vdd:e}", f"start_z_1_fall       =  {0:e}"))
     with pytest.raises(spice.SimulationError, match="pin Z at A&!TE rise.*wrong sign"):
         parse(cell, transient_log(cell, TT, outputs={("A&!TE", "rise"): -1e-15}))
     with pytest.raises(CellError, match="no three-state output"):

@@ -1,6 +1,7 @@
 import re
 
 import pytest
+from conftest import timing_log
 
 from ufleak import cells, corners, kitlib, paths, spice, timing
 
@@ -154,13 +155,13 @@ def test_parse_takes_load_and_leakage_off_the_drawn_energy(setup):
               "before_rise": before, "after_rise": after, "level_rise": 0.0,
               "delay_fall": 85e-12, "slew_fall": 49e-12, "charge_fall": -drawn_rise,
               "before_fall": before, "after_fall": after, "level_fall": VDD}
-    log = "@point 0\n" + "".join(f"{name} = {value:.9e}\n" for name, value in values.items())
+    log = timing_log(points[:1], [values], VDD)
     result = timing.parse(log, "made-up log", cell.name, "A", "Y", points, VDD, corner.temp)[0]
 
-    # The input rises first, so the output's fall window ends at tback
+    # Each input edge has a transient of its own, whose window runs from 0 to its stop
     leakage = -(before + after) / 2 * VDD
-    rise = drawn_rise * VDD - LOAD * VDD**2 - leakage * (times["stop"] - times["tback"])
-    fall = drawn_fall * VDD - leakage * times["tback"]
+    rise = drawn_rise * VDD - LOAD * VDD**2 - leakage * times["stop"]["fall"]
+    fall = drawn_fall * VDD - leakage * times["stop"]["rise"]
     assert result["rise_power"] == pytest.approx(rise, rel=EXACT, abs=0)
     assert result["fall_power"] == pytest.approx(fall, rel=EXACT, abs=0)
     assert result["cell_rise"] == 85e-12 and result["cell_fall"] == 45e-12

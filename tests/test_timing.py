@@ -1,8 +1,11 @@
 import copy
 import json
+import string
 
 import numpy as np
 import pytest
+
+from conftest import CASES, input_edges_per_run, timing_log
 
 from ufleak import cells, kitlib, paths, spice, timing
 from ufleak.cells import Cell
@@ -115,7 +118,8 @@ def test_delay_deck_conventions():
     # thresholds from the header: 50% delay, 20% and 80% slew at 1.8 V
     assert "trig v(pin_a) val=0.9 rise=1 targ v(pin_y) val=0.9 fall=1" in text
     assert "meas tran slew_rise trig v(pin_y) val=1.44 fall=1 targ v(pin_y) val=0.36 fall=1" in text
-    assert text.count("reset") == 4 + 2
+    # two transients a point: four grid points and two of hidden power
+    assert text.count("reset") == 2 * (4 + 2)
     assert "alterparam level_b=0" in text and "alterparam level_b=1" in text
 
 
@@ -128,41 +132,40 @@ def test_points_cover_the_grid_then_hidden_power():
     for point in points:
         times = point["times"]
         assert times["ramp"] == pytest.approx(point["slew"] / 0.6, rel=1e-5, abs=0)
-        assert times["tedge"] < times["tback"] < times["stop"] < times["end"]
+        assert 0 < times["tedge"] < times["stop"]["rise"] <= times["stop"]["fall"]
         assert times["step"] <= times["ramp"] / timing.STEPS_PER_EDGE
 
 
 def test_window_grows_with_the_load():
     small = timing.schedule(inverter(), TT, 0.1e-9, 0.5e-15, 1 / 0.6)
     large = timing.schedule(inverter(), TT, 0.1e-9, 0.5e-12, 1 / 0.6)
-    assert large["tback"] > 5 * small["tback"]
+    assert large["stop"]["rise"] > 5 * small["stop"]["rise"]
 
 
 # PARSER
 
 def fake_log(points, vdd=1.8, changes=None):
     """A log as the deck prints it, with made-up but consistent values."""
-    lines = []
+    values = []
     for index, point in enumerate(points):
         times = point["times"]
-        values = {"echo_ramp": times["ramp"], "echo_load": point["load"], "echo_temp": 25.0,
-                  "echo_vpwr": vdd, "echo_vpb": vdd, "echo_vgnd": 0.0, "echo_vnb": 0.0}
-        values.update({f"echo_{pin.lower()}": vdd * level for pin, level in point["side"].items()})
+        printed = {"echo_ramp": times["ramp"], "echo_load": point["load"], "echo_temp": 25.0,
+                   "echo_vpwr": vdd, "echo_vpb": vdd, "echo_vgnd": 0.0, "echo_vnb": 0.0}
+        printed.update({f"echo_{pin.lower()}": vdd * level for pin, level in point["side"].items()})
         held = vdd * point.get("held", 0)
         for edge in timing.EDGES:
             if point["sense"] is not None:
-                values[f"delay_{edge}"] = 30e-12 if edge == "rise" else 40e-12
-                values[f"slew_{edge}"] = 20e-12 if edge == "rise" else 25e-12
-                values[f"level_{edge}"] = 0.0 if edge == "rise" else vdd
+                printed[f"delay_{edge}"] = 30e-12 if edge == "rise" else 40e-12
+                printed[f"slew_{edge}"] = 20e-12 if edge == "rise" else 25e-12
+                printed[f"level_{edge}"] = 0.0 if edge == "rise" else vdd
             else:
-                values[f"level_{edge}"] = held
-            values[f"charge_{edge}"] = -1e-15 if edge == "rise" else -(1e-15 + point["load"] * vdd)
-            values[f"before_{edge}"] = -1e-12
-            values[f"after_{edge}"] = -1e-12
-        values.update((changes or {}).get(index, {}))
-        lines.append(f"@point {index}")
-        lines += [f"{name} = {value:.9e}" for name, value in values.items() if value is not None]
-    return "\n".join(lines) + "\n"
+                printed[f"level_{edge}"] = held
+            printed[f"charge_{edge}"] = -1e-15 if edge == "rise" else -(1e-15 + point["load"] * vdd)
+            printed[f"before_{edge}"] = -1e-12
+            printed[f"after_{edge}"] = -1e-12
+        printed.update((changes or {}).get(index, {}))
+        values.append(printed)
+    return timing_log(points, values, vdd)
 
 
 def parse(points, log):
@@ -175,11 +178,11 @@ def test_parse_tables_and_energy_signs():
     first = results[0]
     assert first["cell_fall"] == pytest.approx(30e-12, rel=1e-6, abs=0) and first["cell_rise"] == pytest.approx(40e-12, rel=1e-6, abs=0)
     assert first["fall_transition"] == pytest.approx(20e-12, rel=1e-6, abs=0)
-    leak_rise = 1e-12 * 1.8 * points[0]["times"]["tback"]
+    leak_rise = 1e-12 * 1.8 * points[0]["times"]["stop"]["rise"]
     assert first["fall_power"] == pytest.approx(1e-15 * 1.8 - leak_rise, rel=1e-6, abs=0)
 
     # the rising output's C V^2 comes off
-    window = points[0]["times"]["stop"] - points[0]["times"]["tback"]
+    window = points[0]["times"]["stop"]["fall"]
     assert first["rise_power"] == pytest.approx(1e-15 * 1.8 - 1e-12 * 1.8 * window, rel=1e-6, abs=0)
     hidden = results[4]
     assert set(hidden) == {"slew", "load", "rise_power", "fall_power"}
@@ -190,6 +193,9 @@ def test_parse_tables_and_energy_signs():
     ({1: {"echo_load": 6e-15}}, "echoed echo_load"),
     ({1: {"echo_load": 5e-15 * (1 + 3e-6)}}, "echoed echo_load"),
     ({1: {"echo_load": 5e-15 * (1 + 1e-6)}}, None),
+    ({1: {"echo_load_fall": 6e-15}}, "input fall: echoed echo_load"),
+    ({0: {"echo_input_rise": 1.8}}, "input rise: echoed echo_input"),
+    ({0: {"echo_input_fall": 0.0}}, "input fall: echoed echo_input"),
     ({0: {"echo_temp": 27.0}}, "echoed echo_temp"),
     ({2: {"echo_b": 0.0}}, "echoed echo_b"),
     ({0: {"delay_rise": None}}, "delay_rise missing"),
@@ -214,8 +220,10 @@ def test_parse_refuses_a_wrong_or_missing_value(changes, message):
 def test_parse_refuses_a_missing_point_and_a_garbled_number():
     points = timing.pin_points(nand2(), TT, "A", HEADER, GRID)
     log = fake_log(points)
-    with pytest.raises(spice.SimulationError, match="point 5"):
+    with pytest.raises(spice.SimulationError, match="point 5 .*input rise: nothing printed"):
         parse(points, log[:log.index("@point 5")])
+    with pytest.raises(spice.SimulationError, match="point 5 .*input fall: nothing printed"):
+        parse(points, log[:log.index("@point 5 edge 1")])
     with pytest.raises(spice.SimulationError, match="does not parse"):
         parse(points, log.replace("echo_temp = 2.5", "echo_temp = x2.5", 1))
 
@@ -280,3 +288,72 @@ def test_window_estimate_takes_the_greater_table_in_either_order(monkeypatch):
         monkeypatch.setattr(timing, "_estimate_tables", lambda path, name, delays=delays: (delays, [fast]))
         delay, slew = timing.estimate(inverter(), TT, 1e-11, 1e-15)
         assert delay == pytest.approx(50e-12, rel=1e-9, abs=0) and slew == pytest.approx(10e-12, rel=1e-9, abs=0)
+
+
+# EDGES FROM THE DC OPERATING POINT
+
+def test_no_edge_of_a_timing_deck_follows_another():
+    """Every tran of a timing deck starts from the DC operating point and moves one input once."""
+    ebuf = cells.load(["ufl_ebuf_1"])[0]
+    o22ai = cells.load(["sky130_fd_sc_hd__o22ai_1"])[0]
+    decks = [timing.job(nand2(), TT, "A", HEADER, GRID, "test/deck").deck,
+             timing.job(inverter(), TT, "A", HEADER, GRID, "test/deck").deck]
+    decks += [job.deck for _, jobs in timing.side_jobs(ebuf, TT, "TE", HEADER, GRID, "test/deck") for job in jobs]
+    decks += [job.deck for _, jobs in timing.side_jobs(ebuf, TT, "A", HEADER, GRID, "test/deck") for job in jobs]
+    decks += [job.deck for _, jobs in timing.side_jobs(o22ai, TT, "B2", HEADER, GRID, "test/deck") for job in jobs]
+    for text in decks:
+        runs = input_edges_per_run(text)
+        pin = text.splitlines()[0].split()[-1].lower()
+        assert runs and len(runs) == text.count("echo @point")
+        assert all(moved == {f"vin_{pin}": 1} for moved in runs), runs
+
+
+def test_deck_shape_check_finds_a_second_edge_and_a_missing_reset():
+    text = timing.job(nand2(), TT, "A", HEADER, GRID, "test/deck").deck
+    two_edges = text.replace("{(1-start)*vdd})", "{(1-start)*vdd} {tedge+2*ramp} {start*vdd})")
+    assert input_edges_per_run(two_edges)[0] == {"vin_a": 2}
+    with pytest.raises(AssertionError, match="no reset"):
+        input_edges_per_run(text.replace("reset\n", "", 1))
+    with pytest.raises(AssertionError, match="uic"):
+        input_edges_per_run(text.replace(" 0 4.16666653e-13", " 0 4.16666653e-13 uic", 1))
+
+
+def test_refinement_starts_from_the_committed_grid_and_else_the_kits(tmp_path, monkeypatch):
+    monkeypatch.setattr(paths, "ROOT", tmp_path)
+    cell = inverter()
+    kit = timing.kit_grid(cell, TT)
+    assert timing.start_grid(cell, TT) == (kit, [])
+    timing.write_grid(cell, {TT.name: (GRID, [{"check": 0, "misses": 0}])})
+    grid, checks = timing.start_grid(cell, TT)
+    assert checks == [{"check": 0, "misses": 0}] and np.allclose(grid["index_2"], GRID["index_2"], rtol=1e-9)
+    ss = Corner("ss_100C_1v60", "ss", 100.0, 1.6)
+    assert timing.start_grid(cell, ss) == (timing.kit_grid(cell, ss), [])
+    for garbled in ("[1, 2]", '{"corners": {"tt_025C_1v80": {"load_pf": [1]}}}', "{"):
+        timing.grid_path(cell.name).write_text(garbled)
+        with pytest.raises(timing.TimingError, match="not a grid file"):
+            timing.start_grid(cell, TT)
+
+
+def test_o22ai_b2_written_entry_agrees_with_a_single_edge_reference_deck():
+    """The written rise of B2 to Y with A1 high and A2, B1 low, at slew 10 ps and 0.5 fF, against
+    tests/cases/o22ai_1_b2_single_edge.sp, a deck of its own that moves B2 once from the DC
+    operating point. When that edge followed a rising one, the stack node between the A1 and
+    A2 pull-ups began at 0.81 V instead of its DC 0.39 V, and the transition read 8.3% low."""
+    cell = cells.load(["sky130_fd_sc_hd__o22ai_1"])[0]
+    text = string.Template((CASES / "o22ai_1_b2_single_edge.sp").read_text()).substitute(
+        library=spice.model_library(), netlist=cell.netlist.rstrip())
+    log = spice.run_ngspice(text, paths.BUILD / "runs" / "test" / "o22ai_1_b2_single_edge", "o22ai_1 reference")
+    printed = {}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            printed[words[0]] = float(words[2])
+    assert printed["stack"] == pytest.approx(0.39, abs=0.01)
+    assert printed["settled"] == pytest.approx(1.8, abs=0.01)
+    tables = kitlib.cell_tables(paths.ROOT / "lib" / "ufleak__tt_025C_1v80.lib", cell.name)
+    for name, measured in (("cell_rise", "delay"), ("rise_transition", "slew")):
+        table = tables[("B2", "Y", f"{name}@A1&!A2&!B1")]
+        assert table["index_1"][0] == pytest.approx(0.01, rel=1e-9) and table["index_2"][0] == pytest.approx(0.0005, rel=1e-9)
+        written = table["values"][0][0] * 1e-9
+        print(f"{name}: written {written * 1e12:.2f} ps, reference deck {printed[measured] * 1e12:.2f} ps")
+        assert written == pytest.approx(printed[measured], rel=0.01, abs=0)

@@ -83,108 +83,112 @@ def _rail_levels(corner):
 
 # TRANSIENT DECK
 
-def timeline(cell):
-    """Input phases of the transient and the window of every measured edge.
+LEAD = 1e-9                     # input levels held from the DC operating point until the edge
+HOLD_SIEMENS = 1e-3             # holds a high-impedance output at its data's level, released over LEAD/2 to 3 LEAD/4
 
-    Each pin has three phases: the side inputs settle with the pin low, the
-    pin rises, the pin falls. Every phase lasts one ramp and the settle time."""
-    window = RAMP + SETTLE
-    phases = []
-    windows = {}
+
+def window():
+    """The measured window of every run: from the edge's start until SETTLE after the ramp."""
+    return (LEAD, LEAD + RAMP + SETTLE)
+
+
+def runs(cell):
+    """The transients of the deck, one per measured edge, each from the DC operating point of
+    its initial levels: [(pin, state, edge, before, hold)].
+
+    An input's runs move it from 0 to 1 (rise) or 1 to 0 (fall) with the others at its side
+    state; state is None. The three-state output's runs move the copy's output source in
+    each high-impedance state, whose index is state. before holds the levels at time 0. An
+    enable pin's edge out of high impedance starts with the output held at the level its
+    data drives (hold, in VDD), because a high-impedance output keeps the level that was on
+    it, and that must be the data's; hold is None elsewhere."""
+    found = []
     enables = enable_pins(cell)
     for pin in cell.inputs:
         side = dict(side_state(cell, pin))
-        levels = (0, 1, 0)
-
-        # An enable pin that drives the output when high settles high and falls first, because a
-        # high-impedance output keeps the level that was on it before, and that must be the data's.
-        if pin in enables and driving_level(cell, pin, side) == 1:
-            levels = (1, 0, 1, 0)
-        start = (len(phases) + len(levels) - 3) * window
-        for level in levels:
-            phases.append((len(phases) * window, dict(side, **{pin: level})))
-        windows[pin] = {"rise": (start + window, start + 2 * window),
-                        "fall": (start + 2 * window, start + 3 * window)}
-    return phases, windows, len(phases) * window + RAMP
-
-
-def output_timeline(cell):
-    """Phases and windows of the three-state output, driven by a source of its own.
-
-    Each high-impedance state has three phases, as an input pin has: the
-    output settles low, rises and falls."""
-    window = RAMP + SETTLE
+        for edge in EDGES:
+            before = dict(side, **{pin: 0 if edge == "rise" else 1})
+            hold = None
+            if pin in enables and cellmod.evaluate(cell.three_state, before):
+                driven = dict(side, **{pin: driving_level(cell, pin, tuple(side.items()))})
+                hold = int(cellmod.evaluate(cell.function, driven))
+            found.append((pin, None, edge, before, hold))
     output = cell.outputs[0]
-    phases = []
-    windows = {}
-    for state in high_z_states(cell):
-        start = len(phases) * window
-        for level in (0, 1, 0):
-            phases.append((len(phases) * window, dict(state.values, **{output: level})))
-        windows[state.when] = {"rise": (start + window, start + 2 * window),
-                               "fall": (start + 2 * window, start + 3 * window)}
-    return phases, windows, len(phases) * window + RAMP
-
-
-def _waveform(pin, phases, vdd):
-    points = [(0.0, phases[0][1][pin])]
-    for (start, levels), (_, previous) in zip(phases[1:], phases):
-        if levels[pin] != previous[pin]:
-            points += [(start, previous[pin]), (start + RAMP, levels[pin])]
-    return " ".join(f"{_number(time)} {_number(vdd * level)}" for time, level in points)
-
-
-def _edges(windows):
-    return {f"{edge}_{end}": _number(time) for edge in EDGES
-            for end, time in zip(("from", "to"), windows[edge])}
-
-
-def _output_copy(cell, corner):
-    """A second instance whose output is driven by a source, with sources for its inputs.
-
-    The copy leaves the loaded output of xdut free for the input pins' phases."""
-    phases, windows, stop = output_timeline(cell)
-    connections = [node("rail", port) if port in cellmod.RAILS else node("output", port)
-                   for port in cell.ports]
-    lines = [f"xoutput {' '.join(connections)} {cell.name}"]
-    lines += [f"voutput_{pin.lower()} {node('output', pin)} 0 pwl({_waveform(pin, phases, corner.vdd)})"
-              for pin in cell.inputs + cell.outputs]
-    output = cell.outputs[0]
-    blocks = []
     for index, state in enumerate(high_z_states(cell)):
-        start = windows[state.when]["rise"][0]
-        sides = [f"meas tran side_{output.lower()}_{index}_{pin.lower()} find v({node('output', pin)}) "
-                 f"at={_number(start)}" for pin in cell.inputs]
-        blocks.append(fill("capacitance_output.sp", sides="\n".join(sides), pin=output.lower(),
-                           state=index, **_edges(windows[state.when])).rstrip("\n"))
-    return lines, blocks, stop
+        for edge in EDGES:
+            found.append((output, index, edge, dict(state.values, **{output: 0 if edge == "rise" else 1}), None))
+    return found
+
+
+def _sources(cell, corner):
+    """Input sources of xdut, and of the copy where the output is three-state, each moving once
+    at LEAD between the levels from_NAME and to_NAME that a run sets."""
+    def source(name, node_name, param):
+        return (f"{name} {node_name} 0 pwl(0 {{from_{param}*vdd}} {{lead}} {{from_{param}*vdd}} "
+                f"{{lead+ramp}} {{to_{param}*vdd}})")
+    sources = [source(f"vin_{pin.lower()}", node("pin", pin), pin.lower()) for pin in cell.inputs]
+    if cell.three_state:
+        connections = [node("rail", port) if port in cellmod.RAILS else node("output", port)
+                       for port in cell.ports]
+        sources.append(f"xoutput {' '.join(connections)} {cell.name}")
+        sources += [source(f"voutput_{pin.lower()}", node("output", pin), "output_" + pin.lower())
+                    for pin in cell.inputs + cell.outputs]
+        output = node("pin", cell.outputs[0])
+        sources += ["vholding hold_on 0 pwl(0 {holding} {lead*0.5} {holding} {lead*0.75} 0)",
+                    f"bhold {output} 0 i=(v({output})-{{held*vdd}})*v(hold_on)*{HOLD_SIEMENS:g}"]
+    return sources
+
+
+def _params(cell, pin, state, edge, before, hold):
+    """Levels of one run: the moving source goes from its level in before to the other."""
+    first = cell.inputs[0]
+    idle = dict(side_state(cell, first), **{first: 0})
+    copy = {name: 0 for name in cell.inputs + cell.outputs}
+    if cell.three_state:
+        copy.update(high_z_states(cell)[0].values)
+    levels = before if state is None else idle
+    params = [(f"from_{other.lower()}", levels[other]) for other in cell.inputs]
+    params += [(f"to_{other.lower()}", (1 - levels[other]) if other == pin and state is None else levels[other])
+               for other in cell.inputs]
+    if cell.three_state:
+        levels = copy if state is None else before
+        params += [(f"from_output_{name.lower()}", levels[name]) for name in cell.inputs + cell.outputs]
+        params += [(f"to_output_{name.lower()}", (1 - levels[name]) if name == pin and state is not None
+                    else levels[name]) for name in cell.inputs + cell.outputs]
+        params += [("holding", 0 if hold is None else 1), ("held", 0 if hold is None else hold)]
+    return params
 
 
 def deck(cell, corner):
-    phases, windows, stop = timeline(cell)
-    sources = [f"vin_{pin.lower()} {node('pin', pin)} 0 pwl({_waveform(pin, phases, corner.vdd)})"
-               for pin in cell.inputs]
+    """Two transients an input pin, and two a high-impedance state of a three-state output,
+    each from the DC operating point of its initial levels and moving one source once."""
+    values = _testbench(cell, corner, _sources(cell, corner))
+    plan = runs(cell)
+    initial = " ".join(f"{name}={value}" for name, value in _params(cell, *plan[0]))
+    begin, end = window()
+    span = {"from": _number(begin), "to": _number(end)}
     blocks = []
-    if cell.three_state:
-        copy, blocks, output_stop = _output_copy(cell, corner)
-        sources += copy
-        stop = max(stop, output_stop)
-    values = _testbench(cell, corner, sources)
-    enables = enable_pins(cell)
-    pins = []
-    for pin in cell.inputs:
+    for index, (pin, state, edge, before, hold) in enumerate(plan):
+        levels = "\n".join(f"alterparam {name}={value}" for name, value in _params(cell, pin, state, edge, before, hold))
         name = pin.lower()
-        start = windows[pin]["rise"][0]
-        sides = [f"meas tran side_{name}_{side.lower()} find v({node('pin', side)}) at={_number(start)}"
-                 for side in cell.inputs if side != pin]
-        if pin in enables:
-            pins.append(fill("capacitance_enable.sp", sides="\n".join(sides), pin=name,
-                             output=values["output"], **_edges(windows[pin])).rstrip("\n"))
+        if state is None:
+            probe = "pin"
+            sides = [f"meas tran side_{name}_{edge}_{other.lower()} find v({node('pin', other)}) at=0"
+                     for other in cell.inputs if other != pin]
+            sides.append(f"meas tran start_{name}_{edge} find v({node('pin', pin)}) at=0")
+            piece = "capacitance_enable.sp" if pin in enable_pins(cell) else "capacitance_pin.sp"
+            measures = fill(piece, sides="\n".join(sides), pin=name, edge=edge, output=values["output"],
+                            **({} if pin in enable_pins(cell) else {"half": _number(corner.vdd / 2)}), **span)
         else:
-            pins.append(fill("capacitance_pin.sp", sides="\n".join(sides), pin=name, output=values["output"],
-                             half=_number(corner.vdd / 2), **_edges(windows[pin])).rstrip("\n"))
-    return fill("capacitance.sp", step=_number(MAX_STEP), stop=_number(stop), pins="\n".join(pins + blocks),
-                **values)
+            probe = "output"
+            sides = [f"meas tran side_{name}_{state}_{edge}_{other.lower()} find v({node('output', other)}) at=0"
+                     for other in cell.inputs]
+            sides.append(f"meas tran start_{name}_{state}_{edge} find v({node(probe, pin)}) at=0")
+            measures = fill("capacitance_output.sp", sides="\n".join(sides), pin=name, state=state, edge=edge, **span)
+        blocks.append(fill("capacitance_run.sp", levels=levels, index=index, step=_number(MAX_STEP),
+                           stop=_number(end + LEAD), measures=measures.rstrip("\n")).rstrip("\n"))
+    return fill("capacitance.sp", lead=_number(LEAD), ramp=_number(RAMP), params=initial,
+                runs="\n".join(blocks), **values)
 
 
 # PARSERS
@@ -258,23 +262,24 @@ def _echoes(log, label, corner):
     return values
 
 
-def _inputs(values, label, corner, sides, windows, holds):
-    """Rise and fall capacitance per input pin.
+def _inputs(values, label, corner, sides, holds):
+    """Rise and fall capacitance per input pin, each edge from its own run.
 
     The integral of i(vin) is the charge into the source's plus terminal, so
     a rising ramp that charges the pin reads negative."""
     results = {}
     for pin, side in sides.items():
         name = pin.lower()
-        _check(values, {f"side_{name}_{other.lower()}": corner.vdd * level for other, level in side},
-               f"{label}, pin {pin}")
         results[pin] = {}
         for edge in EDGES:
             where = f"{label}, pin {pin} {edge}"
+            expected = {f"side_{name}_{edge}_{other.lower()}": corner.vdd * level for other, level in side}
+            expected[f"start_{name}_{edge}"] = corner.vdd * (0 if edge == "rise" else 1)
+            _check(values, expected, where)
             if pin in holds:
                 _hold(values, where, name, edge, holds[pin], corner.vdd)
             else:
-                _crossing(values, where, name, edge, windows[pin][edge])
+                _crossing(values, where, name, edge, window())
             results[pin][edge] = _charge(values, where, f"q_{name}_{edge}", edge, corner.vdd)
     return results
 
@@ -286,10 +291,14 @@ def _output_levels(values, label, corner, output):
     levels = {}
     for index, state in enumerate(states):
         where = f"{label}, pin {pin} at {state.when}"
-        _check(values, {f"side_{name}_{index}_{other.lower()}": corner.vdd * level
-                        for other, level in state.values}, where)
-        levels[state.when] = {edge: _charge(values, f"{where} {edge}", f"q_{name}_{index}_{edge}",
-                                            edge, corner.vdd) for edge in EDGES}
+        levels[state.when] = {}
+        for edge in EDGES:
+            expected = {f"side_{name}_{index}_{edge}_{other.lower()}": corner.vdd * level
+                        for other, level in state.values}
+            expected[f"start_{name}_{index}_{edge}"] = corner.vdd * (0 if edge == "rise" else 1)
+            _check(values, expected, f"{where} {edge}")
+            levels[state.when][edge] = _charge(values, f"{where} {edge}", f"q_{name}_{index}_{edge}",
+                                               edge, corner.vdd)
     return levels
 
 
@@ -306,10 +315,10 @@ def greatest(levels, where):
     return result
 
 
-def parse(log, label, corner, sides, windows, holds=None, output=None):
+def parse(log, label, corner, sides, holds=None, output=None):
     """Rise and fall capacitance per pin, the three-state output's the greater over its states."""
     values = _echoes(log, label, corner)
-    results = _inputs(values, label, corner, sides, windows, holds or {})
+    results = _inputs(values, label, corner, sides, holds or {})
     if output is not None:
         results[output[0]] = greatest(_output_levels(values, label, corner, output),
                                       f"{label}, pin {output[0]}")
@@ -325,14 +334,13 @@ def output_parse(log, label, corner, output):
 
 def job(cell, corner, name):
     sides = {pin: side_state(cell, pin) for pin in cell.inputs}
-    _, windows, _ = timeline(cell)
     holds = {}
     for pin in enable_pins(cell):
         driven = dict(sides[pin], **{pin: driving_level(cell, pin, sides[pin])})
         holds[pin] = corner.vdd * cellmod.evaluate(cell.function, driven)
     output = (cell.outputs[0], high_z_states(cell)) if cell.three_state else None
     label = f"{cell.name} capacitance {corner.name}"
-    parser = functools.partial(parse, corner=corner, sides=sides, windows=windows, holds=holds, output=output)
+    parser = functools.partial(parse, corner=corner, sides=sides, holds=holds, output=output)
     return spice.Job(name, deck(cell, corner), corner.process, parser, label)
 
 

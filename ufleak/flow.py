@@ -418,7 +418,8 @@ def run_timing(cells, corners):
     for (cell, corner, pin), sides in work:
         print(f"timing: {cell.name} {corner.name} {pin}: side states {len(sides)}, "
               f"{sum(len(jobs) for _, jobs in sides)} sessions, "
-              f"{sum(len(job.parser.keywords['points']) for _, jobs in sides for job in jobs)} transients")
+              f"{len(timing.EDGES) * sum(len(job.parser.keywords['points']) for _, jobs in sides for job in jobs)} "
+              f"transients")
     joined, capacitances = run_pin_jobs(work, capacitance_jobs)
     arcs = {}
     for ((cell, corner, pin), _), result in zip(work, joined):
@@ -464,15 +465,19 @@ def side_state_report(cells, corners, arcs):
 # GRID REFINEMENT
 
 def run_refine(cells, corners, passes=3):
-    """Refine each cell's kit grid at grid-cell centres and write cells/grids/CELL.json.
+    """Check each cell's committed grid at grid-cell centres, refine it where a centre misses,
+    and write cells/grids/CELL.json. A corner with no committed grid starts from the kit's.
 
     Every check simulates each arc on the grid and at every grid-cell centre.
     A pass adds the midpoint of each missed cell's interval on the axis whose
     curvature explains the miss, or on both."""
     from . import interpolate, timing
 
-    grids = {(cell.name, corner.name): timing.kit_grid(cell, corner) for cell in cells for corner in corners}
-    history = {key: [] for key in grids}
+    grids, earlier = {}, {}
+    for cell in cells:
+        for corner in corners:
+            grids[(cell.name, corner.name)], earlier[(cell.name, corner.name)] = timing.start_grid(cell, corner)
+    history = {key: list(checks) for key, checks in earlier.items()}
     open_keys = set(grids)
     for number in range(passes + 1):
         chosen_cells = [cell for cell in cells if any(key[0] == cell.name for key in open_keys)]
@@ -507,7 +512,10 @@ def run_refine(cells, corners, passes=3):
             found = misses[key]
             worst, rows, columns = refinement(found)
             size = [len(grids[key]["index_1"]), len(grids[key]["index_2"])]
-            history[key].append({"check": number, "size": size, "misses": len(found), "worst": round(worst, 4)})
+            history[key].append({"check": len(earlier[key]) + number, "size": size, "misses": len(found),
+                                 "worst": round(worst, 4)})
+            if number == 0:
+                history[key][-1]["start"] = "committed" if earlier[key] else "kit"
             print(f"refine: {key[0]} {key[1]} {size[0]}x{size[1]}: {len(found)} centre misses, "
                   f"worst {worst:.3g} of half the bound")
             if not found:
@@ -546,7 +554,9 @@ def grid_report(cells, path=None):
 
     lines = ["# Index grid refinement", "",
              "Bilinear interpolation at every grid-cell centre against ngspice, bound 2.5% or 1 ps "
-             "(half of signoff's), as recorded by `python3 -m ufleak refine` in cells/grids/.", "",
+             "(half of signoff's), as recorded by `python3 -m ufleak refine` in cells/grids/. A run starts "
+             "from the committed grid, marked as such in its first check, and the checks above that mark were "
+             "made by earlier runs with the decks of their day.", "",
              "| cell | corner | check | grid (slews x loads) | centre misses | worst (of the bound) |",
              "|---|---|---|---|---|---|"]
     left = []
@@ -554,7 +564,8 @@ def grid_report(cells, path=None):
         data = json.loads(timing.grid_path(cell.name).read_text())
         for corner_name, entry in data["corners"].items():
             for check in entry["checks"]:
-                lines.append(f"| {cell.name} | {corner_name} | {check['check']} | {check['size'][0]} x "
+                start = f" ({check['start']} grid)" if "start" in check else ""
+                lines.append(f"| {cell.name} | {corner_name} | {check['check']}{start} | {check['size'][0]} x "
                              f"{check['size'][1]} | {check['misses']} | {check['worst']:.3g} |")
                 left += [f"- {cell.name} {corner_name}: {item}" for item in check.get("left", [])]
     if left:

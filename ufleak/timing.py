@@ -206,12 +206,29 @@ def read_grid(cell, corner):
     return grid
 
 
+def start_grid(cell, corner):
+    """The grid that refinement starts from, and the checks already recorded for it: the
+    committed grid of the cell at the corner where its file holds one, else the kit grid of
+    its grid cell with no checks."""
+    path = grid_path(cell.name)
+    if path.is_file():
+        try:
+            entry = json.loads(path.read_text())["corners"].get(corner.name)
+            checks = None if entry is None else list(entry["checks"])
+        except (AttributeError, KeyError, TypeError, ValueError) as error:
+            raise TimingError(f"{path}: not a grid file ({error})") from None
+        if checks is not None:
+            return read_grid(cell, corner), checks
+    return kit_grid(cell, corner), []
+
+
 def write_grid(cell, refined):
     """Merge refined grids, {corner: (grid, history)}, into the cell's grid file."""
     path = grid_path(cell.name)
     data = json.loads(path.read_text()) if path.is_file() else {}
-    data["generated_by"] = ("python3 -m ufleak refine: the kit grid of the cell's grid cell, refined "
-                            "at grid-cell centres to 2.5% or 1 ps; not for editing")
+    data["generated_by"] = ("python3 -m ufleak refine: the committed grid, or the kit grid of the cell's "
+                            "grid cell where none is committed, refined at grid-cell centres to 2.5% or "
+                            "1 ps; not for editing")
     data["cell"] = cell.name
     data["grid_cell"] = cell.grid_cell
     corners = data.setdefault("corners", {})
@@ -277,107 +294,109 @@ def estimate(cell, corner, slew, load):
 
 
 def schedule(cell, corner, slew, load, factor, disable=None):
-    """Edge times of one point: the input moves at tedge and back at tback.
+    """Times of the two transients of one point, one per input edge.
 
-    With a disable resistance the second window is long enough for the released output
-    to move DISABLE_MOVE of VDD through it, about a tenth of its RC time, with margin."""
+    Each transient starts at the DC operating point of its initial input levels, holds them
+    for LEAD and moves the input once at tedge. stop[edge] ends the edge's window. With a
+    disable resistance the fall's window is long enough for the released output to move
+    DISABLE_MOVE of VDD through it, about a tenth of its RC time, with margin."""
     ramp = slew * factor
     delay, output = estimate(cell, corner, slew, load)
     settle = max(2 * delay + 6 * output, SETTLE_FLOOR)
     window = ramp + settle
     step = max(min(ramp, output) / STEPS_PER_EDGE, 0.1e-12)
-    tedge = LEAD
-    tback = tedge + window
-    second = window if disable is None else window + 0.25 * disable * (load + DISABLE_SELF)
-    # The run goes on past the last window, because find at= the final time point fails
-    return {"ramp": ramp, "tedge": tedge, "tback": tback, "stop": tback + second,
-            "end": tback + second + LEAD, "step": step}
+    fall = window if disable is None else window + 0.25 * disable * (load + DISABLE_SELF)
+    # Each run goes on past its window, because find at= the final time point fails
+    return {"ramp": ramp, "tedge": LEAD, "stop": {"rise": LEAD + window, "fall": LEAD + fall},
+            "step": step}
 
 
 # DECK
 
-def measures(cell, pin, edge_sense, times, share, vdd):
-    """meas lines of one point and the names they print; share holds the trip points."""
+def starts_high(input_edge):
+    """The input's level before an edge: 0 before a rise, 1 before a fall."""
+    return 0 if input_edge == "rise" else 1
+
+
+def measures(cell, pin, edge_sense, times, share, vdd, input_edge):
+    """meas lines of one transient of a point and the names they print; share holds the trip points.
+
+    The transient moves the pin once, at tedge, and its window runs from 0 to stop[input_edge]."""
     node_in, node_out = node("pin", pin), node("pin", cell.outputs[0])
-    windows = {"rise": (0.0, times["tback"]), "fall": (times["tback"], times["stop"])}
-    starts = {"rise": times["tedge"], "fall": times["tback"]}
-    lines, names = [], []
-    for input_edge in EDGES:
-        begin, end = windows[input_edge]
-        span = f"from={_number(begin)} to={_number(end)}"
-        if edge_sense is None:
-            out = None
-        else:
-            out = output_edge(edge_sense, input_edge)
-            after = "" if input_edge == "rise" else f" td={_number(begin)}"
-            trig = f"trig v({node_in}) val={_number(vdd * share[f'input_threshold_pct_{input_edge}'])} {input_edge}=1{after}"
-            targ = f"targ v({node_out}) val={_number(vdd * share[f'output_threshold_pct_{out}'])} {out}=1{after}"
-            lower = vdd * share[f"slew_lower_threshold_pct_{out}"]
-            upper = vdd * share[f"slew_upper_threshold_pct_{out}"]
-            first, last = (lower, upper) if out == "rise" else (upper, lower)
-            lines += [f"meas tran delay_{input_edge} {trig} {targ}",
-                      f"meas tran slew_{input_edge} trig v({node_out}) val={_number(first)} {out}=1{after} "
-                      f"targ v({node_out}) val={_number(last)} {out}=1{after}"]
-            names += [f"delay_{input_edge}", f"slew_{input_edge}"]
-        lines += [f"meas tran charge_{input_edge} integ i(vvpwr) {span}",
-                  f"meas tran before_{input_edge} find i(vvpwr) at={_number(starts[input_edge] - LEAD / 2)}",
-                  f"meas tran after_{input_edge} find i(vvpwr) at={_number(end)}",
-                  f"meas tran level_{input_edge} find v({node_out}) at={_number(end)}"]
-        names += [f"charge_{input_edge}", f"before_{input_edge}", f"after_{input_edge}", f"level_{input_edge}"]
-    return lines, names
+    lines = []
+    if edge_sense is not None:
+        out = output_edge(edge_sense, input_edge)
+        trig = f"trig v({node_in}) val={_number(vdd * share[f'input_threshold_pct_{input_edge}'])} {input_edge}=1"
+        targ = f"targ v({node_out}) val={_number(vdd * share[f'output_threshold_pct_{out}'])} {out}=1"
+        lower = vdd * share[f"slew_lower_threshold_pct_{out}"]
+        upper = vdd * share[f"slew_upper_threshold_pct_{out}"]
+        first, last = (lower, upper) if out == "rise" else (upper, lower)
+        lines += [f"meas tran delay_{input_edge} {trig} {targ}",
+                  f"meas tran slew_{input_edge} trig v({node_out}) val={_number(first)} {out}=1 "
+                  f"targ v({node_out}) val={_number(last)} {out}=1"]
+    lines += _window_measures(cell, times, input_edge)
+    return lines, [line.split()[2] for line in lines]
 
 
-def enable_measures(cell, pin, level, times, share, vdd):
-    """meas lines of one point of an enable pin's session with the output enabled to level.
+def _window_measures(cell, times, input_edge):
+    """Charge drawn from VPWR over the edge's window, its current before the edge and at the
+    window's end, and the output's level there."""
+    end = _number(times["stop"][input_edge])
+    return [f"meas tran charge_{input_edge} integ i(vvpwr) from=0 to={end}",
+            f"meas tran before_{input_edge} find i(vvpwr) at={_number(times['tedge'] - LEAD / 2)}",
+            f"meas tran after_{input_edge} find i(vvpwr) at={end}",
+            f"meas tran level_{input_edge} find v({node('pin', cell.outputs[0])}) at={end}"]
 
-    The pin's rise enables the output, which starts at the other rail. Its fall disables
-    the output, and the delay runs until the output has moved DISABLE_MOVE of VDD from its
-    rail towards the other one, through the disable resistor."""
+
+def enable_measures(cell, pin, level, times, share, vdd, input_edge):
+    """meas lines of one transient of an enable pin's point with the output enabled to level.
+
+    The pin's rise enables the output, which the precharge holds at the other rail until
+    just before the edge. Its fall disables the output, and the delay runs until the
+    output has moved DISABLE_MOVE of VDD from its rail towards the other one, through the
+    disable resistor switched in as the pin starts to move."""
     node_in, node_out = node("pin", pin), node("pin", cell.outputs[0])
-    out = "rise" if level else "fall"
-    away = "fall" if level else "rise"
-    lower = vdd * share[f"slew_lower_threshold_pct_{out}"]
-    upper = vdd * share[f"slew_upper_threshold_pct_{out}"]
-    first, last = (lower, upper) if out == "rise" else (upper, lower)
-    moved = vdd * (1 - DISABLE_MOVE) if level else vdd * DISABLE_MOVE
-    after = f" td={_number(times['tback'])}"
-    lines = [f"meas tran delay_rise trig v({node_in}) val={_number(vdd * share['input_threshold_pct_rise'])} rise=1 "
-             f"targ v({node_out}) val={_number(vdd * share[f'output_threshold_pct_{out}'])} {out}=1",
-             f"meas tran slew_rise trig v({node_out}) val={_number(first)} {out}=1 "
-             f"targ v({node_out}) val={_number(last)} {out}=1",
-             f"meas tran delay_fall trig v({node_in}) val={_number(vdd * share['input_threshold_pct_fall'])} fall=1{after} "
-             f"targ v({node_out}) val={_number(moved)} {away}=1{after}"]
-    windows = {"rise": (0.0, times["tback"]), "fall": (times["tback"], times["stop"])}
-    starts = {"rise": times["tedge"], "fall": times["tback"]}
-    for input_edge in EDGES:
-        begin, end = windows[input_edge]
-        lines += [f"meas tran charge_{input_edge} integ i(vvpwr) from={_number(begin)} to={_number(end)}",
-                  f"meas tran before_{input_edge} find i(vvpwr) at={_number(starts[input_edge] - LEAD / 2)}",
-                  f"meas tran after_{input_edge} find i(vvpwr) at={_number(end)}",
-                  f"meas tran level_{input_edge} find v({node_out}) at={_number(end)}"]
-    lines.append(f"meas tran echo_start find v({node_out}) at=0")
+    lines = [f"meas tran echo_output find v({node_out}) at=0"]
+    if input_edge == "rise":
+        out = "rise" if level else "fall"
+        lower = vdd * share[f"slew_lower_threshold_pct_{out}"]
+        upper = vdd * share[f"slew_upper_threshold_pct_{out}"]
+        first, last = (lower, upper) if out == "rise" else (upper, lower)
+        lines += [f"meas tran delay_rise trig v({node_in}) val={_number(vdd * share['input_threshold_pct_rise'])} "
+                  f"rise=1 targ v({node_out}) val={_number(vdd * share[f'output_threshold_pct_{out}'])} {out}=1",
+                  f"meas tran slew_rise trig v({node_out}) val={_number(first)} {out}=1 "
+                  f"targ v({node_out}) val={_number(last)} {out}=1"]
+    else:
+        away = "fall" if level else "rise"
+        moved = vdd * (1 - DISABLE_MOVE) if level else vdd * DISABLE_MOVE
+        lines.append(f"meas tran delay_fall trig v({node_in}) val={_number(vdd * share['input_threshold_pct_fall'])} "
+                     f"fall=1 targ v({node_out}) val={_number(moved)} {away}=1")
+    lines += _window_measures(cell, times, input_edge)
     return lines, [line.split()[2] for line in lines]
 
 
 def deck(cell, corner, pin, points, header):
-    """One session over every point of one input pin.
+    """One session over every point of one input pin, two transients a point.
 
-    points: dicts with slew, load, side (levels of the other inputs), sense
-    (None where the output holds) and the schedule's times."""
+    Each transient starts at the DC operating point of its initial input levels and moves
+    the pin once: 0 to VDD with start=0, VDD to 0 with start=1. No edge follows another.
+    points: dicts with slew, load, side (levels of the other inputs), sense (None where
+    the output holds) and the schedule's times."""
     first = points[0]
     share = thresholds(header)
     others = [other for other in cell.inputs if other != pin]
-    sources = [f"vin_{pin.lower()} {node('pin', pin)} 0 pwl(0 0 {{tedge}} 0 {{tedge+ramp}} {{vdd}} "
-               f"{{tback}} {{vdd}} {{tback+ramp}} 0)"]
+    sources = [f"vin_{pin.lower()} {node('pin', pin)} 0 pwl(0 {{start*vdd}} {{tedge}} {{start*vdd}} "
+               f"{{tedge+ramp}} {{(1-start)*vdd}})"]
     sources += [f"vin_{other.lower()} {node('pin', other)} 0 dc {{level_{other.lower()}*vdd}}"
                 for other in others]
     enable = "enabled" in first
     if enable:
-        # The output is held at the other rail until the enable edge, and the disable
-        # resistor to that rail is switched in as the pin starts to move back.
+        # Before the enabling rise the output is held at the other rail, and released just
+        # before the edge. The disable resistor to that rail is switched in as the pin starts
+        # to fall. Neither is present in the other transient.
         output = node("pin", cell.outputs[0])
-        sources += ["vprecharge precharge_on 0 pwl(0 1 {tedge*0.5} 1 {tedge*0.75} 0)",
-                    "vdisable disable_on 0 pwl(0 0 {tback} 0 {tback+1e-12} 1)",
+        sources += ["vprecharge precharge_on 0 pwl(0 {1-start} {tedge*0.5} {1-start} {tedge*0.75} 0)",
+                    "vdisable disable_on 0 pwl(0 0 {tedge} 0 {tedge+1e-12} {start})",
                     f"bpull {output} 0 i=(v({output})-{{other*vdd}})*(v(precharge_on)*{PRECHARGE_SIEMENS:g}"
                     f"+v(disable_on)/{_number(first['resistor'])})"]
     blocks = []
@@ -389,20 +408,23 @@ def deck(cell, corner, pin, points, header):
         levels = "\n".join(f"alterparam {name}={value}" for name, value in params)
         echoes = [f"meas tran echo_{rail.lower()} find v({node('rail', rail)}) at=0" for rail in cellmod.RAILS]
         echoes += [f"meas tran echo_{other.lower()} find v({node('pin', other)}) at=0" for other in others]
-        if enable:
-            lines, names = enable_measures(cell, pin, point["enabled"], times, share, corner.vdd)
-        else:
-            lines, names = measures(cell, pin, point["sense"], times, share, corner.vdd)
-        names = ["echo_ramp", "echo_load", "echo_temp"] + [line.split()[2] for line in echoes] + names
-        blocks.append(point_template.substitute(
-            ramp=_number(times["ramp"]), load=_number(point["load"]), tback=_number(times["tback"]),
-            levels=levels, index=index, step=_number(times["step"]), print=_number(10 * times["step"]), stop=_number(times["end"]),
-            echoes="\n".join(echoes), measures="\n".join(lines), names=" ".join(names)).rstrip())
+        echoes.append(f"meas tran echo_input find v({node('pin', pin)}) at=0")
+        for number, input_edge in enumerate(EDGES):
+            if enable:
+                lines, names = enable_measures(cell, pin, point["enabled"], times, share, corner.vdd, input_edge)
+            else:
+                lines, names = measures(cell, pin, point["sense"], times, share, corner.vdd, input_edge)
+            names = ["echo_ramp", "echo_load", "echo_temp"] + [line.split()[2] for line in echoes] + names
+            blocks.append(point_template.substitute(
+                ramp=_number(times["ramp"]), load=_number(point["load"]), start=starts_high(input_edge),
+                levels=levels, index=index, edge=number, step=_number(times["step"]),
+                print=_number(10 * times["step"]), stop=_number(times["stop"][input_edge] + LEAD),
+                echoes="\n".join(echoes), measures="\n".join(lines), names=" ".join(names)).rstrip())
     text = template("delay.sp").substitute(
         cell=cell.name, corner=corner.name, pin=pin, library=spice.model_library(), process=corner.process,
         options=spice.DELAY_OPTIONS, temp=_number(corner.temp), vdd=_number(corner.vdd),
         ramp=_number(first["times"]["ramp"]), load=_number(first["load"]),
-        tedge=_number(first["times"]["tedge"]), tback=_number(first["times"]["tback"]),
+        tedge=_number(first["times"]["tedge"]),
         levels=" ".join([f"level_{other.lower()}={first['side'][other]}" for other in others]
                         + ([f"other={1 - first['enabled']}"] if enable else [])),
         netlist=cell.netlist.rstrip(), instance=instance(cell), sources="\n".join(sources),
@@ -421,31 +443,39 @@ def _check(values, name, want, where, absolute=TOLERANCE):
 
 
 def parse(log, label, cell_name, pin, output, points, vdd, temp):
-    """Delay, output slew and internal energy per point and input edge.
+    """Delay, output slew and internal energy per point and input edge, each edge from its own
+    transient.
 
     Energy is drawn from VPWR over the edge's window, less the leakage over the
     window (the mean of the currents before the edge and at the window's end).
     The load's C V^2 is taken off where the output rises."""
-    blocks = {key[0]: values for key, values in spice.printed_blocks(log, "@point", label).items()}
+    blocks = spice.printed_blocks(log, "@point", label)
     results = []
     for index, point in enumerate(points):
         times = point["times"]
         where = (f"{label}, point {index} (slew {point['slew'] * 1e9:.4g} ns, "
                  f"load {point['load'] * 1e12:.4g} pF)")
-        values = blocks.get(index)
-        if values is None:
-            raise spice.SimulationError(f"{where}: nothing printed")
-        _check(values, "echo_ramp", times["ramp"], where, absolute=0)
-        _check(values, "echo_load", point["load"], where, absolute=0)
-        _check(values, "echo_temp", temp, where)
-        for rail in cellmod.RAILS:
-            _check(values, f"echo_{rail.lower()}", vdd if rail in ("VPWR", "VPB") else 0.0, where)
-        for other, level in point["side"].items():
-            _check(values, f"echo_{other.lower()}", vdd * level, where)
+        values = {}
+        for number, input_edge in enumerate(EDGES):
+            at = f"{where}, input {input_edge}"
+            block = blocks.get((index, number))
+            if block is None:
+                raise spice.SimulationError(f"{at}: nothing printed")
+            _check(block, "echo_ramp", times["ramp"], at, absolute=0)
+            _check(block, "echo_load", point["load"], at, absolute=0)
+            _check(block, "echo_temp", temp, at)
+            for rail in cellmod.RAILS:
+                _check(block, f"echo_{rail.lower()}", vdd if rail in ("VPWR", "VPB") else 0.0, at)
+            for other, level in point["side"].items():
+                _check(block, f"echo_{other.lower()}", vdd * level, at)
+            _check(block, "echo_input", vdd * starts_high(input_edge), at)
+            if "enabled" in point:
+                # precharged to the other rail before the enabling rise, driven before the fall
+                start = 1 - point["enabled"] if input_edge == "rise" else point["enabled"]
+                _check(block, "echo_output", vdd * start, at, absolute=LEVEL_TOLERANCE * vdd)
+            values.update((name, value) for name, value in block.items() if not name.startswith("echo_"))
         result = {"slew": point["slew"], "load": point["load"]}
-        windows = {"rise": times["tback"], "fall": times["stop"] - times["tback"]}
-        if "enabled" in point:
-            _check(values, "echo_start", vdd * (1 - point["enabled"]), where, absolute=LEVEL_TOLERANCE * vdd)
+        windows = times["stop"]
         for input_edge in EDGES:
             at = f"{where}, input {input_edge}"
             for name in ("charge", "before", "after", "level"):

@@ -8,6 +8,6 @@ module ufl_ebuf_1 (Z, A, TE);
 
     specify
         (A => Z) = (0.287503, 0.238532);
-        (TE => Z) = (0.271968, 0.155237);
+        (TE => Z) = (0.271965, 0.155243);
     endspecify
 endmodule

@@ -1,7 +1,4 @@
 $sides
-meas tran q_${pin}_rise integ i(vin_$pin) from=$rise_from to=$rise_to
-meas tran high_${pin}_rise max v($output) from=$rise_from to=$rise_to
-meas tran low_${pin}_rise min v($output) from=$rise_from to=$rise_to
-meas tran q_${pin}_fall integ i(vin_$pin) from=$fall_from to=$fall_to
-meas tran high_${pin}_fall max v($output) from=$fall_from to=$fall_to
-meas tran low_${pin}_fall min v($output) from=$fall_from to=$fall_to
+meas tran q_${pin}_$edge integ i(vin_$pin) from=$from to=$to
+meas tran high_${pin}_$edge max v($output) from=$from to=$to
+meas tran low_${pin}_$edge min v($output) from=$from to=$to

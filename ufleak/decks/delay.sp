@@ -2,7 +2,7 @@
 .lib "$library" $process
 .option $options
 .temp $temp
-.param vdd=$vdd ramp=$ramp load=$load tedge=$tedge tback=$tback $levels
+.param vdd=$vdd ramp=$ramp load=$load tedge=$tedge start=0 $levels
 $netlist
 $instance
 vvpwr rail_vpwr 0 dc {vdd}

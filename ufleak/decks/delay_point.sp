@@ -1,9 +1,9 @@
 alterparam ramp=$ramp
 alterparam load=$load
-alterparam tback=$tback
+alterparam start=$start
 $levels
 reset
-echo @point $index
+echo @point $index edge $edge
 tran $print $stop 0 $step
 meas tran echo_ramp find v(echo_ramp) at=0
 meas tran echo_load find v(echo_load) at=0

@@ -1,45 +1,58 @@
 # Index grid refinement
 
-Bilinear interpolation at every grid-cell centre against ngspice, bound 2.5% or 1 ps (half of signoff's), as recorded by `python3 -m ufleak refine` in cells/grids/.
+Bilinear interpolation at every grid-cell centre against ngspice, bound 2.5% or 1 ps (half of signoff's), as recorded by `python3 -m ufleak refine` in cells/grids/. A run starts from the committed grid, marked as such in its first check, and the checks above that mark were made by earlier runs with the decks of their day.
 
 | cell | corner | check | grid (slews x loads) | centre misses | worst (of the bound) |
 |---|---|---|---|---|---|
 | sky130_fd_sc_hd__nand3_1 | ss_100C_1v60 | 0 | 7 x 7 | 141 | 4.07 |
 | sky130_fd_sc_hd__nand3_1 | ss_100C_1v60 | 1 | 12 x 12 | 23 | 1.66 |
 | sky130_fd_sc_hd__nand3_1 | ss_100C_1v60 | 2 | 16 x 15 | 0 | 0 |
+| sky130_fd_sc_hd__nand3_1 | ss_100C_1v60 | 3 (committed grid) | 16 x 15 | 0 | 0 |
 | sky130_fd_sc_hd__nand3_1 | tt_025C_1v80 | 0 | 7 x 7 | 93 | 3.37 |
 | sky130_fd_sc_hd__nand3_1 | tt_025C_1v80 | 1 | 11 x 12 | 6 | 1.44 |
 | sky130_fd_sc_hd__nand3_1 | tt_025C_1v80 | 2 | 13 x 13 | 0 | 0 |
+| sky130_fd_sc_hd__nand3_1 | tt_025C_1v80 | 3 (committed grid) | 13 x 13 | 0 | 0 |
 | ufl_nand3_svt_1 | ss_100C_1v60 | 0 | 7 x 7 | 168 | 4.66 |
 | ufl_nand3_svt_1 | ss_100C_1v60 | 1 | 12 x 13 | 18 | 1.54 |
 | ufl_nand3_svt_1 | ss_100C_1v60 | 2 | 16 x 17 | 0 | 0 |
+| ufl_nand3_svt_1 | ss_100C_1v60 | 3 (committed grid) | 16 x 17 | 0 | 0 |
 | ufl_nand3_svt_1 | tt_025C_1v80 | 0 | 7 x 7 | 102 | 2.02 |
 | ufl_nand3_svt_1 | tt_025C_1v80 | 1 | 12 x 12 | 0 | 0 |
+| ufl_nand3_svt_1 | tt_025C_1v80 | 2 (committed grid) | 12 x 12 | 0 | 0 |
 | sky130_fd_sc_hd__inv_8 | ss_100C_1v60 | 0 | 7 x 7 | 74 | 12.5 |
 | sky130_fd_sc_hd__inv_8 | ss_100C_1v60 | 1 | 12 x 12 | 59 | 5.52 |
 | sky130_fd_sc_hd__inv_8 | ss_100C_1v60 | 2 | 18 x 19 | 8 | 2.58 |
 | sky130_fd_sc_hd__inv_8 | ss_100C_1v60 | 3 | 20 x 20 | 1 | 1.01 |
+| sky130_fd_sc_hd__inv_8 | ss_100C_1v60 | 4 (committed grid) | 20 x 20 | 1 | 1.01 |
+| sky130_fd_sc_hd__inv_8 | ss_100C_1v60 | 5 | 20 x 21 | 0 | 0 |
 | sky130_fd_sc_hd__inv_8 | tt_025C_1v80 | 0 | 7 x 7 | 52 | 6.84 |
 | sky130_fd_sc_hd__inv_8 | tt_025C_1v80 | 1 | 12 x 12 | 21 | 2.3 |
 | sky130_fd_sc_hd__inv_8 | tt_025C_1v80 | 2 | 15 x 17 | 1 | 1.04 |
 | sky130_fd_sc_hd__inv_8 | tt_025C_1v80 | 3 | 15 x 18 | 0 | 0 |
+| sky130_fd_sc_hd__inv_8 | tt_025C_1v80 | 4 (committed grid) | 15 x 18 | 0 | 0 |
 | sky130_fd_sc_hd__o22ai_1 | ss_100C_1v60 | 0 | 7 x 7 | 526 | 7.79 |
 | sky130_fd_sc_hd__o22ai_1 | ss_100C_1v60 | 1 | 12 x 13 | 76 | 2.68 |
 | sky130_fd_sc_hd__o22ai_1 | ss_100C_1v60 | 2 | 15 x 18 | 0 | 0 |
+| sky130_fd_sc_hd__o22ai_1 | ss_100C_1v60 | 3 (committed grid) | 15 x 18 | 0 | 0 |
 | sky130_fd_sc_hd__o22ai_1 | tt_025C_1v80 | 0 | 7 x 7 | 272 | 4.41 |
 | sky130_fd_sc_hd__o22ai_1 | tt_025C_1v80 | 1 | 11 x 12 | 15 | 1.6 |
 | sky130_fd_sc_hd__o22ai_1 | tt_025C_1v80 | 2 | 13 x 14 | 0 | 0 |
+| sky130_fd_sc_hd__o22ai_1 | tt_025C_1v80 | 3 (committed grid) | 13 x 14 | 0 | 0 |
 | ufl_mux2_tg_1 | ss_100C_1v60 | 0 | 7 x 7 | 73 | 2.58 |
 | ufl_mux2_tg_1 | ss_100C_1v60 | 1 | 10 x 9 | 1 | 1.04 |
 | ufl_mux2_tg_1 | ss_100C_1v60 | 2 | 11 x 9 | 0 | 0 |
+| ufl_mux2_tg_1 | ss_100C_1v60 | 3 (committed grid) | 11 x 9 | 0 | 0 |
 | ufl_mux2_tg_1 | tt_025C_1v80 | 0 | 7 x 7 | 27 | 1.8 |
 | ufl_mux2_tg_1 | tt_025C_1v80 | 1 | 10 x 9 | 0 | 0 |
+| ufl_mux2_tg_1 | tt_025C_1v80 | 2 (committed grid) | 10 x 9 | 0 | 0 |
 | ufl_ebuf_1 | ss_100C_1v60 | 0 | 7 x 7 | 51 | 5.83 |
 | ufl_ebuf_1 | ss_100C_1v60 | 1 | 11 x 11 | 15 | 1.87 |
 | ufl_ebuf_1 | ss_100C_1v60 | 2 | 14 x 14 | 0 | 0 |
+| ufl_ebuf_1 | ss_100C_1v60 | 3 (committed grid) | 14 x 14 | 0 | 0 |
 | ufl_ebuf_1 | tt_025C_1v80 | 0 | 7 x 7 | 17 | 3.23 |
 | ufl_ebuf_1 | tt_025C_1v80 | 1 | 10 x 11 | 2 | 1.03 |
 | ufl_ebuf_1 | tt_025C_1v80 | 2 | 11 x 11 | 0 | 0 |
+| ufl_ebuf_1 | tt_025C_1v80 | 3 (committed grid) | 11 x 11 | 0 | 0 |
 
 Centres still missing after the last pass (pin, table, cell, ratio to the bound):
 
