@@ -190,6 +190,9 @@ def test_enable_parse_gives_enable_and_disable_by_the_output_level():
 @pytest.mark.parametrize("changes, message", [
     ({0: {"echo_output_rise": 1.8}}, "input rise: echoed echo_output"),
     ({0: {"echo_output_fall": 0.0}}, "input fall: echoed echo_output"),
+    ({0: {"echo_output_rise": 0.0359}}, None),
+    ({0: {"echo_output_rise": 0.0361}}, "input rise: echoed echo_output"),
+    ({0: {"echo_output_fall": 1.8 - 0.0361}}, "input fall: echoed echo_output"),
     ({0: {"level_fall": 1.8 * 0.91}}, "has not moved"),
     ({0: {"level_fall": 1.8 * 0.89}}, None),
     ({0: {"delay_fall": None}}, "has not moved"),

@@ -416,6 +416,19 @@ def test_missing_or_wrong_output_measurement_is_refused():
         capacitance.output_job(fake_cell(), TT, "unused")
 
 
+@pytest.mark.parametrize("scale, passes", [(1 + 1e-6, True), (1 + 3e-6, False)])
+def test_input_start_level_just_inside_and_past_its_tolerance(scale, passes):
+    cell = fake_cell()
+    clean = transient_log(cell, TT)
+    log = clean.replace(f"start_b_fall          =  {TT.vdd:e}", f"start_b_fall          =  {TT.vdd * scale:.7e}")
+    assert log != clean
+    if passes:
+        assert parse(cell, log)
+        return
+    with pytest.raises(spice.SimulationError, match="pin B fall: echoed start_b_fall"):
+        parse(cell, log)
+
+
 # AC PARSER
 
 def ac_log(cell, corner, pin, curve, temp=None, skip=None, side=None):

@@ -15,7 +15,7 @@ Every deck is a SPICE template in `ufleak/decks/`, filled by `string.Template`: 
 | `make validate` | the same deck writer at unseen points (cube vertices, 12 seeded interior points per band, every written corner) | build/validation/PROCESS/CELL.json |
 | `make fit` | log-quadratic surfaces per rail and temperature band, and the Pareto table | build/fit/, build/reports/pareto.md |
 | `make timing` | NLDM delay, slew and internal power on the committed grids, and pin capacitance as charge over swing | build/timing/CORNER/CELL.json, build/reports/side_states.md |
-| `make grids` | refines each cell's index grid (a development step, never run in CI) | cells/grids/CELL.json, build/reports/grids.md |
+| `make grids` | checks each cell's committed index grid at grid-cell centres and refines it where one misses (a development step, never run in CI) | cells/grids/CELL.json, build/reports/grids.md |
 | `make vt` | gate sweeps of every drawn device flavour and size at tt, ss and ff, threshold voltages by two methods, the operating points that check each figure, and the NAND3 pair at tt | build/vt/PROCESS.json, build/reports/vt.md |
 | `make lib` | one Liberty per cell and corner, merged per library set and corner, with the corner's threshold voltages beside it | build/lib/SET__CORNER.lib, build/lib/SET__CORNER.vt.md |
 | `make verilog` | functional Verilog models whose specify delays are the tt_025C_1v80 table entries at the middle slew and load | verilog/CELL.v |
