@@ -216,6 +216,6 @@ The leakage flow was run on a clean clone and with bad inputs, and each fault fo
      - The section word is matched within its own line.
      - ``tests/test_spice.py`` (``test_adjacent_includes_are_both_walked``)
    * - 16
-     - Every timing transient drove its input one way and back, so the second edge started where the first had left the internal nodes. In sky130_fd_sc_hd__o22ai_1, B2 falling with A1 high and A2, B1 low, the node between the A1 and A2 pull-ups started at 0.81 V instead of its DC 0.39 V, and rise_transition at 10 ps and 0.5 fF read 58.52 ps against 63.81 ps from a single-edge deck. signoff's between-point of that arc stood at 0.986 of its bound.
-     - Two transients a point, one per input edge, each from the DC operating point of its initial levels. The enable and disable transients keep their holds from the DC point on. Pin capacitance runs one transient per edge too.
+     - Every timing transient drove its input one way and back, so the second edge started where the first had left the internal nodes. In sky130_fd_sc_hd__o22ai_1, B2 falling with A1 high and A2, B1 low, the node between the A1 and A2 pull-ups started at 0.81 V instead of its DC 0.39 V, and rise_transition at 10 ps and 0.5 fF read 58.52 ps against 63.81 ps from a single-edge deck (the runs reported in issue 15). signoff's between-point of that arc (16.53 ps, 2.264 fF) read 96.18 ps against ngspice's 101.17 ps, 0.986 of its bound, in CI's ``signoff run signoff/ufleak.toml`` on commit 75753fd.
+     - Two transients a point, one per input edge, each from the DC operating point of its initial levels. The enable and disable transients keep their holds from the DC point on. Pin capacitance runs one transient per edge too. In CI on commit 82e09c8 the same between-point reads 101.11 ps against 101.17 ps (0.011 of its bound), and the written entry at 10 ps and 0.5 fF is 63.82 ps against 63.80 ps from the single-edge reference deck.
      - ``tests/test_timing.py`` (``test_o22ai_b2_written_entry_agrees_with_a_single_edge_reference_deck``, ``test_no_edge_of_a_timing_deck_follows_another``, ``test_deck_shape_check_finds_a_second_edge_and_a_missing_reset``), ``tests/test_capacitance.py`` (``test_each_run_starts_from_the_dc_point_and_moves_one_source_once``)

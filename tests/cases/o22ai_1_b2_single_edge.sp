@@ -1,7 +1,7 @@
 * Reference deck: sky130_fd_sc_hd__o22ai_1, B2 falling with A1 high and A2, B1 low, Y rising
 * One input edge from the DC operating point, at slew 10 ps (a 16.667 ps 0 to 100% ramp) and
 * 0.5 fF, with 50% delay and 20% to 80% slew points as the kit header sets them.
-* Written by hand for tests/test_timing.py, which fills in the model library and the netlist.
+* tests/test_timing.py fills in the model library and the netlist.
 .lib "$library" tt
 .option gmin=1e-18 abstol=1e-15
 .temp 25

@@ -46,7 +46,7 @@ Every deck is a SPICE template in `ufleak/decks/`, filled by `string.Template`: 
 - Each transient holds its levels for 20 ps, and its window is the ramp plus twice the expected delay and six times the expected output slew (0.2 ns at least), with the expectations read from the kit tables of the cell's grid cell. The time step is a fortieth of the faster of the ramp and the output edge. A point whose output has not settled within 2% of VDD at the end of its window fails.
 - Internal energy is the energy drawn from VPWR over the edge's window, less leakage over the window, and less C VDD^2 of the load on a rising output. Each input pin also gets `internal_power` for a toggle that leaves the output unchanged, with the other inputs at the level that holds it. Where no such level holds a driven output, as for ufl_ebuf_1's A, the toggle is taken with the output high impedance, and its level is not checked because a released output settles at no rail. TE has no such toggle.
 - Delay decks set `abstol=1e-15` instead of `1e-16`, because at `1e-16` ngspice stops some points with "timestep too small" on an input source's branch. On the two points where it stopped (inv_8 at 10 ps and 0.5 fF, and a ufl_nand3_svt_1 B-pin centre point, both at tt), single-point decks at `1e-15` and `1e-14` gave the same delays and slews to 7 digits.
-- Pin capacitance is the charge drawn over the swing of a ramped input, rise and fall apart, at the side state that lets the pin switch the output. Each edge is a transient of its own that starts from the DC operating point and holds its levels for 1 ns before the ramp. (With a 0.1 ns hold, ngspice stopped the ufl_ebuf_1 deck with "timestep too small" at a breakpoint 75 ps into every run.) An enable pin never switches the function. The edge that drives the output starts with the output held through 1 kOhm at the level its data drives, released between 0.5 and 0.75 ns, because a high-impedance output keeps the level last driven onto it. The edge that releases it starts from the driven output. A run in which the output moves more than 10% of VDD from the data's level fails. An enable edge couples about 47 mV onto the released output on the 5 fF load. A three-state output's capacitance is measured with the enable low, on a second, unloaded copy of the cell whose output is ramped by its own source, and the greater over the data levels is written. A test compares it with the mean small-signal capacitance from an AC run swept over 0 to VDD, within 10%.
+- Pin capacitance is the charge drawn over the swing of a ramped input, rise and fall apart, at the side state that lets the pin switch the output. Each edge is a transient of its own that starts from the DC operating point and holds its levels for 1 ns before the ramp. (A trial of the ufl_ebuf_1 deck at tt_025C_1v80 with a 0.1 ns hold stopped every run with "timestep too small" 75 ps in, at a corner of the hold source's waveform.) An enable pin never switches the function. The edge that drives the output starts with the output held through 1 kOhm at the level its data drives, released between 0.5 and 0.75 ns, because a high-impedance output keeps the level last driven onto it. The edge that releases it starts from the driven output. A run in which the output moves more than 10% of VDD from the data's level fails. An enable edge couples about 47 mV onto the released output on the 5 fF load. A three-state output's capacitance is measured with the enable low, on a second, unloaded copy of the cell whose output is ramped by its own source, and the greater over the data levels is written. A test compares it with the mean small-signal capacitance from an AC run swept over 0 to VDD, within 10%.
 - Index grids start from the kit's own grid of the grid cell at the nearest shipped corner. `make grids` checks each committed grid (or the kit's, where none is committed) at every grid-cell centre, and adds points where bilinear interpolation misses ngspice there by more than 2.5% or 1 ps, half of signoff's bound, for at most three passes. A missed cell is split on the axis whose curvature explains the miss, or on both. The grids are committed in cells/grids/, so CI simulates the final grids only, and cells/grids/README.md says how they were made.
 
 ### Threshold voltages
