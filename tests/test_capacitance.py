@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 from conftest import CASES, input_edges_per_run
 
-from ufleak import capacitance, cells, corners, leakage, liberty, spice
+from ufleak import capacitance, cells, corners, deck, leakage, liberty, spice
 from ufleak.cells import Cell, CellError
 from ufleak.corners import Corner
 
@@ -193,12 +193,12 @@ def test_capacitance_templates_hold_title_and_end():
               "capacitance_ac.sp": "* ufleak pin capacitance ac $cell $corner",
               "capacitance_ac_output.sp": "* ufleak output capacitance ac $cell $corner"}
     for name, title in titles.items():
-        lines = (leakage.DECKS / name).read_text().splitlines()
+        lines = (deck.DECKS / name).read_text().splitlines()
         assert lines[0] == title and lines[-1] == ".end"
         assert lines.count(".end") == 1 and lines.count(".endc") == 1
     for piece in ("capacitance_pin.sp", "capacitance_ac_bias.sp", "capacitance_enable.sp",
                   "capacitance_output.sp", "capacitance_run.sp"):
-        lines = (leakage.DECKS / piece).read_text().splitlines()
+        lines = (deck.DECKS / piece).read_text().splitlines()
         assert not lines[0].startswith("*") and ".end" not in lines and ".endc" not in lines
 
 
@@ -223,12 +223,12 @@ def test_side_lines_follow_the_pin_count():
     ("capacitance_output.sp", lambda cell: capacitance.deck(ebuf(), TT)),
     ("capacitance_ac_output.sp", lambda cell: capacitance.ac_deck(ebuf(), TT, "Z", (("A", 0), ("TE", 0))))])
 def test_capacitance_deck_names_a_broken_template(piece, build, tmp_path, monkeypatch):
-    for source in leakage.DECKS.glob("capacitance*.sp"):
+    for source in deck.DECKS.glob("capacitance*.sp"):
         (tmp_path / source.name).write_text(source.read_text())
     broken = tmp_path / piece
     broken.write_text(broken.read_text() + "$window\n")
-    monkeypatch.setattr(leakage, "DECKS", tmp_path)
-    with pytest.raises(leakage.DeckError, match=re.escape(f"{broken}, line ") + r"\d+: no value for \$window"):
+    monkeypatch.setattr(deck, "DECKS", tmp_path)
+    with pytest.raises(deck.DeckError, match=re.escape(f"{broken}, line ") + r"\d+: no value for \$window"):
         build(fake_cell())
 
 

@@ -1,3 +1,4 @@
+import itertools
 import re
 
 import pytest
@@ -145,6 +146,7 @@ def test_good_netlist_loads_with_continuation_joined(tmp_path):
     ('["A", "B", "A", "C"]', '["Y"]', 8, "lists A twice in inputs"),
     ('["A", "B", "C"]', '["Y", "Y"]', 9, "lists Y twice in outputs"),
     ('["A", "B", "C", "VPWR"]', '["Y"]', 8, "lists the rail VPWR in inputs"),
+    ('["A", "B", "C"]', '["Y", "VGND"]', 9, "lists the rail VGND in outputs"),
     ('"ABC"', '["Y"]', 8, "inputs must be a list of pin names"),
 ])
 def test_bad_pin_lists_name_the_cell_list_line(tmp_path, inputs, outputs, line, message):
@@ -256,6 +258,161 @@ def test_three_state_cell_states_the_held_rule(tmp_path, rule, loads):
         return
     with pytest.raises(cells.CellError, match=r"cells.toml:\d+: \[ufl_ebuf_1\] is three-state and needs high_z_output"):
         cells.load(["ufl_ebuf_1"], cell_list=tmp_path / "cells.toml")
+
+
+CELL_LIST = paths.ROOT / "cells" / "cells.toml"
+
+
+def edited_cell_list(tmp_path, old, new):
+    text = CELL_LIST.read_text()
+    assert old in text
+    (tmp_path / "cells.toml").write_text(text.replace(old, new, 1))
+    return tmp_path / "cells.toml"
+
+
+@pytest.mark.parametrize("status, line, message", [
+    ('status = "planned"\n', None, None),
+    ('status = "biult"\n', 13, "status = 'biult' is neither 'built' nor 'planned'"),
+    ('status = "Built"\n', 13, "status = 'Built' is neither 'built' nor 'planned'"),
+    ('status = "built "\n', 13, "status = 'built ' is neither 'built' nor 'planned'"),
+    ("status = true\n", 13, "status = True is neither 'built' nor 'planned'"),
+    ("", 5, "has no 'status'"),
+])
+def test_unknown_status_is_refused(tmp_path, status, line, message):
+    cell_list = edited_cell_list(tmp_path, 'status = "built"\n', status)
+    if message is None:
+        built = [cell.name for cell in cells.load(cell_list=cell_list)]
+        assert len(built) == 5 and "sky130_fd_sc_hd__nand3_1" not in built
+        return
+    with pytest.raises(cells.CellError, match=at(cell_list, line) + re.escape(f"[sky130_fd_sc_hd__nand3_1] {message}")):
+        cells.load(cell_list=cell_list)
+    if status:
+        with pytest.raises(cells.CellError, match=at(cell_list, line)):
+            cells.load(["sky130_fd_sc_hd__inv_8"], cell_list=cell_list)
+
+
+def test_cell_with_no_status_loads_by_name(tmp_path):
+    cell_list = edited_cell_list(tmp_path, 'status = "built"\n', "")
+    assert cells.load(["sky130_fd_sc_hd__nand3_1"], cell_list=cell_list)[0].kit_reference
+
+
+@pytest.mark.parametrize("lines, message", [
+    ('side_states = "split"', None),
+    ('side_states = "Split"', "side_states = 'Split' is not 'split'"),
+    ("side_states = true", "side_states = True is not 'split'"),
+    ('sidestates = "split"', "sidestates is not a cell-list key"),
+    ('Status = "built"', "Status is not a cell-list key"),
+    ("kit_reference = false", None),
+    ('kit_reference = "true"', "kit_reference = 'true' is neither true nor false"),
+    ("kit_reference = 1", "kit_reference = 1 is neither true nor false"),
+    ('grid_cell = "sky130_fd_sc_hd__nand3_1"', None),
+    ("grid_cell = 3", "grid_cell = 3 is not a string"),
+    ('grid_cell = ""', "grid_cell is empty"),
+    ('area_note = ["4 sites"]', "area_note = ['4 sites'] is not a string"),
+    ('high_z_output = "Held"', "high_z_output = 'Held' is not 'held'"),
+    ('high_z_output = "held"', "has high_z_output but no three_state"),
+    ("disable_resistor = 200000", "has disable_resistor but no three_state"),
+    ('disable_resistor = "200k"', "disable_resistor = '200k' is not a resistance in ohms"),
+    ("disable_resistor = 0", "disable_resistor = 0 is not a resistance in ohms"),
+    ('three_state = "!A"\nhigh_z_output = "held"\ndisable_resistor = 1e-3', None),
+])
+def test_cell_list_keys_and_values_are_refused_with_their_line(tmp_path, lines, message):
+    netlist = tmp_path / "ufl_bad_1.spice"
+    netlist.write_text(NAND3)
+    cell_list = write_cell_list(tmp_path, netlist)
+    cell_list.write_text(cell_list.read_text() + lines + "\n")
+    if message is None:
+        assert cells.load(["ufl_bad_1"], cell_list=cell_list)[0].info["function"] == "!(A&B&C)"
+        return
+    with pytest.raises(cells.CellError, match=at(cell_list, 12) + re.escape(f"[ufl_bad_1] {message}")):
+        cells.load(["ufl_bad_1"], cell_list=cell_list)
+
+
+@pytest.mark.parametrize("function, message", [
+    ('"A^B^C"', None),
+    ('"!(A&B&D)"', "function '!(A&B&D)' names D, which is not an input"),
+    ('"!(A&B&Y)"', "function '!(A&B&Y)' names Y, which is not an input"),
+    ('"!(A&B&C"', "function '!(A&B&C' is not a boolean expression"),
+    ('"!(A&&B&C)"', "function '!(A&&B&C)' is not a boolean expression"),
+    ('"A B C"', "function 'A B C' is not a boolean expression"),
+    ('"A*B*C"', "function 'A*B*C' is not a boolean expression"),
+    ('""', "function '' is not a boolean expression"),
+    ("0", "function = 0 is not an expression"),
+])
+def test_function_names_only_inputs(tmp_path, function, message):
+    netlist = tmp_path / "ufl_bad_1.spice"
+    netlist.write_text(NAND3)
+    cell_list = write_cell_list(tmp_path, netlist)
+    cell_list.write_text(cell_list.read_text().replace('function = "!(A&B&C)"', f"function = {function}"))
+    if message is None:
+        assert cells.load(["ufl_bad_1"], cell_list=cell_list)[0].function == "A^B^C"
+        return
+    with pytest.raises(cells.CellError, match=at(cell_list, 10) + re.escape(f"[ufl_bad_1] {message}")):
+        cells.load(["ufl_bad_1"], cell_list=cell_list)
+
+
+@pytest.mark.parametrize("three_state, message", [
+    ('"!A&B"', None),
+    ('"!TE"', "three_state '!TE' names TE, which is not an input"),
+    ('"A&!A"', "three_state 'A&!A' is false at every input vector"),
+    ('"0"', "three_state '0' is false at every input vector"),
+    ('"A|!A|B"', "three_state 'A|!A|B' is true at every input vector"),
+    ('"!"', "three_state '!' is not a boolean expression"),
+    ("true", "three_state = True is not an expression"),
+])
+def test_three_state_needs_an_enable_input(tmp_path, three_state, message):
+    netlist = tmp_path / "ufl_bad_1.spice"
+    netlist.write_text(NAND3)
+    cell_list = write_cell_list(tmp_path, netlist)
+    cell_list.write_text(cell_list.read_text() + f'three_state = {three_state}\nhigh_z_output = "held"\n')
+    if message is None:
+        cell = cells.load(["ufl_bad_1"], cell_list=cell_list)[0]
+        assert [state.when for state in cells.states(cell) if state.high_z] == ["!A&B&!C", "!A&B&C"]
+        return
+    with pytest.raises(cells.CellError, match=at(cell_list, 12) + re.escape(f"[ufl_bad_1] {message}")):
+        cells.load(["ufl_bad_1"], cell_list=cell_list)
+
+
+def test_expressions_take_liberty_precedence():
+    for levels in itertools.product((0, 1), repeat=3):
+        a, b, c = map(bool, levels)
+        values = dict(zip("ABC", levels))
+        assert cells.evaluate("A^B^C", values) == (a ^ b ^ c)
+        assert cells.evaluate("!A^!B", values) == ((not a) ^ (not b))
+        assert cells.evaluate("A&B^C|!C", values) == ((a and (b ^ c)) or not c)
+        assert cells.evaluate("!(A|B)&1", values) == (not (a or b))
+    for garbled in ["A&&B", "A+B", "(A", "A)", "!", "A B", "2", ""]:
+        with pytest.raises(cells.CellError, match="is not a boolean expression"):
+            cells.evaluate(garbled, {"A": 1, "B": 0})
+
+
+PULL_DOWN_END = "X5 mid_b C VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n"
+
+
+@pytest.mark.parametrize("device, line, message", [
+    ("X6 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u", None, None),
+    ("X6 Y VPWR VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u", 10,
+     "X6 ties output Y to VGND because its gate is on VPWR"),
+    ("X6 VPB VGND Y VPB sky130_fd_pr__pfet_01v8 w=1e+06u l=150000u", 10,
+     "X6 ties output Y to VPB because its gate is on VGND"),
+    ("X6 Y VPB VPWR VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u", 10,
+     "X6 ties output Y to VPWR because its gate is on VPB"),
+])
+def test_output_tied_to_a_rail_is_refused(tmp_path, device, line, message):
+    text = NAND3.replace(PULL_DOWN_END, PULL_DOWN_END + device + "\n")
+    if message is None:
+        assert len(load_netlist(tmp_path, text)[0].devices) == 7
+        return
+    with pytest.raises(cells.CellError, match=at(tmp_path / "ufl_bad_1.spice", line) + re.escape(message)):
+        load_netlist(tmp_path, text)
+
+
+@pytest.mark.parametrize("extra", ["", "X6 VGND Y VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n"])
+def test_output_on_no_drain_or_source_is_refused(tmp_path, extra):
+    text = NAND3.replace(" Y ", " out ").replace(PULL_DOWN_END, PULL_DOWN_END + extra)
+    with pytest.raises(cells.CellError, match=at(tmp_path / "ufl_bad_1.spice", 2)
+                       + re.escape("output Y of ufl_bad_1 reaches no device drain or source")):
+        load_netlist(tmp_path, text)
 
 
 # PROBABILITY FILE FAULTS
@@ -372,6 +529,35 @@ def test_misshapen_sections_are_refused(tmp_path, nand3, text, line, message):
     path, read = read_probabilities(tmp_path, nand3, text)
     with pytest.raises(cells.CellError, match=at(path, line) + re.escape(message)):
         read()
+
+
+@pytest.mark.parametrize("left_out, message", [
+    (None, None),
+    ("A&B&C", "sky130_fd_sc_hd__nand3_1 state table leaves out A&B&C"),
+    ("!A&!B&!C", "sky130_fd_sc_hd__nand3_1 state table leaves out !A&!B&!C"),
+])
+def test_state_table_lists_every_state(tmp_path, nand3, left_out, message):
+    whens = [state.when for state in cells.states(nand3)]
+    shares = {when: 0.125 for when in whens}
+    if left_out is None:
+        shares.update({"A&B&C": 0, "!A&!B&!C": 0.25})
+    else:
+        shares[next(when for when in whens if when != left_out)] += shares.pop(left_out)
+    text = "# states\n[sky130_fd_sc_hd__nand3_1.states]\n" + "".join(f'"{when}" = {value}\n' for when, value in shares.items())
+    path, read = read_probabilities(tmp_path, nand3, text)
+    if message is None:
+        assert read()["A&B&C"] == 0
+        return
+    with pytest.raises(cells.CellError, match=at(path, 2) + re.escape(message)):
+        read()
+    with pytest.raises(cells.CellError, match="probability table: " + re.escape(message)):
+        cells.state_probabilities(nand3, {nand3.name: {"states": shares}})
+
+
+def test_committed_probability_file_loads():
+    table = cells.check_probability_file()
+    for cell in cells.load():
+        assert sum(cells.state_probabilities(cell, table).values()) == pytest.approx(1.0, rel=1e-12, abs=0)
 
 
 def test_garbled_probability_file_names_the_file(tmp_path, nand3):

@@ -6,7 +6,7 @@ import subprocess
 import sys
 
 from conftest import ROOT
-from ufleak import cells, cli, flow
+from ufleak import cells, cli, corners, sweep
 
 
 def readme_sweep():
@@ -63,7 +63,7 @@ def test_sweep_plot_has_a_panel_per_state(tmp_path):
     rows = [{"vdd": vdd, "temp": temp, "k": k,
              "states": {when: 1e-12 * (1 + index) * vdd * k * (1 + temp / 100) for index, when in enumerate(whens)}}
             for vdd in (1.6, 1.8, 1.95) for temp in (-40.0, 25.0, 125.0) for k in (1.0, 1.05)]
-    titles = flow.sweep_plot(tmp_path / "sweep.png", cell, "tt", rows)
+    titles = sweep.sweep_plot(tmp_path / "sweep.png", cell, "tt", rows)
     assert titles == whens
     assert (tmp_path / "sweep.png").stat().st_size > 10000
 
@@ -96,6 +96,6 @@ def test_sets_give_their_cells_and_an_unknown_set_is_refused():
     given = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
     assert given.returncode == 0, given.stderr
     named = re.findall(r"^cells: (\S+):", given.stdout, flags=re.M)
-    assert named == flow.library_sets(cells.load())["ufleak_hot"][0]
+    assert named == corners.library_sets(cells.load())["ufleak_hot"][0]
     unknown = subprocess.run(command[:-1] + ["nokit_set"], cwd=ROOT, env=environment, capture_output=True, text=True)
     assert unknown.returncode == 1 and "no set nokit_set" in unknown.stderr

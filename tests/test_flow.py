@@ -3,36 +3,36 @@ import re
 import pytest
 
 from conftest import ROOT
-from ufleak import cells, corners, flow, leakage, liberty, spice, surface
+from ufleak import cells, check, corners, fit, leakage, liberty, refine, spice, surface, sweep
 
 
 @pytest.fixture(scope="module")
 def svt_fit():
     cell = cells.load(["ufl_nand3_svt_1"])[0]
     tt = corners.parse("tt_025C_1v80")
-    flow.run_leakage([cell], [tt])
-    flow.run_fit([cell], [tt])
+    leakage.run_leakage([cell], [tt])
+    fit.run_fit([cell], [tt])
     return cell
 
 
 def test_sweep_length_factor_against_ngspice(svt_fit):
     """Second plan review, case 4: a sweep point with k above 1 against a direct run."""
-    rows = flow.sweep(svt_fit, "tt", [1.8], [25.0], [1.05])
+    rows = sweep.sweep(svt_fit, "tt", [1.8], [25.0], [1.05])
     direct = spice.execute(leakage.job(svt_fit, "tt", [(1.8, 25.0, 1.05)], "test/sweep_k", "sweep test"))
     for when, modelled in rows[0]["states"].items():
         rails = direct[0]["states"][when]
         assert surface.within(rails["VPWR"] + rails["VPB"], modelled), when
-    shorter = flow.sweep(svt_fit, "tt", [1.8], [25.0], [1.0])[0]["states"]["A&B&C"]
+    shorter = sweep.sweep(svt_fit, "tt", [1.8], [25.0], [1.0])[0]["states"]["A&B&C"]
     assert rows[0]["states"]["A&B&C"] < 0.5 * shorter
 
 
 def test_sweep_refuses_points_outside_the_fit(svt_fit):
     with pytest.raises(corners.CornerError, match="1.60 to 1.95 V"):
-        flow.sweep(svt_fit, "tt", [1.4], [25.0], [1.0])
+        sweep.sweep(svt_fit, "tt", [1.4], [25.0], [1.0])
     with pytest.raises(corners.CornerError, match="length factor"):
-        flow.sweep(svt_fit, "tt", [1.8], [25.0], [1.07])
+        sweep.sweep(svt_fit, "tt", [1.8], [25.0], [1.07])
     with pytest.raises(corners.CornerError, match="temperature"):
-        flow.sweep(svt_fit, "tt", [1.8], [130.0], [1.0])
+        sweep.sweep(svt_fit, "tt", [1.8], [130.0], [1.0])
 
 
 def test_cell_leakage_power_by_hand():
@@ -56,13 +56,13 @@ def test_resimulation_catches_swapped_whens():
                             for state in cells.states(cell)}}
     simulated["states"]["A&B&C"]["VPB"] = 4.5e-12
     simulated["states"]["A&B&!C"]["VPWR"] = 0.13e-12
-    pairs = flow.resimulation_pairs(cell, entry, 1.8, simulated)
+    pairs = check.resimulation_pairs(cell, entry, 1.8, simulated)
     assert all(surface.within(measured, modelled) for _, measured, modelled in pairs)
     swapped = {"states": [("A&B&!C", 4.5e-12 * 1.8), ("A&B&C", 0.13e-12 * 1.8)]}
-    pairs = flow.resimulation_pairs(cell, swapped, 1.8, simulated)
+    pairs = check.resimulation_pairs(cell, swapped, 1.8, simulated)
     assert not any(surface.within(measured, modelled) for _, measured, modelled in pairs)
     garbled = {"states": [("A&B", 4.5e-12 * 1.8)]}
-    pairs = flow.resimulation_pairs(cell, garbled, 1.8, simulated)
+    pairs = check.resimulation_pairs(cell, garbled, 1.8, simulated)
     assert not surface.within(pairs[0][1], pairs[0][2])
 
 
@@ -75,7 +75,7 @@ def test_committed_samples_say_generated():
 
 def test_library_sets_of_the_project():
     built = cells.load()
-    sets = flow.library_sets(built)
+    sets = corners.library_sets(built)
     assert sets["ufleak"] == ([cell.name for cell in built], None)
     assert sets["ufleak_hot"] == (["sky130_fd_sc_hd__nand3_1", "ufl_nand3_svt_1", "ufl_ebuf_1"],
                                   ["ss_100C_1v60"])
@@ -91,7 +91,7 @@ def test_bad_library_sets_are_refused(tmp_path, text, message):
     path = tmp_path / "libraries.toml"
     path.write_text(text)
     with pytest.raises(cells.CellError, match=message):
-        flow.library_sets(cells.load(), path)
+        corners.library_sets(cells.load(), path)
 
 
 # REFINEMENT DECISION
@@ -101,13 +101,13 @@ LARGE = ("B", "fall_transition", 3, 0, 50e-12, 40e-12, 8.0, (False, True))
 
 
 def test_refinement_takes_the_worst_in_either_order():
-    assert flow.refinement([SMALL, LARGE]) == (8.0, {1}, {0})
-    assert flow.refinement([LARGE, SMALL]) == (8.0, {1}, {0})
-    assert flow.refinement([]) == (0.0, set(), set())
+    assert refine.refinement([SMALL, LARGE]) == (8.0, {1}, {0})
+    assert refine.refinement([LARGE, SMALL]) == (8.0, {1}, {0})
+    assert refine.refinement([]) == (0.0, set(), set())
 
 
 def test_refinement_keeps_a_nan_ratio_as_the_worst():
     broken = SMALL[:6] + (float("nan"), (True, True))
     for found in ([LARGE, broken], [broken, LARGE]):
-        worst, rows, columns = flow.refinement(found)
+        worst, rows, columns = refine.refinement(found)
         assert worst != worst and rows == {1} and columns == {0, 2}

@@ -4,7 +4,7 @@ import re
 import pytest
 
 from conftest import CASES, ROOT
-from ufleak import cells, checks, corners, flow, leakage, spice, surface
+from ufleak import cells, check, checks, corners, fit, leakage, records, spice, surface
 
 EBUF = "ufl_ebuf_1"
 HOT = (1.6, 100.0, 1.0)
@@ -186,11 +186,11 @@ def test_output_held_high_feeds_the_supply_side():
 # WRITTEN VALUE
 
 def test_written_value_is_the_greater_and_nan_fails():
-    assert flow.written_value([1e-12, 3e-12]) == 3e-12
-    assert flow.written_value([3e-12, 1e-12]) == 3e-12
+    assert fit.written_value([1e-12, 3e-12]) == 3e-12
+    assert fit.written_value([3e-12, 1e-12]) == 3e-12
     for values in ([math.nan, 1e-12], [1e-12, math.nan], [math.inf, 1e-12], []):
         with pytest.raises(ValueError, match="not all finite"):
-            flow.written_value(values)
+            fit.written_value(values)
 
 
 def synthetic_ebuf(cell):
@@ -202,7 +202,7 @@ def synthetic_ebuf(cell):
         return 1e-12 * math.exp(0.04 * temp)
 
     points = []
-    for band, (vdd, temp, k) in leakage.design_points():
+    for band, (vdd, temp, k) in surface.design_points():
         states = {}
         for variant in cells.variants(cell):
             rails = {"VPWR": 1e-13, "VPB": 1e-13, "VGND": 2e-13, "VNB": 0.0}
@@ -219,10 +219,10 @@ def test_corner_takes_the_greater_held_prediction(ebuf, monkeypatch):
     data, low, high = synthetic_ebuf(ebuf)
     model = surface.fit(data)
     assert all(band["states"]["A&!TE Z=0"]["Z"]["dropped"] for band in model["bands"])
-    monkeypatch.setattr(flow, "read_json", lambda path: model)
+    monkeypatch.setattr(records, "read_json", lambda path: model)
     for name, winner in (("tt_025C_1v80", low), ("ss_100C_1v60", high)):
         corner = corners.parse(name)
-        written = flow.corner_leakage(ebuf, corner)
+        written = fit.corner_leakage(ebuf, corner)
         assert written["A&!TE"] == pytest.approx(corner.vdd * winner(corner.temp), rel=2e-3, abs=0)
         assert written["!A&TE"] == pytest.approx(corner.vdd * 2e-13, rel=2e-3, abs=0)
         assert set(written) == {state.when for state in cells.states(ebuf)}
@@ -231,13 +231,13 @@ def test_corner_takes_the_greater_held_prediction(ebuf, monkeypatch):
 
 def test_corner_refuses_a_nan_variant_in_either_place(ebuf, monkeypatch):
     model = surface.fit(synthetic_ebuf(ebuf)[0])
-    monkeypatch.setattr(flow, "read_json", lambda path: model)
+    monkeypatch.setattr(records, "read_json", lambda path: model)
     predict = surface.predict
     for broken in ("A&!TE Z=0", "A&!TE Z=1"):
-        monkeypatch.setattr(flow.surface, "predict", lambda model, key, *point, broken=broken:
+        monkeypatch.setattr(surface, "predict", lambda model, key, *point, broken=broken:
                             math.nan if key == broken else predict(model, key, *point))
         with pytest.raises(ValueError, match="ufl_ebuf_1 A&!TE at ss_100C_1v60: variant values"):
-            flow.corner_leakage(ebuf, corners.parse("ss_100C_1v60"))
+            fit.corner_leakage(ebuf, corners.parse("ss_100C_1v60"))
 
 
 def test_fit_refuses_a_held_state_without_its_output_current(ebuf):
@@ -264,31 +264,31 @@ def test_resimulation_compares_the_greater_held_variant(ebuf):
     for low, high in ((0.6e-12, 2.4e-12), (2.4e-12, 0.6e-12)):
         entry = {"states": [("A&!TE", vdd * 2.4e-12), ("A&TE", vdd * 0.1e-12)]}
         pairs = dict((when, (measured, modelled))
-                     for when, measured, modelled in flow.resimulation_pairs(ebuf, entry, vdd, simulated(low, high)))
+                     for when, measured, modelled in check.resimulation_pairs(ebuf, entry, vdd, simulated(low, high)))
         assert pairs["A&!TE"][0] == pytest.approx(2.4e-12, rel=1e-9, abs=0)
-        assert checks.compare_states("r", flow.resimulation_pairs(ebuf, entry, vdd, simulated(low, high))).passed
+        assert checks.compare_states("r", check.resimulation_pairs(ebuf, entry, vdd, simulated(low, high))).passed
         smaller = {"states": [("A&!TE", vdd * 0.6e-12)]}
-        assert not checks.compare_states("r", flow.resimulation_pairs(ebuf, smaller, vdd, simulated(low, high))).passed
-        rows = {row[0]: row for row in flow.held_rows(ebuf, smaller, vdd, simulated(low, high))}
+        assert not checks.compare_states("r", check.resimulation_pairs(ebuf, smaller, vdd, simulated(low, high))).passed
+        rows = {row[0]: row for row in check.held_rows(ebuf, smaller, vdd, simulated(low, high))}
         assert rows["A&!TE"][5] == ("held at 0" if low < high else "held at VDD")
     gone = simulated(0.6e-12, 2.4e-12)
     del gone["states"]["A&!TE Z=1"]
     entry = {"states": [("A&!TE", vdd * 0.6e-12)]}
-    assert not checks.compare_states("r", flow.resimulation_pairs(ebuf, entry, vdd, gone)).passed
+    assert not checks.compare_states("r", check.resimulation_pairs(ebuf, entry, vdd, gone)).passed
     broken = simulated(0.6e-12, 2.4e-12)
     broken["states"]["A&!TE Z=1"]["Z"] = math.nan
-    assert not checks.compare_states("r", flow.resimulation_pairs(ebuf, entry, vdd, broken)).passed
+    assert not checks.compare_states("r", check.resimulation_pairs(ebuf, entry, vdd, broken)).passed
 
 
 def test_held_rows_list_free_and_held_values(ebuf):
     entry = {"states": [("A&!TE", 1.6 * 2.4e-12), ("!A&!TE", 1.6 * 0.2e-12), ("A&TE", 0.0), ("!A&TE", 0.0)]}
-    rows = flow.held_rows(ebuf, entry, 1.6, simulated(0.6e-12, 2.4e-12))
+    rows = check.held_rows(ebuf, entry, 1.6, simulated(0.6e-12, 2.4e-12))
     assert [row[0] for row in rows] == ["!A&!TE", "A&!TE"]
     when, free, low, high, value, nearest = rows[1]
     assert (free, low, high) == (pytest.approx(0.1e-12, rel=1e-9, abs=0), pytest.approx(0.6e-12, rel=1e-9, abs=0),
                                  pytest.approx(2.4e-12, rel=1e-9, abs=0))
     assert value == pytest.approx(2.4e-12, rel=1e-9, abs=0) and nearest == "held at VDD"
-    text = flow.held_report([(EBUF, "ss_100C_1v60", *row) for row in rows])
+    text = check.held_report([(EBUF, "ss_100C_1v60", *row) for row in rows])
     assert "| ufl_ebuf_1 | ss_100C_1v60 | A&!TE | 0.1 | 0.6 | 2.4 | 2.4 | held at VDD |" in text
     missing = {"states": [("!A&!TE", 1.6 * 0.2e-12)]}
-    assert flow.held_rows(ebuf, missing, 1.6, simulated(0.6e-12, 2.4e-12))[1][5] == "neither"
+    assert check.held_rows(ebuf, missing, 1.6, simulated(0.6e-12, 2.4e-12))[1][5] == "neither"

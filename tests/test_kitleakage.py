@@ -4,7 +4,7 @@ import shutil
 import pytest
 
 from conftest import CASES, ROOT
-from ufleak import cells, corners, flow, kitleakage, kitlib
+from ufleak import cells, check, corners, kitleakage, kitlib
 
 
 @pytest.fixture(scope="module")
@@ -98,12 +98,12 @@ def test_kit_leakage_without_the_vt_result_fails(project):
     library.parent.mkdir(parents=True)
     shutil.copy(ROOT / "lib" / "ufleak__tt_025C_1v80.lib", library)
     tt = corners.Corner("tt_025C_1v80", "tt", 25.0, 1.8)
-    results = flow.run_kit_leakage(cells.load(), [(tt, "ufleak", library)])
+    results = check.run_kit_leakage(cells.load(), [(tt, "ufleak", library)])
     assert len(results) == 1 and not results[0].passed
     assert "build/vt/tt.json is missing; run make vt" in results[0].rows[0][1]
 
 
 def test_kit_leakage_is_skipped_without_the_tt_library(capsys):
     ss = corners.Corner("ss_100C_1v60", "ss", 100.0, 1.6)
-    assert flow.run_kit_leakage(cells.load(), [(ss, "ufleak", ROOT / "lib" / "x.lib")]) == []
+    assert check.run_kit_leakage(cells.load(), [(ss, "ufleak", ROOT / "lib" / "x.lib")]) == []
     assert "check: skip  kit leakage" in capsys.readouterr().out

@@ -4,7 +4,7 @@ import re
 import pytest
 
 from conftest import CASES, ROOT
-from ufleak import cells, checks, leakage, spice
+from ufleak import cells, checks, deck, leakage, spice, surface
 
 
 @pytest.fixture(scope="module")
@@ -20,29 +20,29 @@ def long_cell():
 
 
 def test_box_behnken_layout():
-    points = leakage.box_behnken()
+    points = surface.box_behnken()
     assert len(points) == 13 and len(set(points)) == 13
     assert points.count((0, 0, 0)) == 1
     assert all(sorted(map(abs, point)) in ([0, 1, 1], [0, 0, 0]) for point in points)
-    design = leakage.design_points()
+    design = surface.design_points()
     assert len(design) == 52
     assert {band for band, _ in design} == {0, 1, 2, 3}
 
 
 def test_coding_round_trip_and_bands():
-    assert leakage.decode((-1, -1, -1), 0) == (1.60, -40.0, 1.0)
-    assert leakage.decode((1, 1, 1), 3) == (1.95, 125.0, 1.0667)
-    assert leakage.encode(1.775, 21.875, 1.03335, 1) == pytest.approx((0, 0, 0))
-    assert leakage.band_of(25) == 1 and leakage.band_of(-40) == 0 and leakage.band_of(125) == 3
+    assert surface.decode((-1, -1, -1), 0) == (1.60, -40.0, 1.0)
+    assert surface.decode((1, 1, 1), 3) == (1.95, 125.0, 1.0667)
+    assert surface.encode(1.775, 21.875, 1.03335, 1) == pytest.approx((0, 0, 0))
+    assert surface.band_of(25) == 1 and surface.band_of(-40) == 0 and surface.band_of(125) == 3
     with pytest.raises(ValueError):
-        leakage.band_of(125.5)
+        surface.band_of(125.5)
 
 
 def test_validation_points_fixed_and_unseen():
-    first, second = leakage.validation_points(), leakage.validation_points()
+    first, second = surface.validation_points(), surface.validation_points()
     assert first == second
     assert len(first) == 4 * (8 + 12)
-    design = {point for _, point in leakage.design_points()}
+    design = {point for _, point in surface.design_points()}
     assert not design & {point for _, _, point in first}
 
 
@@ -186,11 +186,11 @@ def test_printed_blocks_refuse_garbled_and_repeated_output():
 # DECK TEMPLATES
 
 def test_leakage_templates_hold_title_and_end():
-    lines = (leakage.DECKS / "leakage.sp").read_text().splitlines()
+    lines = (deck.DECKS / "leakage.sp").read_text().splitlines()
     assert lines[0] == "* ufleak $title $cell $process" and lines[-1] == ".end"
     assert lines.count(".end") == 1 and lines.count(".endc") == 1
     for piece in ("leakage_point.sp", "leakage_state.sp"):
-        lines = (leakage.DECKS / piece).read_text().splitlines()
+        lines = (deck.DECKS / piece).read_text().splitlines()
         assert not lines[0].startswith("*") and ".end" not in lines and ".endc" not in lines
 
 
@@ -205,53 +205,53 @@ def test_state_block_follows_its_alters(nand3):
 
 @pytest.fixture
 def probe(tmp_path, monkeypatch):
-    monkeypatch.setattr(leakage, "DECKS", tmp_path)
+    monkeypatch.setattr(deck, "DECKS", tmp_path)
     path = tmp_path / "probe.sp"
     path.write_text("* probe\nv1 a 0 dc $vdd\n$loads\nr1 a 0 ${ohms}k\n.end\n")
     return path
 
 
 def test_fill_gives_the_filled_template(probe):
-    text = leakage.fill("probe.sp", vdd=1.8, loads="c1 a 0 1f\nc2 a 0 2f", ohms=10)
+    text = deck.fill("probe.sp", vdd=1.8, loads="c1 a 0 1f\nc2 a 0 2f", ohms=10)
     assert text == "* probe\nv1 a 0 dc 1.8\nc1 a 0 1f\nc2 a 0 2f\nr1 a 0 10k\n.end\n"
 
 
 def test_missing_placeholder_names_the_template_and_line(probe):
-    with pytest.raises(leakage.DeckError, match=re.escape(f"{probe}, line 4: no value for $ohms")):
-        leakage.fill("probe.sp", vdd=1.8, loads="")
-    with pytest.raises(leakage.DeckError, match=re.escape(f"{probe}, line 2: no value for $vdd")):
-        leakage.fill("probe.sp", loads="", ohms=10)
+    with pytest.raises(deck.DeckError, match=re.escape(f"{probe}, line 4: no value for $ohms")):
+        deck.fill("probe.sp", vdd=1.8, loads="")
+    with pytest.raises(deck.DeckError, match=re.escape(f"{probe}, line 2: no value for $vdd")):
+        deck.fill("probe.sp", loads="", ohms=10)
 
 
 def test_value_without_a_placeholder_is_refused(probe):
-    with pytest.raises(leakage.DeckError, match=re.escape(f"{probe}: no placeholder for $temp")):
-        leakage.fill("probe.sp", vdd=1.8, loads="", ohms=10, temp=25)
+    with pytest.raises(deck.DeckError, match=re.escape(f"{probe}: no placeholder for $temp")):
+        deck.fill("probe.sp", vdd=1.8, loads="", ohms=10, temp=25)
 
 
 def test_garbled_dollar_names_the_template_and_line(probe):
     probe.write_text("* probe\nv1 a 0 dc $vdd\nr1 a 0 $ 10k\n.end\n")
-    with pytest.raises(leakage.DeckError, match=re.escape(f"{probe}, line 3: a $ that starts no placeholder")):
-        leakage.fill("probe.sp", vdd=1.8)
+    with pytest.raises(deck.DeckError, match=re.escape(f"{probe}, line 3: a $ that starts no placeholder")):
+        deck.fill("probe.sp", vdd=1.8)
     probe.write_text("* probe $$5\n.end\n")
-    assert leakage.fill("probe.sp") == "* probe $5\n.end\n"
+    assert deck.fill("probe.sp") == "* probe $5\n.end\n"
 
 
 def test_missing_template_names_the_file(probe):
     with pytest.raises(FileNotFoundError, match="absent.sp"):
-        leakage.fill("absent.sp", vdd=1.8)
+        deck.fill("absent.sp", vdd=1.8)
 
 
 def test_only_an_empty_lone_placeholder_drops_its_line(probe):
-    assert leakage.fill("probe.sp", vdd=1.8, loads="", ohms=10) == "* probe\nv1 a 0 dc 1.8\nr1 a 0 10k\n.end\n"
-    assert leakage.fill("probe.sp", vdd=1.8, loads=" ", ohms=10) == "* probe\nv1 a 0 dc 1.8\n \nr1 a 0 10k\n.end\n"
-    assert leakage.fill("probe.sp", vdd="", loads="", ohms=10) == "* probe\nv1 a 0 dc \nr1 a 0 10k\n.end\n"
+    assert deck.fill("probe.sp", vdd=1.8, loads="", ohms=10) == "* probe\nv1 a 0 dc 1.8\nr1 a 0 10k\n.end\n"
+    assert deck.fill("probe.sp", vdd=1.8, loads=" ", ohms=10) == "* probe\nv1 a 0 dc 1.8\n \nr1 a 0 10k\n.end\n"
+    assert deck.fill("probe.sp", vdd="", loads="", ohms=10) == "* probe\nv1 a 0 dc \nr1 a 0 10k\n.end\n"
 
 
 def test_leakage_deck_names_a_broken_template(nand3, tmp_path, monkeypatch):
-    for source in leakage.DECKS.glob("leakage*.sp"):
+    for source in deck.DECKS.glob("leakage*.sp"):
         (tmp_path / source.name).write_text(source.read_text())
     state = tmp_path / "leakage_state.sp"
     state.write_text(state.read_text().replace("op\n", "op $mode\n"))
-    monkeypatch.setattr(leakage, "DECKS", tmp_path)
-    with pytest.raises(leakage.DeckError, match=re.escape(f"{state}, line 3: no value for $mode")):
+    monkeypatch.setattr(deck, "DECKS", tmp_path)
+    with pytest.raises(deck.DeckError, match=re.escape(f"{state}, line 3: no value for $mode")):
         leakage.deck(nand3, "tt", [(1.8, 25.0, 1.0)])

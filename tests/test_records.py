@@ -4,7 +4,7 @@ import math
 import pytest
 
 from conftest import ROOT
-from ufleak import cells, corners, flow, liberty, records
+from ufleak import cells, check, cli, corners, lib, liberty, paths, records, surface, validate
 
 TT = corners.Corner("tt_025C_1v80", "tt", 25.0, 1.8)
 SAMPLE = ROOT / "lib" / "ufleak__tt_025C_1v80.lib"
@@ -17,8 +17,8 @@ def per_cell_library(corner, name, record):
     head = records.strip_liberty(head)
     text = head.replace(liberty.GENERATED + "\n", liberty.GENERATED + "\n" + records.liberty_comment(record)
                         + "\n", 1) + dict(groups)[name] + "}\n"
-    path = flow.cell_library_path(corner.name, name)
-    flow.write_text(path, text)
+    path = records.cell_library_path(corner.name, name)
+    paths.write_text(path, text)
     return path
 
 
@@ -38,7 +38,7 @@ def test_digest_ignores_key_order_and_sees_values():
 
 def test_record_names_files_by_project_path_never_absolute(project):
     path = project / "build" / "fit" / "tt" / "x.json"
-    flow.write_text(path, "{}")
+    paths.write_text(path, "{}")
     record = records.make({"set ufleak": "0" * 64}, [path])
     assert list(record["reads"]) == ["build/fit/tt/x.json"]
     assert str(project) not in json.dumps(record)
@@ -84,17 +84,17 @@ def test_results_without_a_good_record_fail(project, text, message):
 def chain(project):
     """leakage, then fit reading it, both of the svt cell, as the flow writes them."""
     cell = cells.load([SVT])[0]
-    leakage_path = flow.leakage_path("tt", SVT)
-    flow.write_json(leakage_path, {"cell": SVT, "points": []}, records.make(records.cell_sources(cell)))
-    fit_path = flow.fit_path("tt", SVT)
-    flow.write_json(fit_path, {"cell": SVT, "bands": []},
+    leakage_path = records.leakage_path("tt", SVT)
+    records.write_json(leakage_path, {"cell": SVT, "points": []}, records.make(records.cell_sources(cell)))
+    fit_path = records.fit_path("tt", SVT)
+    records.write_json(fit_path, {"cell": SVT, "bands": []},
                     records.make(records.cell_sources(cell), [leakage_path]))
     return leakage_path, fit_path
 
 
 def test_a_fresh_chain_is_read(project):
     _, fit_path = chain(project)
-    assert flow.read_json(fit_path)["cell"] == SVT
+    assert records.read_json(fit_path)["cell"] == SVT
 
 
 def test_changed_netlist_refuses_the_old_fit(project):
@@ -103,7 +103,7 @@ def test_changed_netlist_refuses_the_old_fit(project):
     netlist = project / "cells" / f"{SVT}.spice"
     netlist.write_text(netlist.read_text().replace("w=1e+06u", "w=1.1e+06u", 1))
     with pytest.raises(records.StaleError, match=f"another netlist {SVT} than today's; run make fit"):
-        flow.read_json(fit_path)
+        records.read_json(fit_path)
 
 
 def test_rewritten_leakage_result_refuses_the_fit_that_read_the_old_one(project):
@@ -112,10 +112,10 @@ def test_rewritten_leakage_result_refuses_the_fit_that_read_the_old_one(project)
     data["points"] = [{"vdd": 1.8}]
     leakage_path.write_text(json.dumps(data))
     with pytest.raises(records.StaleError, match=f"another build/leakage/tt/{SVT}.json than today's"):
-        flow.read_json(fit_path)
+        records.read_json(fit_path)
     leakage_path.unlink()
     with pytest.raises(records.StaleError, match="which is missing; run make leakage"):
-        flow.read_json(fit_path)
+        records.read_json(fit_path)
 
 
 def test_a_cell_gone_from_the_list_refuses_its_results(project):
@@ -123,27 +123,27 @@ def test_a_cell_gone_from_the_list_refuses_its_results(project):
     cell_list = project / "cells" / "cells.toml"
     cell_list.write_text(cell_list.read_text().replace(f"[{SVT}]", "[ufl_nand3_other_1]"))
     with pytest.raises(records.StaleError, match="no longer exists"):
-        flow.read_json(fit_path)
+        records.read_json(fit_path)
 
 
 def test_changed_probability_refuses_and_removes_every_library_holding_the_cell(project, capsys):
     """Review case 1: a probability changed after make lib; check fails, and lib first removes the stale files."""
     ss = corners.Corner("ss_100C_1v60", "ss", 100.0, 1.6)
     write_cell_libraries(TT)
-    sets = flow.library_sets(cells.load())
-    flow.merge_sets(TT, sets, [])
-    merged = flow.library_path(TT.name)
+    sets = corners.library_sets(cells.load())
+    lib.merge_sets(TT, sets, [])
+    merged = records.library_path(TT.name)
     assert records.stale(merged) is None
-    assert not flow.library_path(ss.name, "ufleak_hot").exists()
+    assert not records.library_path(ss.name, "ufleak_hot").exists()
     probabilities = project / "conditions" / "state_probability.toml"
     text = probabilities.read_text()
     probabilities.write_text(text.replace(f"[{SVT}]\nA = 0.9", f"[{SVT}]\nA = 0.3"))
     assert f"another probabilities {SVT}" in records.stale(merged)
-    assert flow.run_checks(cells.load(), [TT]) == 1
+    assert check.run_checks(cells.load(), [TT]) == 1
     assert "FAIL  record tt_025C_1v80" in capsys.readouterr().out
-    flow.remove_stale_libraries()
-    assert not merged.exists() and not flow.cell_library_path(TT.name, SVT).exists()
-    assert flow.cell_library_path(TT.name, "sky130_fd_sc_hd__nand3_1").exists()
+    lib.remove_stale_libraries()
+    assert not merged.exists() and not records.cell_library_path(TT.name, SVT).exists()
+    assert records.cell_library_path(TT.name, "sky130_fd_sc_hd__nand3_1").exists()
 
 
 # NARROWED LIBRARY BUILDS
@@ -151,29 +151,29 @@ def test_changed_probability_refuses_and_removes_every_library_holding_the_cell(
 def test_narrowed_merge_keeps_every_member_of_each_set(project):
     """Review case 4 (R3-5): make lib CELLS=ufl_nand3_svt_1 must not shrink the full library."""
     write_cell_libraries(TT)
-    sets = flow.library_sets(cells.load())
-    flow.merge_sets(TT, sets, [SVT])
-    written = liberty.read_leakage(flow.library_path(TT.name))
+    sets = corners.library_sets(cells.load())
+    lib.merge_sets(TT, sets, [SVT])
+    written = liberty.read_leakage(records.library_path(TT.name))
     assert sorted(written["cells"]) == sorted(cell.name for cell in cells.load())
-    assert not flow.library_path(TT.name, "ufleak_hot").exists()
+    assert not records.library_path(TT.name, "ufleak_hot").exists()
 
 
 def test_narrowed_merge_refuses_a_missing_member_outside_the_selection(project):
     write_cell_libraries(TT)
-    flow.cell_library_path(TT.name, "sky130_fd_sc_hd__inv_8").unlink()
+    records.cell_library_path(TT.name, "sky130_fd_sc_hd__inv_8").unlink()
     with pytest.raises(FileNotFoundError, match="build sky130_fd_sc_hd__inv_8 at tt_025C_1v80"):
-        flow.merge_sets(TT, flow.library_sets(cells.load()), [SVT])
-    flow.merge_sets(TT, flow.library_sets(cells.load()), ["sky130_fd_sc_hd__inv_8"])
-    assert "sky130_fd_sc_hd__inv_8" not in liberty.read_leakage(flow.library_path(TT.name))["cells"]
+        lib.merge_sets(TT, corners.library_sets(cells.load()), [SVT])
+    lib.merge_sets(TT, corners.library_sets(cells.load()), ["sky130_fd_sc_hd__inv_8"])
+    assert "sky130_fd_sc_hd__inv_8" not in liberty.read_leakage(records.library_path(TT.name))["cells"]
 
 
 def test_a_chosen_set_merges_alone_and_a_set_absent_at_the_corner_fails_the_check(project, capsys):
     """CI builds only the hot set at ss: the full set's library must stay as it was."""
     write_cell_libraries(TT)
-    sets = flow.library_sets(cells.load())
-    flow.merge_sets(TT, {"ufleak_hot": sets["ufleak_hot"]}, [])
-    assert not flow.library_path(TT.name).exists()
-    assert flow.run_checks(cells.load(), [TT], ["ufleak_hot"]) == 1
+    sets = corners.library_sets(cells.load())
+    lib.merge_sets(TT, {"ufleak_hot": sets["ufleak_hot"]}, [])
+    assert not records.library_path(TT.name).exists()
+    assert check.run_checks(cells.load(), [TT], ["ufleak_hot"]) == 1
     assert "no chosen library set is built at this corner" in (project / "build" / "reports" / "checks.md").read_text()
 
 
@@ -183,11 +183,11 @@ def test_empty_corner_list_fails(project):
     """Review case 2: an empty corners.txt made make check pass 0 of 0 checks."""
     (project / "conditions" / "corners.txt").write_text("# no corner\n\n")
     with pytest.raises(corners.CornerError, match="corners.txt: names no corner"):
-        flow.selected()
+        cli.selected()
 
 
 def test_a_check_that_runs_nothing_fails(project, capsys):
-    assert flow.run_checks([], []) == 1
+    assert check.run_checks([], []) == 1
     assert "no check ran" in capsys.readouterr().err
 
 
@@ -197,19 +197,19 @@ def test_nan_in_a_validation_result_names_file_state_and_point(project, monkeypa
     """Review case 5: a NaN read as a miss of the fit; it must name where it is."""
     cell = cells.load([SVT])[0]
     sources = records.make(records.cell_sources(cell))
-    flow.write_json(flow.fit_path("tt", SVT), {"cell": SVT, "bands": []}, sources)
+    records.write_json(records.fit_path("tt", SVT), {"cell": SVT, "bands": []}, sources)
     good = {"VPWR": 1e-12, "VPB": 1e-13, "VGND": 1.1e-12, "VNB": 0.0}
     points = [{"vdd": 1.8, "temp": 25.0, "k": 1.0, "kind": "vertex", "band": 1, "states": {"A&B&C": good}},
               {"vdd": 1.6, "temp": 30.0, "k": 1.0, "kind": "interior", "band": 1,
                "states": {"A&B&C": good, "!A&B&C": dict(good, VPB=math.nan)}}]
-    flow.write_json(flow.validation_path("tt", SVT), {"cell": SVT, "points": points}, sources)
-    monkeypatch.setattr(flow.surface, "predict", lambda *args: 1.1e-12)
+    records.write_json(records.validation_path("tt", SVT), {"cell": SVT, "points": points}, sources)
+    monkeypatch.setattr(surface, "predict", lambda *args: 1.1e-12)
     with pytest.raises(ValueError, match=rf"build/validation/tt/{SVT}.json: state !A&B&C at point 1 "
                                          r"\(!A&B&C interior 1.6 V 30 C k 1\)"):
-        flow.unseen_pairs(SVT, "tt")
-    monkeypatch.setattr(flow.surface, "predict", lambda *args: math.nan)
+        validate.unseen_pairs(SVT, "tt")
+    monkeypatch.setattr(surface, "predict", lambda *args: math.nan)
     with pytest.raises(ValueError, match=rf"build/fit/tt/{SVT}.json: the surface of state A&B&C predicts nan"):
-        flow.unseen_pairs(SVT, "tt")
+        validate.unseen_pairs(SVT, "tt")
 
 
 # THE RECORDS FIGURE
@@ -218,7 +218,7 @@ def test_records_figure_counts_stale_and_missing_libraries(project, capsys):
     from ufleak import cli
 
     write_cell_libraries(TT)
-    flow.merge_sets(TT, flow.library_sets(cells.load()), [])
+    lib.merge_sets(TT, corners.library_sets(cells.load()), [])
     merged = "build/lib/ufleak__tt_025C_1v80.lib"
     assert cli.main(["records", "--libs", merged]) == 0
     assert "stale = 0" in capsys.readouterr().out

@@ -9,7 +9,7 @@ from ufleak import leakage, surface
 def synthetic(function):
     """A one-state, four-rail design run whose rails follow function(vdd, temp, k)."""
     points = []
-    for band, (vdd, temp, k) in leakage.design_points():
+    for band, (vdd, temp, k) in surface.design_points():
         value = function(vdd, temp, k)
         points.append({"band": band, "vdd": vdd, "temp": temp, "k": k,
                        "states": {"A": {"VPWR": value, "VPB": value / 10, "VGND": value, "VNB": 0.0}}})
@@ -82,4 +82,4 @@ def test_bound_just_past_and_nan():
 def test_terms_are_the_full_quadratic():
     row = surface.terms([(2.0, 3.0, 5.0)])[0]
     assert row.tolist() == [1, 2, 3, 5, 4, 9, 25, 6, 10, 15]
-    assert np.linalg.matrix_rank(surface.terms(leakage.box_behnken())) == 10
+    assert np.linalg.matrix_rank(surface.terms(surface.box_behnken())) == 10

@@ -7,7 +7,7 @@ import pytest
 
 from conftest import CASES, input_edges_per_run, timing_log
 
-from ufleak import cells, kitlib, paths, spice, timing
+from ufleak import cells, grids, kitlib, paths, refine, spice, timing
 from ufleak.cells import Cell
 from ufleak.corners import Corner
 
@@ -236,33 +236,33 @@ def test_parse_refuses_a_missing_point_and_a_garbled_number():
 
 def test_missing_grid_file_names_the_step(tmp_path, monkeypatch):
     monkeypatch.setattr(paths, "ROOT", tmp_path)
-    with pytest.raises(timing.TimingError, match="ufleak refine"):
-        timing.read_grid(inverter(), TT)
+    with pytest.raises(grids.GridError, match="ufleak refine"):
+        grids.read_grid(inverter(), TT)
 
 
 def test_grid_round_trip_and_garbled_grids(tmp_path, monkeypatch):
     monkeypatch.setattr(paths, "ROOT", tmp_path)
     cell = inverter()
-    timing.write_grid(cell, {TT.name: (GRID, [{"check": 0, "misses": 0}])})
-    grid = timing.read_grid(cell, TT)
+    grids.write_grid(cell, {TT.name: (GRID, [{"check": 0, "misses": 0}])})
+    grid = grids.read_grid(cell, TT)
     assert np.allclose(grid["index_1"], GRID["index_1"], rtol=1e-9)
     assert np.allclose(grid["index_2"], GRID["index_2"], rtol=1e-9)
-    data = json.loads(timing.grid_path(cell.name).read_text())
+    data = json.loads(grids.grid_path(cell.name).read_text())
     assert "python3 -m ufleak refine" in data["generated_by"]
 
     data["corners"][TT.name]["load_pf"] = [0.005, 0.0005]
-    timing.grid_path(cell.name).write_text(json.dumps(data))
-    with pytest.raises(timing.TimingError, match="rising list"):
-        timing.read_grid(cell, TT)
-    timing.grid_path(cell.name).write_text("{")
-    with pytest.raises(timing.TimingError, match="no usable grid"):
-        timing.read_grid(cell, TT)
-    with pytest.raises(timing.TimingError, match="no usable grid"):
-        timing.read_grid(cell, Corner("ss_100C_1v60", "ss", 100.0, 1.6))
+    grids.grid_path(cell.name).write_text(json.dumps(data))
+    with pytest.raises(grids.GridError, match="rising list"):
+        grids.read_grid(cell, TT)
+    grids.grid_path(cell.name).write_text("{")
+    with pytest.raises(grids.GridError, match="no usable grid"):
+        grids.read_grid(cell, TT)
+    with pytest.raises(grids.GridError, match="no usable grid"):
+        grids.read_grid(cell, Corner("ss_100C_1v60", "ss", 100.0, 1.6))
 
 
 def test_kit_grid_is_the_grid_cells_own():
-    grid = timing.kit_grid(inverter(), TT)
+    grid = refine.kit_grid(inverter(), TT)
     assert len(grid["index_1"]) == 7 and grid["index_1"][0] == pytest.approx(0.01e-9, rel=1e-6, abs=0)
     assert grid["index_2"][-1] == pytest.approx(1.03547e-12, rel=1e-6, abs=0)
 
@@ -325,17 +325,17 @@ def test_deck_shape_check_finds_a_second_edge_and_a_missing_reset():
 def test_refinement_starts_from_the_committed_grid_and_else_the_kits(tmp_path, monkeypatch):
     monkeypatch.setattr(paths, "ROOT", tmp_path)
     cell = inverter()
-    kit = timing.kit_grid(cell, TT)
-    assert timing.start_grid(cell, TT) == (kit, [])
-    timing.write_grid(cell, {TT.name: (GRID, [{"check": 0, "misses": 0}])})
-    grid, checks = timing.start_grid(cell, TT)
+    kit = refine.kit_grid(cell, TT)
+    assert refine.start_grid(cell, TT) == (kit, [])
+    grids.write_grid(cell, {TT.name: (GRID, [{"check": 0, "misses": 0}])})
+    grid, checks = refine.start_grid(cell, TT)
     assert checks == [{"check": 0, "misses": 0}] and np.allclose(grid["index_2"], GRID["index_2"], rtol=1e-9)
     ss = Corner("ss_100C_1v60", "ss", 100.0, 1.6)
-    assert timing.start_grid(cell, ss) == (timing.kit_grid(cell, ss), [])
+    assert refine.start_grid(cell, ss) == (refine.kit_grid(cell, ss), [])
     for garbled in ("[1, 2]", '{"corners": {"tt_025C_1v80": {"load_pf": [1]}}}', "{"):
-        timing.grid_path(cell.name).write_text(garbled)
-        with pytest.raises(timing.TimingError, match="not a grid file"):
-            timing.start_grid(cell, TT)
+        grids.grid_path(cell.name).write_text(garbled)
+        with pytest.raises(grids.GridError, match="not a grid file"):
+            refine.start_grid(cell, TT)
 
 
 def test_o22ai_b2_written_entry_agrees_with_a_single_edge_reference_deck():

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from ufleak import cells, corners, flow, paths, records, spice, vt
+from ufleak import cells, corners, lib, paths, records, spice, vt
 
 NFET = vt.Fet("d0", "sky130_fd_pr__nfet_01v8", 1.0, 0.15)
 PFET = vt.Fet("d1", "sky130_fd_pr__pfet_01v8", 1.0, 0.15)
@@ -378,7 +378,7 @@ def test_sweep_deck_runs_one_thread_with_the_leakage_options():
 # RESULTS AND THEIR RECORDS
 
 def test_missing_results_fail_every_vt_check(project):
-    results = flow.run_vt_checks()
+    results = vt.run_vt_checks()
     assert [result.name for result in results] == [f"vt {process}" for process in vt.PROCESSES]
     assert not any(result.passed for result in results)
     assert "build/vt/tt.json is missing; run make vt" in results[0].rows[0][1]
@@ -388,14 +388,14 @@ def test_result_of_another_netlist_is_refused(project):
     sources = {}
     for cell in cells.load():
         sources.update(records.cell_sources(cell))
-    flow.write_json(flow.vt_path("tt"), {"process": "tt", "rows": [], "flavour_checks": []},
+    records.write_json(records.vt_path("tt"), {"process": "tt", "rows": [], "flavour_checks": []},
                     records.make({**sources, **records.model_source("tt")}))
-    assert flow.run_vt_checks()[0].rows[0][1] == "no extracted row"
+    assert vt.run_vt_checks()[0].rows[0][1] == "no extracted row"
     netlist = project / "cells" / "ufl_nand3_svt_1.spice"
     drawn = "X0 VPWR A Y VPB sky130_fd_pr__pfet_01v8 w=1e+06u l=150000u"
     assert drawn in netlist.read_text()
     netlist.write_text(netlist.read_text().replace(drawn, drawn.replace("l=150000u", "l=300000u")))
-    found = flow.run_vt_checks()[0]
+    found = vt.run_vt_checks()[0]
     assert not found.passed
     assert "build/vt/tt.json was made from another netlist ufl_nand3_svt_1 than today's; run make vt" in found.rows[0][1]
 
@@ -416,7 +416,7 @@ def test_pair_without_its_device_sweep_fails():
 def test_table_beside_a_library_holds_its_process_alone():
     row = {**linear_row(), "ops": {}}
     data = {"rows": [row, {**row, "vds": vt.VDD, "temp": 125.0}]}
-    text = flow.vt_table(corners.Corner("ss_100C_1v60", "ss", 100.0, 1.6), data)
+    text = lib.vt_table(corners.Corner("ss_100C_1v60", "ss", 100.0, 1.6), data)
     assert text.startswith("# Threshold voltages at ss")
     lines = [line for line in text.splitlines() if line.startswith("| nfet_01v8 ")]
     assert len(lines) == 2 and all(" | ss | " in line for line in lines)

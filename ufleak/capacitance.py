@@ -4,7 +4,7 @@ import re
 
 from . import cells as cellmod
 from . import spice
-from .leakage import fill, instance, node
+from .deck import fill, instance, node
 
 SLEW = 0.1e-9                   # input slew, 20 to 80%
 RAMP = SLEW / 0.6               # 0 to 100% time of the kit's ramp driver waveform

@@ -9,6 +9,7 @@ from . import paths, spice
 
 RAILS = ("VPWR", "VPB", "VGND", "VNB")
 SUPPLY_RAILS = ("VPWR", "VPB")
+GROUND_RAILS = ("VGND", "VNB")
 MODEL_SECTION = "tt"                # model library section whose device names netlists may use
 
 
@@ -254,8 +255,17 @@ def model_names(section=MODEL_SECTION, pdk=None):
 def load(names=None, cell_list=None, built_only=True):
     cell_list = Path(cell_list or cell_list_path())
     text, table = _read_toml(cell_list)
+
+    # A cell whose status is misspelt or missing would silently drop out of the library.
+    for name, entry in table.items():
+        where = functools.partial(_located, cell_list, text, name)
+        if "status" in entry:
+            _check_choice(name, entry, "status", where)
+        elif built_only and not names:
+            raise CellError(f"{where()}: [{name}] has no 'status' ({' or '.join(STATUSES)})")
+
     chosen = names or [name for name, entry in table.items()
-                       if not built_only or entry.get("status") == "built"]
+                       if not built_only or entry["status"] == "built"]
     cells = []
     for name in chosen:
         if name not in table:
@@ -266,6 +276,63 @@ def load(names=None, cell_list=None, built_only=True):
             raise CellError(f"{_located(cell_list, text, name, 'flavour_check')}: [{name}] flavour_check "
                             f"twin {twin} is not a cell of {paths.relative(cell_list)}")
     return cells
+
+
+STATUSES = ("built", "planned")
+CHOICES = {"status": STATUSES, "side_states": ("split",), "high_z_output": ("held",)}
+TEXT_KEYS = ("area_note", "devices_note", "grid_cell")
+THREE_STATE_KEYS = ("high_z_output", "disable_resistor")
+CELL_KEYS = {"netlist", "inputs", "outputs", "function", "area", "three_state", "kit_reference",
+             "flavour_check", *CHOICES, *TEXT_KEYS, *THREE_STATE_KEYS}
+
+
+def _check_choice(name, entry, key, where):
+    value = entry[key]
+    allowed = CHOICES[key]
+    if value not in allowed:
+        if len(allowed) == 1:
+            rule = f"is not {allowed[0]!r}"
+        else:
+            rule = f"is neither {', '.join(map(repr, allowed[:-1]))} nor {allowed[-1]!r}"
+        raise CellError(f"{where(key)}: [{name}] {key} = {value!r} {rule}")
+
+
+def _check_values(name, entry, where):
+    """Every optional key of a cell's section holds a value the flow understands."""
+    for key in CHOICES:
+        if key in entry:
+            _check_choice(name, entry, key, where)
+    for key in TEXT_KEYS:
+        if key not in entry:
+            continue
+        if not isinstance(entry[key], str):
+            raise CellError(f"{where(key)}: [{name}] {key} = {entry[key]!r} is not a string")
+        if not entry[key].strip():
+            raise CellError(f"{where(key)}: [{name}] {key} is empty")
+    if "kit_reference" in entry and not isinstance(entry["kit_reference"], bool):
+        raise CellError(f"{where('kit_reference')}: [{name}] kit_reference = {entry['kit_reference']!r} "
+                        f"is neither true nor false")
+    if "disable_resistor" in entry:
+        resistor = entry["disable_resistor"]
+        if isinstance(resistor, bool) or not isinstance(resistor, (int, float)) or not resistor > 0:
+            raise CellError(f"{where('disable_resistor')}: [{name}] disable_resistor = {resistor!r} "
+                            f"is not a resistance in ohms")
+    for key in THREE_STATE_KEYS:
+        if key in entry and "three_state" not in entry:
+            raise CellError(f"{where(key)}: [{name}] has {key} but no three_state")
+
+
+def _check_expression(name, entry, key, where):
+    """A function or three_state expression of the cell's inputs, as the value it takes at each input vector."""
+    expression = entry[key]
+    if not isinstance(expression, str):
+        raise CellError(f"{where(key)}: [{name}] {key} = {expression!r} is not an expression")
+    inputs = entry["inputs"]
+    try:
+        return [evaluate(expression, dict(zip(inputs, levels)))
+                for levels in itertools.product((0, 1), repeat=len(inputs))]
+    except CellError as error:
+        raise CellError(f"{where(key)}: [{name}] {key} {error}") from None
 
 
 def _check_pins(name, entry, where):
@@ -308,6 +375,9 @@ def make_cell(name, entry, cell_list=None, cell_list_text=None):
     def where(*keys):
         return _located(cell_list, cell_list_text, name, *keys)
 
+    for key in entry:
+        if key not in CELL_KEYS:
+            raise CellError(f"{where(key)}: [{name}] {key} is not a cell-list key")
     for key in ("netlist", "inputs", "outputs", "function", "area"):
         if key not in entry:
             raise CellError(f"{where()}: [{name}] has no '{key}'")
@@ -319,6 +389,7 @@ def make_cell(name, entry, cell_list=None, cell_list_text=None):
     if entry.get("three_state") and entry.get("high_z_output") != "held":
         raise CellError(f"{where('high_z_output')}: [{name}] is three-state and needs high_z_output = \"held\", "
                         f"the rule by which its high-impedance states are simulated")
+    _check_values(name, entry, where)
     source, block = _netlist_block(name, entry, where)
     ports, devices = _parse_block(block, source, model_names())
     header = f"{source}:{block[0][0]}"
@@ -329,6 +400,13 @@ def make_cell(name, entry, cell_list=None, cell_list_text=None):
         if port not in [*entry["inputs"], *entry["outputs"], *RAILS]:
             raise CellError(f"{header}: port {port} of {name} has no direction in "
                             f"{where()}")
+    _check_expression(name, entry, "function", where)
+    if "three_state" in entry:
+        levels = set(_check_expression(name, entry, "three_state", where))
+        if len(levels) == 1:
+            raise CellError(f"{where('three_state')}: [{name}] three_state '{entry['three_state']}' "
+                            f"is {'true' if levels.pop() else 'false'} at every input vector")
+    _check_outputs(name, entry["outputs"], devices, block, source)
 
     text = "\n".join(line for _, line in block) + "\n"
     area = lef_area(name) if area == "lef" else float(area)
@@ -339,6 +417,24 @@ def make_cell(name, entry, cell_list=None, cell_list_text=None):
                 kit_reference=bool(entry.get("kit_reference", False)),
                 grid_cell=entry.get("grid_cell", ""), area_note=entry.get("area_note", ""),
                 flavour_check=flavour, info=dict(entry))
+
+
+def _check_outputs(name, outputs, devices, block, source):
+    """Each output is on a device channel, and no device that is always on ties it to a rail."""
+    for output in outputs:
+        if not any(output in (device.nodes[0], device.nodes[2]) for device in devices):
+            raise CellError(f"{source}:{block[0][0]}: output {output} of {name} reaches no device "
+                            f"drain or source")
+
+    # device lines follow the .subckt line in order
+    for device, (number, _) in zip(devices, block[1:]):
+        drain, gate, source_node = device.nodes[:3]
+        model = device.model.lower()
+        always_on = ("nfet" in model and gate in SUPPLY_RAILS) or ("pfet" in model and gate in GROUND_RAILS)
+        for output, rail in ((drain, source_node), (source_node, drain)):
+            if always_on and output in outputs and rail in RAILS:
+                raise CellError(f"{source}:{number}: {device.name} ties output {output} to {rail} "
+                                f"because its gate is on {gate}")
 
 
 FLAVOUR_KEYS = {"twin", "state", "w", "l"}
@@ -398,15 +494,79 @@ def pull_up_models(cell):
 
 # STATES
 
+EXPRESSION_TOKEN = re.compile(r"\s*([A-Za-z_]\w*|[01]|[!&|^()])")
+OPERATORS = set("!&|^()")
+
+
+@functools.lru_cache(maxsize=None)
+def _expression(expression):
+    """Pin names of a Liberty boolean expression, in order, and its value as a function of pin levels.
+
+    Precedence is Liberty's: ! binds first, then ^, then &, then |."""
+    garbled = CellError(f"'{expression}' is not a boolean expression of pins, 0 and 1 "
+                        f"with ! & | ^ and parentheses")
+    tokens = []
+    position = 0
+    while expression[position:].strip():
+        token = EXPRESSION_TOKEN.match(expression, position)
+        if not token:
+            raise garbled
+        tokens.append(token.group(1))
+        position = token.end()
+    tokens.append(None)
+    names = []
+    cursor = 0
+
+    def take(token):
+        nonlocal cursor
+        if tokens[cursor] != token:
+            return False
+        cursor += 1
+        return True
+
+    def operand():
+        nonlocal cursor
+        if take("!"):
+            inner = operand()
+            return lambda values: not inner(values)
+        if take("("):
+            inner = either()
+            if not take(")"):
+                raise garbled
+            return inner
+        token = tokens[cursor]
+        if token is None or token in OPERATORS:
+            raise garbled
+        cursor += 1
+        if token in ("0", "1"):
+            return lambda values, level=token == "1": level
+        names.append(token)
+        return lambda values: bool(values[token])
+
+    def chain(symbol, lower, combine):
+        def parse():
+            left = lower()
+            while take(symbol):
+                left = functools.partial(combine, left, lower())
+            return left
+        return parse
+
+    exclusive = chain("^", operand, lambda left, right, values: left(values) != right(values))
+    both = chain("&", exclusive, lambda left, right, values: left(values) and right(values))
+    either = chain("|", both, lambda left, right, values: left(values) or right(values))
+    function = either()
+    if tokens[cursor] is not None:
+        raise garbled
+    return tuple(names), function
+
+
 def evaluate(expression, values):
     """Value of a Liberty boolean expression (! & | ^, parentheses, 0 and 1)."""
-    text = expression.replace("!", " not ").replace("&", " and ").replace("|", " or ")
-    text = text.replace("^", " != ")
-    names = re.findall(r"[A-Za-z_]\w*", expression)
+    names, function = _expression(expression)
     for name in names:
         if name not in values:
             raise CellError(f"'{expression}' names {name}, which is not an input")
-    return bool(eval(text, {"__builtins__": {}}, {key: bool(value) for key, value in values.items()}))
+    return bool(function(values))
 
 
 @dataclass(frozen=True)
@@ -560,6 +720,11 @@ def _check_probabilities(name, entry, inputs, where):
         if not _is_probability(value):
             raise CellError(f"{where('states', when)}: {name} state {when} = {value!r} "
                             f"is not a probability")
+
+    # a state left out would weigh nothing in cell_leakage_power
+    missing = sorted(whens - set(given))
+    if missing:
+        raise CellError(f"{where('states')}: {name} state table leaves out {', '.join(missing)}")
     total = sum(given.values())
     if abs(total - 1) > 1e-9:
         raise CellError(f"{where('states')}: {name} state probabilities sum to {total:.12g}, not 1")
@@ -601,7 +766,7 @@ def state_probabilities(cell, table=None, path=None):
 
     names = [state.when for state in states(cell)]
     if "states" in entry:
-        return {when: float(entry["states"].get(when, 0.0)) for when in names}
+        return {when: float(entry["states"][when]) for when in names}
     high = {pin: float(entry.get(pin, 0.5)) for pin in cell.inputs}
     result = {}
     for state in states(cell):
@@ -610,3 +775,12 @@ def state_probabilities(cell, table=None, path=None):
             probability *= high[pin] if level else 1 - high[pin]
         result[state.when] = probability
     return result
+
+
+# STEP
+
+def write_cells(cells):
+    for cell in cells:
+        path = paths.BUILD / "cells" / f"{cell.name}.spice"
+        paths.write_text(path, cell.netlist)
+        print(f"cells: {cell.name}: {len(cell.devices)} devices, ports {' '.join(cell.ports)}")

@@ -5,8 +5,14 @@ import time
 
 from . import cells as cellmod
 from . import corners as cornermod
-from . import flow, paths, records
+from . import check, fit, leakage, lib, paths, records, refine, sweep, timing, validate, verilog, vt
 
+
+
+def selected(cell_names=None, corner_names=None):
+    chosen_cells = cellmod.load(cell_names or None)
+    chosen_corners = cornermod.read(paths.ROOT / "conditions" / "corners.txt", corner_names or None)
+    return chosen_cells, chosen_corners
 
 def _list(text):
     return [word for word in (text or "").replace(",", " ").split() if word]
@@ -89,39 +95,38 @@ def _run(options):
     chosen_sets = _list(options.sets)
     names = _list(options.cells)
     if chosen_sets:
-        sets = flow.library_sets(cellmod.load())
+        sets = cornermod.library_sets(cellmod.load())
         unknown = [name for name in chosen_sets if name not in sets]
         if unknown:
             raise ValueError(f"conditions/libraries.toml has no set {', '.join(unknown)}")
         if not names:
             names = list(dict.fromkeys(member for name in chosen_sets for member in sets[name][0]))
-    cells, corners = flow.selected(names, _list(options.corners))
+    cells, corners = selected(names, _list(options.corners))
     step = options.step
     if step == "cells":
-        flow.write_cells(cells)
+        cellmod.write_cells(cells)
     elif step == "leakage":
-        flow.run_leakage(cells, corners)
+        leakage.run_leakage(cells, corners)
     elif step == "validate":
-        flow.run_validation(cells, corners)
+        validate.run_validation(cells, corners)
     elif step == "fit":
-        flow.run_fit(cells, corners)
-        flow.run_pareto(cells, corners)
+        fit.run_fit(cells, corners)
+        fit.run_pareto(cells, corners)
     elif step == "timing":
-        flow.run_timing(cells, corners)
+        timing.run_timing(cells, corners)
     elif step == "vt":
-        flow.run_vt()
+        vt.run_vt()
     elif step == "verilog":
-        from . import verilog
-        records.check(flow.library_path(verilog.CORNER))
-        verilog.write(cells, flow.library_path(verilog.CORNER))
+        records.check(records.library_path(verilog.CORNER))
+        verilog.write(cells, records.library_path(verilog.CORNER))
     elif step == "refine":
-        left = flow.run_refine(cells, corners)
+        left = refine.run_refine(cells, corners)
         for cell_name, corner_name in left:
             print(f"refine: {cell_name} {corner_name} still misses after the last pass")
     elif step == "lib":
-        flow.run_lib(cells, corners, chosen_sets or None)
+        lib.run_lib(cells, corners, chosen_sets or None)
     elif step == "check":
-        return flow.run_checks(cells, corners, chosen_sets or None)
+        return check.run_checks(cells, corners, chosen_sets or None)
     return 0
 
 
@@ -129,7 +134,7 @@ def _sweep(options):
     if not options.cell or not options.process:
         raise ValueError("sweep needs --cell and --process")
     cell = cellmod.load([options.cell], built_only=False)[0]
-    rows = flow.sweep(cell, options.process, _grid(options.vdd, "--vdd"), _grid(options.temp, "--temp"),
+    rows = sweep.sweep(cell, options.process, _grid(options.vdd, "--vdd"), _grid(options.temp, "--temp"),
                       _grid(options.k, "--k"))
     whens = list(rows[0]["states"])
     print("vdd_V temp_C k " + " ".join(whens) + "  (A into the terminals at VDD; a high-impedance "
@@ -138,7 +143,7 @@ def _sweep(options):
         print(f"{row['vdd']:.3f} {row['temp']:g} {row['k']:.4f} " +
               " ".join(f"{row['states'][when]:.4e}" for when in whens))
     if options.plot:
-        flow.sweep_plot(options.plot, cell, options.process, rows)
+        sweep.sweep_plot(options.plot, cell, options.process, rows)
     return 0
 
 
@@ -146,9 +151,9 @@ def _records(options):
     """Print the reason for each library whose record no longer matches, and their count as a figure."""
     libraries = [paths.ROOT / name for name in _list(options.libs)]
     if not libraries:
-        _, corners = flow.selected(None, _list(options.corners))
-        sets = flow.library_sets(cellmod.load())
-        libraries = [flow.library_path(corner.name, name) for corner in corners
+        _, corners = selected(None, _list(options.corners))
+        sets = cornermod.library_sets(cellmod.load())
+        libraries = [records.library_path(corner.name, name) for corner in corners
                      for name, (_, set_corners) in sets.items()
                      if set_corners is None or corner.name in set_corners]
     stale = 0

@@ -1,7 +1,9 @@
 import re
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import cells as cellmod
 from . import paths
 
 # Fitted range of the response surfaces. A corner or sweep point outside it
@@ -73,3 +75,31 @@ def read(path, names=None):
     if not corners:
         raise CornerError(f"{path}: names no corner, so there is nothing to build or check")
     return corners
+
+
+def processes(corners):
+    return sorted({corner.process for corner in corners})
+
+
+def library_sets(built, path=None):
+    """{set name: (cell names, corner names or None)} from conditions/libraries.toml."""
+    path = Path(path or paths.ROOT / "conditions" / "libraries.toml")
+    table = tomllib.loads(path.read_text())
+    known = [cell.name for cell in built]
+    sets = {}
+    for name, entry in table.items():
+        members = entry.get("cells")
+        if members == "built":
+            members = known
+        if not isinstance(members, list) or not members:
+            raise cellmod.CellError(f"{path}: [{name}] needs cells = \"built\" or a list of cell names")
+        unknown = [member for member in members if member not in known]
+        if unknown:
+            raise cellmod.CellError(f"{path}: [{name}] names {', '.join(unknown)}, not built cells")
+        extra = set(entry) - {"cells", "corners"}
+        if extra:
+            raise cellmod.CellError(f"{path}: [{name}] has unknown keys {', '.join(sorted(extra))}")
+        sets[name] = (members, entry.get("corners"))
+    if "ufleak" not in sets:
+        raise cellmod.CellError(f"{path}: no [ufleak] set")
+    return sets

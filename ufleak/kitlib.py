@@ -443,3 +443,8 @@ def cell_leakage(path, cell_name):
     if not states:
         raise ValueError(f"{path}: {cell_name} has no leakage_power group")
     return states
+
+
+def corner_header(corner):
+    """The library header of the shipped corner nearest a corner."""
+    return read_header(nearest_shipped(corner))

@@ -8,129 +8,17 @@ from pathlib import Path
 import numpy as np
 
 from . import cells as cellmod
+from . import corners as cornermod
+from . import records, surface
 from . import spice
 from .corners import check_point
+from .deck import fill, instance, node
 
-DECKS = Path(__file__).resolve().parent / "decks"
 
 # DESIGN FACTORS
 
-VDD = (1.60, 1.95)
-BANDS = ((-40.0, 1.25), (1.25, 42.5), (42.5, 83.75), (83.75, 125.0))
-K = (1.0, 1.0667)
-VALIDATION_SEED = 20261219
-INTERIOR_POINTS = 12
-
-
-def decode(coded, band):
-    """Physical (vdd, temp, k) of a coded point in a temperature band."""
-    x_vdd, x_temp, x_k = coded
-    low, high = BANDS[band]
-
-    # Rounded so that ngspice's six printed digits echo the value exactly
-    return (round(_scale(x_vdd, *VDD), 4), round(_scale(x_temp, low, high), 3),
-            round(_scale(x_k, *K), 5))
-
-
-def encode(vdd, temp, k, band):
-    low, high = BANDS[band]
-    return (_unscale(vdd, *VDD), _unscale(temp, low, high), _unscale(k, *K))
-
-
-def _scale(x, low, high):
-    return (low + high) / 2 + x * (high - low) / 2
-
-
-def _unscale(value, low, high):
-    return (value - (low + high) / 2) / ((high - low) / 2)
-
-
-def band_of(temp):
-    for band, (low, high) in enumerate(BANDS):
-        if low <= temp <= high:
-            return band
-    raise ValueError(f"temperature {temp:g} C lies in no band")
-
-
-def box_behnken():
-    """The three-factor Box-Behnken layout: 12 edge midpoints and one centre point."""
-    points = []
-    for pair in itertools.combinations(range(3), 2):
-        for signs in itertools.product((-1, 1), repeat=2):
-            point = [0, 0, 0]
-            point[pair[0]], point[pair[1]] = signs
-            points.append(tuple(point))
-    points.append((0, 0, 0))
-    return points
-
-
-def design_points():
-    return [(band, decode(coded, band)) for band in range(len(BANDS)) for coded in box_behnken()]
-
-
-def validation_points(corners=()):
-    """Unseen points: cube vertices and seeded interior points per band, and written corners."""
-    rng = np.random.default_rng(VALIDATION_SEED)
-    points = []
-    for band in range(len(BANDS)):
-        for coded in itertools.product((-1, 1), repeat=3):
-            points.append(("vertex", band, decode(coded, band)))
-        for coded in rng.uniform(-1, 1, size=(INTERIOR_POINTS, 3)):
-            points.append(("interior", band, decode(tuple(coded), band)))
-    for corner in corners:
-        points.append((f"corner {corner.name}", band_of(corner.temp), (corner.vdd, corner.temp, 1.0)))
-    return points
-
 
 # DECK
-
-class DeckError(ValueError):
-    pass
-
-
-_LONE = re.compile(r"\$(?:\{(\w+)\}|(\w+))")
-
-
-def fill(name, **values):
-    """Text of a template in ufleak/decks with every placeholder filled.
-
-    Lines are filled one at a time so that an error names its line. A line
-    holding only a placeholder whose value is empty is left out, so an empty
-    list of lines leaves no blank line in the deck."""
-    path = DECKS / name
-    named = set()
-    text = []
-    for number, line in enumerate(path.read_text().splitlines(keepends=True), 1):
-        template = string.Template(line)
-        lone = _LONE.fullmatch(line.strip())
-        try:
-            filled = template.substitute(values)
-        except KeyError as error:
-            raise DeckError(f"{path}, line {number}: no value for ${error.args[0]}") from None
-        except ValueError:
-            raise DeckError(f"{path}, line {number}: a $ that starts no placeholder "
-                            f"(a dollar sign is written $$)") from None
-        named.update(template.get_identifiers())
-        if not (lone and values[lone.group(1) or lone.group(2)] == ""):
-            text.append(filled)
-    unused = sorted(set(values) - named)
-    if unused:
-        raise DeckError(f"{path}: no placeholder for {', '.join('$' + key for key in unused)}")
-    return "".join(text)
-
-
-def node(prefix, pin):
-    return f"{prefix}_{pin.lower()}"
-
-
-def instance(cell):
-    """The cell's instance line, rails on rail_* nodes and signals on pin_* nodes."""
-    for port in cell.ports:
-        if port.lower() in ("gnd", "0"):
-            raise cellmod.CellError(f"{cell.name}: port {port} would be node 0 in ngspice")
-    connections = [node("rail", port) if port in cellmod.RAILS else node("pin", port)
-                   for port in cell.ports]
-    return f"xdut {' '.join(connections)} {cell.name}"
 
 
 def _number(value):
@@ -229,3 +117,21 @@ def job(cell, process, points, name, title="leakage", floating=False):
                                whens=tuple(whens))
     return spice.Job(name, deck(cell, process, points, title, floating), process, parser,
                      f"{cell.name} {title} {process}")
+
+
+# DESIGN RUNS
+
+def run_leakage(cells, corners):
+    design = surface.design_points()
+    work = [(cell, process) for cell in cells for process in cornermod.processes(corners)]
+    jobs = [job(cell, process, [point for _, point in design],
+                        f"leakage/{process}/{cell.name}", "leakage design")
+            for cell, process in work]
+    print(f"leakage: {len(jobs)} sessions, {len(design)} points and "
+          f"{sum(len(design) * len(cellmod.variants(cell)) for cell, _ in work)} op points")
+    for (cell, process), results in zip(work, spice.run_jobs(jobs)):
+        for (band, _), point in zip(design, results):
+            point["band"] = band
+        records.write_json(records.leakage_path(process, cell.name),
+                   {"cell": cell.name, "process": process, "points": results},
+                   records.make({**records.cell_sources(cell), **records.model_source(process)}))

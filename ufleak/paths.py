@@ -53,3 +53,12 @@ def kit_lef(pdk=None):
 
 def kit_liberty_dir(pdk=None):
     return cell_library_dir(pdk) / "lib"
+
+
+def write_text(path, text):
+    """Write under a temporary name and rename, so a failed run leaves no half-written file."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(path.name + ".tmp")
+    temporary.write_text(text)
+    temporary.replace(path)

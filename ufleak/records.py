@@ -4,7 +4,9 @@ import json
 import re
 from pathlib import Path
 
-from . import paths
+from . import cells as cellmod
+from . import corners as cornermod
+from . import grids, kitlib, paths, spice
 
 KEY = "made_from"
 
@@ -45,28 +47,20 @@ def cell_sources(cell):
 
 
 def model_source(process):
-    from . import spice
-
     return {f"models {process}": spice.model_digest(process)}
 
 
 def probability_source(cell):
-    from . import cells as cellmod
-
     return {f"probabilities {cell.name}": digest(cellmod.state_probabilities(cell))}
 
 
 def grid_source(cell, corner):
-    from . import timing
-
-    grid = timing.read_grid(cell, corner)
+    grid = grids.read_grid(cell, corner)
     return {f"grid {cell.name} {corner.name}": digest({axis: [float(value) for value in values]
                                                       for axis, values in grid.items()})}
 
 
 def header_source(corner):
-    from . import kitlib
-
     header = kitlib.read_header(kitlib.nearest_shipped(corner))
     return {f"header {corner.name}": digest(json.loads(json.dumps(header, default=str)))}
 
@@ -77,9 +71,6 @@ def set_source(name, members, corners):
 
 def current(name):
     """The digest a source has now, or None where it no longer exists."""
-    from . import cells as cellmod
-    from . import corners as cornermod
-
     kind, _, rest = name.partition(" ")
     words = rest.split()
     if kind in ("cell", "netlist", "probabilities", "grid"):
@@ -97,9 +88,7 @@ def current(name):
     if kind == "header":
         return header_source(cornermod.parse(words[0]))[name]
     if kind == "set":
-        from . import flow
-
-        sets = flow.library_sets(cellmod.load())
+        sets = cornermod.library_sets(cellmod.load())
         if words[0] not in sets:
             return None
         return set_source(words[0], *sets[words[0]])[name]
@@ -223,3 +212,46 @@ class _Checker:
                 raise StaleError(f"{where} was made from another {name} than today's; run {step(path)}")
             self.check(read_path)
         self.done.add(key)
+
+
+# RESULT FILES
+
+def write_json(path, data, record):
+    paths.write_text(path, json.dumps({**data, KEY: record}, indent=1) + "\n")
+
+
+def read_json(path):
+    """A step's result, after its record of inputs is checked against today's inputs."""
+    path = Path(path)
+    if not path.exists():
+        raise FileNotFoundError(f"{path} is missing; run {step(path)} first")
+    check(path)
+    return json.loads(path.read_text())
+
+
+def leakage_path(process, cell):
+    return paths.BUILD / "leakage" / process / f"{cell}.json"
+
+
+def validation_path(process, cell):
+    return paths.BUILD / "validation" / process / f"{cell}.json"
+
+
+def fit_path(process, cell):
+    return paths.BUILD / "fit" / process / f"{cell}.json"
+
+
+def timing_path(corner, cell):
+    return paths.BUILD / "timing" / corner / f"{cell}.json"
+
+
+def vt_path(process):
+    return paths.BUILD / "vt" / f"{process}.json"
+
+
+def library_path(corner_name, name="ufleak"):
+    return paths.BUILD / "lib" / f"{name}__{corner_name}.lib"
+
+
+def cell_library_path(corner_name, cell_name):
+    return paths.BUILD / "lib" / corner_name / f"{cell_name}.lib"

@@ -1,9 +1,10 @@
+import itertools
 import math
 
 import numpy as np
 
 from . import cells as cellmod
-from . import leakage
+
 
 FLOOR = 1e-15                       # A, applied before the log
 
@@ -52,11 +53,11 @@ def fit(data):
                 raise FitError(f"design point {number}: state {when} has rails "
                                f"{', '.join(found or []) or 'none'}, not {', '.join(terminals[when])}")
     bands = []
-    for band in range(len(leakage.BANDS)):
+    for band in range(len(BANDS)):
         chosen = [point for point in data["points"] if point["band"] == band]
         if len(chosen) < 10:
             raise FitError(f"band {band} has {len(chosen)} design points, fewer than ten terms")
-        coded = [leakage.encode(point["vdd"], point["temp"], point["k"], band) for point in chosen]
+        coded = [encode(point["vdd"], point["temp"], point["k"], band) for point in chosen]
         states = {}
         for when in whens:
             rails = {}
@@ -66,17 +67,17 @@ def fit(data):
                 rails[rail] = {"coefficients": coefficients, "floored": floored,
                                "dropped": coefficients is None}
             states[when] = rails
-        bands.append({"band": band, "range": list(leakage.BANDS[band]), "states": states})
+        bands.append({"band": band, "range": list(BANDS[band]), "states": states})
     return {"cell": data["cell"], "process": data["process"], "bands": bands}
 
 
 def predict_rail(model, when, rail, vdd, temp, k=1.0):
-    band = leakage.band_of(temp)
+    band = band_of(temp)
     entry = model["bands"][band]["states"][when][rail]
     if entry["dropped"]:
         return 0.0
     with np.errstate(over="ignore"):
-        exponent = terms([leakage.encode(vdd, temp, k, band)]) @ np.asarray(entry["coefficients"])
+        exponent = terms([encode(vdd, temp, k, band)]) @ np.asarray(entry["coefficients"])
         value = float(np.exp(exponent)[0])
     if not math.isfinite(value):
         raise FitError(f"{model['cell']} {when} {rail}: prediction at {vdd:g} V, {temp:g} C, "
@@ -110,3 +111,80 @@ def ratio_to_bound(measured, modelled, percent=5.0, floor=1e-12):
     error = abs(modelled - measured)
     ratio = error / max(percent / 100 * abs(measured), floor)
     return ratio if math.isfinite(ratio) else math.inf
+
+
+# DESIGN FACTORS
+
+VDD = (1.60, 1.95)
+
+
+BANDS = ((-40.0, 1.25), (1.25, 42.5), (42.5, 83.75), (83.75, 125.0))
+
+
+K = (1.0, 1.0667)
+
+
+VALIDATION_SEED = 20261219
+
+
+INTERIOR_POINTS = 12
+
+
+def decode(coded, band):
+    """Physical (vdd, temp, k) of a coded point in a temperature band."""
+    x_vdd, x_temp, x_k = coded
+    low, high = BANDS[band]
+
+    # Rounded so that ngspice's six printed digits echo the value exactly
+    return (round(_scale(x_vdd, *VDD), 4), round(_scale(x_temp, low, high), 3),
+            round(_scale(x_k, *K), 5))
+
+
+def encode(vdd, temp, k, band):
+    low, high = BANDS[band]
+    return (_unscale(vdd, *VDD), _unscale(temp, low, high), _unscale(k, *K))
+
+
+def _scale(x, low, high):
+    return (low + high) / 2 + x * (high - low) / 2
+
+
+def _unscale(value, low, high):
+    return (value - (low + high) / 2) / ((high - low) / 2)
+
+
+def band_of(temp):
+    for band, (low, high) in enumerate(BANDS):
+        if low <= temp <= high:
+            return band
+    raise ValueError(f"temperature {temp:g} C lies in no band")
+
+
+def box_behnken():
+    """The three-factor Box-Behnken layout: 12 edge midpoints and one centre point."""
+    points = []
+    for pair in itertools.combinations(range(3), 2):
+        for signs in itertools.product((-1, 1), repeat=2):
+            point = [0, 0, 0]
+            point[pair[0]], point[pair[1]] = signs
+            points.append(tuple(point))
+    points.append((0, 0, 0))
+    return points
+
+
+def design_points():
+    return [(band, decode(coded, band)) for band in range(len(BANDS)) for coded in box_behnken()]
+
+
+def validation_points(corners=()):
+    """Unseen points: cube vertices and seeded interior points per band, and written corners."""
+    rng = np.random.default_rng(VALIDATION_SEED)
+    points = []
+    for band in range(len(BANDS)):
+        for coded in itertools.product((-1, 1), repeat=3):
+            points.append(("vertex", band, decode(coded, band)))
+        for coded in rng.uniform(-1, 1, size=(INTERIOR_POINTS, 3)):
+            points.append(("interior", band, decode(tuple(coded), band)))
+    for corner in corners:
+        points.append((f"corner {corner.name}", band_of(corner.temp), (corner.vdd, corner.temp, 1.0)))
+    return points

@@ -7,8 +7,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import cells as cellmod
-from . import interpolate, kitlib, paths, spice
-from .leakage import instance, node
+from . import capacitance, interpolate, kitlib, paths, records, spice
+from . import grids
+from .deck import instance, node
+
 
 DECKS = Path(__file__).resolve().parent / "decks"
 LEAD = 20e-12                   # input held before its first edge
@@ -184,80 +186,6 @@ def ramp_factor(header):
 
 
 # GRIDS
-
-def grid_path(cell_name):
-    return paths.ROOT / "cells" / "grids" / f"{cell_name}.json"
-
-
-def read_grid(cell, corner):
-    """Committed index grid of a cell at a corner, in seconds and farads."""
-    path = grid_path(cell.name)
-    if not path.is_file():
-        raise TimingError(f"{path}: no committed grid for {cell.name}; run python3 -m ufleak refine")
-    try:
-        entry = json.loads(path.read_text())["corners"][corner.name]
-        grid = {"index_1": [value * 1e-9 for value in entry["input_transition_ns"]],
-                "index_2": [value * 1e-12 for value in entry["load_pf"]]}
-    except (KeyError, TypeError, ValueError) as error:
-        raise TimingError(f"{path}: no usable grid for {corner.name} ({error})") from None
-    for name, values in grid.items():
-        if len(values) < 2 or not all(0 < low < high for low, high in zip(values, values[1:])):
-            raise TimingError(f"{path}: {corner.name} {name} is not a rising list of positive values")
-    return grid
-
-
-def start_grid(cell, corner):
-    """The grid that refinement starts from, and the checks already recorded for it: the
-    committed grid of the cell at the corner where its file holds one, else the kit grid of
-    its grid cell with no checks."""
-    path = grid_path(cell.name)
-    if path.is_file():
-        try:
-            entry = json.loads(path.read_text())["corners"].get(corner.name)
-            checks = None if entry is None else list(entry["checks"])
-        except (AttributeError, KeyError, TypeError, ValueError) as error:
-            raise TimingError(f"{path}: not a grid file ({error})") from None
-        if checks is not None:
-            return read_grid(cell, corner), checks
-    return kit_grid(cell, corner), []
-
-
-def write_grid(cell, refined):
-    """Merge refined grids, {corner: (grid, history)}, into the cell's grid file."""
-    path = grid_path(cell.name)
-    data = json.loads(path.read_text()) if path.is_file() else {}
-    data["generated_by"] = ("python3 -m ufleak refine: the committed grid, or the kit grid of the cell's "
-                            "grid cell where none is committed, refined at grid-cell centres to 2.5% or "
-                            "1 ps; not for editing")
-    data["cell"] = cell.name
-    data["grid_cell"] = cell.grid_cell
-    corners = data.setdefault("corners", {})
-    for corner_name, (grid, history) in refined.items():
-        corners[corner_name] = {"input_transition_ns": [round(value * 1e9, 9) for value in grid["index_1"]],
-                                "load_pf": [round(value * 1e12, 9) for value in grid["index_2"]],
-                                "checks": history}
-    data["corners"] = dict(sorted(corners.items()))
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(".json.tmp")
-    temporary.write_text(json.dumps(data, indent=1) + "\n")
-    temporary.replace(path)
-
-
-def kit_grid(cell, corner):
-    """The kit's own index grid of the cell's grid cell at the nearest shipped corner."""
-    shipped = kitlib.nearest_shipped(corner)
-    grids = kitlib.cell_grids(shipped, cell.grid_cell)["timing"]
-    delay = [grid for (_, _, name), grid in grids.items() if kitlib.table_name(name) in TABLES]
-    if not delay:
-        raise TimingError(f"{shipped}: {cell.grid_cell} has no delay tables")
-    first = delay[0]
-    for grid in delay[1:]:
-        if grid["index_1"] != first["index_1"] or grid["index_2"] != first["index_2"]:
-            raise TimingError(f"{shipped}: {cell.grid_cell} tables have unequal grids")
-    scale = kitlib.time_scale_seconds(kitlib.read_header(shipped)["time_unit"])
-    capacitance = kitlib.capacitance_scale_farads(kitlib.read_header(shipped)["capacitive_load_unit"])
-    return {"index_1": [value * scale for value in first["index_1"]],
-            "index_2": [value * capacitance for value in first["index_2"]]}
 
 
 # WINDOW ESTIMATES
@@ -674,3 +602,89 @@ def side_spread(cell, pin, grid, results):
                 worst = ratio
         spread[name] = worst
     return spread
+
+
+# STEP
+
+def timing_jobs(cells, corners, index_grids, folder, extra=None):
+    """Sessions of every cell, corner, input pin and side state; extra maps (cell, corner) to more points.
+
+    Returns the (cell, corner, pin) of each pin and its [(side state, sessions)]."""
+    work = []
+    for corner in corners:
+        header = kitlib.corner_header(corner)
+        for cell in cells:
+            grid = index_grids[(cell.name, corner.name)]
+            more = (extra or {}).get((cell.name, corner.name), ())
+            for pin in cell.inputs:
+                work.append(((cell, corner, pin),
+                             side_jobs(cell, corner, pin, header, grid,
+                                              f"{folder}/{corner.name}/{cell.name}/{pin}", more)))
+    return work
+
+
+def run_pin_jobs(work, extra_jobs=()):
+    """Run every pin's sessions and any extra jobs in one pool.
+
+    Each pin's results come back as {side state: its sessions' results joined}."""
+    flat = [job for _, sides in work for _, jobs in sides for job in jobs]
+    results = spice.run_jobs(flat + list(extra_jobs))
+    joined, position = [], 0
+    for _, sides in work:
+        pin = {}
+        for side, jobs in sides:
+            pin[side] = [point for result in results[position:position + len(jobs)] for point in result]
+            position += len(jobs)
+        joined.append(pin)
+    return joined, results[position:]
+
+
+def run_timing(cells, corners):
+    index_grids = {(cell.name, corner.name): grids.read_grid(cell, corner) for cell in cells for corner in corners}
+    work = timing_jobs(cells, corners, index_grids, "delay")
+    pairs = [(cell, corner) for corner in corners for cell in cells]
+    capacitance_jobs = [capacitance.job(cell, corner, f"capacitance/{corner.name}/{cell.name}")
+                        for cell, corner in pairs]
+    for (cell, corner, pin), sides in work:
+        print(f"timing: {cell.name} {corner.name} {pin}: side states {len(sides)}, "
+              f"{sum(len(jobs) for _, jobs in sides)} sessions, "
+              f"{len(EDGES) * sum(len(job.parser.keywords['points']) for _, jobs in sides for job in jobs)} "
+              f"transients")
+    joined, capacitances = run_pin_jobs(work, capacitance_jobs)
+    arcs = {}
+    for ((cell, corner, pin), _), result in zip(work, joined):
+        grid = index_grids[(cell.name, corner.name)]
+        tables, power = arc_tables(cell, pin, grid, result)
+        entry = arcs.setdefault((cell.name, corner.name), {"arcs": [], "pin_power": {}, "side_spread": {}})
+        entry["arcs"] += tables
+        if power is not None:
+            entry["pin_power"][pin] = power
+        spread = side_spread(cell, pin, grid, result)
+        if spread is not None:
+            entry["side_spread"][pin] = spread
+    side_state_report(cells, corners, arcs)
+    for (cell, corner), result in zip(pairs, capacitances):
+        sources = {**records.cell_sources(cell), **records.model_source(corner.process),
+                   **records.grid_source(cell, corner), **records.header_source(corner)}
+        records.write_json(records.timing_path(corner.name, cell.name),
+                   {"cell": cell.name, "corner": corner.name, "capacitance": result,
+                    **arcs[(cell.name, corner.name)]}, records.make(sources))
+
+
+def side_state_report(cells, corners, arcs):
+    """build/reports/side_states.md: how far the side states of each pin move its delays and slews."""
+    lines = ["# Side states", "",
+             "Greatest spread between the side states of a pin over its grid, as a ratio to the arc bound "
+             "(5% or 2 ps), for the cells and corners of the last `python3 -m ufleak timing` run. A pin written as one arc takes the slowest side "
+             "state at each entry; a split pin has one arc per side state.", "",
+             "| cell | corner | pin | side states | written as | cell_rise | cell_fall | rise_transition | fall_transition |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for corner in corners:
+        for cell in cells:
+            entry = arcs.get((cell.name, corner.name), {})
+            for pin, spread in entry.get("side_spread", {}).items():
+                written = [arc for arc in plan(cell) if arc.pin == pin]
+                form = f"{len(written)} arcs by when" if len(written) > 1 else f"one arc, when '{written[0].when}'"
+                lines.append(f"| {cell.name} | {corner.name} | {pin} | {len(pin_sides(cell, pin))} | {form} | "
+                             + " | ".join(f"{spread[name]:.2f}" for name in TABLES) + " |")
+    paths.write_text(paths.BUILD / "reports" / "side_states.md", "\n".join(lines) + "\n")

@@ -6,7 +6,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import cells as cellmod
-from . import checks, leakage, spice
+from . import checks, deck, leakage, paths, records, spice
+
 
 PROCESSES = ("tt", "ss", "ff")
 TEMPS = (-40.0, 25.0, 125.0)
@@ -83,19 +84,19 @@ def sweep_plan():
 
 
 def _devices(fets_list):
-    return "\n".join(leakage.fill("vt_device.sp", fet=fet.name, model=fet.model, kind=fet.kind,
+    return "\n".join(deck.fill("vt_device.sp", fet=fet.name, model=fet.model, kind=fet.kind,
                                   w=_number(fet.w), l=_number(fet.l)).rstrip("\n") for fet in fets_list)
 
 
 def _deck(process, fets_list, title, analyses):
-    return leakage.fill("vt.sp", title=title, process=process, library=spice.model_library(),
+    return deck.fill("vt.sp", title=title, process=process, library=spice.model_library(),
                         options=spice.OPTIONS, devices=_devices(fets_list),
                         width=str(16 * (len(fets_list) + 4) + 40), analyses=analyses)
 
 
 def sweep_deck(process, fets_list):
     currents = " ".join(f"i(vsource_{fet.name})" for fet in fets_list)
-    analyses = [leakage.fill("vt_sweep.sp", temp=_number(temp), vds=_number(vds), start=_number(GATE_FROM),
+    analyses = [deck.fill("vt_sweep.sp", temp=_number(temp), vds=_number(vds), start=_number(GATE_FROM),
                              vdd=_number(VDD), step=_number(STEP), index=index, currents=currents).rstrip("\n")
                 for index, (temp, vds) in enumerate(sweep_plan())]
     return _deck(process, fets_list, "vt sweep", "\n".join(analyses))
@@ -344,8 +345,8 @@ def op_deck(process, fets_list, rows, plan):
     analyses = []
     for number, (index, what, vgs, vds) in enumerate(plan):
         fet = by_name[rows[index]["device"]]
-        small_signal = leakage.fill("vt_ac.sp", fet=fet.name).rstrip("\n") if what == "peak" else ""
-        analyses.append(leakage.fill("vt_op.sp", temp=_number(rows[index]["temp"]), vgs=_number(vgs),
+        small_signal = deck.fill("vt_ac.sp", fet=fet.name).rstrip("\n") if what == "peak" else ""
+        analyses.append(deck.fill("vt_op.sp", temp=_number(rows[index]["temp"]), vgs=_number(vgs),
                                      vds=_number(vds), index=number, fet=fet.name,
                                      device=f"@m.x{fet.name}.m{fet.model}",
                                      small_signal=small_signal).rstrip("\n"))
@@ -625,3 +626,62 @@ def report(data_by_process):
                 f"{value:.4g} | {cell_ratio / value:.3g} times too small" for value in predictions) + " |")
         lines.append("")
     return "\n".join(lines)
+
+
+# STEP
+
+def run_vt():
+    """Sweeps of every drawn device flavour and size at each process, the extraction, the
+    operating points that check each figure, and the pair cells' supply current at tt."""
+    built = cellmod.load()
+    pairs = cellmod.flavour_pairs(built)
+    devices = fets(built, pairs)
+    members = list({cell.name: cell for pair in pairs for cell in pair}.values())
+    for cell in members:
+        if len(cellmod.pull_up_models(cell)) != 1:
+            raise cellmod.CellError(f"{cell.name}: the flavour cross-check needs one pull-up model on VPWR, "
+                                    f"not {', '.join(cellmod.pull_up_models(cell)) or 'none'}")
+    print(f"vt: {len(devices)} devices, {len(PROCESSES)} processes, {len(sweep_plan())} sweeps each, "
+          f"and {len(members)} cells for the flavour cross-check")
+    outputs = spice.run_jobs([sweep_job(process, devices) for process in PROCESSES]
+                             + [pair_job(cell) for cell in members])
+    sweeps, supplies = outputs[:len(PROCESSES)], outputs[len(PROCESSES):]
+    rows = {process: [row for fet in devices for row in extract(fet, sweep)]
+            for process, sweep in zip(PROCESSES, sweeps)}
+    jobs, plans = zip(*(op_job(process, devices, rows[process]) for process in PROCESSES))
+    for process, plan, result in zip(PROCESSES, plans, spice.run_jobs(list(jobs))):
+        attach(rows[process], plan, result)
+    vpwr = {cell.name: supply[0]["states"] for cell, supply in zip(members, supplies)}
+    flavour = []
+    for cell, twin in pairs:
+        check = cell.flavour_check
+        flavour.append({"cell": cell.name, "twin": twin.name, "state": check["state"], "w": check["w"],
+                        "l": check["l"], "models": [cellmod.pull_up_models(cell)[0], cellmod.pull_up_models(twin)[0]],
+                        "vpwr": [vpwr[cell.name][check["state"]]["VPWR"], vpwr[twin.name][check["state"]]["VPWR"]]})
+    sources = {}
+    for cell in {cell.name: cell for cell in [*built, *members]}.values():
+        sources.update(records.cell_sources(cell))
+    for process in PROCESSES:
+        data = {"process": process, "vdd": VDD, "devices": [fet.__dict__ for fet in devices], "rows": rows[process]}
+        if process == CROSS_PROCESS:
+            data["flavour_checks"] = flavour
+        records.write_json(records.vt_path(process), data, records.make({**sources, **records.model_source(process)}))
+    paths.write_text(paths.BUILD / "reports" / "vt.md", report({process: records.read_json(records.vt_path(process))
+                                                             for process in PROCESSES}))
+    print(f"vt: {paths.relative(paths.BUILD / 'reports' / 'vt.md')}")
+
+
+def run_vt_checks():
+    """Each extracted figure against its operating points, and the flavour cross-check at tt."""
+    results = []
+    for process in PROCESSES:
+        try:
+            data = records.read_json(records.vt_path(process))
+        except (records.StaleError, FileNotFoundError) as error:
+            results.append(checks.Result(f"vt {process}"))
+            results[-1].add(process, str(error), False)
+            continue
+        results.append(check_rows(process, data["rows"]))
+        if process == CROSS_PROCESS:
+            results += flavour_results(data)
+    return results

@@ -1,0 +1,246 @@
+import math
+import sys
+
+from . import cells as cellmod
+from . import corners as cornermod
+from . import pending as pendingmod
+from . import checks, kitleakage, leakage, liberty, paths, readcheck, records, spice, surface, validate, vt
+
+
+# STATE RE-SIMULATION
+
+def resimulation_jobs(path, corner, cells):
+    """One session per cell of a written library, simulating every when string at its corner.
+
+    A high-impedance state is simulated held at 0, held at VDD and with its output free."""
+    written = liberty.read_leakage(path)
+    known = {cell.name: cell for cell in cells}
+    plans = []
+    for name, entry in written["cells"].items():
+        if name not in known:
+            raise ValueError(f"{path}: cell {name} is not in the cell list")
+        cell = known[name]
+        point = (written["voltage"], written["temperature"], 1.0)
+        job = leakage.job(cell, corner.process, [point],
+                          f"resim/{corner.name}/{name}", "state re-simulation", floating=True)
+        plans.append((cell, entry, job))
+    return written, plans
+
+
+def simulated_variants(cell, simulated):
+    """{input vector: {state key: supply current}} of one re-simulated point."""
+    grouped = {}
+    for key, rails in simulated["states"].items():
+        when = cellmod.split_key(key)[0]
+        grouped.setdefault(cellmod.parse_when(when, cell.inputs), {})[key] = surface.drawn(key, rails)
+    return grouped
+
+
+def _greatest(values):
+    values = list(values)
+    return max(values) if values and all(math.isfinite(value) for value in values) else math.nan
+
+
+def resimulation_pairs(cell, entry, voltage, simulated):
+    """(when, ngspice current, Liberty current) per leakage_power group; unparsable whens fail.
+
+    A high-impedance state is compared with the greater of its two held variants."""
+    grouped = simulated_variants(cell, simulated)
+    keys = {}
+    for variant in cellmod.variants(cell):
+        keys.setdefault(variant.state.values, []).append(variant.key)
+    pairs = []
+    for when, watts in entry["states"]:
+        try:
+            vector = cellmod.parse_when(when, cell.inputs)
+        except cellmod.CellError:
+            pairs.append((when, math.nan, watts / voltage))
+            continue
+        found = grouped.get(vector, {})
+        pairs.append((when, _greatest(found.get(key, math.nan) for key in keys[vector]), watts / voltage))
+    return pairs
+
+
+def held_rows(cell, entry, voltage, simulated):
+    """(when, free, held at 0, held at VDD, written) supply currents of each high-impedance
+    state, and which held value lies nearest the written one."""
+    grouped = simulated_variants(cell, simulated)
+    written = dict(entry["states"])
+    rows = []
+    for state in cellmod.states(cell):
+        if not state.high_z:
+            continue
+        found = grouped.get(state.values, {})
+        free, low, high = (found.get(cellmod.Variant(state, cell.outputs[0], level).key, math.nan)
+                           for level in (None, 0, 1))
+        when = state.when
+        value = written.get(when, math.nan) / voltage
+        nearest = "neither"
+        if abs(high - value) < abs(low - value):
+            nearest = "held at VDD"
+        elif abs(low - value) <= abs(high - value):
+            nearest = "held at 0"
+        rows.append((when, free, low, high, value, nearest))
+    return rows
+
+
+def held_report(rows):
+    """Markdown of (cell, corner, when, free, held at 0, held at VDD, written, nearest) rows."""
+    lines = ["# Held outputs of three-state cells", "",
+             "Each high-impedance state is simulated at its written corner with the output free and "
+             "held at 0 and at VDD. The library takes the greater held value. Values are power over VDD, "
+             "which is the current from VPWR and VPB and, with the output held at VDD, from the hold source.", ""]
+    if not rows:
+        return "\n".join(lines + ["No written library holds a high-impedance state."]) + "\n"
+    lines += ["| cell | corner | state | free (pA) | held at 0 (pA) | held at VDD (pA) | written (pA) | "
+              "written value nearest |", "|---|---|---|---|---|---|---|---|"]
+    for cell_name, corner_name, when, free, low, high, value, nearest in rows:
+        figures = " | ".join(f"{number * 1e12:.4g}" for number in (free, low, high, value))
+        lines.append(f"| {cell_name} | {corner_name} | {when} | {figures} | {nearest} |")
+    return "\n".join(lines) + "\n"
+
+
+def run_resimulation(libraries, cells):
+    """State re-simulation of every (corner, set name, path) library."""
+    results, held = [], []
+    for corner, name, path in libraries:
+        label = f"{corner.name}" + (f" {name}" if name != "ufleak" else "")
+        written, plans = resimulation_jobs(path, corner, cells)
+        outputs = spice.run_jobs([job for _, _, job in plans])
+        for (cell, entry, _), output in zip(plans, outputs):
+            pairs = resimulation_pairs(cell, entry, written["voltage"], output[0])
+            results.append(checks.compare_states(f"resim {cell.name} {label}", pairs))
+            rows = held_rows(cell, entry, written["voltage"], output[0])
+            if rows:
+                listed = checks.Result(f"held {cell.name} {label}")
+                for when, free, low, high, value, nearest in rows:
+                    listed.add(when, f"free {free:.4g} A, held at 0 {low:.4g} A, held at VDD {high:.4g} A, "
+                                     f"written {value:.4g} A (nearest {nearest})",
+                               all(math.isfinite(number) for number in (free, low, high, value)))
+                results.append(listed)
+            held += [(cell.name, label, *row) for row in rows]
+    paths.write_text(paths.BUILD / "reports" / "held.md", held_report(held))
+    return results
+
+
+# KIT LEAKAGE REFERENCE
+
+def run_kit_leakage(cells, libraries):
+    """Every state of each kit-topology cell against the kit's shipped tt_025C_1v80 table,
+    from the chosen ufleak library at that corner; build/reports/kit_leakage.md."""
+    chosen = [path for corner, name, path in libraries if corner.name == kitleakage.CORNER and name == "ufleak"]
+    if not chosen:
+        print(f"check: skip  kit leakage: made from ufleak__{kitleakage.CORNER}, which this run does not check")
+        return []
+    written = liberty.read_leakage(chosen[0])
+    try:
+        rows = records.read_json(records.vt_path(vt.CROSS_PROCESS))["rows"]
+    except (records.StaleError, FileNotFoundError) as error:
+        result = checks.Result("kit leakage")
+        result.add("off currents", str(error), False)
+        return [result]
+    results, sections = [], []
+    for cell in cells:
+        if not cell.kit_reference:
+            continue
+        try:
+            entry = written["cells"][cell.name]
+            compared = kitleakage.pairs(cell, dict(entry["states"]), kitleakage.kit_states(cell.name))
+            off = [(model.removeprefix("sky130_fd_pr__"), f"{w:g}/{l:g}", vt.off_current(rows, model, w, l))
+                   for model, w, l in cellmod.fets([cell])]
+        except (KeyError, ValueError) as error:
+            results.append(checks.Result(f"kit leakage {cell.name}"))
+            results[-1].add(cell.name, str(error), False)
+            continue
+        results.append(kitleakage.check(cell.name, compared))
+        sections.append((cell.name, compared, off))
+    paths.write_text(paths.BUILD / "reports" / "kit_leakage.md", kitleakage.report(sections))
+    return results
+
+
+# OWN CHECKS
+
+def run_checks(cells, corners, chosen_sets=None):
+    """The project's own checks of the chosen library sets (default: every set) at each corner,
+    and of the leakage results of the cells."""
+    results = []
+    fresh = []
+    sets = cornermod.library_sets(cellmod.load())
+    if chosen_sets is not None:
+        sets = {name: sets[name] for name in chosen_sets}
+    for corner in corners:
+        record = checks.Result(f"record {corner.name}")
+        present = [(name, members) for name, (members, set_corners) in sets.items()
+                   if set_corners is None or corner.name in set_corners]
+        for name, _ in present:
+            reason = records.stale(records.library_path(corner.name, name))
+            record.add(f"{name}__{corner.name}", reason or "made from the inputs as they are", reason is None)
+        if not present:
+            record.add(corner.name, "no chosen library set is built at this corner", False)
+        results.append(record)
+        if not record.passed:
+            continue
+        for name, members in present:
+            path = records.library_path(corner.name, name)
+            label = f"{corner.name}" + (f" {name}" if name != "ufleak" else "")
+            fresh.append((corner, name, path, members))
+            written = liberty.read_leakage(path)
+            results.append(checks.temperature(label, written["temperature"]))
+            for cell in cells:
+                if cell.name not in written["cells"]:
+                    continue
+                entry = written["cells"][cell.name]
+                results.append(checks.states_once(cell, [when for when, _ in entry["states"]]))
+                results[-1].name += f" {label}"
+                results.append(checks.weighted_between(f"{cell.name} {label}",
+                                                       [value for _, value in entry["states"]],
+                                                       entry["cell_leakage_power"]))
+            read = checks.Result(f"read {label}")
+            try:
+                readcheck.check(path)
+                read.add(path.name, "OpenSTA and Yosys read it with no warning", True)
+            except (RuntimeError, ValueError) as error:
+                read.add(path.name, str(error).splitlines()[0], False)
+            results.append(read)
+    for cell in cells:
+        for process in cornermod.processes(corners):
+            for kind, where in (("design", records.leakage_path), ("validation", records.validation_path)):
+                name = f"{cell.name} {process} {kind}"
+                try:
+                    points = records.read_json(where(process, cell.name))["points"]
+                except (records.StaleError, FileNotFoundError) as error:
+                    results.append(checks.Result(f"supply balance {name}"))
+                    results[-1].add(name, str(error), False)
+                    continue
+                results.append(checks.supply_balance(name, points))
+    results += validate.run_unseen_check(cells, corners)
+    if corners:
+        results += vt.run_vt_checks()
+    results += run_resimulation([(corner, name, path) for corner, name, path, _ in fresh], cells)
+    results += run_kit_leakage(cells, [(corner, name, path) for corner, name, path, _ in fresh])
+    missing = sorted({(cell.name, corner.name) for corner, _, path, members in fresh for cell in cells
+                      if cell.name in members and cell.name not in liberty.read_leakage(path)["cells"]})
+    listed = checks.Result("left out")
+    rows = pendingmod.read()
+    for cell_name, corner_name in missing:
+        key = f"liberty:{cell_name}/{corner_name}/present"
+        present = pendingmod.listed(rows, key)
+        listed.add(key, "listed in signoff/pending" if present else "not listed", present)
+    if listed.rows:
+        results.append(listed)
+    if not results:
+        print("check: no check ran, so nothing is checked", file=sys.stderr)
+        return 1
+    failed = checks.mark_listed(results, rows)
+    text = "# Own checks\n\n" + checks.markdown(results)
+    report_path = paths.BUILD / "reports" / "checks.md"
+    paths.write_text(report_path, text)
+    for result in results:
+        print(f"check: {'pass' if result.passed else 'FAIL'}  {result.name}"
+              + (" (listed in signoff/pending)" if result.listed else ""))
+        for item, figure, _ in result.failures()[:5]:
+            print(f"         {item}: {figure}")
+    listed_misses = sum(result.listed is not None for result in results)
+    print(f"check: {sum(result.passed for result in results)} of {len(results)} checks pass and "
+          f"{listed_misses} fail as listed misses, report in {paths.relative(report_path)}")
+    return 1 if failed else 0

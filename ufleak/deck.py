@@ -1,0 +1,57 @@
+import re
+import string
+from pathlib import Path
+
+from . import cells as cellmod
+
+
+DECKS = Path(__file__).resolve().parent / "decks"
+
+
+class DeckError(ValueError):
+    pass
+
+
+_LONE = re.compile(r"\$(?:\{(\w+)\}|(\w+))")
+
+
+def fill(name, **values):
+    """Text of a template in ufleak/decks with every placeholder filled.
+
+    Lines are filled one at a time so that an error names its line. A line
+    holding only a placeholder whose value is empty is left out, so an empty
+    list of lines leaves no blank line in the deck."""
+    path = DECKS / name
+    named = set()
+    text = []
+    for number, line in enumerate(path.read_text().splitlines(keepends=True), 1):
+        template = string.Template(line)
+        lone = _LONE.fullmatch(line.strip())
+        try:
+            filled = template.substitute(values)
+        except KeyError as error:
+            raise DeckError(f"{path}, line {number}: no value for ${error.args[0]}") from None
+        except ValueError:
+            raise DeckError(f"{path}, line {number}: a $ that starts no placeholder "
+                            f"(a dollar sign is written $$)") from None
+        named.update(template.get_identifiers())
+        if not (lone and values[lone.group(1) or lone.group(2)] == ""):
+            text.append(filled)
+    unused = sorted(set(values) - named)
+    if unused:
+        raise DeckError(f"{path}: no placeholder for {', '.join('$' + key for key in unused)}")
+    return "".join(text)
+
+
+def node(prefix, pin):
+    return f"{prefix}_{pin.lower()}"
+
+
+def instance(cell):
+    """The cell's instance line, rails on rail_* nodes and signals on pin_* nodes."""
+    for port in cell.ports:
+        if port.lower() in ("gnd", "0"):
+            raise cellmod.CellError(f"{cell.name}: port {port} would be node 0 in ngspice")
+    connections = [node("rail", port) if port in cellmod.RAILS else node("pin", port)
+                   for port in cell.ports]
+    return f"xdut {' '.join(connections)} {cell.name}"

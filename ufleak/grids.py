@@ -1,0 +1,49 @@
+import json
+
+from . import paths
+
+
+class GridError(ValueError):
+    pass
+
+
+def grid_path(cell_name):
+    return paths.ROOT / "cells" / "grids" / f"{cell_name}.json"
+
+
+def read_grid(cell, corner):
+    """Committed index grid of a cell at a corner, in seconds and farads."""
+    path = grid_path(cell.name)
+    if not path.is_file():
+        raise GridError(f"{path}: no committed grid for {cell.name}; run python3 -m ufleak refine")
+    try:
+        entry = json.loads(path.read_text())["corners"][corner.name]
+        grid = {"index_1": [value * 1e-9 for value in entry["input_transition_ns"]],
+                "index_2": [value * 1e-12 for value in entry["load_pf"]]}
+    except (KeyError, TypeError, ValueError) as error:
+        raise GridError(f"{path}: no usable grid for {corner.name} ({error})") from None
+    for name, values in grid.items():
+        if len(values) < 2 or not all(0 < low < high for low, high in zip(values, values[1:])):
+            raise GridError(f"{path}: {corner.name} {name} is not a rising list of positive values")
+    return grid
+
+
+def write_grid(cell, refined):
+    """Merge refined grids, {corner: (grid, history)}, into the cell's grid file."""
+    path = grid_path(cell.name)
+    data = json.loads(path.read_text()) if path.is_file() else {}
+    data["generated_by"] = ("python3 -m ufleak refine: the committed grid, or the kit grid of the cell's "
+                            "grid cell where none is committed, refined at grid-cell centres to 2.5% or "
+                            "1 ps; not for editing")
+    data["cell"] = cell.name
+    data["grid_cell"] = cell.grid_cell
+    corners = data.setdefault("corners", {})
+    for corner_name, (grid, history) in refined.items():
+        corners[corner_name] = {"input_transition_ns": [round(value * 1e9, 9) for value in grid["index_1"]],
+                                "load_pf": [round(value * 1e12, 9) for value in grid["index_2"]],
+                                "checks": history}
+    data["corners"] = dict(sorted(corners.items()))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(".json.tmp")
+    temporary.write_text(json.dumps(data, indent=1) + "\n")
+    temporary.replace(path)
