@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before the first build (DR-1 to DR-11), read again later (the second review, cases R2-1 to R2-4), and its changed form was reviewed once more (R3-1 to R3-5). The leakage flow as built was then reviewed on a clean clone (cases 1 to 15, last section). Each design-review row gives the failing case in short, its severity, the fix that is in the code, and the test or run that covers it. A row marked pending belongs to a part that is not built yet and stands in ``signoff/pending``.
+The plan was reviewed before the first build (DR-1 to DR-11), read again later (the second review, cases R2-1 to R2-4), and its changed form was reviewed once more (R3-1 to R3-5). The leakage flow as built was then reviewed on a clean clone (cases 1 to 16), and the whole flow a second time (cases S2-1 to S2-13, last section). Each design-review row gives the failing case in short, its severity, the fix that is in the code, and the test or run that covers it. A row marked pending belongs to a part that is not built yet and stands in ``signoff/pending``.
 
 First review
 ------------
@@ -119,7 +119,7 @@ Review of the changed plan
    * - R3-1
      - ufl_ebuf_1 state !TE&!A at ff_n40C_1v95 with Z held at 0: VPWR+VPB 5.098 pA against VGND+VNB 0.023 pA, so a balance without the hold source fails, and a floating output understates what a bus driver leaks. At tt and 63 C the greater held variant changes between 1.60 and 1.775 V, so a fit of the greater would have a kink.
      - serious
-     - Each high-impedance state is simulated with Z held through its own source at 0 and at VDD (``cells.variants``, ``ufleak/decks/leakage_hold.sp``), and each held variant has its own surfaces. A state's power is the sum of terminal voltage times current, so a variant held at VDD adds the hold source's current. The balance counts that current, the written value is the greater of the two predictions at the written corner (``flow.written_value``), the unseen-point check covers both variants, and the state re-simulation compares each written high-impedance value with the greater simulated variant and lists the free value beside the two held ones (build/reports/held.md).
+     - Each high-impedance state is simulated with Z held through its own source at 0 and at VDD (``cells.variants``, ``ufleak/decks/leakage_hold.sp``), and each held variant has its own surfaces. A state's power is the sum of terminal voltage times current, so a variant held at VDD adds the hold source's current. The balance counts that current, the written value is the greater of the two predictions at the written corner (``fit.written_value``), the unseen-point check covers both variants, and the state re-simulation compares each written high-impedance value with the greater simulated variant and lists the free value beside the two held ones (build/reports/held.md).
      - ``tests/test_held.py`` (``test_held_output_counts_in_the_balance`` on the case's figures, ``test_written_value_is_the_greater_and_nan_fails``, ``test_resimulation_compares_the_greater_held_variant``, ``test_parsed_currents_match_a_hand_written_deck``), the ``held_smaller`` fault of ``signoff/ufleak_hot.toml``, which writes the smaller held value and must fail ``resim ufl_ebuf_1 ss_100C_1v60``, and ``make check`` at both CI corners.
    * - R3-2
      - pfet_01v8_lvt (W 1 um, L 0.35 um, tt, 25 C): peak-gm VT 0.484 V against BSIM4's 0.287 V, so a 0.1 V bound between them fails on correct models.
@@ -139,8 +139,8 @@ Review of the changed plan
    * - R3-5
      - After a full ``make lib``, the ss library holds every built cell while ``signoff/ufleak_hot.toml`` lists fewer, so signoff's liberty check fails. ``make lib CELLS=ufl_nand3_svt_1`` rewrote the merged corner library with that one cell (first review of the leakage flow, case 4).
      - moderate
-     - ``conditions/libraries.toml`` names one merged library per signoff configuration, built from the per-cell files for exactly its cell list (``build/lib/ufleak_hot__ss_100C_1v60.lib``). A narrowed ``make lib`` merges every set from the per-cell files on disk and refuses a member outside the selection whose file is missing or stale, so it never shrinks a set.
-     - ``tests/test_records.py`` (``test_narrowed_merge_keeps_every_member_of_each_set``, ``test_narrowed_merge_refuses_a_missing_member_outside_the_selection``), ``tests/test_flow.py`` (library sets, refusals) and the hot configuration's liberty check in CI, which reads the three-cell ``ufleak_hot`` library while six cells are built. CI builds that set alone at ss_100C_1v60 (``make lib SETS=ufleak_hot``), which merges only the named set and so leaves ``ufleak__ss_100C_1v60`` untouched.
+     - ``conditions/libraries.toml`` names one merged library per signoff configuration, built from the per-cell files for exactly its cell list (``build/lib/ufleak_hot__ss_100C_1v60.lib``). A narrowed ``make lib`` merges every set from the per-cell files on disk, refuses a stale one, and leaves out a set with a member outside the selection that has no file yet, naming the members and the command that builds them, so it never shrinks a set.
+     - ``tests/test_records.py`` (``test_narrowed_merge_keeps_every_member_of_each_set``, ``test_narrowed_merge_leaves_out_a_set_with_an_unbuilt_member_and_says_how_to_build_it``), ``tests/test_flow.py`` (library sets, refusals) and the hot configuration's liberty check in CI, which reads the three-cell ``ufleak_hot`` library while six cells are built. CI builds that set alone at ss_100C_1v60 (``make lib SETS=ufleak_hot``), which merges only the named set and so leaves ``ufleak__ss_100C_1v60`` untouched.
 
 Review of the leakage flow
 --------------------------
@@ -219,3 +219,69 @@ The leakage flow was run on a clean clone and with bad inputs, and each fault fo
      - Every timing transient drove its input one way and back, so the second edge started where the first had left the internal nodes. In sky130_fd_sc_hd__o22ai_1, B2 falling with A1 high and A2, B1 low, the node between the A1 and A2 pull-ups started at 0.81 V instead of its DC 0.39 V, and rise_transition at 10 ps and 0.5 fF read 58.52 ps against 63.81 ps from a single-edge deck (the runs reported in issue 15). signoff's between-point of that arc (16.53 ps, 2.264 fF) read 96.18 ps against ngspice's 101.17 ps, 0.986 of its bound, in CI's ``signoff run signoff/ufleak.toml`` on commit 75753fd.
      - Two transients a point, one per input edge, each from the DC operating point of its initial levels. The enable and disable transients keep their holds from the DC point on. Pin capacitance runs one transient per edge too. In CI on commit 82e09c8 the same between-point reads 101.11 ps against 101.17 ps (0.011 of its bound), and the written entry at 10 ps and 0.5 fF is 63.82 ps against 63.80 ps from the single-edge reference deck.
      - ``tests/test_timing.py`` (``test_o22ai_b2_written_entry_agrees_with_a_single_edge_reference_deck``, ``test_no_edge_of_a_timing_deck_follows_another``, ``test_deck_shape_check_finds_a_second_edge_and_a_missing_reset``), ``tests/test_capacitance.py`` (``test_each_run_starts_from_the_dc_point_and_moves_one_source_once``)
+
+Second review of the flow
+-------------------------
+
+The package was read whole, and 22 bad inputs were tried, each on its own clone. Each case below has a test that fails without its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 32 30
+
+   * - case
+     - failing case
+     - fix
+     - test
+   * - S2-1
+     - ``flow.py`` held every step's run function, result paths, JSON reading and writing, the sweep, refinement, library sets, the state re-simulation and the own checks. ``records.py`` imported ``library_sets`` from it, so flow, liberty and records imported each other.
+     - One module per step (cells, leakage, validate, fit, timing, refine, vt, lib, check, sweep) over shared modules that import no step. Result paths and files are in ``records``, file writing in ``paths``, grid files in ``grids``, deck templates in ``deck``, the Box-Behnken design in ``surface``, library sets in ``corners``. ``cli`` only dispatches. ``make lib`` from the cache gives libraries byte-identical to ``lib/``.
+     - ``tests/test_layout.py`` (``test_no_modules_import_each_other``, ``test_shared_modules_import_no_step``, ``test_cycle_finder_finds_a_circle_in_either_order``)
+   * - S2-2
+     - ``status = "biult"`` dropped the cell from every library with no message.
+     - A status other than ``built`` or ``planned`` is refused with its file and line, and so is a missing one where the build selects by status.
+     - ``tests/test_cells.py`` (``test_unknown_status_is_refused``, ``test_cell_with_no_status_loads_by_name``)
+   * - S2-3
+     - A library set with ``corners = ["tt_025C_1V80"]`` built nothing and exited 0.
+     - A set's corners must be corners of ``conditions/corners.txt``, named once. Its cells are named once too. Each refusal names the file and line.
+     - ``tests/test_flow.py`` (``test_set_corners_and_garbled_sets_are_refused_with_their_line``)
+   * - S2-4
+     - ``side_states = "Split"`` gave o22ai_1 4 timing groups instead of 12 with no message.
+     - Every key of a cell's section must be one the flow reads, and each key with a fixed set of values or a type is checked (``side_states``, ``high_z_output``, ``status``, ``kit_reference``, the notes, ``disable_resistor``).
+     - ``tests/test_cells.py`` (``test_cell_list_keys_and_values_are_refused_with_their_line``)
+   * - S2-5
+     - A state table that left out a reachable state weighted it 0. ufl_nand3_svt_1's ``cell_leakage_power`` fell from 0.137 to 0.000105 nW, and the weighted check passed.
+     - A state table must list every reachable state. The missing state is named with the file and line.
+     - ``tests/test_cells.py`` (``test_state_table_lists_every_state``, ``test_committed_probability_file_loads``)
+   * - S2-6
+     - A syntax error in ``conditions/libraries.toml`` gave "Unclosed array (at end of document)" with no file, at the lib step.
+     - The message names the file. The command line reads the library sets before any step runs.
+     - ``tests/test_flow.py`` (``test_set_corners_and_garbled_sets_are_refused_with_their_line``), ``tests/test_cli.py`` (``test_a_bad_library_set_stops_the_first_step``)
+   * - S2-7
+     - A corner listed twice ran timing twice and then failed with "two combinational arcs from A".
+     - A corner named twice, in ``conditions/corners.txt`` or in ``CORNERS``, is refused before anything runs.
+     - ``tests/test_flow.py`` (``test_a_corner_named_twice_is_refused``)
+   * - S2-8
+     - A ``three_state`` expression on a cell with no enable failed after 54 s with a voltage-echo mismatch.
+     - A ``three_state`` expression must name only inputs and be true for some vector and false for another. Expressions are read with Liberty's precedence (``!``, ``^``, ``&``, ``|``), because the former reading took ``A^B^C`` as a chained comparison.
+     - ``tests/test_cells.py`` (``test_three_state_needs_an_enable_input``, ``test_expressions_take_liberty_precedence``)
+   * - S2-9
+     - An output tied to a rail in the netlist failed after 92 s with ngspice "out of interval", and ``pareto.md`` showed "nan%" shares.
+     - An output that no device drain or source reaches, or that an always-on device joins to a rail, is refused at its netlist line.
+     - ``tests/test_cells.py`` (``test_output_tied_to_a_rail_is_refused``, ``test_output_on_no_drain_or_source_is_refused``)
+   * - S2-10
+     - A function naming a pin that is not an input was refused after 78 s.
+     - It is refused when the cell list is read.
+     - ``tests/test_cells.py`` (``test_function_names_only_inputs``)
+   * - S2-11
+     - ``make lib CELLS=ufl_nand3_svt_1 CORNERS=tt_025C_1v80`` on a fresh clone wrote the cell's Liberty and then exited non-zero, because the merged sets had unbuilt members.
+     - It exits 0. Each set that is not merged is named, with its unbuilt members and the command that builds them.
+     - ``tests/test_records.py`` (``test_narrowed_merge_leaves_out_a_set_with_an_unbuilt_member_and_says_how_to_build_it``)
+   * - S2-12
+     - A corner in range with no committed grid (``tt_050C_1v80``) stopped at timing with "no usable grid". The README said that a new corner needs no new model load.
+     - The message names ``make grids CORNERS=... CELLS=...``. The README limits that claim to leakage.
+     - ``tests/test_timing.py`` (``test_missing_grid_file_names_the_step``, ``test_grid_round_trip_and_garbled_grids``)
+   * - S2-13
+     - Every step printed the same global help, and Ctrl-C ended in a traceback. The README gave no run time.
+     - ``python3 -m ufleak STEP --help`` describes the step and its own options. Ctrl-C ends with one line and exit 130. The README gives the time of ``make lib`` per corner on 2 and 8 cores and suggests ``CORNERS=tt_025C_1v80`` for a first run.
+     - ``tests/test_cli.py`` (``test_each_step_has_its_own_help``, ``test_step_list_gives_each_description``, ``test_command_forms_in_use_parse_as_before``, ``test_interrupted_step_ends_with_one_line``, ``test_interrupted_run_exits_130_without_traceback``)

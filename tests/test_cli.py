@@ -5,8 +5,10 @@ import shutil
 import subprocess
 import sys
 
+import pytest
+
 from conftest import ROOT
-from ufleak import cells, cli, corners, sweep
+from ufleak import cells, check, cli, corners, fit, leakage, lib, records, refine, sweep, timing, validate, vt
 
 
 def readme_sweep():
@@ -99,3 +101,176 @@ def test_sets_give_their_cells_and_an_unknown_set_is_refused():
     assert named == corners.library_sets(cells.load())["ufleak_hot"][0]
     unknown = subprocess.run(command[:-1] + ["nokit_set"], cwd=ROOT, env=environment, capture_output=True, text=True)
     assert unknown.returncode == 1 and "no set nokit_set" in unknown.stderr
+
+
+# STEP COMMANDS
+
+INV = "sky130_fd_sc_hd__inv_8"
+SELECTION = {"--root", "--cells", "--corners", "--sets"}
+OWN_OPTIONS = {
+    "cells": SELECTION, "leakage": SELECTION, "validate": SELECTION, "fit": SELECTION, "timing": SELECTION,
+    "refine": SELECTION, "lib": SELECTION, "check": SELECTION,
+    "vt": {"--root"},
+    "verilog": {"--root", "--cells"},
+    "sweep": {"--root", "--cell", "--process", "--vdd", "--temp", "--k", "--plot"},
+    "records": {"--root", "--libs", "--corners"},
+}
+
+# Defaults of the former single parser, which every step keeps
+OLD_DEFAULTS = {"root": None, "cells": "", "corners": "", "sets": "", "cell": None, "process": None,
+                "vdd": "1.6:1.95:0.05", "temp": "-40,0,25,85,125", "k": "1.0", "plot": None, "libs": ""}
+
+
+def help_text(words, capsys):
+    with pytest.raises(SystemExit) as ended:
+        cli.parse_arguments(words)
+    assert ended.value.code == 0
+    return capsys.readouterr().out
+
+
+def test_each_step_has_its_own_help(capsys):
+    assert set(cli.STEPS) == set(OWN_OPTIONS)
+    for step, summary in cli.STEPS.items():
+        text = help_text([step, "--help"], capsys)
+        assert text.startswith(f"usage: ufleak {step} ")
+        assert summary in " ".join(text.split())
+        assert set(re.findall(r"--[a-z]+", text)) == OWN_OPTIONS[step] | {"--help"}, step
+    sweep_help, lib_help = help_text(["sweep", "--help"], capsys), help_text(["lib", "--help"], capsys)
+    assert "--vdd" in sweep_help and "--temp" in sweep_help and "--sets" not in sweep_help
+    assert "--sets" in lib_help and "--vdd" not in lib_help and "--libs" not in lib_help
+
+
+def test_step_list_gives_each_description(capsys):
+    text = " ".join(help_text(["--help"], capsys).split())
+    for step, summary in cli.STEPS.items():
+        assert "\n" not in summary and len(summary) < 64
+        assert f" {step} {summary}" in text
+
+
+def test_unknown_step_is_refused(capsys):
+    for words, message in ((["lint"], "invalid choice: 'lint'"), ([], "required: STEP"),
+                           (["lib", "--vdd", "1.8"], "unrecognized arguments: --vdd=1.8")):
+        with pytest.raises(SystemExit) as ended:
+            cli.parse_arguments(words)
+        assert ended.value.code == 2
+        assert message in capsys.readouterr().err
+
+
+def make_commands(values):
+    """The ufleak command lines of the Makefile's recipes, with make's variables set to values."""
+    text = (ROOT / "Makefile").read_text()
+    select = re.search(r"^SELECT = (.*)$", text, flags=re.M).group(1)
+    commands = []
+    for line in re.findall(r"^\t\$\(UFLEAK\) (.*)$", text, flags=re.M):
+        line = line.replace("$(SELECT)", select)
+        line = re.sub(r"\$\(if \$\((\w+)\),([^()]*\$\(\1\)[^()]*)\)",
+                      lambda match: match.group(2) if values[match.group(1)] else "", line)
+        line = re.sub(r"\$\((\w+)\)", lambda match: values[match.group(1)], line)
+        commands.append(shlex.split(line))
+    return commands
+
+
+def written_commands():
+    """The ufleak command lines that the README and the signoff configurations give."""
+    commands = []
+    for path in [ROOT / "README.md", *sorted((ROOT / "signoff").glob("*.toml"))]:
+        commands += [shlex.split(line) for line in re.findall(r"python3 -m ufleak ([a-z][^`\"\n]*)", path.read_text())]
+    return commands
+
+
+def given(words):
+    step, values, words = None, {}, list(words)
+    while words:
+        word = words.pop(0)
+        if word.startswith("--"):
+            name, joined, value = word.partition("=")
+            values[name[2:]] = value if joined else words.pop(0)
+        else:
+            step = word
+    return step, values
+
+
+def test_command_forms_in_use_parse_as_before():
+    narrowed = make_commands({"CORNERS": "tt_025C_1v80 ss_100C_1v60", "CELLS": f"{INV} ufl_ebuf_1",
+                              "SETS": "ufleak_hot"})
+    plain = make_commands({"CORNERS": "", "CELLS": "", "SETS": ""})
+    assert {words[0] for words in narrowed} == set(cli.STEPS) - {"sweep", "records"}
+    assert ["lib", "--corners", "tt_025C_1v80 ss_100C_1v60", "--cells", f"{INV} ufl_ebuf_1",
+            "--sets", "ufleak_hot"] in narrowed
+    assert ["verilog", "--cells", f"{INV} ufl_ebuf_1"] in narrowed and ["vt"] in narrowed
+    written = written_commands()
+    assert readme_sweep() in written and ["records", "--libs", "FILE"] in written
+    assert ["lib", "--corners", "ss_100C_1v60", "--sets", "ufleak_hot"] in written
+    tests = [["cells", "--cells", INV, "--root", "/project"], ["--root", "/project", "cells"],
+             ["records", "--root", "/project", "--libs", "build/lib/none.lib"], ["cells", "--sets", "nokit_set"],
+             ["sweep", "--temp=-40", "--k", "1.0"]]
+    for words in narrowed + plain + written + tests:
+        options = vars(cli.parse_arguments(words))
+        step, values = given(words)
+        assert options.pop("step") == step, words
+        assert set(values) <= set(options), words
+        assert options == {name: values.get(name, OLD_DEFAULTS[name]) for name in options}, words
+
+
+INTERRUPTED = {
+    "cells": (["cells", "--cells", INV], cells, "write_cells"),
+    "leakage": (["leakage", "--cells", INV, "--corners", "tt_025C_1v80"], leakage, "run_leakage"),
+    "validate": (["validate", "--cells", INV], validate, "run_validation"),
+    "fit": (["fit", "--sets", "ufleak_hot"], fit, "run_fit"),
+    "timing": (["timing", "--cells", INV, "--corners", "tt_025C_1v80"], timing, "run_timing"),
+    "refine": (["refine", "--cells", INV], refine, "run_refine"),
+    "vt": (["vt"], vt, "run_vt"),
+    "lib": (["lib", "--corners", "ss_100C_1v60", "--sets", "ufleak_hot"], lib, "run_lib"),
+    "verilog": (["verilog", "--cells", INV], records, "check"),
+    "check": (["check", "--corners", "tt_025C_1v80"], check, "run_checks"),
+    "sweep": (readme_sweep(), sweep, "sweep"),
+    "records": (["records", "--libs", "build/lib/none.lib"], records, "stale"),
+}
+
+
+def interrupt(*arguments, **keywords):
+    raise KeyboardInterrupt
+
+
+@pytest.mark.parametrize("step", list(INTERRUPTED))
+def test_interrupted_step_ends_with_one_line(step, monkeypatch, capsys):
+    words, module, name = INTERRUPTED[step]
+    monkeypatch.setattr(module, name, interrupt)
+    # Catch an interrupt that leaves main, because it would end the whole pytest session.
+    try:
+        status = cli.main(words)
+    except KeyboardInterrupt:
+        pytest.fail(f"the interrupt of {step} left cli.main")
+    assert status == 130
+    error = capsys.readouterr().err
+    assert error.splitlines() == [f"ufleak {step}: interrupted"]
+    assert "Traceback" not in error
+
+
+def test_interrupted_run_exits_130_without_traceback():
+    script = ("import runpy, sys\n"
+              "from ufleak import timing\n"
+              "def stop(*arguments):\n"
+              "    raise KeyboardInterrupt\n"
+              "timing.run_timing = stop\n"
+              f"sys.argv = ['ufleak', 'timing', '--cells', '{INV}', '--corners', 'tt_025C_1v80']\n"
+              "runpy.run_module('ufleak', run_name='__main__')\n")
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    run = subprocess.run([sys.executable, "-c", script], cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert run.returncode == 130
+    assert run.stderr == "ufleak timing: interrupted\n"
+
+
+# CONDITIONS READ FIRST
+
+@pytest.mark.parametrize("text, message", [
+    ('[ufleak]\ncells = ["ufl_ebuf_1"\n', "conditions/libraries.toml: Unclosed array"),
+    ('[ufleak]\ncells = "built"\n[hot]\ncells = ["ufl_ebuf_1"]\ncorners = ["tt_025C_1V80"]\n',
+     "conditions/libraries.toml:5: \\[hot\\] names tt_025C_1V80, not a corner"),
+])
+def test_a_bad_library_set_stops_the_first_step(project, capsys, text, message):
+    (project / "conditions" / "libraries.toml").write_text(text)
+    assert cli.main(["cells", "--root", str(project)]) == 1
+    assert re.search(message, capsys.readouterr().err)
+    assert not (project / "build" / "cells").exists()
+    os.chdir(ROOT)

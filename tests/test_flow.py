@@ -111,3 +111,35 @@ def test_refinement_keeps_a_nan_ratio_as_the_worst():
     for found in ([LARGE, broken], [broken, LARGE]):
         worst, rows, columns = refine.refinement(found)
         assert worst != worst and rows == {1} and columns == {0, 2}
+
+
+@pytest.mark.parametrize("text, line, message", [
+    ('[ufleak]\ncells = "built"\n[hot]\ncells = ["ufl_ebuf_1"]\ncorners = ["tt_025C_1V80"]\n', 5,
+     "tt_025C_1V80, not a corner of conditions/corners.txt"),
+    ('[ufleak]\ncells = "built"\n[hot]\ncells = ["ufl_ebuf_1"]\ncorners = ["tt_100C_1v80"]\n', 5,
+     "tt_100C_1v80, not a corner of conditions/corners.txt"),
+    ('[ufleak]\ncells = "built"\n[hot]\ncells = ["ufl_ebuf_1"]\ncorners = ["ss_100C_1v60", "ss_100C_1v60"]\n', 5,
+     "ss_100C_1v60 twice"),
+    ('[ufleak]\ncells = "built"\n[hot]\ncells = ["ufl_ebuf_1", "ufl_ebuf_1"]\n', 4, "ufl_ebuf_1 twice"),
+    ('[ufleak]\ncells = "built"\n[hot]\ncells = ["ufl_ebuf_1"]\ncorners = "ss_100C_1v60"\n', 5, "must be a list"),
+    ('[ufleak]\ncells = "built"\n[hot]\ncells = ["ufl_ebuf_1"\n', None, "libraries.toml: Unclosed array"),
+])
+def test_set_corners_and_garbled_sets_are_refused_with_their_line(tmp_path, text, line, message):
+    path = tmp_path / "libraries.toml"
+    path.write_text(text)
+    where = re.escape(f"{path}:{line}: [hot] ") + ".*" if line else ""
+    with pytest.raises(cells.CellError, match=where + message):
+        corners.library_sets(cells.load(), path)
+    path.write_text(text.replace('"tt_025C_1V80"', '"ss_100C_1v60"').replace('"tt_100C_1v80"', '"ss_100C_1v60"'))
+    if "twice" not in message and "list" not in message and line == 5:
+        assert corners.library_sets(cells.load(), path)["hot"] == (["ufl_ebuf_1"], ["ss_100C_1v60"])
+
+
+def test_a_corner_named_twice_is_refused(tmp_path):
+    path = tmp_path / "corners.txt"
+    path.write_text("tt_025C_1v80\nss_100C_1v60\ntt_025C_1v80\n")
+    with pytest.raises(corners.CornerError, match=re.escape(f"{path}:3: tt_025C_1v80 is listed twice")):
+        corners.read(path)
+    with pytest.raises(corners.CornerError, match="tt_025C_1v80 is named twice"):
+        corners.read(path, ["tt_025C_1v80", "tt_025C_1v80"])
+    assert [corner.name for corner in corners.read(path, ["tt_025C_1v80", "ss_100C_1v60"])] == ["tt_025C_1v80", "ss_100C_1v60"]

@@ -158,11 +158,19 @@ def test_narrowed_merge_keeps_every_member_of_each_set(project):
     assert not records.library_path(TT.name, "ufleak_hot").exists()
 
 
-def test_narrowed_merge_refuses_a_missing_member_outside_the_selection(project):
+def test_narrowed_merge_leaves_out_a_set_with_an_unbuilt_member_and_says_how_to_build_it(project, capsys):
+    """Review case 6 of the second review: make lib CELLS=ufl_nand3_svt_1 on a fresh clone exits 0."""
     write_cell_libraries(TT)
     records.cell_library_path(TT.name, "sky130_fd_sc_hd__inv_8").unlink()
-    with pytest.raises(FileNotFoundError, match="build sky130_fd_sc_hd__inv_8 at tt_025C_1v80"):
-        lib.merge_sets(TT, corners.library_sets(cells.load()), [SVT])
+    assert lib.merge_sets(TT, corners.library_sets(cells.load()), [SVT]) == []
+    assert not records.library_path(TT.name).exists()
+    assert ('lib: ufleak__tt_025C_1v80 not merged: sky130_fd_sc_hd__inv_8 has no Liberty at tt_025C_1v80 yet; '
+            'make lib CORNERS=tt_025C_1v80 CELLS="sky130_fd_sc_hd__inv_8" builds it') in capsys.readouterr().out
+    records.cell_library_path(TT.name, "sky130_fd_sc_hd__nand3_1").unlink()
+    lib.merge_sets(TT, corners.library_sets(cells.load()), [SVT])
+    assert "sky130_fd_sc_hd__nand3_1, sky130_fd_sc_hd__inv_8 have no Liberty" in capsys.readouterr().out
+    write_cell_libraries(TT)
+    records.cell_library_path(TT.name, "sky130_fd_sc_hd__inv_8").unlink()
     lib.merge_sets(TT, corners.library_sets(cells.load()), ["sky130_fd_sc_hd__inv_8"])
     assert "sky130_fd_sc_hd__inv_8" not in liberty.read_leakage(records.library_path(TT.name))["cells"]
 

@@ -236,7 +236,7 @@ def test_parse_refuses_a_missing_point_and_a_garbled_number():
 
 def test_missing_grid_file_names_the_step(tmp_path, monkeypatch):
     monkeypatch.setattr(paths, "ROOT", tmp_path)
-    with pytest.raises(grids.GridError, match="ufleak refine"):
+    with pytest.raises(grids.GridError, match="make grids CORNERS=tt_025C_1v80 CELLS=ufl_test_inv refines one"):
         grids.read_grid(inverter(), TT)
 
 
@@ -258,6 +258,11 @@ def test_grid_round_trip_and_garbled_grids(tmp_path, monkeypatch):
     with pytest.raises(grids.GridError, match="no usable grid"):
         grids.read_grid(cell, TT)
     with pytest.raises(grids.GridError, match="no usable grid"):
+        grids.read_grid(cell, Corner("ss_100C_1v60", "ss", 100.0, 1.6))
+    grids.grid_path(cell.name).unlink()
+    grids.write_grid(cell, {TT.name: (GRID, [{"check": 0, "misses": 0}])})
+    with pytest.raises(grids.GridError, match="no committed grid for ss_100C_1v60; make grids CORNERS=ss_100C_1v60 "
+                                              "CELLS=ufl_test_inv refines one from the kit's grid"):
         grids.read_grid(cell, Corner("ss_100C_1v60", "ss", 100.0, 1.6))
 
 

@@ -86,12 +86,12 @@ def toml_line(text, *keys):
     return None
 
 
-def _located(path, text, *keys):
+def located(path, text, *keys):
     line = toml_line(text, *keys) if text else None
     return f"{paths.relative(path)}:{line}" if line else paths.relative(path)
 
 
-def _read_toml(path):
+def read_toml(path):
     path = Path(path)
     text = path.read_text()
     try:
@@ -100,7 +100,7 @@ def _read_toml(path):
         raise CellError(f"{paths.relative(path)}: {error}") from None
     for name, entry in table.items():
         if not isinstance(entry, dict):
-            raise CellError(f"{_located(path, text, name)}: {name} must be a [{name}] section")
+            raise CellError(f"{located(path, text, name)}: {name} must be a [{name}] section")
     return text, table
 
 
@@ -254,11 +254,11 @@ def model_names(section=MODEL_SECTION, pdk=None):
 
 def load(names=None, cell_list=None, built_only=True):
     cell_list = Path(cell_list or cell_list_path())
-    text, table = _read_toml(cell_list)
+    text, table = read_toml(cell_list)
 
     # A cell whose status is misspelt or missing would silently drop out of the library.
     for name, entry in table.items():
-        where = functools.partial(_located, cell_list, text, name)
+        where = functools.partial(located, cell_list, text, name)
         if "status" in entry:
             _check_choice(name, entry, "status", where)
         elif built_only and not names:
@@ -273,7 +273,7 @@ def load(names=None, cell_list=None, built_only=True):
         cells.append(make_cell(name, table[name], cell_list, text))
         twin = cells[-1].flavour_check and cells[-1].flavour_check["twin"]
         if twin and twin not in table:
-            raise CellError(f"{_located(cell_list, text, name, 'flavour_check')}: [{name}] flavour_check "
+            raise CellError(f"{located(cell_list, text, name, 'flavour_check')}: [{name}] flavour_check "
                             f"twin {twin} is not a cell of {paths.relative(cell_list)}")
     return cells
 
@@ -373,7 +373,7 @@ def make_cell(name, entry, cell_list=None, cell_list_text=None):
         cell_list_text = cell_list.read_text()
 
     def where(*keys):
-        return _located(cell_list, cell_list_text, name, *keys)
+        return located(cell_list, cell_list_text, name, *keys)
 
     for key in entry:
         if key not in CELL_KEYS:
@@ -734,19 +734,19 @@ def check_probability_file(path=None, cell_list=None):
     """The probability table, after every section is checked against the whole cell list."""
     path = Path(path or probabilities_path())
     cell_list = Path(cell_list or cell_list_path())
-    text, table = _read_toml(path)
-    cell_list_text, known = _read_toml(cell_list)
+    text, table = read_toml(path)
+    cell_list_text, known = read_toml(cell_list)
     for name, entry in table.items():
         if name not in known:
-            raise CellError(f"{_located(path, text, name)}: [{name}] names no cell of "
+            raise CellError(f"{located(path, text, name)}: [{name}] names no cell of "
                             f"{paths.relative(cell_list)}")
         listed = known[name]
         for key in ("inputs", "outputs"):
             if key not in listed:
-                raise CellError(f"{_located(cell_list, cell_list_text, name)}: [{name}] has no '{key}'")
-        _check_pins(name, listed, lambda *keys: _located(cell_list, cell_list_text, name, *keys))
+                raise CellError(f"{located(cell_list, cell_list_text, name)}: [{name}] has no '{key}'")
+        _check_pins(name, listed, lambda *keys: located(cell_list, cell_list_text, name, *keys))
         _check_probabilities(name, entry, listed["inputs"],
-                             lambda *keys: _located(path, text, name, *keys))
+                             lambda *keys: located(path, text, name, *keys))
     return table
 
 

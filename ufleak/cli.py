@@ -8,11 +8,11 @@ from . import corners as cornermod
 from . import check, fit, leakage, lib, paths, records, refine, sweep, timing, validate, verilog, vt
 
 
-
 def selected(cell_names=None, corner_names=None):
     chosen_cells = cellmod.load(cell_names or None)
     chosen_corners = cornermod.read(paths.ROOT / "conditions" / "corners.txt", corner_names or None)
     return chosen_cells, chosen_corners
+
 
 def _list(text):
     return [word for word in (text or "").replace(",", " ").split() if word]
@@ -48,24 +48,85 @@ def _joined(argv):
     return result
 
 
-def parse_arguments(argv=None):
-    parser = argparse.ArgumentParser(prog="ufleak")
-    parser.add_argument("step", choices=["cells", "leakage", "validate", "fit", "timing", "lib",
-                                         "check", "sweep", "refine", "verilog", "records", "vt"])
-    parser.add_argument("--root", help="the project folder (default: the current directory)")
+# STEPS
+
+STEPS = {
+    "cells": "read each cell's netlist and write it to build/cells",
+    "leakage": "simulate each cell's states at the leakage design points",
+    "validate": "simulate leakage at unseen points to test the surfaces",
+    "fit": "fit the leakage surfaces and write the Pareto table",
+    "timing": "simulate delay, slew, internal power and pin capacitance",
+    "refine": "check the index grids at grid-cell centres and refine them",
+    "vt": "extract threshold voltages of every drawn device flavour",
+    "lib": "write Liberty per cell and corner, merged per library set",
+    "verilog": "write Verilog models with delays from the tt library",
+    "check": "run the project's own checks of libraries and results",
+    "sweep": "print state leakage over supply, temperature and length factor",
+    "records": "report which libraries no longer match their inputs",
+}
+
+SETS_HELP = {
+    "lib": "library sets of conditions/libraries.toml to merge (default: every set), "
+           "and their cells when --cells is not given",
+    "check": "library sets of conditions/libraries.toml whose libraries are checked (default: every set), "
+             "and their cells when --cells is not given",
+}
+
+
+def _add_root(parser, default):
+    parser.add_argument("--root", default=default, help="the project folder (default: the current directory)")
+
+
+def _add_selection(parser, step):
     parser.add_argument("--cells", default="", help="cell names (default: every built cell)")
-    parser.add_argument("--corners", default="", help="corner names (default: conditions/corners.txt)")
-    parser.add_argument("--sets", default="", help="library sets of conditions/libraries.toml that lib merges "
-                                                    "and check reads (default: every set); without --cells, "
-                                                    "their cells")
-    parser.add_argument("--cell", help="sweep: the cell")
-    parser.add_argument("--process", help="sweep: the process section")
-    parser.add_argument("--vdd", default="1.6:1.95:0.05", help="sweep: supply grid (V)")
-    parser.add_argument("--temp", default="-40,0,25,85,125", help="sweep: temperature grid (C)")
-    parser.add_argument("--k", default="1.0", help="sweep: length factor grid")
-    parser.add_argument("--plot", help="sweep: PNG to write")
-    parser.add_argument("--libs", default="", help="records: Liberty files (default: every library set)")
-    return parser.parse_args(_joined(sys.argv[1:] if argv is None else argv))
+    if step == "cells":
+        parser.add_argument("--corners", default="", help="corner names, checked against conditions/corners.txt "
+                                                          "and otherwise unused")
+    else:
+        parser.add_argument("--corners", default="", help="corner names (default: conditions/corners.txt)")
+    parser.add_argument("--sets", default="", help=SETS_HELP.get(
+        step, "library sets of conditions/libraries.toml whose cells are taken when --cells is not given"))
+
+
+def _add_sweep(parser):
+    parser.add_argument("--cell", help="the cell")
+    parser.add_argument("--process", help="the process section of its surfaces (tt, ss or ff)")
+    parser.add_argument("--vdd", default="1.6:1.95:0.05", help="supply grid in V, as START:STOP:STEP or a list "
+                                                               "(default: %(default)s)")
+    parser.add_argument("--temp", default="-40,0,25,85,125", help="temperature grid in C (default: %(default)s)")
+    parser.add_argument("--k", default="1.0", help="length factor grid (default: %(default)s)")
+    parser.add_argument("--plot", help="PNG file to plot the sweep into")
+
+
+def _add_records(parser):
+    parser.add_argument("--libs", default="", help="Liberty files (default: every library set at each corner)")
+    parser.add_argument("--corners", default="", help="corners of the default libraries "
+                                                      "(default: conditions/corners.txt)")
+
+
+def make_parser():
+    parser = argparse.ArgumentParser(prog="ufleak", description="Liberty characterisation of the ufleak cells, "
+                                                                "one step per command.")
+    _add_root(parser, None)
+    steps = parser.add_subparsers(dest="step", required=True, metavar="STEP", title="steps")
+    for step, summary in STEPS.items():
+        subparser = steps.add_parser(step, help=summary, description=summary)
+        # The step's --root has no default, because argparse copies a step's defaults over
+        # a --root given before the step.
+        _add_root(subparser, argparse.SUPPRESS)
+        if step == "sweep":
+            _add_sweep(subparser)
+        elif step == "records":
+            _add_records(subparser)
+        elif step == "verilog":
+            subparser.add_argument("--cells", default="", help="cell names (default: every built cell)")
+        elif step != "vt":
+            _add_selection(subparser, step)
+    return parser
+
+
+def parse_arguments(argv=None):
+    return make_parser().parse_args(_joined(sys.argv[1:] if argv is None else argv))
 
 
 def main(argv=None):
@@ -83,6 +144,10 @@ def main(argv=None):
             RuntimeError) as error:
         print(f"ufleak {options.step}: {error}", file=sys.stderr)
         return 1
+    except KeyboardInterrupt:
+        # Pool workers get the same Ctrl-C and may print their own lines.
+        print(f"ufleak {options.step}: interrupted", file=sys.stderr)
+        return 130
     print(f"ufleak {options.step}: {time.monotonic() - start:.1f} s")
     return status
 
@@ -92,16 +157,18 @@ def _run(options):
         return _sweep(options)
     if options.step == "records":
         return _records(options)
-    chosen_sets = _list(options.sets)
-    names = _list(options.cells)
+    chosen_sets = _list(getattr(options, "sets", ""))
+    names = _list(getattr(options, "cells", ""))
+
+    # Library sets are read before any step runs, so a bad one stops the flow at its start
+    sets = cornermod.library_sets(cellmod.load())
     if chosen_sets:
-        sets = cornermod.library_sets(cellmod.load())
         unknown = [name for name in chosen_sets if name not in sets]
         if unknown:
             raise ValueError(f"conditions/libraries.toml has no set {', '.join(unknown)}")
         if not names:
             names = list(dict.fromkeys(member for name in chosen_sets for member in sets[name][0]))
-    cells, corners = selected(names, _list(options.corners))
+    cells, corners = selected(names, _list(getattr(options, "corners", "")))
     step = options.step
     if step == "cells":
         cellmod.write_cells(cells)

@@ -66,12 +66,18 @@ def read(path, names=None):
     path = Path(path)
     sections = process_sections()
     if names:
+        twice = sorted({name for name in names if list(names).count(name) > 1})
+        if twice:
+            raise CornerError(f"corner {', '.join(twice)} is named twice")
         return [parse(name, sections, where=f"corner {name}") for name in names]
     corners = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         text = line.split("#")[0].strip()
         if text:
-            corners.append(parse(text, sections, where=f"{path}:{number}"))
+            corner = parse(text, sections, where=f"{path}:{number}")
+            if corner.name in [known.name for known in corners]:
+                raise CornerError(f"{path}:{number}: {corner.name} is listed twice")
+            corners.append(corner)
     if not corners:
         raise CornerError(f"{path}: names no corner, so there is nothing to build or check")
     return corners
@@ -81,25 +87,43 @@ def processes(corners):
     return sorted({corner.process for corner in corners})
 
 
-def library_sets(built, path=None):
-    """{set name: (cell names, corner names or None)} from conditions/libraries.toml."""
+def library_sets(built, path=None, corner_list=None):
+    """{set name: (cell names, corner names or None)} from conditions/libraries.toml.
+
+    A set's corners must be corners of conditions/corners.txt, because only those are built."""
     path = Path(path or paths.ROOT / "conditions" / "libraries.toml")
-    table = tomllib.loads(path.read_text())
+    text, table = cellmod.read_toml(path)
+    listed = [corner.name for corner in read(corner_list or paths.ROOT / "conditions" / "corners.txt")]
     known = [cell.name for cell in built]
     sets = {}
     for name, entry in table.items():
+        where = lambda *keys: cellmod.located(path, text, name, *keys)
         members = entry.get("cells")
         if members == "built":
             members = known
         if not isinstance(members, list) or not members:
-            raise cellmod.CellError(f"{path}: [{name}] needs cells = \"built\" or a list of cell names")
+            raise cellmod.CellError(f"{where('cells')}: [{name}] needs cells = \"built\" or a list of cell names")
         unknown = [member for member in members if member not in known]
         if unknown:
-            raise cellmod.CellError(f"{path}: [{name}] names {', '.join(unknown)}, not built cells")
+            raise cellmod.CellError(f"{where('cells')}: [{name}] names {', '.join(unknown)}, not built cells")
+        twice = sorted({member for member in members if members.count(member) > 1})
+        if twice:
+            raise cellmod.CellError(f"{where('cells')}: [{name}] names {', '.join(twice)} twice")
         extra = set(entry) - {"cells", "corners"}
         if extra:
-            raise cellmod.CellError(f"{path}: [{name}] has unknown keys {', '.join(sorted(extra))}")
-        sets[name] = (members, entry.get("corners"))
+            raise cellmod.CellError(f"{where(sorted(extra)[0])}: [{name}] has unknown keys {', '.join(sorted(extra))}")
+        set_corners = entry.get("corners")
+        if set_corners is not None:
+            if not isinstance(set_corners, list) or not set_corners or not all(isinstance(corner, str) for corner in set_corners):
+                raise cellmod.CellError(f"{where('corners')}: [{name}] corners must be a list of corner names")
+            missing = [corner for corner in set_corners if corner not in listed]
+            if missing:
+                raise cellmod.CellError(f"{where('corners')}: [{name}] names {', '.join(missing)}, not a corner of "
+                                        f"{paths.relative(corner_list or paths.ROOT / 'conditions' / 'corners.txt')}")
+            twice = sorted({corner for corner in set_corners if set_corners.count(corner) > 1})
+            if twice:
+                raise cellmod.CellError(f"{where('corners')}: [{name}] names {', '.join(twice)} twice")
+        sets[name] = (members, set_corners)
     if "ufleak" not in sets:
-        raise cellmod.CellError(f"{path}: no [ufleak] set")
+        raise cellmod.CellError(f"{paths.relative(path)}: no [ufleak] set")
     return sets

@@ -14,10 +14,14 @@ def grid_path(cell_name):
 def read_grid(cell, corner):
     """Committed index grid of a cell at a corner, in seconds and farads."""
     path = grid_path(cell.name)
+    command = f'make grids CORNERS={corner.name} CELLS={cell.name}'
     if not path.is_file():
-        raise GridError(f"{path}: no committed grid for {cell.name}; run python3 -m ufleak refine")
+        raise GridError(f"{path}: no committed grid for {cell.name}; {command} refines one from the kit's grid")
     try:
-        entry = json.loads(path.read_text())["corners"][corner.name]
+        corners = json.loads(path.read_text())["corners"]
+        if corner.name not in corners:
+            raise GridError(f"{path}: no committed grid for {corner.name}; {command} refines one from the kit's grid")
+        entry = corners[corner.name]
         grid = {"index_1": [value * 1e-9 for value in entry["input_transition_ns"]],
                 "index_2": [value * 1e-12 for value in entry["load_pf"]]}
     except (KeyError, TypeError, ValueError) as error:

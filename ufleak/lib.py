@@ -55,18 +55,22 @@ def vt_table(corner, data):
 def merge_sets(corner, sets, selected):
     """Merge every library set of the corner from the per-cell files.
 
-    A member outside the selection must already have its file, so a narrowed
-    run never shrinks a set. A member of the selection without a file was left out."""
+    A set with a member outside the selection that has no file yet is not merged, so a
+    narrowed run never shrinks a set, and the members and the command that builds them are
+    printed. A member of the selection without a file was left out."""
     written = []
     for name, (members, set_corners) in sets.items():
         if set_corners is not None and corner.name not in set_corners:
             continue
         files = [records.cell_library_path(corner.name, member) for member in members]
         present = [path for path in files if path.is_file()]
-        for member, path in zip(members, files):
-            if not path.is_file() and member not in selected:
-                raise FileNotFoundError(f"{paths.relative(path)} is missing; "
-                                        f"build {member} at {corner.name} before the {name} library")
+        unbuilt = [member for member, path in zip(members, files) if not path.is_file() and member not in selected]
+        if unbuilt:
+            print(f"lib: {name}__{corner.name} not merged: {', '.join(unbuilt)} "
+                  f"{'has' if len(unbuilt) == 1 else 'have'} no Liberty at {corner.name} yet; "
+                  f"make lib CORNERS={corner.name} CELLS=\"{' '.join(unbuilt)}\" builds "
+                  f"{'it' if len(unbuilt) == 1 else 'them'} and merges the set")
+            continue
         for path in present:
             records.check(path)
         out = records.library_path(corner.name, name)

@@ -1,6 +1,6 @@
 # ufleak
 
-ufleak characterises a small set of custom sky130A standard cells with ngspice and writes Liberty that OpenSTA and Yosys read. Leakage is its point. Every reachable input state of a cell has its own `leakage_power` group, three-state cells keep their high-impedance states, and `cell_leakage_power` is weighted by the input probabilities in `conditions/state_probability.toml`. Leakage over supply, temperature and channel length comes from response surfaces fitted to a Box-Behnken design, so a new corner or a sweep needs no new model load.
+ufleak characterises a small set of custom sky130A standard cells with ngspice and writes Liberty that OpenSTA and Yosys read. Leakage is its point. Every reachable input state of a cell has its own `leakage_power` group, three-state cells keep their high-impedance states, and `cell_leakage_power` is weighted by the input probabilities in `conditions/state_probability.toml`. Leakage over supply, temperature and channel length comes from response surfaces fitted to a Box-Behnken design, so the leakage of a new corner or a sweep needs no new model load. Timing at a new corner is simulated on an index grid that must first be refined and committed (`make grids CORNERS=...`).
 
 ## Design
 
@@ -82,6 +82,27 @@ Every result under build/ and every Liberty file records what it was made from: 
 
 Each ngspice session has its own folder under build/runs holding its deck, log and parsed result, and no rawfile. The cache (joblib under build/cache) is keyed by the SHA-256 of the deck text, of every model file the deck includes and of `ngspice --version`. Decks name no file inside the project, so a copy of the project hits the same cache. A run that fails, prints an error or misses a printed value raises an error naming the cell, state and point, and nothing of it is cached. The error quotes ngspice's first error line and the deck line it names. ngspice runs under `stdbuf -oL`, so its errors reach the log in order with the echoed markers. A run folder is emptied before each run, and a cache hit writes the deck, the cached log and the result there as a run would. A cache entry that no longer loads is dropped with a line naming the job, and the deck is run again. `UFLEAK_JOBS` sets the pool size (default: the core count).
 
+### Code layout
+
+The package follows the make steps. Each step's run function sits in the module of its step, with the deck templates it fills, and the command line (`ufleak/cli.py`) only dispatches. The step modules stand over shared modules that import no step, and no two modules import each other (`tests/test_layout.py`).
+
+| module | step or part |
+|---|---|
+| cells | `make cells`, and the cell list, netlists, states and input probabilities that every step reads |
+| leakage | `make leakage`: the leakage deck, its parser and the design runs |
+| validate | `make validate` and the unseen-point check |
+| fit | `make fit`, the Pareto table and the leakage written at a corner |
+| timing, capacitance | `make timing`: delay, slew, energy and pin capacitance |
+| refine | `make grids` |
+| vt | `make vt` and its checks |
+| lib | `make lib`: per-cell Liberty and the merged library sets |
+| check | `make check`: the own checks and the state re-simulation |
+| sweep | `python3 -m ufleak sweep` |
+| verilog | `make verilog` |
+| checks, kitleakage, readcheck, pending | the own checks' results, the kit leakage reference, the OpenSTA and Yosys read checks, the pending list |
+| records, grids, corners | result files and their records of inputs, the committed index grids, corners and library sets |
+| spice, deck, surface, liberty, kitlib, interpolate, report, paths | ngspice runs and cache, deck templates, the Box-Behnken design and its fit, Liberty writing and reading, the kit's Liberty, table lookup, plots, project paths and file writing |
+
 ## Setup and use
 
 On a fresh machine of the project's kind (ngspice, OpenSTA `sta`, Yosys and the sky130A kit under `$PDK_ROOT`):
@@ -89,7 +110,17 @@ On a fresh machine of the project's kind (ngspice, OpenSTA `sta`, Yosys and the 
     python3 -m pip install ".[test]" && make lib
     make test
 
-`make lib` builds every corner of `conditions/corners.txt` from the committed inputs. The installed package takes the current directory as the project folder, so run make or `python3 -m ufleak` there, or give the folder with `--root`.
+`make lib` builds every corner of `conditions/corners.txt` from the committed inputs. For a first run, `make lib CORNERS=tt_025C_1v80` builds one corner. The installed package takes the current directory as the project folder, so run make or `python3 -m ufleak` there, or give the folder with `--root`. `python3 -m ufleak STEP --help` describes each step and its options.
+
+The time of `make lib` from an empty build/ folder, in the runs named below:
+
+| command | cells | 2 cores | 8 cores |
+|---|---|---|---|
+| `make lib CORNERS=tt_025C_1v80` | all 6 (with `make vt` for tt, ss and ff) | 818 s (CI on a clean clone, commit a869752) | 360 s (commit 0c60706) |
+| `make lib CORNERS=ss_100C_1v60` | all 6, after the tt run | not run | 514 s (commit 0c60706) |
+| `make lib CORNERS=ss_100C_1v60 SETS=ufleak_hot` | the 3 of the hot sample, after the tt run | 534 s (CI on a clean clone, commit a869752) | not run |
+
+The 8-core runs shared the machine with test runs, so they are upper bounds.
 
 ## Sign-off
 
