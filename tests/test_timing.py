@@ -261,8 +261,8 @@ def test_grid_round_trip_and_garbled_grids(tmp_path, monkeypatch):
         grids.read_grid(cell, Corner("ss_100C_1v60", "ss", 100.0, 1.6))
     grids.grid_path(cell.name).unlink()
     grids.write_grid(cell, {TT.name: (GRID, [{"check": 0, "misses": 0}])})
-    with pytest.raises(grids.GridError, match="no committed grid for ss_100C_1v60; make grids CORNERS=ss_100C_1v60 "
-                                              "CELLS=ufl_test_inv refines one from the kit's grid"):
+    with pytest.raises(grids.GridError, match="^[^(]*: no committed grid for ss_100C_1v60; make grids CORNERS=ss_100C_1v60 "
+                                              "CELLS=ufl_test_inv refines one from the kit's grid$"):
         grids.read_grid(cell, Corner("ss_100C_1v60", "ss", 100.0, 1.6))
 
 

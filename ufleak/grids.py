@@ -24,6 +24,8 @@ def read_grid(cell, corner):
         entry = corners[corner.name]
         grid = {"index_1": [value * 1e-9 for value in entry["input_transition_ns"]],
                 "index_2": [value * 1e-12 for value in entry["load_pf"]]}
+    except GridError:
+        raise
     except (KeyError, TypeError, ValueError) as error:
         raise GridError(f"{path}: no usable grid for {corner.name} ({error})") from None
     for name, values in grid.items():
