@@ -69,3 +69,16 @@ def test_cycle_finder_finds_a_circle_in_either_order():
     assert cycle({"a": {"b"}, "b": {"c"}, "c": set()}) is None
     assert cycle({"a": {"b"}, "b": {"a"}}) == ["a", "b", "a"]
     assert cycle({"b": {"a"}, "a": {"c"}, "c": {"b"}}) == ["a", "c", "b", "a"]
+
+
+def test_every_planted_fault_still_applies():
+    """signoff's faults check applies each patch to a copy of the tree; a moved line makes it an error."""
+    import subprocess
+
+    root = PACKAGE.parent
+    patches = sorted((root / "tests" / "faults").glob("*.patch"))
+    assert patches
+    for patch in patches:
+        result = subprocess.run(["patch", "--dry-run", "-p1", "-i", str(patch)], cwd=root,
+                                capture_output=True, text=True)
+        assert result.returncode == 0, f"{patch.name}: {result.stdout}{result.stderr}"
