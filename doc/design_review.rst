@@ -236,7 +236,7 @@ The package was read whole, and 22 bad inputs were tried, each on its own clone.
    * - S2-1
      - ``flow.py`` held every step's run function, result paths, JSON reading and writing, the sweep, refinement, library sets, the state re-simulation and the own checks. ``records.py`` imported ``library_sets`` from it, so flow, liberty and records imported each other.
      - One module per step (cells, leakage, validate, fit, timing, refine, vt, lib, check, sweep) over shared modules that import no step. Result paths and files are in ``records``, file writing in ``paths``, grid files in ``grids``, deck templates in ``deck``, the Box-Behnken design in ``surface``, library sets in ``corners``. ``cli`` only dispatches. ``make lib`` from the cache gives libraries byte-identical to ``lib/``.
-     - ``tests/test_layout.py`` (``test_no_modules_import_each_other``, ``test_shared_modules_import_no_step``, ``test_cycle_finder_finds_a_circle_in_either_order``)
+     - ``tests/test_layout.py`` (``test_no_modules_import_each_other``, ``test_shared_modules_import_no_step``, ``test_cycle_finder_finds_a_circle_in_either_order``, and ``test_every_planted_fault_still_applies``, because after the move two fault patches of signoff's faults check no longer applied)
    * - S2-2
      - ``status = "biult"`` dropped the cell from every library with no message.
      - A status other than ``built`` or ``planned`` is refused with its file and line, and so is a missing one where the build selects by status.
