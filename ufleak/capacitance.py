@@ -55,6 +55,12 @@ def driving_level(cell, pin, side):
     return driven[0]
 
 
+def data_level(cell, pin):
+    """Level the output takes when an enable pin drives it, the other inputs at the pin's side state."""
+    side = side_state(cell, pin)
+    return int(cellmod.evaluate(cell.function, dict(side, **{pin: driving_level(cell, pin, side)})))
+
+
 def high_z_states(cell):
     """States in which the output is measured from a source of its own."""
     return [state for state in cellmod.states(cell) if state.high_z]
@@ -110,8 +116,7 @@ def runs(cell):
             before = dict(side, **{pin: 0 if edge == "rise" else 1})
             hold = None
             if pin in enables and cellmod.evaluate(cell.three_state, before):
-                driven = dict(side, **{pin: driving_level(cell, pin, tuple(side.items()))})
-                hold = int(cellmod.evaluate(cell.function, driven))
+                hold = data_level(cell, pin)
             found.append((pin, None, edge, before, hold))
     output = cell.outputs[0]
     for index, state in enumerate(high_z_states(cell)):
@@ -172,7 +177,6 @@ def deck(cell, corner):
         levels = "\n".join(f"alterparam {name}={value}" for name, value in _params(cell, pin, state, edge, before, hold))
         name = pin.lower()
         if state is None:
-            probe = "pin"
             sides = [f"meas tran side_{name}_{edge}_{other.lower()} find v({node('pin', other)}) at=0"
                      for other in cell.inputs if other != pin]
             sides.append(f"meas tran start_{name}_{edge} find v({node('pin', pin)}) at=0")
@@ -180,10 +184,9 @@ def deck(cell, corner):
             measures = fill(piece, sides="\n".join(sides), pin=name, edge=edge, output=values["output"],
                             **({} if pin in enable_pins(cell) else {"half": _number(corner.vdd / 2)}), **span)
         else:
-            probe = "output"
             sides = [f"meas tran side_{name}_{state}_{edge}_{other.lower()} find v({node('output', other)}) at=0"
                      for other in cell.inputs]
-            sides.append(f"meas tran start_{name}_{state}_{edge} find v({node(probe, pin)}) at=0")
+            sides.append(f"meas tran start_{name}_{state}_{edge} find v({node('output', pin)}) at=0")
             measures = fill("capacitance_output.sp", sides="\n".join(sides), pin=name, state=state, edge=edge, **span)
         blocks.append(fill("capacitance_run.sp", levels=levels, index=index, step=_number(MAX_STEP),
                            stop=_number(end + LEAD), measures=measures.rstrip("\n")).rstrip("\n"))
@@ -334,10 +337,7 @@ def output_parse(log, label, corner, output):
 
 def job(cell, corner, name):
     sides = {pin: side_state(cell, pin) for pin in cell.inputs}
-    holds = {}
-    for pin in enable_pins(cell):
-        driven = dict(sides[pin], **{pin: driving_level(cell, pin, sides[pin])})
-        holds[pin] = corner.vdd * cellmod.evaluate(cell.function, driven)
+    holds = {pin: corner.vdd * data_level(cell, pin) for pin in enable_pins(cell)}
     output = (cell.outputs[0], high_z_states(cell)) if cell.three_state else None
     label = f"{cell.name} capacitance {corner.name}"
     parser = functools.partial(parse, corner=corner, sides=sides, holds=holds, output=output)
