@@ -7,6 +7,7 @@ from ufleak import kitlib, liberty, readcheck
 from ufleak.cells import Cell
 from ufleak.corners import Corner
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 TT = Corner("tt_025C_1v80", "tt", 25.0, 1.8)
 SS = Corner("ss_100C_1v60", "ss", 100.0, 1.6)
@@ -266,3 +267,46 @@ def test_input_pin_power_is_written_in_its_pin(tmp_path):
     timing["pin_power"]["A"]["fall_power"].pop()
     with pytest.raises(ValueError, match="pin A fall_power"):
         liberty.write_cell(INV, TT, INV_LEAKAGE, {"!A": 0.5, "A": 0.5}, {"A": PIN}, HEADER, timing=timing)
+
+
+# SDF CONDITIONS
+
+def _timing_groups(text, source):
+    library = kitlib.parse(text, source)[0]
+    for cell in library.groups("cell"):
+        for pin in cell.groups("pin"):
+            for group in pin.groups("timing"):
+                yield cell.args[0], pin.args[0], group
+
+
+def sdf_conditions_missing(text, source):
+    """(cell, pin, line) of every timing group whose when has no equal sdf_cond."""
+    missing = []
+    for cell, pin, group in _timing_groups(text, source):
+        when = group.find("when")
+        if when is None:
+            continue
+        sdf_cond = group.find("sdf_cond")
+        if sdf_cond is None or sdf_cond.value != when.value:
+            missing.append((cell, pin, group.line))
+    return missing
+
+
+@pytest.mark.parametrize("name", ["ufleak__tt_025C_1v80.lib", "ufleak_hot__ss_100C_1v60.lib"])
+def test_every_when_of_a_written_timing_arc_has_its_sdf_cond(name):
+    path = ROOT / "lib" / name
+    text = path.read_text()
+    conditioned = [group for _, _, group in _timing_groups(text, str(path)) if group.find("when")]
+    assert not sdf_conditions_missing(text, str(path))
+    if name.startswith("ufleak__"):
+        assert len(conditioned) == 16     # the arcs of o22ai_1 and ufl_mux2_tg_1 that carry a when
+
+
+def test_a_when_without_its_sdf_cond_is_found():
+    text = (ROOT / "lib" / "ufleak__tt_025C_1v80.lib").read_text()
+    first = text.index('sdf_cond : "')
+    line = text[first:].index("\n")
+    dropped = text[:first] + text[first + line + 1:]
+    assert len(sdf_conditions_missing(dropped, "dropped.lib")) == 1
+    changed = text.replace('sdf_cond : "!S";', 'sdf_cond : "S";', 1)
+    assert len(sdf_conditions_missing(changed, "changed.lib")) == 1

@@ -122,8 +122,10 @@ def timing_groups(arc, header):
     names = template_names((len(arc["index_1"]), len(arc["index_2"])))
     kind = arc.get("kind", "combinational")
     when = [f'    when : "{arc["when"]}";'] if arc.get("when") else []
+    # Without sdf_cond OpenSTA writes one unconditional IOPATH per state, and SDF readers keep the last
+    sdf_cond = [f'    sdf_cond : "{arc["when"]}";'] if arc.get("when") else []
     lines = ["timing () {", f'    related_pin : "{arc["pin"]}";', f'    timing_sense : "{arc["sense"]}";',
-             f'    timing_type : "{kind}";', *when]
+             f'    timing_type : "{kind}";', *when, *sdf_cond]
     delays = ("cell_rise", "cell_fall") if kind == "three_state_disable" else DELAY_TABLES
     for table in delays:
         lines += _table(table, names["delay"], arc["index_1"], arc[table], (time, capacitance, time),
