@@ -7,7 +7,7 @@ UFLEAK = $(PYTHON) -m ufleak
 
 RELEASE_CORNERS = tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 tt_100C_1v80 ss_n40C_1v60 ff_100C_1v95
 
-.PHONY: all cells leakage validate fit timing grids verilog vt lib check signoff signoff-hot test release clean
+.PHONY: all cells leakage validate fit timing grids verilog vt lib check paths map signoff signoff-hot test release clean
 
 all: lib
 
@@ -37,8 +37,17 @@ lib: fit validate timing vt
 verilog:
 	$(UFLEAK) verilog $(if $(CELLS),--cells "$(CELLS)")
 
+# The project's own checks, the timed paths and the mapping included
 check: lib
 	$(UFLEAK) check $(SELECT)
+
+CHECKED = $(if $(CORNERS),--corners "$(CORNERS)") $(if $(SETS),--sets "$(SETS)")
+
+paths: lib
+	$(UFLEAK) paths $(CHECKED)
+
+map: lib
+	$(UFLEAK) map $(CHECKED)
 
 # Every process section of PROCESSES in ufleak/vt.py, whatever CORNERS and CELLS say
 vt: cells

@@ -110,6 +110,7 @@ SELECTION = {"--root", "--cells", "--corners", "--sets"}
 OWN_OPTIONS = {
     "cells": SELECTION, "leakage": SELECTION, "validate": SELECTION, "fit": SELECTION, "timing": SELECTION,
     "refine": SELECTION, "lib": SELECTION, "check": SELECTION,
+    "paths": {"--root", "--corners", "--sets"}, "map": {"--root", "--corners", "--sets"},
     "vt": {"--root"},
     "verilog": {"--root", "--cells"},
     "sweep": {"--root", "--cell", "--process", "--vdd", "--temp", "--k", "--plot"},
@@ -160,9 +161,10 @@ def make_commands(values):
     """The ufleak command lines of the Makefile's recipes, with make's variables set to values."""
     text = (ROOT / "Makefile").read_text()
     select = re.search(r"^SELECT = (.*)$", text, flags=re.M).group(1)
+    checked = re.search(r"^CHECKED = (.*)$", text, flags=re.M).group(1)
     commands = []
     for line in re.findall(r"^\t\$\(UFLEAK\) (.*)$", text, flags=re.M):
-        line = line.replace("$(SELECT)", select)
+        line = line.replace("$(SELECT)", select).replace("$(CHECKED)", checked)
         line = re.sub(r"\$\(if \$\((\w+)\),([^()]*\$\(\1\)[^()]*)\)",
                       lambda match: match.group(2) if values[match.group(1)] else "", line)
         line = re.sub(r"\$\((\w+)\)", lambda match: values[match.group(1)], line)
@@ -223,6 +225,8 @@ INTERRUPTED = {
     "lib": (["lib", "--corners", "ss_100C_1v60", "--sets", "ufleak_hot"], lib, "run_lib"),
     "verilog": (["verilog", "--cells", INV], records, "check"),
     "check": (["check", "--corners", "tt_025C_1v80"], check, "run_checks"),
+    "paths": (["paths", "--corners", "tt_025C_1v80"], check, "run_paths"),
+    "map": (["map", "--corners", "tt_025C_1v80"], check, "run_map"),
     "sweep": (readme_sweep(), sweep, "sweep"),
     "records": (["records", "--libs", "build/lib/none.lib"], records, "stale"),
 }

@@ -4,7 +4,8 @@ from pathlib import Path
 PACKAGE = Path(__file__).resolve().parent.parent / "ufleak"
 
 # Modules that run a make step, and the command line over them
-STEPS = {"leakage", "validate", "fit", "timing", "refine", "vt", "lib", "check", "sweep", "cli", "__main__"}
+STEPS = {"leakage", "validate", "fit", "timing", "refine", "vt", "lib", "check", "sweep", "timedpaths", "mapping",
+         "cli", "__main__"}
 
 
 def imports():

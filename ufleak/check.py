@@ -1,10 +1,12 @@
 import math
+import re
 import sys
 
 from . import cells as cellmod
 from . import corners as cornermod
 from . import pending as pendingmod
-from . import checks, kitleakage, leakage, liberty, paths, readcheck, records, spice, surface, validate, vt
+from . import checks, kitleakage, kitlib, leakage, liberty, mapping, paths, readcheck, records, spice, surface, timedpaths
+from . import validate, vt
 
 
 # STATE RE-SIMULATION
@@ -228,19 +230,73 @@ def run_checks(cells, corners, chosen_sets=None):
         listed.add(key, "listed in signoff/pending" if present else "not listed", present)
     if listed.rows:
         results.append(listed)
+    results += own_capacitance_left_out(cells, fresh, rows)
+    results += timedpaths.run_paths(corners, chosen_sets)
+    results += mapping.run_mapping([(corner.name, name, path) for corner, name, path, _ in fresh])
+    return conclude(results, rows, "check", "Own checks", paths.BUILD / "reports" / "checks.md")
+
+
+def own_capacitance_left_out(cells, fresh, rows):
+    """A three-state output written without its capacitance must stand in signoff/pending."""
+    result = checks.Result("output capacitance left out")
+    for corner, name, path, members in fresh:
+        for cell in cells:
+            if not cell.three_state or cell.name not in members:
+                continue
+            text, _ = kitlib.cell_text(path, cell.name)
+            for output in cell.outputs:
+                group = re.search(rf'pin \("{output}"\) \{{(.*?)\n\s*timing \(', text, flags=re.S)
+                if group is None:
+                    result.add(f"{cell.name}/{output}", f"{path.name}: no pin group with timing", False)
+                    continue
+                if re.search(r"^\s*capacitance\s*:", group.group(1), flags=re.M):
+                    continue
+                key = f"plan:liberty:{cell.name}/{output}/capacitance"
+                present = pendingmod.listed(rows, key)
+                result.add(f"{cell.name}/{output} {corner.name}", f"left out of {path.name}, "
+                           + ("listed in signoff/pending" if present else f"and {key} is not listed"), present)
+    return [result] if result.rows else []
+
+
+def conclude(results, rows, step, title, report_path):
+    """Mark listed misses, write the report, print each result; the step's exit status."""
     if not results:
-        print("check: no check ran, so nothing is checked", file=sys.stderr)
+        print(f"{step}: no check ran, so nothing is checked", file=sys.stderr)
         return 1
     failed = checks.mark_listed(results, rows)
-    text = "# Own checks\n\n" + checks.markdown(results)
-    report_path = paths.BUILD / "reports" / "checks.md"
-    paths.write_text(report_path, text)
+    paths.write_text(report_path, f"# {title}\n\n" + checks.markdown(results))
     for result in results:
-        print(f"check: {'pass' if result.passed else 'FAIL'}  {result.name}"
+        print(f"{step}: {'pass' if result.passed else 'FAIL'}  {result.name}"
               + (" (listed in signoff/pending)" if result.listed else ""))
         for item, figure, _ in result.failures()[:5]:
             print(f"         {item}: {figure}")
     listed_misses = sum(result.listed is not None for result in results)
-    print(f"check: {sum(result.passed for result in results)} of {len(results)} checks pass and "
+    print(f"{step}: {sum(result.passed for result in results)} of {len(results)} checks pass and "
           f"{listed_misses} fail as listed misses, report in {paths.relative(report_path)}")
     return 1 if failed else 0
+
+
+def run_paths(corners, chosen_sets=None):
+    results = timedpaths.run_paths(corners, chosen_sets)
+    return conclude(results, pendingmod.read(), "paths", "Timed path checks",
+                    paths.BUILD / "reports" / "path_checks.md")
+
+
+def run_map(corners, chosen_sets=None):
+    results, libraries = [], []
+    sets = cornermod.library_sets(cellmod.load())
+    for corner in corners:
+        for name, (_, set_corners) in sets.items():
+            if chosen_sets is not None and name not in chosen_sets:
+                continue
+            if set_corners is not None and corner.name not in set_corners:
+                continue
+            path = records.library_path(corner.name, name)
+            reason = records.stale(path)
+            if reason:
+                results.append(checks.Result(f"record {name}__{corner.name}"))
+                results[-1].add(paths.relative(path), reason, False)
+            else:
+                libraries.append((corner.name, name, path))
+    results += mapping.run_mapping(libraries)
+    return conclude(results, pendingmod.read(), "map", "Mapping checks", paths.BUILD / "reports" / "map_checks.md")

@@ -61,6 +61,8 @@ STEPS = {
     "lib": "write Liberty per cell and corner, merged per library set",
     "verilog": "write Verilog models with delays from the tt library",
     "check": "run the project's own checks of libraries and results",
+    "paths": "time paths/ in OpenSTA against ngspice, with SPEF and SDF",
+    "map": "map rtl/ onto each written library and prove it equal",
     "sweep": "print state leakage over supply, temperature and length factor",
     "records": "report which libraries no longer match their inputs",
 }
@@ -70,6 +72,8 @@ SETS_HELP = {
            "and their cells when --cells is not given",
     "check": "library sets of conditions/libraries.toml whose libraries are checked (default: every set), "
              "and their cells when --cells is not given",
+    "paths": "library sets of conditions/libraries.toml whose path cases are timed (default: every set)",
+    "map": "library sets of conditions/libraries.toml whose libraries are mapped (default: every set)",
 }
 
 
@@ -86,6 +90,11 @@ def _add_selection(parser, step):
         parser.add_argument("--corners", default="", help="corner names (default: conditions/corners.txt)")
     parser.add_argument("--sets", default="", help=SETS_HELP.get(
         step, "library sets of conditions/libraries.toml whose cells are taken when --cells is not given"))
+
+
+def _add_checked_sets(parser, step):
+    parser.add_argument("--corners", default="", help="corner names (default: conditions/corners.txt)")
+    parser.add_argument("--sets", default="", help=SETS_HELP[step])
 
 
 def _add_sweep(parser):
@@ -118,6 +127,8 @@ def make_parser():
             _add_sweep(subparser)
         elif step == "records":
             _add_records(subparser)
+        elif step in ("paths", "map"):
+            _add_checked_sets(subparser, step)
         elif step == "verilog":
             subparser.add_argument("--cells", default="", help="cell names (default: every built cell)")
         elif step != "vt":
@@ -194,6 +205,10 @@ def _run(options):
         lib.run_lib(cells, corners, chosen_sets or None)
     elif step == "check":
         return check.run_checks(cells, corners, chosen_sets or None)
+    elif step == "paths":
+        return check.run_paths(corners, chosen_sets or None)
+    elif step == "map":
+        return check.run_map(corners, chosen_sets or None)
     return 0
 
 

@@ -225,7 +225,9 @@ def write_cell(cell, corner, leakage, probabilities, capacitance, header=None, t
             lines.append(f'        function : "{cell.function}";')
             if cell.three_state:
                 lines.append(f'        three_state : "{cell.three_state}";')
-        if pin in capacitance:
+        # A three-state output's own capacitance is measured but not written. STA adds a pin's
+        # capacitance to the net it drives, and the output's own tables hold it already.
+        if pin in capacitance and pin in cell.inputs:
             rise, fall = (capacitance[pin][edge] / capacitance_scale for edge in ("rise", "fall"))
             lines += [f"        capacitance : {number((rise + fall) / 2)};",
                       f"        rise_capacitance : {number(rise)};",
