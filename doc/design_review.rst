@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before the first build (DR-1 to DR-11), read again later (the second review, cases R2-1 to R2-4), and its changed form was reviewed once more (R3-1 to R3-5). The leakage flow as built was then reviewed on a clean clone (cases 1 to 16), and the whole flow a second time (cases S2-1 to S2-13, last section). Each design-review row gives the failing case in short, its severity, the fix that is in the code, and the test or run that covers it. A row marked pending belongs to a part that is not built yet and stands in ``signoff/pending``.
+The plan was reviewed before the first build (DR-1 to DR-11), read again later (the second review, cases R2-1 to R2-4), and its changed form was reviewed once more (R3-1 to R3-5). The leakage flow as built was then reviewed on a clean clone (cases 1 to 16), and the whole flow a second time (cases S2-1 to S2-13). The plan of the timed paths and the mapping was reviewed in turn (R4-1, R4-2 and R4-7, last section, with two cases found while building them). Each design-review row gives the failing case in short, its severity, the fix that is in the code, and the test or run that covers it. A row marked pending belongs to a part that is not built yet and stands in ``signoff/pending``.
 
 First review
 ------------
@@ -285,3 +285,43 @@ The package was read whole, and 22 bad inputs were tried, each on its own clone.
      - Every step printed the same global help, and Ctrl-C ended in a traceback. The README gave no run time.
      - ``python3 -m ufleak STEP --help`` describes the step and its own options. Ctrl-C ends with one line and exit 130. The README gives the time of ``make lib`` per corner on 2 and 8 cores and suggests ``CORNERS=tt_025C_1v80`` for a first run.
      - ``tests/test_cli.py`` (``test_each_step_has_its_own_help``, ``test_step_list_gives_each_description``, ``test_command_forms_in_use_parse_as_before``, ``test_interrupted_step_ends_with_one_line``, ``test_interrupted_run_exits_130_without_traceback``)
+
+Review of the timed paths and mapping
+-------------------------------------
+
+R4-3 to R4-6 belong to the energy, disable and capacitance checks, the release and the bench, which are not built yet. P-1 and P-2 were found by the path check itself while it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R4-1
+     - chain_tt on the tt library, 50 ps input and 5 fF load, read 443.7 and 401.3 ps from Liberty but 442.0 and 394.0 ps after ``read_sdf``. The o22ai_1 and MUX2 arcs carried ``when`` without ``sdf_cond``, so OpenSTA wrote one unconditional IOPATH per state and the readers kept the last. iverilog rejects OpenSTA's COND syntax and then runs on the models' own delays.
+     - serious
+     - Every timing arc written with a ``when`` carries the same string as ``sdf_cond`` (``liberty.timing_groups``). OpenSTA writes each case's SDF with ``-digits 4 -include_typ``. The iverilog simulation runs chain_hot, whose arcs carry no ``when``, and any vvp SDF message but the two about the header's VOLTAGE and TEMPERATURE fails. The Verilog models' timescale is 1 ns / 10 fs, because at 1 ps iverilog rounded each of chain_hot's six IOPATH and INTERCONNECT values and the rise came out 1.0 ps early.
+     - ``tests/test_liberty.py`` (``test_every_when_of_a_written_timing_arc_has_its_sdf_cond``, ``test_a_when_without_its_sdf_cond_is_found``), ``tests/test_paths.py`` (``test_one_picosecond_gate_just_inside_and_past``, ``test_sdf_header_messages_pass``, ``test_other_sdf_messages_are_kept``), and checks ``path SDF`` and ``path iverilog`` of ``make check`` at both CI corners (chain_tt 711.8 against 711.9 ps from Liberty, chain_hot in iverilog 515.8 against OpenSTA's 515.3 ps).
+   * - R4-2
+     - One wired ngspice deck served both the SPEF and the no-SPEF figure, so with long routes the no-SPEF figure missed on correct models, and with short ones a SPEF that OpenSTA ignored still passed.
+     - serious
+     - ngspice runs each path with the wires and without them from one template (``ufleak/decks/path.sp``), and each OpenSTA figure is compared with the run of the same wiring. The wires move every run by 28.9 to 68.8% in ngspice, and OpenSTA's two figures must differ by at least half of ngspice's difference.
+     - ``tests/test_paths.py`` (``test_ngspice_wire_move_just_inside_and_past``, ``test_opensta_share_just_inside_and_past_in_both_orders``, ``test_spef_left_unread_fails_the_spef_gate``, ``test_garbled_spef_is_refused``, ``test_planted_spef_fault_is_caught``, which applies ``tests/cases/path_spef_unread.patch`` to a copy), and check ``path SPEF`` of ``make check``.
+   * - R4-7
+     - Yosys's ``synth`` before ``tribuf`` turns the z output into plain logic with no message.
+     - minor
+     - ``yosys/map.tcl`` runs ``tribuf`` before ``synth``. The exhaustive iverilog simulation compares z as z.
+     - ``tests/test_mapping.py`` (``test_tribuf_after_synth_fails``, which swaps the two passes in a copy of the script, and ``test_wrong_netlists_fail_their_proofs``)
+   * - P-1
+     - OpenSTA adds an output pin's own capacitance to the net it drives (rise_capacitance for a rising output, fall_capacitance for a falling one). ufl_ebuf_1's tables already hold Z's capacitance, because the drains on Z are in the simulated netlist, so with it written OpenSTA put select_tt 10.8 to 18.3% above ngspice and chain_hot 10.0%. Writing the tables' loads shifted by Z's capacitance made the paths agree, but signoff simulates index_2 as the load outside the cell and failed ufl_ebuf_1's arcs by up to 29%.
+     - serious
+     - Z's capacitance is measured and kept in the timing result but not written (``liberty.write_cell``). It stands in ``signoff/pending`` as ``plan:liberty:ufl_ebuf_1/Z/capacitance``, because a disabled ufl_ebuf_1 on a net with another driver now adds no load in STA. ``make check`` fails a three-state output written without its capacitance unless that row stands.
+     - ``tests/test_liberty.py`` (``test_three_state_output_capacitance_is_left_out_and_inputs_keep_theirs``), ``tests/test_checks.py`` (``test_three_state_output_left_without_capacitance_must_be_listed``), and check ``path`` of ``make check``: select_tt now lies within 1.2% of ngspice.
+   * - P-2
+     - OpenSTA 3.1.0 writes TE to Z of ufl_ebuf_1 as a two-value IOPATH, and its own ``read_sdf`` annotates neither TE arc from it, so select_tt's enable runs read 133.5 and 54.3 ps from the SDF against 193.9 and 76.0 ps from Liberty with the SPEF.
+     - moderate
+     - The SDF check lists every arc of the run's path that ``report_annotated_delay`` leaves unannotated and fails it. The two runs stand in ``signoff/pending`` (``plan:check:sdf:select_tt/te-out_p/...``) as listed misses.
+     - Check ``path SDF select_tt`` of ``make check``.

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import pytest
 
@@ -137,3 +138,23 @@ def test_listed_miss_reads_as_listed_in_the_report():
     result = keyed("c", False)
     checks.mark_listed([result], [("plan:check:kit_leakage:c", "reason")])
     assert "FAIL, listed in signoff/pending" in checks.markdown([result])
+
+
+# OUTPUT CAPACITANCE LEFT OUT
+
+def test_three_state_output_left_without_capacitance_must_be_listed(tmp_path):
+    from ufleak import cells as cellmod, check
+    from ufleak.corners import Corner
+    library = Path(__file__).resolve().parent.parent / "lib" / "ufleak__tt_025C_1v80.lib"
+    ebuf = cellmod.load(["ufl_ebuf_1"])
+    fresh = [(Corner("tt_025C_1v80", "tt", 25.0, 1.8), "ufleak", library, ["ufl_ebuf_1"])]
+    key = "plan:liberty:ufl_ebuf_1/Z/capacitance"
+    [unlisted] = check.own_capacitance_left_out(ebuf, fresh, [])
+    assert not unlisted.passed and key in unlisted.rows[0][1]
+    [listed] = check.own_capacitance_left_out(ebuf, fresh, [(key, "left out")])
+    assert listed.passed
+    text = library.read_text()
+    written = text.replace('three_state : "!TE";', 'three_state : "!TE";\n            capacitance : 0.0015;', 1)
+    copy = tmp_path / "written.lib"
+    copy.write_text(written)
+    assert check.own_capacitance_left_out(ebuf, [(fresh[0][0], "ufleak", copy, ["ufl_ebuf_1"])], []) == []

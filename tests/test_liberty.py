@@ -85,6 +85,17 @@ def test_tools_read_written_library(tmp_path):
     assert 'three_state : "!TE";' in path.read_text()
 
 
+def test_three_state_output_capacitance_is_left_out_and_inputs_keep_theirs(tmp_path):
+    """STA adds a pin's own capacitance to the net it drives, and Z's tables hold it already."""
+    ebuf = liberty.write_cell(EBUF, TT, EBUF_LEAKAGE, {when: 0.25 for when in EBUF_LEAKAGE},
+                              {"A": PIN, "TE": PIN, "Z": {"rise": 1.6e-15, "fall": 1.5e-15}}, HEADER)
+    path = tmp_path / "ebuf.lib"
+    path.write_text(liberty.write_library(TT, ebuf, HEADER))
+    assert set(liberty.read_capacitance(path)["ufl_test_ebuf"]) == {"A", "TE"}
+    z_pin = ebuf[ebuf.index('pin ("Z")'):]
+    assert "capacitance" not in z_pin
+
+
 def test_tiny_leakage_uses_exponent_and_reads_back(tmp_path):
     path = tmp_path / "tiny.lib"
     path.write_text(liberty.write_library(TT, inv_text({"!A": 1.5e-30, "A": 2.5e-12}), HEADER))

@@ -248,3 +248,15 @@ def test_timing_report_without_a_path_is_refused():
     for broken in (lines[:2], lines[1:], [lines[0], lines[1], "  nan   data arrival time"]):
         with pytest.raises(mapping.MappingError, match="^sta.log: no path"):
             mapping.arrival(broken, "sta.log")
+
+
+def test_tribuf_after_synth_fails(mapped_project):
+    """R4-7: synth before tribuf turns the z output into plain logic with no message."""
+    script = mapped_project / "yosys" / "map.tcl"
+    text = script.read_text()
+    assert "yosys tribuf\nyosys synth" in text
+    script.write_text(text.replace("yosys tribuf\nyosys synth -top $::env(TOP) -noabc\n",
+                                   "yosys synth -top $::env(TOP) -noabc\nyosys tribuf\n"))
+    result = mapping.run_mapping([("tt_025C_1v80", "ufleak", TT)])[0]
+    assert not result.passed
+    assert rows(result)["simulation"][1] is False

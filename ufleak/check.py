@@ -231,8 +231,10 @@ def run_checks(cells, corners, chosen_sets=None):
     if listed.rows:
         results.append(listed)
     results += own_capacitance_left_out(cells, fresh, rows)
-    results += timedpaths.run_paths(corners, chosen_sets)
-    results += mapping.run_mapping([(corner.name, name, path) for corner, name, path, _ in fresh])
+    if corners:
+        results += timedpaths.run_paths(corners, chosen_sets)
+    if fresh:
+        results += mapping.run_mapping([(corner.name, name, path) for corner, name, path, _ in fresh])
     return conclude(results, rows, "check", "Own checks", paths.BUILD / "reports" / "checks.md")
 
 

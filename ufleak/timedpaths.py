@@ -4,7 +4,6 @@ import math
 import os
 import re
 import shutil
-import string
 import subprocess
 import tomllib
 from dataclasses import dataclass, field
@@ -12,8 +11,7 @@ from pathlib import Path
 
 from . import cells as cellmod
 from . import checks, kitlib, paths, readcheck, records, spice, timing
-from . import corners as cornermod
-from .deck import DECKS, fill
+from .deck import fill
 
 LIMIT_PERCENT = 10.0            # OpenSTA's path delay against ngspice's, per path, edge and wiring
 WIRE_MOVE_PERCENT = 20.0        # least move of ngspice's path delay by the wires, so the SPEF half can fail
@@ -44,7 +42,7 @@ class Run:
     stages: list
     held: dict
     hold: dict
-    line: int
+    index: int
 
     @property
     def label(self):
@@ -270,7 +268,8 @@ def read_sdc(path, netlist):
 
 
 def _run(entry, number, text, where, netlist, nets):
-    at = f"{where}:{cellmod.toml_line(text, 'run') or 1}"
+    headers = [index for index, line in enumerate(text.splitlines(), 1) if line.strip() == "[[run]]"]
+    at = f"{where}:{headers[number] if number < len(headers) else cellmod.toml_line(text, 'run') or 1}"
     unknown = sorted(set(entry) - RUN_KEYS)
     if unknown:
         raise PathError(f"{at}: run {number} has unknown keys {', '.join(unknown)}")
@@ -567,8 +566,11 @@ def sta_report(lines, wanted, where):
                 found[current] = None
             else:
                 path = checks_found[0]
-                points = path.get("source_path", [])
-                arrivals = {point["pin"]: float(point["arrival"]) for point in points}
+                try:
+                    arrivals = {point["pin"]: float(point["arrival"]) for point in path["source_path"]}
+                except (KeyError, TypeError, ValueError):
+                    raise PathError(f"{where}: OpenSTA's report for {' '.join(current)} has a point "
+                                    f"without a pin or an arrival") from None
                 source, _, target, _ = current
                 if source not in arrivals or target not in arrivals:
                     raise PathError(f"{where}: OpenSTA's path for {' '.join(current)} has no {source} or {target}")
@@ -757,7 +759,9 @@ def check_case(case, cells, corner, library, folder):
             for stage, time in zip(run.stages, simulated[(index, wired)]["stages"]):
                 arrival = found["arrivals"].get(stage)
                 stage_rows.append((run.label, wiring, stage, arrival, time))
-        if len(figures) == 2:
+        if len(figures) != 2:
+            wired_check.add(run.label, "OpenSTA gives no figure to compare for one wiring", False)
+        else:
             move, share, passed = wire_effect(figures[1][0], figures[0][0], figures[1][1], figures[0][1])
             wired_check.add(run.label, f"ngspice moves {move:+.1f}% with the wires, OpenSTA shows {share:.2f} "
                                        f"of that move", passed)
@@ -857,6 +861,9 @@ def run_paths(corners, chosen_sets=None):
         results += found
         sections.append(section)
     if sections:
-        text = "# Timed paths\n\n" + "\n".join(sections)
+        text = ("# Timed paths\n\n"
+                f"Made by `make paths` (or `make check`) at {', '.join(corner_names)}. Each OpenSTA path delay, input "
+                f"50% to output 50%, against the ngspice run of the same wiring, bound {LIMIT_PERCENT:g}%.\n\n"
+                + "\n".join(sections))
         paths.write_text(paths.BUILD / "reports" / "paths.md", text)
     return results

@@ -6,7 +6,7 @@ ufleak characterises a small set of custom sky130A standard cells with ngspice a
 
 A Python package (`ufleak`) writes ngspice decks from templates, runs them in a joblib pool and fits, checks and writes Liberty. make drives the steps, and every step runs in the project folder (the current directory, or the one given by `--root`).
 
-Every deck is a SPICE template in `ufleak/decks/`, filled by `string.Template`: `delay*.sp` for timing, `leakage*.sp` for the leakage design, validation and state re-simulation runs, and `capacitance*.sp` for the transient and AC pin-capacitance runs. A template that names a value the code does not give, or lacks one it gives, stops the run with an error naming the file and line.
+Every deck is a SPICE template in `ufleak/decks/`, filled by `string.Template`: `delay*.sp` for timing, `leakage*.sp` for the leakage design, validation and state re-simulation runs, `capacitance*.sp` for the transient and AC pin-capacitance runs, and `path*.sp` for the timed paths. A template that names a value the code does not give, or lacks one it gives, stops the run with an error naming the file and line.
 
 | step | what it does | output |
 |---|---|---|
@@ -19,7 +19,9 @@ Every deck is a SPICE template in `ufleak/decks/`, filled by `string.Template`: 
 | `make vt` | gate sweeps of every drawn device flavour and size at tt, ss and ff, threshold voltages by two methods, the operating points that check each figure, and the NAND3 pair at tt | build/vt/PROCESS.json, build/reports/vt.md |
 | `make lib` | one Liberty per cell and corner, merged per library set and corner, with the corner's threshold voltages beside it | build/lib/SET__CORNER.lib, build/lib/SET__CORNER.vt.md |
 | `make verilog` | functional Verilog models whose specify delays are the tt_025C_1v80 table entries at the middle slew and load | verilog/CELL.v |
-| `make check` | the project's own checks | build/reports/checks.md, unseen.md, unseen.png, held.md, kit_leakage.md |
+| `make check` | the project's own checks, the timed paths and the mapping | build/reports/checks.md, unseen.md, unseen.png, held.md, kit_leakage.md, paths.md, mapping.md |
+| `make paths` | the timed paths alone: OpenSTA with and without SPEF, and its SDF read back, against ngspice | build/reports/paths.md, path_checks.md |
+| `make map` | the mapping alone: Yosys maps rtl/ onto each written library, proven equal to the RTL | build/reports/mapping.md, map_checks.md |
 | `make signoff` | `signoff run signoff/ufleak.toml` | build/signoff/ufleak/ |
 | `make test` | pytest | |
 
@@ -46,8 +48,38 @@ Every deck is a SPICE template in `ufleak/decks/`, filled by `string.Template`: 
 - Each transient holds its levels for 20 ps, and its window is the ramp plus twice the expected delay and six times the expected output slew (0.2 ns at least), with the expectations read from the kit tables of the cell's grid cell. The time step is a fortieth of the faster of the ramp and the output edge. A point whose output has not settled within 2% of VDD at the end of its window fails.
 - Internal energy is the energy drawn from VPWR over the edge's window, less leakage over the window, and less C VDD^2 of the load on a rising output. Each input pin also gets `internal_power` for a toggle that leaves the output unchanged, with the other inputs at the level that holds it. Where no such level holds a driven output, as for ufl_ebuf_1's A, the toggle is taken with the output high impedance, and its level is not checked because a released output settles at no rail. TE has no such toggle.
 - Delay decks set `abstol=1e-15` instead of `1e-16`, because at `1e-16` ngspice stops some points with "timestep too small" on an input source's branch. On the two points where it stopped (inv_8 at 10 ps and 0.5 fF, and a ufl_nand3_svt_1 B-pin centre point, both at tt), single-point decks at `1e-15` and `1e-14` gave the same delays and slews to 7 digits.
-- Pin capacitance is the charge drawn over the swing of a ramped input, rise and fall apart, at the side state that lets the pin switch the output. Each edge is a transient of its own that starts from the DC operating point and holds its levels for 1 ns before the ramp. (A trial of the ufl_ebuf_1 deck at tt_025C_1v80 with a 0.1 ns hold stopped every run with "timestep too small" 75 ps in, at a corner of the hold source's waveform.) An enable pin never switches the function. The edge that drives the output starts with the output held through 1 kOhm at the level its data drives, released between 0.5 and 0.75 ns, because a high-impedance output keeps the level last driven onto it. The edge that releases it starts from the driven output. A run in which the output moves more than 10% of VDD from the data's level fails. An enable edge couples about 47 mV onto the released output on the 5 fF load. A three-state output's capacitance is measured with the enable low, on a second, unloaded copy of the cell whose output is ramped by its own source, and the greater over the data levels is written. A test compares it with the mean small-signal capacitance from an AC run swept over 0 to VDD, within 10%.
+- Pin capacitance is the charge drawn over the swing of a ramped input, rise and fall apart, at the side state that lets the pin switch the output. Each edge is a transient of its own that starts from the DC operating point and holds its levels for 1 ns before the ramp. (A trial of the ufl_ebuf_1 deck at tt_025C_1v80 with a 0.1 ns hold stopped every run with "timestep too small" 75 ps in, at a corner of the hold source's waveform.) An enable pin never switches the function. The edge that drives the output starts with the output held through 1 kOhm at the level its data drives, released between 0.5 and 0.75 ns, because a high-impedance output keeps the level last driven onto it. The edge that releases it starts from the driven output. A run in which the output moves more than 10% of VDD from the data's level fails. An enable edge couples about 47 mV onto the released output on the 5 fF load. A three-state output's capacitance is measured with the enable low, on a second, unloaded copy of the cell whose output is ramped by its own source, and the greater over the data levels is kept in the timing result. A test compares it with the mean small-signal capacitance from an AC run swept over 0 to VDD, within 10%. It is not written, because STA adds an output pin's capacitance to the net that the pin drives while the output's own tables hold it already (see Timed paths).
 - Index grids start from the kit's own grid of the grid cell at the nearest shipped corner. `make grids` checks each committed grid (or the kit's, where none is committed) at every grid-cell centre, and adds points where bilinear interpolation misses ngspice there by more than 2.5% or 1 ps, half of signoff's bound, for at most three passes. A missed cell is split on the axis whose curvature explains the miss, or on both. The grids are committed in cells/grids/, so CI simulates the final grids only, and cells/grids/README.md says how they were made.
+
+### Timed paths, SPEF and SDF
+
+signoff judges one arc at a time, so whole paths are checked here. Each case in paths/ holds a Verilog netlist of our cells with its side inputs tied, its SDC (input transition, output load, a virtual clock and the port delays), a wire list of one pi model per net (R between driver and load, half the C at each end) and case.toml (corner, library set, the runs and the stages named on each).
+
+| case | corner, library | stages | runs |
+|---|---|---|---|
+| chain_tt | tt_025C_1v80, ufleak | inv_8, nand3_1 (A), ufl_nand3_svt_1 (B), o22ai_1 (A1), ufl_mux2_tg_1 (A0), ufl_ebuf_1 (A) | in rise and fall |
+| select_tt | tt_025C_1v80, ufleak | ufl_mux2_tg_1 (S) into ufl_ebuf_1 (A), once with A0 low and A1 high and once the other way; TE to Z | S rise and fall to each output with TE high; TE rise with Z rising and falling |
+| chain_hot | ss_100C_1v60, ufleak_hot | nand3_1 (A), ufl_nand3_svt_1 (B), ufl_ebuf_1 (A) | in rise and fall |
+
+- `make paths` writes each case's SPEF from its wire list, and OpenSTA (`sta/path.tcl`) times each run twice, with and without it. ngspice simulates each case in one session (`ufleak/decks/path.sp`), every run with the wires and without them (each resistor then 1 ohm, because a milliohm stopped ngspice with "timestep too small"). The input is the library's driver waveform at the SDC's transition, and each run starts from the DC operating point of its held levels. An enable run holds the output at the other rail through 1 kOhm until half the 1 ns lead.
+- Each OpenSTA path delay, input 50% to output 50%, must lie within 10% of the ngspice run of the same wiring. The wires must move ngspice's delay by more than 20%, and OpenSTA's two figures must differ by at least half of ngspice's difference, so a SPEF that OpenSTA does not read fails. A run that OpenSTA does not report, or reports as unconstrained, fails. The arrival at each stage output is reported beside ngspice's and is not gated.
+- Every arc written with a `when` carries the same string as `sdf_cond`. Without it OpenSTA writes one unconditional IOPATH per state, and a reader keeps the last one. OpenSTA writes each case's SDF (`write_sdf -digits 4 -include_typ`, with the SPEF read), and a fresh session reads it with no warning. Each annotated path delay must equal the Liberty one within 1 ps, and an arc of the path that `report_annotated_delay` lists as unannotated fails it.
+- chain_hot's arcs carry no `when`, so iverilog (`-gspecify -ginterconnect`) can read its SDF, which iverilog refuses with COND in it. The annotated simulation of verilog/ must put each output edge within 1 ps of OpenSTA's. vvp's two messages about the SDF header's VOLTAGE and TEMPERATURE triples are expected, and any other SDF message fails. The models' timescale is 1 ns / 10 fs, because at 1 ps iverilog rounds every IOPATH and INTERCONNECT value and chain_hot's rise came out 1.0 ps early.
+- OpenSTA adds an output pin's own capacitance to the net that it drives, rise_capacitance for a rising output and fall_capacitance for a falling one. The tables of a three-state output already hold that capacitance, because the drains on Z are in the simulated netlist, so with ufl_ebuf_1's Z capacitance written OpenSTA put select_tt up to 18.3% above ngspice. It is left out of every written library and stands in signoff/pending. signoff simulates each table entry with index_2 as the load outside the cell, so shifting the tables' loads instead would fail its arc check.
+- OpenSTA 3.1.0 writes the TE to Z arc of ufl_ebuf_1 as a two-value IOPATH, and its own `read_sdf` then annotates neither TE arc. The two enable runs of select_tt fail the SDF check and stand in signoff/pending.
+
+| run (make paths, commit aa497df) | OpenSTA with SPEF | ngspice with wires | OpenSTA without | ngspice without |
+|---|---|---|---|---|
+| chain_tt in rise | 711.9 ps | 724.0 ps (-1.7%) | 424.0 ps | 428.9 ps (-1.1%) |
+| chain_tt in fall | 586.2 ps | 605.1 ps (-3.1%) | 392.6 ps | 396.9 ps (-1.1%) |
+| chain_hot in rise | 515.3 ps | 527.4 ps (-2.3%) | 320.3 ps | 325.5 ps (-1.6%) |
+| chain_hot in fall | 469.6 ps | 489.8 ps (-4.1%) | 289.2 ps | 298.1 ps (-3.0%) |
+
+build/reports/paths.md (committed as reports/paths.md) gives every run, stage and figure.
+
+### Mapping
+
+`make map` maps rtl/mapped_design.v with Yosys onto each written library and proves the result equal to the RTL. abc's Liberty mappers need a buffer and a two-input gate, which the set lacks, so `abc -g` maps onto Yosys's internal gates ($_NOT_, $_NAND_, $_OAI4_, $_MUX_ and, after the `tribuf` pass, $_TBUF_), and a techmap generated from the library's `function` and `three_state` strings puts a cell in each one's place, with unused inputs tied. `tribuf` runs before `synth`, because `synth` turns a z output into plain logic with no message. A library without a gate maps onto what it has: the hot library's inverter is a NAND3 with two inputs tied high. Yosys's equiv passes prove each two-state output with the cells' functions read from the library, and iverilog simulates every input vector on verilog/ with z compared as z, which covers the three-state output. OpenSTA then times the mapped netlist. An undecided or failing proof, a gate left unmapped or a library from which nothing maps fails. rtl/README.md gives the design, the cell choice and the results.
 
 ### Threshold voltages
 
@@ -96,7 +128,9 @@ The package follows the make steps. Each step's run function sits in the module 
 | refine | `make grids` |
 | vt | `make vt` and its checks |
 | lib | `make lib`: per-cell Liberty and the merged library sets |
-| check | `make check`: the own checks and the state re-simulation |
+| check | `make check`: the own checks and the state re-simulation, and `make paths` and `make map` |
+| timedpaths | the timed paths: case files, SPEF, the chain deck, OpenSTA, SDF and iverilog |
+| mapping | the techmap from a library, Yosys's mapping and proofs, and the exhaustive simulation |
 | sweep | `python3 -m ufleak sweep` |
 | verilog | `make verilog` |
 | checks, kitleakage, readcheck, pending | the own checks' results, the kit leakage reference, the OpenSTA and Yosys read checks, the pending list |
@@ -105,7 +139,7 @@ The package follows the make steps. Each step's run function sits in the module 
 
 ## Setup and use
 
-On a fresh machine of the project's kind (ngspice, OpenSTA `sta`, Yosys and the sky130A kit under `$PDK_ROOT`):
+On a fresh machine of the project's kind (ngspice, OpenSTA `sta`, Yosys, iverilog and the sky130A kit under `$PDK_ROOT`):
 
     python3 -m pip install ".[test]" && make lib
     make test
@@ -138,3 +172,5 @@ The limits files in signoff/ are unchanged copies of the locked ones. Committed 
 | conditions/state_probability.toml | per cell, each input's probability of being high, or a state table |
 | conditions/libraries.toml | merged library sets, each with its cells and corners |
 | cells/grids/*.json | refined index grids per cell and corner, generated by `make grids` |
+| paths/CASE/ | a timed path: netlist, SDC, wire list and case.toml |
+| rtl/mapped_design.v | the design that `make map` maps |
