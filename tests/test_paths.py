@@ -456,7 +456,7 @@ def test_garbled_case_file_names_its_line(cases):
     refused(cases / "chain_hot", r"^paths/chain_hot/case.toml: .*line 3")
 
 
-@pytest.mark.parametrize("run, line, other", [(0, 6, "te"), (4, 40, "s")])
+@pytest.mark.parametrize("run, line, other", [(0, 6, "te"), (4, 41, "s")])
 def test_run_not_holding_every_other_input_names_its_line(cases, run, line, other):
     path = cases / "select_tt" / "case.toml"
     lines = path.read_text().splitlines(keepends=True)

@@ -61,7 +61,7 @@ signoff judges one arc at a time, so whole paths are checked here. Each case in 
 | select_tt | tt_025C_1v80, ufleak | ufl_mux2_tg_1 (S) into ufl_ebuf_1 (A), once with A0 low and A1 high and once the other way; TE to Z | S rise and fall to each output with TE high; TE rise with Z rising and falling |
 | chain_hot | ss_100C_1v60, ufleak_hot | nand3_1 (A), ufl_nand3_svt_1 (B), ufl_ebuf_1 (A) | in rise and fall |
 
-- `make paths` writes each case's SPEF from its wire list, and OpenSTA (`sta/path.tcl`) times each run twice, with and without it. ngspice simulates each case in one session (`ufleak/decks/path.sp`), every run with the wires and without them (each resistor then 1 ohm, because a milliohm stopped ngspice with "timestep too small"). The input is the library's driver waveform at the SDC's transition, and each run starts from the DC operating point of its held levels. An enable run holds the output at the other rail through 1 kOhm until half the 1 ns lead.
+- `make paths` writes each case's SPEF from its wire list, and OpenSTA (`sta/path.tcl`) times each run twice, with and without it. ngspice simulates each case in one session (`ufleak/decks/path.sp`), every run with the wires and without them (each resistor then 1 ohm, because a milliohm stopped ngspice with "timestep too small"). The input is the library's driver waveform at the SDC's transition, and each run starts from the DC operating point of its held levels. An enable run holds the output at the other rail through 1 kOhm, released between 0.5 and 0.75 ns of the 1 ns lead.
 - Each OpenSTA path delay, input 50% to output 50%, must lie within 10% of the ngspice run of the same wiring. The wires must move ngspice's delay by more than 20%, and OpenSTA's two figures must differ by at least half of ngspice's difference, so a SPEF that OpenSTA does not read fails. A run that OpenSTA does not report, or reports as unconstrained, fails. The arrival at each stage output is reported beside ngspice's and is not gated.
 - Every arc written with a `when` carries the same string as `sdf_cond`. Without it OpenSTA writes one unconditional IOPATH per state, and a reader keeps the last one. OpenSTA writes each case's SDF (`write_sdf -digits 4 -include_typ`, with the SPEF read), and a fresh session reads it with no warning. Each annotated path delay must equal the Liberty one within 1 ps, and an arc of the path that `report_annotated_delay` lists as unannotated fails it.
 - chain_hot's arcs carry no `when`, so iverilog (`-gspecify -ginterconnect`) can read its SDF, which iverilog refuses with COND in it. The annotated simulation of verilog/ must put each output edge within 1 ps of OpenSTA's. vvp's two messages about the SDF header's VOLTAGE and TEMPERATURE triples are expected, and any other SDF message fails. The models' timescale is 1 ns / 10 fs, because at 1 ps iverilog rounds every IOPATH and INTERCONNECT value and chain_hot's rise came out 1.0 ps early.
