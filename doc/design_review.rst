@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before the first build (DR-1 to DR-11), read again later (the second review, cases R2-1 to R2-4), and its changed form was reviewed once more (R3-1 to R3-5). The leakage flow as built was then reviewed on a clean clone (cases 1 to 16), and the whole flow a second time (cases S2-1 to S2-13). The plan of the timed paths and the mapping was reviewed in turn (R4-1, R4-2 and R4-7, last section, with two cases found while building them). Each design-review row gives the failing case in short, its severity, the fix that is in the code, and the test or run that covers it. A row marked pending belongs to a part that is not built yet and stands in ``signoff/pending``.
+The plan was reviewed before the first build (DR-1 to DR-11), read again later (the second review, cases R2-1 to R2-4), and its changed form was reviewed once more (R3-1 to R3-5). The leakage flow as built was then reviewed on a clean clone (cases 1 to 16), and the whole flow a second time (cases S2-1 to S2-13). The plan of the timed paths, the mapping and the own energy, disable and capacitance checks was reviewed in turn (R4-1 to R4-3 and R4-7, last section, with two cases found while building them). Each design-review row gives the failing case in short, its severity, the fix that is in the code, and the test or run that covers it. A row marked pending belongs to a part that is not built yet and stands in ``signoff/pending``.
 
 First review
 ------------
@@ -286,10 +286,10 @@ The package was read whole, and 22 bad inputs were tried, each on its own clone.
      - ``python3 -m ufleak STEP --help`` describes the step and its own options. Ctrl-C ends with one line and exit 130. The README gives the time of ``make lib`` per corner on 2 and 8 cores and suggests ``CORNERS=tt_025C_1v80`` for a first run.
      - ``tests/test_cli.py`` (``test_each_step_has_its_own_help``, ``test_step_list_gives_each_description``, ``test_command_forms_in_use_parse_as_before``, ``test_interrupted_step_ends_with_one_line``, ``test_interrupted_run_exits_130_without_traceback``)
 
-Review of the timed paths and mapping
--------------------------------------
+Review of the paths, mapping and own checks plan
+------------------------------------------------
 
-R4-3 to R4-6 belong to the energy, disable and capacitance checks, the release and the bench, which are not built yet. P-1 and P-2 were found by the path check itself while it was built.
+R4-4 to R4-6 belong to the release and the bench, which are not built yet. P-1 and P-2 were found by the path check itself while it was built.
 
 .. list-table::
    :header-rows: 1
@@ -310,6 +310,11 @@ R4-3 to R4-6 belong to the energy, disable and capacitance checks, the release a
      - serious
      - ngspice runs each path with the wires and without them from one template (``ufleak/decks/path.sp``), and each OpenSTA figure is compared with the run of the same wiring. The wires move every run by 28.9 to 68.8% in ngspice, and OpenSTA's two figures must differ by at least half of ngspice's difference.
      - ``tests/test_paths.py`` (``test_ngspice_wire_move_just_inside_and_past``, ``test_opensta_share_just_inside_and_past_in_both_orders``, ``test_spef_left_unread_fails_the_spef_gate``, ``test_garbled_spef_is_refused``, ``test_planted_spef_fault_is_caught``, which applies ``tests/cases/path_spef_unread.patch`` to a copy), and check ``path SPEF`` of ``make check``.
+   * - R4-3
+     - The energy, disable and Z-capacitance checks compare the tables with direct runs by the same definitions. C VDD^2 taken on the falling edge instead of the rising one moves inv_8's rise energy up and its fall energy down by 324 fJ at 0.1 pF, with the sum unchanged, so signoff's rise-plus-fall comparison and a direct run both pass. Swapped disable tables and a Z capacitance taken with the driver on pass the same way.
+     - serious
+     - ``make check`` compares every disable delay, arc and toggle energy and pin capacitance with a deck of its own (``ufleak/decks/rough.sp``, ``ufleak/rough.py``) at seeded points off the grid. One point of each figure is taken by another route, as a test of the written library.
+     - ``tests/test_second_route.py``: ``test_inv8_rise_energy_from_vpwr_less_the_load`` (40.00 against 39.99 fJ written), ``test_inv8_fall_energy_from_the_charge_into_vgnd`` (-12.40 against -13.70 fJ, bound 16.2 fJ, while the wrong edge would be 324 fJ away), ``test_disable_slope_over_load_is_the_resistor_time_constant`` (21.06 and 20.95 ps/fF against 21.00), ``test_z_leaving_1_is_slower_than_z_leaving_0_at_the_least_load``, ``test_z_charge_with_te_high_is_several_times_the_te_low_capacitance`` (38.4 fF at least against 1.62 fF at most) and ``test_written_pin_capacitance_agrees_with_an_ac_run``; checks ``rough ...`` of ``make check`` at both CI corners.
    * - R4-7
      - Yosys's ``synth`` before ``tribuf`` turns the z output into plain logic with no message.
      - minor

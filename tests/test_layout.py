@@ -4,7 +4,7 @@ from pathlib import Path
 PACKAGE = Path(__file__).resolve().parent.parent / "ufleak"
 
 # Modules that run a make step, and the command line over them
-STEPS = {"leakage", "validate", "fit", "timing", "refine", "vt", "lib", "check", "sweep", "timedpaths", "mapping",
+STEPS = {"leakage", "validate", "fit", "timing", "refine", "vt", "lib", "check", "sweep", "timedpaths", "mapping", "rough",
          "cli", "__main__"}
 
 

@@ -5,8 +5,8 @@ import sys
 from . import cells as cellmod
 from . import corners as cornermod
 from . import pending as pendingmod
-from . import checks, kitleakage, kitlib, leakage, liberty, mapping, paths, readcheck, records, spice, surface, timedpaths
-from . import validate, vt
+from . import checks, kitleakage, kitlib, leakage, liberty, mapping, paths, readcheck, records, rough, spice, surface
+from . import timedpaths, validate, vt
 
 
 # STATE RE-SIMULATION
@@ -234,6 +234,7 @@ def run_checks(cells, corners, chosen_sets=None):
     if corners:
         results += timedpaths.run_paths(corners, chosen_sets)
     if fresh:
+        results += rough.run_rough(cells, fresh)
         results += mapping.run_mapping([(corner.name, name, path) for corner, name, path, _ in fresh])
     return conclude(results, rows, "check", "Own checks", paths.BUILD / "reports" / "checks.md")
 

@@ -1,0 +1,12 @@
+alterparam ramp=$ramp
+alterparam load=$load
+alterparam other=$other
+alterparam hold=$hold
+alterparam engage=$engage
+$levels
+reset
+echo @run $index
+tran $print $stop 0 $step
+meas tran at_start find v($moving) at=0
+$measures
+print at_start $names

@@ -6,7 +6,7 @@ ufleak characterises a small set of custom sky130A standard cells with ngspice a
 
 A Python package (`ufleak`) writes ngspice decks from templates, runs them in a joblib pool and fits, checks and writes Liberty. make drives the steps, and every step runs in the project folder (the current directory, or the one given by `--root`).
 
-Every deck is a SPICE template in `ufleak/decks/`, filled by `string.Template`: `delay*.sp` for timing, `leakage*.sp` for the leakage design, validation and state re-simulation runs, `capacitance*.sp` for the transient and AC pin-capacitance runs, and `path*.sp` for the timed paths. A template that names a value the code does not give, or lacks one it gives, stops the run with an error naming the file and line.
+Every deck is a SPICE template in `ufleak/decks/`, filled by `string.Template`: `delay*.sp` for timing, `leakage*.sp` for the leakage design, validation and state re-simulation runs, `capacitance*.sp` for the transient and AC pin-capacitance runs, `rough*.sp` for the own check of energy, disable delay and capacitance, and `path*.sp` for the timed paths. A template that names a value the code does not give, or lacks one it gives, stops the run with an error naming the file and line.
 
 | step | what it does | output |
 |---|---|---|
@@ -19,7 +19,7 @@ Every deck is a SPICE template in `ufleak/decks/`, filled by `string.Template`: 
 | `make vt` | gate sweeps of every drawn device flavour and size at tt, ss and ff, threshold voltages by two methods, the operating points that check each figure, and the NAND3 pair at tt | build/vt/PROCESS.json, build/reports/vt.md |
 | `make lib` | one Liberty per cell and corner, merged per library set and corner, with the corner's threshold voltages beside it | build/lib/SET__CORNER.lib, build/lib/SET__CORNER.vt.md |
 | `make verilog` | functional Verilog models whose specify delays are the tt_025C_1v80 table entries at the middle slew and load | verilog/CELL.v |
-| `make check` | the project's own checks, the timed paths and the mapping | build/reports/checks.md, unseen.md, unseen.png, held.md, kit_leakage.md, paths.md, mapping.md |
+| `make check` | the project's own checks, the timed paths and the mapping | build/reports/checks.md, unseen.md, unseen.png, held.md, kit_leakage.md, rough.md, paths.md, mapping.md |
 | `make paths` | the timed paths alone: OpenSTA with and without SPEF, and its SDF read back, against ngspice | build/reports/paths.md, path_checks.md |
 | `make map` | the mapping alone: Yosys maps rtl/ onto each written library, proven equal to the RTL | build/reports/mapping.md, map_checks.md |
 | `make signoff` | `signoff run signoff/ufleak.toml` | build/signoff/ufleak/ |
@@ -81,6 +81,24 @@ build/reports/paths.md (committed as reports/paths.md) gives every run, stage an
 
 `make map` maps rtl/mapped_design.v with Yosys onto each written library and proves the result equal to the RTL. abc's Liberty mappers need a buffer and a two-input gate, which the set lacks, so `abc -g` maps onto Yosys's internal gates ($_NOT_, $_NAND_, $_OAI4_, $_MUX_ and, after the `tribuf` pass, $_TBUF_), and a techmap generated from the library's `function` and `three_state` strings puts a cell in each one's place, with unused inputs tied. `tribuf` runs before `synth`, because `synth` turns a z output into plain logic with no message. A library without a gate maps onto what it has: the hot library's inverter is a NAND3 with two inputs tied high. Yosys's equiv passes prove each two-state output with the cells' functions read from the library, and iverilog simulates every input vector on verilog/ with z compared as z, which covers the three-state output. OpenSTA then times the mapped netlist. An undecided or failing proof, a gate left unmapped or a library from which nothing maps fails. rtl/README.md gives the design, the cell choice and the results.
 
+### Energy, disable delay and capacitance against direct runs
+
+signoff does not simulate three_state_disable arcs, and it compares capacitance and energy only within a factor of 1.35. `make check` therefore simulates each of these figures of a written library again and compares it with the library, by the interpolation STA uses:
+
+| figure | items | bound |
+|---|---|---|
+| three_state_disable delay, Z leaving 0 and leaving 1 | ufl_ebuf_1 TE | 5% or 2 ps |
+| rise_power and fall_power | every arc, each pin and `when` | 5% or 0.1 fJ |
+| internal_power of an input toggle that leaves the output unchanged | every pin that has one | 5% or 0.1 fJ |
+| rise_capacitance and fall_capacitance | every input, and Z with TE low | 5% |
+
+- A two-index table is compared at three points: one in the last slew interval, one in the last load interval and one drawn anywhere. A one-index table is compared at two slews, one in the last interval. Each point lies 15 to 35% or 65 to 85% into its interval, so it is never an entry or a grid-cell centre, and the draw is seeded, so every run takes the same points.
+- The deck (`ufleak/decks/rough.sp`) and its `meas` lines are written apart from the characterisation decks, with the same definitions: energy from VPWR over the window less leakage and less C VDD^2 of the load on a rising output, the disable delay from TE's 50% point until Z has moved 10% of VDD against the cell list's resistor, and capacitance as charge over swing. Each run starts from the DC operating point of its levels, and its window is sized from the written delay and slew at the point. Where an arc takes the slowest of several side states, each is simulated and the slowest one's energy is compared.
+- Z's capacitance is not written (see Timed paths), so its item compares the timing result's value.
+- A disable run whose Z has not moved 10% of VDD by the window's end fails rather than giving a delay, and so does any run whose output has not settled at its rail.
+- build/reports/rough.md (committed as reports/rough.md) gives the worst ratio to the bound per cell, figure and corner.
+- A direct run by the same definitions would repeat a wrong one, so tests/test_second_route.py takes one point of each figure by another route. inv_8's rise energy at 100 ps and 0.1 pF is VPWR's charge less C VDD^2, and its fall energy is the charge into VGND less the load's and the input's. A C VDD^2 taken on the wrong edge would move each by 324 fJ. Each disable table rises by 0.105 R a unit of load at the fastest slew, within 20%. Z leaves 1 later than 0 at the least load, because TE turns the PMOS enable device off through an inverter. Z's charge with TE high is more than five times its TE-low capacitance. nand3_1's written A capacitance agrees with an AC run within 10%.
+
 ### Threshold voltages
 
 `make vt` sweeps the gate of every device flavour and size that the built cells draw in one session per process section (tt, ss and ff). nfet_01v8_lvt and pfet_01v8_lvt, which no cell draws, are swept at W 1 um and their least drawn lengths (0.15 and 0.35 um). Each sweep runs from -0.5 to 1.8 V in 2 mV steps at VDS = 50 mV and 1.8 V, at -40, 25 and 125 C. The bulk sits on a source of its own at the source potential and the current is read at the source, because near VGS = 0 the hvt device's drain current is mostly GIDL to the well (at tt, 25 C and VDS = 1.8 V, pfet_01v8_hvt at W 1 um draws 1.51 pA at its drain and 4.57 fA at its source, in a single-device op run for this paragraph). The sweeps start below 0 V because pfet_01v8_lvt at 125 C and VDS = 1.8 V already passes the constant-current level at VGS = 0.
@@ -129,6 +147,7 @@ The package follows the make steps. Each step's run function sits in the module 
 | vt | `make vt` and its checks |
 | lib | `make lib`: per-cell Liberty and the merged library sets |
 | check | `make check`: the own checks and the state re-simulation, and `make paths` and `make map` |
+| rough | energy, disable delay and capacitance against direct runs at points off the grid |
 | timedpaths | the timed paths: case files, SPEF, the chain deck, OpenSTA, SDF and iverilog |
 | mapping | the techmap from a library, Yosys's mapping and proofs, and the exhaustive simulation |
 | sweep | `python3 -m ufleak sweep` |
