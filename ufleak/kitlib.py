@@ -448,3 +448,13 @@ def cell_leakage(path, cell_name):
 def corner_header(corner):
     """The library header of the shipped corner nearest a corner."""
     return read_header(nearest_shipped(corner))
+
+
+def delay_trip_point(header):
+    """The one delay trip point of a library, as a share of VDD, where every input and output
+    threshold is the same."""
+    shares = {header[f"{kind}_threshold_pct_{edge}"] for kind in ("input", "output") for edge in ("rise", "fall")}
+    if len(shares) != 1:
+        raise ValueError(f"{header['path']}: the input and output trip points differ, so one crossing "
+                         f"cannot serve both")
+    return shares.pop() / 100

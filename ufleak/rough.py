@@ -350,7 +350,7 @@ def deck(cell, corner, runs, delays, header):
     """One session of a cell's runs, each a transient from the DC operating point of its levels."""
     units = scales(header)
     factor = timing.ramp_factor(header)
-    share = delay_share(header)
+    share = kitlib.delay_trip_point(header)
     resistor = timing.disable_resistor(cell) if cell.three_state else 1e6
     output = node("pin", cell.outputs[0])
     output_kind = any(run["kind"] == "output capacitance" for run in runs)
@@ -390,13 +390,6 @@ def deck(cell, corner, runs, delays, header):
                 levels=" ".join(f"{name}={value}" for name, value in first.items()),
                 netlist=cell.netlist.rstrip(), instance=instance(cell), sources="\n".join(sources),
                 output="\n".join(output_lines), runs="\n".join(blocks))
-
-
-def delay_share(header):
-    shares = {header[f"{kind}_threshold_pct_{edge}"] for kind in ("input", "output") for edge in EDGES}
-    if len(shares) != 1:
-        raise RoughError(f"{header['path']}: the input and output trip points differ")
-    return shares.pop() / 100
 
 
 # PARSER

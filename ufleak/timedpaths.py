@@ -408,17 +408,9 @@ def schedule(case, header):
     return {"ramp": ramp, "tedge": LEAD, "end": end, "stop": end + 0.1e-9, "step": ramp / STEPS_PER_RAMP}
 
 
-def threshold(header):
-    """The one delay trip point of the library, as a share of VDD."""
-    shares = {header[f"{kind}_threshold_pct_{edge}"] for kind in ("input", "output") for edge in EDGES}
-    if len(shares) != 1:
-        raise PathError(f"{header['path']}: input and output trip points differ, so one crossing cannot serve both")
-    return shares.pop() / 100
-
-
 def deck(case, cells, corner, header):
     times = schedule(case, header)
-    half = threshold(header) * corner.vdd
+    half = kitlib.delay_trip_point(header) * corner.vdd
     capacitance_unit = kitlib.capacitance_scale_farads(header["capacitive_load_unit"])
     used = {cell_name for cell_name, *_ in case.netlist.instances}
     known = {cell.name: cell for cell in cells}
@@ -853,7 +845,7 @@ def run_paths(corners, chosen_sets=None):
             continue
         try:
             found, section = check_case(case, all_cells, corner, library, folder)
-        except (PathError, spice.SimulationError, subprocess.TimeoutExpired, OSError) as error:
+        except (ValueError, spice.SimulationError, subprocess.TimeoutExpired, OSError) as error:
             result = checks.Result(f"path {case.name} {corner.name}")
             result.add(case.name, str(error), False)
             results.append(result)
