@@ -1,11 +1,10 @@
 import math
-import re
 import sys
 
 from . import cells as cellmod
 from . import corners as cornermod
 from . import pending as pendingmod
-from . import checks, kitleakage, kitlib, leakage, liberty, mapping, paths, readcheck, records, rough, spice, surface
+from . import checks, kitleakage, leakage, liberty, mapping, paths, readcheck, records, rough, spice, surface
 from . import timedpaths, validate, vt
 
 
@@ -162,18 +161,23 @@ def run_kit_leakage(cells, libraries):
 
 # OWN CHECKS
 
+def present_sets(corner, chosen_sets=None):
+    """(name, members) of the chosen library sets (default: every set) built at a corner."""
+    sets = cornermod.library_sets(cellmod.load())
+    if chosen_sets is not None:
+        sets = {name: sets[name] for name in chosen_sets}
+    return [(name, members) for name, (members, set_corners) in sets.items()
+            if set_corners is None or corner.name in set_corners]
+
+
 def run_checks(cells, corners, chosen_sets=None):
     """The project's own checks of the chosen library sets (default: every set) at each corner,
     and of the leakage results of the cells."""
     results = []
     fresh = []
-    sets = cornermod.library_sets(cellmod.load())
-    if chosen_sets is not None:
-        sets = {name: sets[name] for name in chosen_sets}
     for corner in corners:
         record = checks.Result(f"record {corner.name}")
-        present = [(name, members) for name, (members, set_corners) in sets.items()
-                   if set_corners is None or corner.name in set_corners]
+        present = present_sets(corner, chosen_sets)
         for name, _ in present:
             reason = records.stale(records.library_path(corner.name, name))
             record.add(f"{name}__{corner.name}", reason or "made from the inputs as they are", reason is None)
@@ -243,16 +247,12 @@ def own_capacitance_left_out(cells, fresh, rows):
     """A three-state output written without its capacitance must stand in signoff/pending."""
     result = checks.Result("output capacitance left out")
     for corner, name, path, members in fresh:
+        written = liberty.read_capacitance(path)
         for cell in cells:
             if not cell.three_state or cell.name not in members:
                 continue
-            text, _ = kitlib.cell_text(path, cell.name)
             for output in cell.outputs:
-                group = re.search(rf'pin \("{output}"\) \{{(.*?)\n\s*timing \(', text, flags=re.S)
-                if group is None:
-                    result.add(f"{cell.name}/{output}", f"{path.name}: no pin group with timing", False)
-                    continue
-                if re.search(r"^\s*capacitance\s*:", group.group(1), flags=re.M):
+                if output in written.get(cell.name, {}):
                     continue
                 key = f"plan:liberty:{cell.name}/{output}/capacitance"
                 present = pendingmod.listed(rows, key)
@@ -287,13 +287,8 @@ def run_paths(corners, chosen_sets=None):
 
 def run_map(corners, chosen_sets=None):
     results, libraries = [], []
-    sets = cornermod.library_sets(cellmod.load())
     for corner in corners:
-        for name, (_, set_corners) in sets.items():
-            if chosen_sets is not None and name not in chosen_sets:
-                continue
-            if set_corners is not None and corner.name not in set_corners:
-                continue
+        for name, _ in present_sets(corner, chosen_sets):
             path = records.library_path(corner.name, name)
             reason = records.stale(path)
             if reason:

@@ -210,25 +210,24 @@ def items(cell, path, header, timing_result=None):
                               "runs": [{"kind": "toggle", "pin": pin, "side": dict(side), "input_edge": edge,
                                         "slew": slew, "load": loads[0]}]})
     written = capacitance_written(path, cell.name)
+    outputs = {}
     for pin, state, edge, before, hold in capacitance.runs(cell):
         run = {"kind": "capacitance", "pin": pin, "edge": edge, "before": dict(before), "hold": hold,
                "slew": capacitance.SLEW, "load": capacitance.LOAD}
+        label = f"{pin} {edge}_capacitance"
         if state is None:
             if pin not in written:
                 raise RoughError(f"{path}: {cell.name} pin {pin} has no capacitance")
-            found.append({"figure": "capacitance", "label": f"{pin} {edge}_capacitance",
-                          "table": written[pin][edge], "runs": [run]})
+            found.append({"figure": "capacitance", "label": label, "table": written[pin][edge], "runs": [run]})
             continue
         # A three-state output's capacitance is not written, so the timing result's is compared
-        item = next((item for item in found if item["figure"] == "capacitance" and item.get("output")
-                     and item["label"] == f"{pin} {edge}_capacitance"), None)
-        if item is None:
+        if label not in outputs:
             if timing_result is None or pin not in timing_result.get("capacitance", {}):
                 raise RoughError(f"{cell.name}: no capacitance of {pin} in its timing result to compare")
-            item = {"figure": "capacitance", "label": f"{pin} {edge}_capacitance", "output": True,
-                    "table": timing_result["capacitance"][pin][edge], "runs": []}
-            found.append(item)
-        item["runs"].append(dict(run, kind="output capacitance"))
+            outputs[label] = {"figure": "capacitance", "label": label, "output": True,
+                              "table": timing_result["capacitance"][pin][edge], "runs": []}
+            found.append(outputs[label])
+        outputs[label]["runs"].append(dict(run, kind="output capacitance"))
     return found
 
 

@@ -507,11 +507,18 @@ def parse(log, label, case, vdd, temp):
     return results
 
 
-def simulate(case, cells, corner, header):
+def job(case, cells, corner, header):
     label = f"path {case.name} {corner.name}"
     parser = functools.partial(parse, case=case, vdd=corner.vdd, temp=corner.temp)
-    job = spice.Job(f"paths/{case.name}", deck(case, cells, corner, header), corner.process, parser, label)
-    return {(result["run"], result["wired"]): result for result in spice.run_jobs([job], quiet=True)[0]}
+    return spice.Job(f"paths/{case.name}", deck(case, cells, corner, header), corner.process, parser, label)
+
+
+def by_run(results):
+    return {(result["run"], result["wired"]): result for result in results}
+
+
+def simulate(case, cells, corner, header):
+    return by_run(spice.run_jobs([job(case, cells, corner, header)], quiet=True)[0])
 
 
 # OPENSTA
@@ -720,8 +727,9 @@ def _ps(seconds):
     return f"{seconds * 1e12:.1f}"
 
 
-def check_case(case, cells, corner, library, folder):
-    """Results of one case and its report section."""
+def check_case(case, cells, corner, library, folder, simulated=None):
+    """Results of one case and its report section; simulated holds the case's ngspice results where
+    they were run with other cases' in one pool."""
     name = f"{case.name} {corner.name}"
     timed, wired_check = checks.Result(f"path {name}"), checks.Result(f"path SPEF {name}")
     results = [timed, wired_check]
@@ -729,7 +737,8 @@ def check_case(case, cells, corner, library, folder):
     spef_path = folder / f"{case.name}.spef"
     paths.write_text(spef_path, spef(case.netlist, case.nets, case.wires))
     sdf_path = folder / f"{case.name}.sdf"
-    simulated = simulate(case, cells, corner, header)
+    if simulated is None:
+        simulated = simulate(case, cells, corner, header)
     bare = sta(case, library, folder)
     annotated = sta(case, library, folder, spef_path=spef_path, sdf_out=sdf_path)
     from_sdf = sta(case, library, folder, sdf_in=sdf_path)
@@ -832,11 +841,12 @@ def run_paths(corners, chosen_sets=None):
     if not cases:
         print(f"paths: no path case at {', '.join(corner_names)}, so no path is timed there")
     by_name = {corner.name: corner for corner in corners}
+
+    # Every case's ngspice session runs in one pool, and OpenSTA then times each case
+    ready = []
     for case in cases:
         corner = by_name[case.corner]
         library = records.library_path(corner.name, case.library)
-        folder = paths.BUILD / "paths" / case.name
-        folder.mkdir(parents=True, exist_ok=True)
         reason = records.stale(library)
         if reason:
             result = checks.Result(f"path {case.name} {corner.name}")
@@ -844,7 +854,22 @@ def run_paths(corners, chosen_sets=None):
             results.append(result)
             continue
         try:
-            found, section = check_case(case, all_cells, corner, library, folder)
+            ready.append((case, corner, library, job(case, all_cells, corner, kitlib.read_header(library))))
+        except ValueError as error:
+            result = checks.Result(f"path {case.name} {corner.name}")
+            result.add(case.name, str(error), False)
+            results.append(result)
+    try:
+        simulated = spice.run_jobs([ready_job for *_, ready_job in ready], quiet=True)
+    except spice.SimulationError as error:
+        result = checks.Result("path simulation")
+        result.add("ngspice", str(error), False)
+        return results + [result]
+    for (case, corner, library, _), outputs in zip(ready, simulated):
+        folder = paths.BUILD / "paths" / case.name
+        folder.mkdir(parents=True, exist_ok=True)
+        try:
+            found, section = check_case(case, all_cells, corner, library, folder, by_run(outputs))
         except (ValueError, spice.SimulationError, subprocess.TimeoutExpired, OSError) as error:
             result = checks.Result(f"path {case.name} {corner.name}")
             result.add(case.name, str(error), False)
