@@ -158,3 +158,14 @@ def test_three_state_output_left_without_capacitance_must_be_listed(tmp_path):
     copy = tmp_path / "written.lib"
     copy.write_text(written)
     assert check.own_capacitance_left_out(ebuf, [(fresh[0][0], "ufleak", copy, ["ufl_ebuf_1"])], []) == []
+
+
+def test_garbled_library_stops_the_left_out_check_naming_its_line(tmp_path):
+    from ufleak import cells as cellmod, check
+    from ufleak.corners import Corner
+    library = Path(__file__).resolve().parent.parent / "lib" / "ufleak__tt_025C_1v80.lib"
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(library.read_text().replace("capacitance : ", "capacitance : (", 1))
+    fresh = [(Corner("tt_025C_1v80", "tt", 25.0, 1.8), "ufleak", garbled, ["ufl_ebuf_1"])]
+    with pytest.raises(ValueError, match=r"garbled.lib:\d+"):
+        check.own_capacitance_left_out(cellmod.load(["ufl_ebuf_1"]), fresh, [])
