@@ -18,8 +18,8 @@ First review
    * - DR-1
      - ``reset`` after ``alterparam`` puts temperature, sources and options set by ``option`` back to the netlist's values, so a point reads 27 C and 1.8 V.
      - serious
-     - gmin and abstol are ``.option`` cards. Per point, ``alterparam`` and ``reset`` come first, then ``option temp`` and every ``alter``. Each op echoes temperature, k and node voltages, and the parser refuses a mismatch.
-     - ``tests/test_leakage.py``: a second point that changes k and temperature together equals a fresh session at that point; a log with a wrong echoed temperature, a missing current and an empty log are refused.
+     - gmin and abstol are ``.option`` cards. Since R5-7 the decks use no ``reset``: k is carried by copies of the cell, and per VDD and temperature the session sets ``option temp`` and ``alter``\ s every source. Each op echoes temperature and node voltages, and the parser refuses a mismatch.
+     - ``tests/test_leakage.py``: a second point that changes k and temperature together equals a session of that point alone; a log with a wrong echoed temperature, a missing current and an empty log are refused.
    * - DR-2
      - One or two temperature bands miss 5% or 1 pA on the svt twin (up to 32% at ss, 1.95 V, -40 C).
      - serious
@@ -33,7 +33,7 @@ First review
    * - DR-4
      - The length factor overwrote every device's length, so the doubled-length fault on X0 never reached leakage.
      - serious
-     - k multiplies each device's own drawn length (``l={L*lscale}``).
+     - k multiplies each device's own drawn length. Since R5-7 each k level is a copy of the cell whose lengths are written as numbers (``cells.length_copy``).
      - ``tests/test_leakage.py``: a device drawn at 0.30 um is simulated at 0.315 um with k = 1.05 (read back from ngspice). Fault ``svt_x0_double_length`` is caught by rebuilt on the A&B&C leakage of ufl_nand3_svt_1 (1.52481 against 1.01668 nW at tt).
    * - DR-5
      - The VT-and-swing prediction of the flavours' leakage ratio cannot meet a factor of 2 on correct models.
@@ -330,3 +330,38 @@ R4-4 to R4-6 belong to the release and the bench, which are not built yet. P-1 a
      - moderate
      - The SDF check lists every arc of the run's path that ``report_annotated_delay`` leaves unannotated and fails it. The two runs stand in ``signoff/pending`` (``plan:check:sdf:select_tt/te-out_p/...``) as listed misses.
      - Check ``path SDF select_tt`` of ``make check``.
+
+Fourth review and the deck change
+---------------------------------
+
+R5-7 was found by a seeded score of the leakage surfaces against plain decks, and R6-1 and R6-2 by the review of the deck change that fixed it. D-1 was found while that change was built. The other rows of the fourth review (R5-1 to R5-6) belong to the three-state SDF arcs and the IHP kit, which later parts build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R5-7
+     - The leakage, validation and state re-simulation decks wrote each length as ``l={150000u*lscale}``. A brace sends the line through ngspice's parameter code, which puts a 1 um sky130 device in the width bin below the one that the plain ``w=1e+06u`` selects: nand3_1 in A&B&C at ff_100C_1v95 reads 0.569 nA as written and 0.732 nA braced, and equal at tt. Every project check of leakage shared the braced writer, so none could see it.
+     - serious
+     - No deck gives W or L as anything but a plain number: ``make cells`` refuses a braced netlist and ``spice.Job`` refuses such a deck before it runs. k is carried by copies of the cell with plain lengths (``cells.length_copy``), and the k = 1 copy is the netlist's own text. The state re-simulation has its own deck and parser (``ufleak/resimulation.py``) and simulates the netlist text as written.
+     - ``tests/test_plain_sizes.py`` (``test_every_device_line_at_k1_is_the_netlists_own_line``, ``test_a_size_that_ngspice_evaluates_is_refused``, ``test_resimulation_reads_the_netlist_as_written_at_ff_hot``, and ``test_planted_braced_writer_fails_the_resimulation``, which applies ``tests/cases/resimulation_braced_lengths.patch`` to a copy and reads 0.7316 nA). The surfaces of the braced writer scored against the plain validation decks missed at none of 3,888 state-points at tt, 36 of 3,888 at ss and 282 of 3,936 at ff, worst 5.74 of the bound (a development run at tt, ss and ff, every cell). The rebuilt surfaces miss at none, worst 0.885 of the bound (ufl_nand3_svt_1 at ff).
+   * - R6-1
+     - 25 copies of o22ai_1 in one op at tt, -24 C and 1.8 V fail Newton, gmin stepping and source stepping together, and ngspice takes a transient op and exits 0 with currents that fail the supply balance.
+     - serious
+     - Sessions hold three copies (design) or six (validation, whose interior points take k from 1.011, 1.022, 1.044 and 1.056). A log that shows gmin or source stepping or a transient op is refused in every deck (``spice.STEPPING``), also when it is read from the cache.
+     - ``tests/test_plain_sizes.py`` (``test_twenty_five_copies_in_one_op_are_refused``, ``test_stepping_or_a_transient_op_is_refused``, ``test_a_stored_log_with_stepping_is_refused_and_dropped``, and ``test_each_copy_of_a_session_equals_that_copy_alone``, six copies of o22ai_1 and of ufl_ebuf_1 at ff, 1.95 V and -40 C within 4.0e-4 of single-copy decks)
+   * - R6-2
+     - An ``alter`` after many ops slows with the plots a session keeps (50 copies and 128 ops took 547 s).
+     - serious
+     - One source per rail and input level feeds every copy, each copy reads its rails through 0 V sources of its own, and ``destroy all`` follows each print.
+     - ``tests/test_leakage.py`` (``test_deck_sets_each_condition_without_reset``, ``test_copies_share_the_sources_and_read_their_own_rails``). Session times are in the closing note of the change.
+   * - D-1
+     - Without ``reset`` each op starts from the last state's solution. In a trial of the design and validation sessions of nand3_1, o22ai_1 and ufl_ebuf_1 at tt, ss and ff, seven of the 18 fell back to gmin stepping at ngspice's default of 100 Newton iterations (six copies of o22ai_1 at ff, 1.95 V and -40 C, state 2, among them).
+     - moderate
+     - The leakage decks set ``.option itl1=400``. The same trial showed no stepping at 400.
+     - Every leakage and validation session of ``make lib``, whose logs are refused on stepping.

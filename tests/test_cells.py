@@ -38,14 +38,14 @@ def test_three_state_vectors_are_high_impedance():
     assert high_z == ["!A&!TE", "A&!TE"]
 
 
-def test_scaled_netlist_keeps_each_drawn_length():
+def test_length_copy_keeps_each_drawn_length():
     text = (".subckt c A Y VGND VNB VPB VPWR\n"
             "X0 VPWR A Y VPB sky130_fd_pr__pfet_01v8 w=1e+06u l=300000u\n"
             "X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n.ends\n")
     ports, devices = cells.parse_subckt(text)
     cell = cells.Cell("c", ["A"], ["Y"], "!A", 1.0, text, ports, devices)
-    scaled = cells.scaled_netlist(cell)
-    assert "l={300000u*lscale}" in scaled and "l={150000u*lscale}" in scaled
+    name, copied = cells.length_copy(cell, 1.05)
+    assert name == "c__k1p05" and "l=315000u" in copied and "l=157500u" in copied and "{" not in copied
 
 
 def test_garbled_netlists_fail():
@@ -165,10 +165,12 @@ def test_bad_pin_lists_name_the_cell_list_line(tmp_path, inputs, outputs, line, 
     ("X5 mid_b C VGND sky130_fd_pr__nfet_01v8 w=650000u l=150000u", "X5 has 4 words before its parameters"),
     ("X5 mid_b C VGND VNB VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u", "X5 has 6 words"),
     ("X5 mid_b C VGND VNB sky130_fd_pr__nfet_01v8 w=650000u", "device X5 needs four nodes, a model, w and l"),
-    ("X5 mid_b C VGND VNB sky130_fd_pr__nfet_01v8 w=abc l=150000u", "X5 w=abc is neither a SPICE number"),
-    ("X5 mid_b C VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=1.5.0u", "X5 l=1.5.0u is neither"),
-    ("X5 mid_b C VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l={150000u", "X5 l={150000u is neither"),
-    ("X5 mid_b C VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l={}", "X5 l={} is neither"),
+    ("X5 mid_b C VGND VNB sky130_fd_pr__nfet_01v8 w=abc l=150000u", "X5 w=abc is not a SPICE number"),
+    ("X5 mid_b C VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=1.5.0u", "X5 l=1.5.0u is not a SPICE number"),
+    ("X5 mid_b C VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l={150000u", "X5 l={150000u is written in braces"),
+    ("X5 mid_b C VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l={}", "X5 l={} is written in braces"),
+    ("X5 mid_b C VGND VNB sky130_fd_pr__nfet_01v8 w=1e-3u l={150000u*1.5}", "X5 l={150000u*1.5} is written in braces"),
+    ("X5 mid_b C VGND VNB sky130_fd_pr__nfet_01v8 w={650000u} l=150000u", "X5 w={650000u} is written in braces"),
     ("X5 mid_b C VGND VNB sky130_fd_pr__nfet_01v8 w=0 l=150000u", "X5 w=0 is not positive"),
     ("X5 mid_b C VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=-1u", "X5 l=-1u is not positive"),
     ("M5 mid_b C VGND VNB nmos w=650000u l=150000u", "only sky130_fd_pr subcircuit devices"),
@@ -183,7 +185,7 @@ def test_garbled_device_names_netlist_line(tmp_path, device, message):
 
 
 @pytest.mark.parametrize("device", [
-    "X5 mid_b C VGND VNB sky130_fd_pr__nfet_01v8 w=1e-3u l={150000u*1.5}",
+    "X5 mid_b C VGND VNB sky130_fd_pr__nfet_01v8 w=1e-3u l=150000.5u",
     "X5 mid_b C VGND VNB SKY130_FD_PR__NFET_01V8 w=.65 l=0.15 nf=1",
 ])
 def test_device_just_inside_the_rules_loads(tmp_path, device):
@@ -622,6 +624,5 @@ def test_device_sizes_are_sorted_once_each():
 
 def test_device_drawn_at_an_expression_is_refused(tmp_path):
     text = NAND3.replace("w=650000u l=150000u", "w=650000u l={0.15*2}", 1)
-    cell = load_netlist(tmp_path, text)[0]
-    with pytest.raises(cells.CellError, match=r"ufl_bad_1: X3 is drawn at w=650000u l=\{0.15\*2\}, not at numbers"):
-        cells.fets([cell])
+    with pytest.raises(cells.CellError, match=r"X3 l=\{0.15\*2\} is written in braces"):
+        load_netlist(tmp_path, text)

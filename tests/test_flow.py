@@ -3,7 +3,7 @@ import re
 import pytest
 
 from conftest import ROOT
-from ufleak import cells, check, corners, fit, leakage, liberty, refine, spice, surface, sweep
+from ufleak import cells, corners, fit, leakage, liberty, refine, resimulation, spice, surface, sweep
 
 
 @pytest.fixture(scope="module")
@@ -56,13 +56,13 @@ def test_resimulation_catches_swapped_whens():
                             for state in cells.states(cell)}}
     simulated["states"]["A&B&C"]["VPB"] = 4.5e-12
     simulated["states"]["A&B&!C"]["VPWR"] = 0.13e-12
-    pairs = check.resimulation_pairs(cell, entry, 1.8, simulated)
+    pairs = resimulation.pairs(cell, entry, 1.8, simulated)
     assert all(surface.within(measured, modelled) for _, measured, modelled in pairs)
     swapped = {"states": [("A&B&!C", 4.5e-12 * 1.8), ("A&B&C", 0.13e-12 * 1.8)]}
-    pairs = check.resimulation_pairs(cell, swapped, 1.8, simulated)
+    pairs = resimulation.pairs(cell, swapped, 1.8, simulated)
     assert not any(surface.within(measured, modelled) for _, measured, modelled in pairs)
     garbled = {"states": [("A&B", 4.5e-12 * 1.8)]}
-    pairs = check.resimulation_pairs(cell, garbled, 1.8, simulated)
+    pairs = resimulation.pairs(cell, garbled, 1.8, simulated)
     assert not surface.within(pairs[0][1], pairs[0][2])
 
 

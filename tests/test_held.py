@@ -1,10 +1,9 @@
 import math
-import re
 
 import pytest
 
 from conftest import CASES, ROOT
-from ufleak import cells, check, checks, corners, fit, leakage, records, spice, surface
+from ufleak import cells, checks, corners, fit, leakage, records, resimulation, spice, surface
 
 EBUF = "ufl_ebuf_1"
 HOT = (1.6, 100.0, 1.0)
@@ -22,9 +21,17 @@ def nand3():
 
 @pytest.fixture(scope="module")
 def hot_run(ebuf):
-    """The product's deck of every state, free ones included, at ss, 100 C, 1.6 V and k = 1."""
-    job = leakage.job(ebuf, "ss", [HOT], "test/held", "held test", floating=True)
+    """The leakage writer's deck of every state at ss, 100 C, 1.6 V and k = 1."""
+    job = leakage.job(ebuf, "ss", [HOT], "test/held", "held test")
     log = spice.run_ngspice(job.deck, ROOT / "build" / "runs" / "test" / "held", "held test")
+    return job, log
+
+
+@pytest.fixture(scope="module")
+def hot_resimulation(ebuf):
+    """The state re-simulation's deck of the same point, free outputs included."""
+    job = resimulation.job(ebuf, "ss", HOT[0], HOT[1], "test/held_resim")
+    log = spice.run_ngspice(job.deck, ROOT / "build" / "runs" / "test" / "held_resim", "held resim")
     return job, log
 
 
@@ -66,25 +73,45 @@ def test_three_state_cell_with_two_outputs_is_refused():
 # DECK
 
 def test_ebuf_deck_holds_and_releases_its_output(ebuf):
-    lines = leakage.deck(ebuf, "ss", [HOT, (1.8, 25.0, 1.0)], floating=True).splitlines()
-    assert lines.count("rhold pin_z node_hold 1e20") == 1 and lines.count("vhold node_hold 0 dc 0") == 1
+    lines = leakage.deck(ebuf, "ss", [HOT, (1.8, 25.0, 1.0667)]).splitlines()
+    assert lines.count("vhold node_hold 0 dc 0") == 1
+    for copy in (0, 1):
+        assert lines.count(f"rhold_{copy} copy{copy}_z node_hold_{copy} 1e20") == 1
+        assert lines.count(f"vhold_{copy} node_hold_{copy} node_hold dc 0") == 1
     for point, vdd in ((0, "1.6"), (1, "1.8")):
-        expected = {0: ["alter rhold = 1e20"], 1: ["alter rhold = 1", "alter vhold dc = 0"],
-                    2: ["alter rhold = 1", f"alter vhold dc = {vdd}"], 3: ["alter rhold = 1e20"],
-                    4: ["alter rhold = 1e20"], 7: ["alter rhold = 1e20"]}
+        expected = {0: ["alter rhold_0 = 1", "alter rhold_1 = 1", "alter vhold dc = 0"],
+                    1: ["alter rhold_0 = 1", "alter rhold_1 = 1", f"alter vhold dc = {vdd}"],
+                    2: ["alter rhold_0 = 1e20", "alter rhold_1 = 1e20"],
+                    3: ["alter rhold_0 = 1", "alter rhold_1 = 1", "alter vhold dc = 0"],
+                    4: ["alter rhold_0 = 1", "alter rhold_1 = 1", f"alter vhold dc = {vdd}"],
+                    5: ["alter rhold_0 = 1e20", "alter rhold_1 = 1e20"]}
         for number, alters in expected.items():
             marker = lines.index(f"echo @point {point} state {number}")
             assert lines[marker - 2 - len(alters):marker - 1] == [
-                f"alter vin_te dc={vdd if number in (3, 7) else 0}", *alters]
-            assert lines[marker + 1].endswith("i(vvnb) v(pin_z) v(node_hold) i(vhold)")
-    design = leakage.deck(ebuf, "ss", [HOT]).splitlines()
-    assert [line for line in design if line.startswith("echo @point")][-1] == "echo @point 0 state 5"
-    assert design.count("alter rhold = 1e20") == 2 and design.count("alter rhold = 1") == 4
+                f"alter vin_te dc={vdd if number in (2, 5) else 0}", *alters]
+            assert lines[marker + 1].endswith("v(copy0_z) i(vhold_0) i(vvpwr_1) i(vvpb_1) i(vvgnd_1) i(vvnb_1) "
+                                              "v(copy1_z) i(vhold_1) v(node_hold)")
+    assert [line for line in lines if line.startswith("echo @point")][-1] == "echo @point 1 state 5"
+
+
+def test_resimulation_deck_holds_and_releases_its_output(ebuf):
+    lines = resimulation.deck(ebuf, "ss", 1.6, 100.0).splitlines()
+    assert lines.count("rtie pin_z node_tie 1e20") == 1 and lines.count("vtie node_tie 0 dc 0") == 1
+    expected = {0: ["alter rtie = 1e20"], 1: ["alter rtie = 1", "alter vtie dc=0"],
+                2: ["alter rtie = 1", "alter vtie dc=1.6"], 3: ["alter rtie = 1e20"],
+                4: ["alter rtie = 1e20"], 7: ["alter rtie = 1e20"]}
+    for number, alters in expected.items():
+        marker = lines.index(f"echo @state {number}")
+        assert lines[marker - 2 - len(alters):marker - 1] == [
+            f"alter vdrive_te dc={1.6 if number in (3, 7) else 0:g}", *alters]
+        assert lines[marker + 1].endswith("v(pin_z) v(node_tie) i(vsupply_vpwr) i(vsupply_vpb) i(vsupply_vgnd) "
+                                          "i(vsupply_vnb) i(vtie)")
+    assert ".temp 100" in lines and "vsupply_vpwr rail_vpwr 0 dc 1.6" in lines
 
 
 def test_nand3_deck_is_unchanged(nand3):
-    """The deck of a cell without a three-state output, as written before held outputs."""
-    deck = leakage.deck(nand3, "ss", [(1.8, 25.0, 1.0), (1.6, 100.0, 1.05)], "leakage design")
+    """The design writer's deck of a cell without a three-state output, as kept in tests/cases."""
+    deck = leakage.deck(nand3, "ss", [(1.8, 25.0, 1.0), (1.6, 100.0, 1.0667)], "leakage design")
     kept = (CASES / "leakage_nand3_1_ss_two_points.sp").read_text()
     assert deck.replace(str(spice.model_library()), "LIBRARY") == kept
     assert "hold" not in deck
@@ -92,30 +119,37 @@ def test_nand3_deck_is_unchanged(nand3):
 
 # PARSER
 
-def test_held_echo_and_current_are_checked(hot_run):
+def test_held_echo_and_current_are_checked(hot_run, hot_resimulation):
     job, log = hot_run
     states = job.parser(log, "held test")[0]["states"]
-    assert "Z" in states["A&!TE Z=0"] and "Z" in states["A&!TE Z=1"]
-    assert "Z" not in states["A&!TE"] and "Z" not in states["A&TE"]
+    assert "Z" in states["A&!TE Z=0"] and "Z" in states["A&!TE Z=1"] and "Z" not in states["A&TE"]
     wrong = log.replace("v(node_hold) = 1.600000e+00", "v(node_hold) = 0.000000e+00", 1)
     with pytest.raises(spice.SimulationError, match=r"!A&!TE Z=1.*echoed v\(node_hold\) = 0, intended 1.6"):
         job.parser(wrong, "held test")
-    lifted = log.replace("v(pin_z) = 1.600000e+00", "v(pin_z) = 1.500000e+00", 1)
-    with pytest.raises(spice.SimulationError, match=r"echoed v\(pin_z\) = 1.5, intended 1.6"):
+    lifted = log.replace("v(copy0_z) = 1.600000e+00", "v(copy0_z) = 1.500000e+00", 1)
+    with pytest.raises(spice.SimulationError, match=r"echoed v\(copy0_z\) = 1.5, intended 1.6"):
         job.parser(lifted, "held test")
-    short = "\n".join(line for line in log.splitlines() if not line.startswith("i(vhold)"))
-    with pytest.raises(spice.SimulationError, match=r"!A&!TE Z=0.*i\(vhold\) missing"):
+    short = "\n".join(line for line in log.splitlines() if not line.startswith("i(vhold_0)"))
+    with pytest.raises(spice.SimulationError, match=r"!A&!TE Z=0.*i\(vhold_0\) missing"):
         job.parser(short, "held test")
+
+    job, log = hot_resimulation
+    states = job.parser(log, "held resim")["states"]
+    assert "Z" in states["A&!TE Z=1"] and "Z" not in states["A&!TE"] and "Z" not in states["A&TE"]
+    wrong = log.replace("v(node_tie) = 1.600000e+00", "v(node_tie) = 0.000000e+00", 1)
+    with pytest.raises(spice.SimulationError, match=r"!A&!TE Z=1.*echoed v\(node_tie\) = 0, intended 1.6"):
+        job.parser(wrong, "held resim")
+    short = "\n".join(line for line in log.splitlines() if not line.startswith("i(vtie)"))
+    with pytest.raises(spice.SimulationError, match=r"!A&!TE Z=0.*i\(vtie\) missing"):
+        job.parser(short, "held resim")
+    with pytest.raises(spice.SimulationError, match="no operating point"):
+        job.parser("", "held resim")
 
 
 def hand_deck(cell):
-    """Every state of the cell as its own instance with its own sources, values written in place.
-
-    Lengths are braced as in the product's decks, because ngspice gives a braced length
-    1 to 4% other currents in some states of this cell at ss and 100 C than a bare one."""
-    netlist = re.sub(r" l=(\S+)", r" l={\1}", cell.netlist.rstrip())
+    """Every state of the cell as its own instance with its own sources, values written in place."""
     lines = [f"* {cell.name} held and free, one instance per state", f'.lib "{spice.model_library()}" ss',
-             ".option gmin=1e-18 abstol=1e-16", ".temp 100", netlist]
+             ".option gmin=1e-18 abstol=1e-16", ".temp 100", cell.netlist.rstrip()]
     vdd = HOT[0]
     prints = []
     for number, variant in enumerate(cells.variants(cell, floating=True)):
@@ -131,29 +165,35 @@ def hand_deck(cell):
     return "\n".join(lines + [".control", "op", "print " + " ".join(prints), ".endc", ".end"]) + "\n"
 
 
-def test_parsed_currents_match_a_hand_written_deck(ebuf, hot_run):
-    """A second simulation with the levels written in place and Z on a plain source."""
+def test_parsed_currents_match_a_hand_written_deck(ebuf, hot_run, hot_resimulation):
+    """A second simulation with the levels written in place and Z on a plain source, against the
+    leakage writer's held and driven states and the re-simulation's every state."""
     job, log = hot_run
-    parsed = job.parser(log, "held test")[0]["states"]
+    written = job.parser(log, "held test")[0]["states"]
+    job, log = hot_resimulation
+    again = job.parser(log, "held resim")["states"]
     hand = spice.run_ngspice(hand_deck(ebuf), ROOT / "build" / "runs" / "test" / "held_hand", "held hand deck")
     values = spice.printed_blocks("@point 0\n" + hand, "@point", "held hand deck")[(0,)]
     compared = 0
     for number, variant in enumerate(cells.variants(ebuf, floating=True)):
-        rails = parsed[variant.key]
-        for port, current in rails.items():
-            # into the cell from VPWR, VPB and the hold source, out of it at VGND and VNB
-            sign = -1.0 if port in ("VPWR", "VPB", "Z") else 1.0
-            direct = sign * values[f"i(v{number}_{port.lower()})"]
-            if abs(direct) > 10e-15:
-                assert current == pytest.approx(direct, rel=2e-3, abs=0), (variant.key, port)
-                compared += 1
-        if variant.hold is not None:
-            assert "Z" in rails
-    assert compared >= 25
-    held_high = parsed["!A&!TE Z=1"]
+        for parsed in (written, again):
+            if variant.key not in parsed:
+                continue
+            rails = parsed[variant.key]
+            for port, current in rails.items():
+                # into the cell from VPWR, VPB and the hold source, out of it at VGND and VNB
+                sign = -1.0 if port in ("VPWR", "VPB", "Z") else 1.0
+                direct = sign * values[f"i(v{number}_{port.lower()})"]
+                if abs(direct) > 10e-15:
+                    assert current == pytest.approx(direct, rel=2e-3, abs=0), (variant.key, port)
+                    compared += 1
+            if variant.hold is not None:
+                assert "Z" in rails
+    assert compared >= 45
+    held_high = written["!A&!TE Z=1"]
     assert held_high["Z"] > 1e-12 and surface.drawn("!A&!TE Z=1", held_high) > held_high["VPWR"] + held_high["VPB"]
     print("ss 100 C 1.6 V supply current (A): " + ", ".join(
-        f"{key} {surface.drawn(key, rails):.4g}" for key, rails in parsed.items()))
+        f"{key} {surface.drawn(key, rails):.4g}" for key, rails in again.items()))
 
 
 # SUPPLY BALANCE
@@ -264,31 +304,31 @@ def test_resimulation_compares_the_greater_held_variant(ebuf):
     for low, high in ((0.6e-12, 2.4e-12), (2.4e-12, 0.6e-12)):
         entry = {"states": [("A&!TE", vdd * 2.4e-12), ("A&TE", vdd * 0.1e-12)]}
         pairs = dict((when, (measured, modelled))
-                     for when, measured, modelled in check.resimulation_pairs(ebuf, entry, vdd, simulated(low, high)))
+                     for when, measured, modelled in resimulation.pairs(ebuf, entry, vdd, simulated(low, high)))
         assert pairs["A&!TE"][0] == pytest.approx(2.4e-12, rel=1e-9, abs=0)
-        assert checks.compare_states("r", check.resimulation_pairs(ebuf, entry, vdd, simulated(low, high))).passed
+        assert checks.compare_states("r", resimulation.pairs(ebuf, entry, vdd, simulated(low, high))).passed
         smaller = {"states": [("A&!TE", vdd * 0.6e-12)]}
-        assert not checks.compare_states("r", check.resimulation_pairs(ebuf, smaller, vdd, simulated(low, high))).passed
-        rows = {row[0]: row for row in check.held_rows(ebuf, smaller, vdd, simulated(low, high))}
+        assert not checks.compare_states("r", resimulation.pairs(ebuf, smaller, vdd, simulated(low, high))).passed
+        rows = {row[0]: row for row in resimulation.held_rows(ebuf, smaller, vdd, simulated(low, high))}
         assert rows["A&!TE"][5] == ("held at 0" if low < high else "held at VDD")
     gone = simulated(0.6e-12, 2.4e-12)
     del gone["states"]["A&!TE Z=1"]
     entry = {"states": [("A&!TE", vdd * 0.6e-12)]}
-    assert not checks.compare_states("r", check.resimulation_pairs(ebuf, entry, vdd, gone)).passed
+    assert not checks.compare_states("r", resimulation.pairs(ebuf, entry, vdd, gone)).passed
     broken = simulated(0.6e-12, 2.4e-12)
     broken["states"]["A&!TE Z=1"]["Z"] = math.nan
-    assert not checks.compare_states("r", check.resimulation_pairs(ebuf, entry, vdd, broken)).passed
+    assert not checks.compare_states("r", resimulation.pairs(ebuf, entry, vdd, broken)).passed
 
 
 def test_held_rows_list_free_and_held_values(ebuf):
     entry = {"states": [("A&!TE", 1.6 * 2.4e-12), ("!A&!TE", 1.6 * 0.2e-12), ("A&TE", 0.0), ("!A&TE", 0.0)]}
-    rows = check.held_rows(ebuf, entry, 1.6, simulated(0.6e-12, 2.4e-12))
+    rows = resimulation.held_rows(ebuf, entry, 1.6, simulated(0.6e-12, 2.4e-12))
     assert [row[0] for row in rows] == ["!A&!TE", "A&!TE"]
     when, free, low, high, value, nearest = rows[1]
     assert (free, low, high) == (pytest.approx(0.1e-12, rel=1e-9, abs=0), pytest.approx(0.6e-12, rel=1e-9, abs=0),
                                  pytest.approx(2.4e-12, rel=1e-9, abs=0))
     assert value == pytest.approx(2.4e-12, rel=1e-9, abs=0) and nearest == "held at VDD"
-    text = check.held_report([(EBUF, "ss_100C_1v60", *row) for row in rows])
+    text = resimulation.held_report([(EBUF, "ss_100C_1v60", *row) for row in rows])
     assert "| ufl_ebuf_1 | ss_100C_1v60 | A&!TE | 0.1 | 0.6 | 2.4 | 2.4 | held at VDD |" in text
     missing = {"states": [("!A&!TE", 1.6 * 0.2e-12)]}
-    assert check.held_rows(ebuf, missing, 1.6, simulated(0.6e-12, 2.4e-12))[1][5] == "neither"
+    assert resimulation.held_rows(ebuf, missing, 1.6, simulated(0.6e-12, 2.4e-12))[1][5] == "neither"

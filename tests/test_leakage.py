@@ -5,6 +5,7 @@ import pytest
 
 from conftest import CASES, ROOT
 from ufleak import cells, checks, deck, leakage, spice, surface
+from ufleak import corners as cornermod
 
 
 @pytest.fixture(scope="module")
@@ -44,6 +45,20 @@ def test_validation_points_fixed_and_unseen():
     assert len(first) == 4 * (8 + 12)
     design = {point for _, point in surface.design_points()}
     assert not design & {point for _, _, point in first}
+    interior = {k for kind, _, (_, _, k) in first if kind == "interior"}
+    assert interior == set(surface.VALIDATION_K)
+    assert not interior & {k for _, (_, _, k) in surface.design_points()}
+
+
+def test_sessions_hold_three_and_six_copies():
+    """R6-1: the design's three length factors, and six for the validation with its corners."""
+    design = leakage.session([point for _, point in surface.design_points()])
+    # nine supply and temperature pairs a band, of which neighbouring bands share three
+    assert design[0] == [1.0, 1.03335, 1.0667] and len(design[1]) == 4 * 9 - 3 * 3
+    corners = [cornermod.parse("tt_025C_1v80"), cornermod.parse("ss_100C_1v60")]
+    factors, conditions = leakage.session([point for _, _, point in surface.validation_points(corners)])
+    assert factors == [1.0, 1.011, 1.022, 1.044, 1.056, 1.0667]
+    assert len(conditions) == 4 * (4 + 12) - 3 * 2 + 2
 
 
 def test_deck_never_uses_node_zero_for_ground(nand3):
@@ -53,23 +68,39 @@ def test_deck_never_uses_node_zero_for_ground(nand3):
     assert str(ROOT) not in deck
 
 
-def test_deck_order_after_reset(nand3):
-    deck = leakage.deck(nand3, "tt", [(1.8, 25.0, 1.0), (1.6, 100.0, 1.05)]).splitlines()
-    second = deck.index("alterparam lscale=1.05")
-    assert deck[second + 1] == "reset" and deck[second + 2] == "option temp=100"
-    assert deck[second + 3] == "alter vvpwr dc=1.6" and deck[second + 4] == "alter vvpb dc=1.6"
+def test_deck_sets_each_condition_without_reset(nand3):
+    deck = leakage.deck(nand3, "tt", [(1.8, 25.0, 1.0), (1.6, 100.0, 1.0667)]).splitlines()
+    assert not [line for line in deck if line.split()[:1] in (["reset"], ["alterparam"])]
+    second = deck.index("option temp=100")
+    assert deck[second + 1] == "alter vvpwr dc=1.6" and deck[second + 2] == "alter vvpb dc=1.6"
+    assert deck.index("echo @point 0 state 7") < second < deck.index("echo @point 1 state 0")
+    prints = [index for index, line in enumerate(deck) if line.startswith("print ")]
+    assert len(prints) == 16 and all(deck[index + 1] == "destroy all" for index in prints)
 
 
-def test_second_point_changes_length_and_temperature(nand3):
-    """DR-1: after alterparam and reset, temperature and supplies are those intended."""
-    points = [(1.8, 25.0, 1.0), (1.6, 100.0, 1.05)]
+def test_copies_share_the_sources_and_read_their_own_rails(nand3):
+    deck = leakage.deck(nand3, "tt", [(1.8, 25.0, 1.0), (1.6, 100.0, 1.0667)]).splitlines()
+    assert deck.count("vvpwr rail_vpwr 0 dc 0") == 1 and deck.count("vin_a pin_a 0 dc 0") == 1
+    assert "xcopy0 pin_a pin_b pin_c copy0_vgnd copy0_vnb copy0_vpb copy0_vpwr copy0_y sky130_fd_sc_hd__nand3_1" in deck
+    assert ("xcopy1 pin_a pin_b pin_c copy1_vgnd copy1_vnb copy1_vpb copy1_vpwr copy1_y "
+            "sky130_fd_sc_hd__nand3_1__k1p0667") in deck
+    for copy in (0, 1):
+        for rail in ("vpwr", "vpb", "vgnd", "vnb"):
+            assert f"v{rail}_{copy} copy{copy}_{rail} rail_{rail} dc 0" in deck
+
+
+def test_session_changes_length_and_temperature_together(nand3):
+    """DR-1 with copies: the second point takes another copy at another temperature and supply."""
+    points = [(1.8, 25.0, 1.0), (1.6, 100.0, 1.0667)]
     job = leakage.job(nand3, "ss", points, "test/dr1", "DR-1 test")
     results = spice.execute(job)
     assert [(r["vdd"], r["temp"], r["k"]) for r in results] == points
     alone = spice.execute(leakage.job(nand3, "ss", points[1:], "test/dr1_alone", "DR-1 test"))
+
+    # a rail that carries nothing reads round-off, which the fit's 1 fA floor takes out
     for when, rails in alone[0]["states"].items():
         for rail, value in rails.items():
-            assert results[1]["states"][when][rail] == pytest.approx(value, rel=1e-4, abs=1e-20)
+            assert results[1]["states"][when][rail] == pytest.approx(value, rel=1e-4, abs=surface.FLOOR)
     log = (ROOT / "build" / "runs" / "test" / "dr1" / "ngspice.log").read_text()
     assert "v(echo_temp) = 1.000000e+02" in log
 
@@ -81,8 +112,8 @@ def test_wrong_echo_fails(nand3):
     wrong = log.replace("v(echo_temp) = 2.500000e+01", "v(echo_temp) = 2.700000e+01", 1)
     with pytest.raises(spice.SimulationError, match="echoed v.echo_temp. = 27"):
         job.parser(wrong, "echo test")
-    short = "\n".join(line for line in log.splitlines() if "i(vvnb)" not in line)
-    with pytest.raises(spice.SimulationError, match="i.vvnb. missing"):
+    short = "\n".join(line for line in log.splitlines() if "i(vvnb_0)" not in line)
+    with pytest.raises(spice.SimulationError, match="i.vvnb_0. missing"):
         job.parser(short, "echo test")
     with pytest.raises(spice.SimulationError, match="no operating point"):
         job.parser("", "echo test")
@@ -92,11 +123,12 @@ def test_length_factor_multiplies_each_drawn_length():
     """DR-4: a device drawn at 0.30 um is simulated at 0.30 k um."""
     cell = long_cell()
     deck = leakage.deck(cell, "tt", [(1.8, 25.0, 1.05)])
-    probe = "print @m.xdut.x0.msky130_fd_pr__pfet_01v8[l] @m.xdut.x1.msky130_fd_pr__pfet_01v8[l]\n"
+    assert "l=315000u" in deck and "l=157500u" in deck
+    probe = "print @m.xcopy0.x0.msky130_fd_pr__pfet_01v8[l] @m.xcopy0.x1.msky130_fd_pr__pfet_01v8[l]\n"
     deck = deck.replace(".endc", probe + ".endc")
     log = spice.run_ngspice(deck, ROOT / "build" / "runs" / "test" / "dr4", "DR-4 test")
-    assert "@m.xdut.x0.msky130_fd_pr__pfet_01v8[l] = 3.150000e-07" in log
-    assert "@m.xdut.x1.msky130_fd_pr__pfet_01v8[l] = 1.575000e-07" in log
+    assert "@m.xcopy0.x0.msky130_fd_pr__pfet_01v8[l] = 3.150000e-07" in log
+    assert "@m.xcopy0.x1.msky130_fd_pr__pfet_01v8[l] = 1.575000e-07" in log
 
 
 def test_ground_named_gnd_breaks_the_balance(nand3):
@@ -105,8 +137,8 @@ def test_ground_named_gnd_breaks_the_balance(nand3):
     good = job.parser(spice.run_ngspice(job.deck, ROOT / "build/runs/test/dr11", "DR-11"), "DR-11")
     assert checks.supply_balance("clean", good).passed
     lines = job.deck.splitlines()
-    instance = next(index for index, line in enumerate(lines) if line.startswith("xdut "))
-    lines[instance] = lines[instance].replace("rail_vgnd", "gnd")
+    instance = next(index for index, line in enumerate(lines) if line.startswith("xcopy0 "))
+    lines[instance] = lines[instance].replace("copy0_vgnd", "gnd")
     grounded = "\n".join(lines) + "\n"
     bad = job.parser(spice.run_ngspice(grounded, ROOT / "build/runs/test/dr11_gnd", "DR-11"), "DR-11")
     assert bad[0]["states"]["A&B&C"]["VGND"] == 0.0
@@ -192,14 +224,20 @@ def test_leakage_templates_hold_title_and_end():
     for piece in ("leakage_point.sp", "leakage_state.sp"):
         lines = (deck.DECKS / piece).read_text().splitlines()
         assert not lines[0].startswith("*") and ".end" not in lines and ".endc" not in lines
+    for piece in ("leakage_copy.sp", "leakage_copy_hold.sp", "resimulation_output.sp", "resimulation_state.sp"):
+        lines = (deck.DECKS / piece).read_text().splitlines()
+        assert ".end" not in lines and ".endc" not in lines
+    lines = (deck.DECKS / "resimulation.sp").read_text().splitlines()
+    assert lines[0].startswith("* ufleak state re-simulation $cell") and lines[-1] == ".end"
 
 
 def test_state_block_follows_its_alters(nand3):
     deck = leakage.deck(nand3, "tt", [(1.8, 25.0, 1.0)]).splitlines()
     first = deck.index("echo @point 0 state 0")
     assert deck[first - 4:first] == ["alter vin_a dc=0", "alter vin_b dc=0", "alter vin_c dc=0", "op"]
-    assert deck[first + 1] == ("print v(echo_temp) v(echo_k) v(rail_vpwr) v(rail_vpb) v(rail_vgnd) v(rail_vnb) "
-                               "v(pin_a) v(pin_b) v(pin_c) i(vvpwr) i(vvpb) i(vvgnd) i(vvnb)")
+    assert deck[first + 1] == ("print v(echo_temp) v(rail_vpwr) v(rail_vpb) v(rail_vgnd) v(rail_vnb) "
+                               "v(pin_a) v(pin_b) v(pin_c) i(vvpwr_0) i(vvpb_0) i(vvgnd_0) i(vvnb_0)")
+    assert deck[first + 2] == "destroy all"
     assert "" not in deck
 
 

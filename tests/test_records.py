@@ -1,10 +1,11 @@
 import json
 import math
+import shutil
 
 import pytest
 
 from conftest import ROOT
-from ufleak import cells, check, cli, corners, lib, liberty, paths, records, surface, validate
+from ufleak import cells, check, cli, corners, deck, lib, liberty, paths, records, surface, validate
 
 TT = corners.Corner("tt_025C_1v80", "tt", 25.0, 1.8)
 SAMPLE = ROOT / "lib" / "ufleak__tt_025C_1v80.lib"
@@ -104,6 +105,24 @@ def test_changed_netlist_refuses_the_old_fit(project):
     netlist.write_text(netlist.read_text().replace("w=1e+06u", "w=1.1e+06u", 1))
     with pytest.raises(records.StaleError, match=f"another netlist {SVT} than today's; run make fit"):
         records.read_json(fit_path)
+
+
+def test_changed_leakage_deck_template_refuses_the_old_result(project, tmp_path, monkeypatch):
+    """A leakage result simulated from other decks, such as the braced lengths of R5-7, is stale."""
+    cell = cells.load([SVT])[0]
+    templates = tmp_path / "decks"
+    shutil.copytree(deck.DECKS, templates)
+    monkeypatch.setattr(deck, "DECKS", templates)
+    leakage_path = records.leakage_path("tt", SVT)
+    records.write_json(leakage_path, {"cell": SVT, "points": []},
+                       records.make({**records.cell_sources(cell), **records.deck_source("leakage")}))
+    assert records.read_json(leakage_path)["cell"] == SVT
+    (templates / "timing.sp").write_text("* a template of another step\n")
+    assert records.read_json(leakage_path)["cell"] == SVT
+    copy = templates / "leakage_copy.sp"
+    copy.write_text(copy.read_text().replace("$k", "$k (changed)"))
+    with pytest.raises(records.StaleError, match="another decks leakage than today.s; run make leakage"):
+        records.read_json(leakage_path)
 
 
 def test_rewritten_leakage_result_refuses_the_fit_that_read_the_old_one(project):

@@ -189,13 +189,16 @@ def _device(words, where, models):
         raise CellError(f"{where}: device {name} needs four nodes, a model, w and l")
     for key in ("w", "l"):
         value = params[key]
-        if re.fullmatch(r"\{[^{}]+\}", value):
-            continue
+
+        # ngspice evaluates a braced size as a parameter expression, which can put a device in
+        # another width bin of the sky130 models than the plain number selects
+        if "{" in value or "}" in value:
+            raise CellError(f"{where}: {name} {key}={value} is written in braces; give a SPICE number, "
+                            f"because a braced size can select another model bin than the number it stands for")
         try:
             size = spice_number(value)
         except CellError:
-            raise CellError(f"{where}: {name} {key}={value} is neither a SPICE number "
-                            f"nor a {{...}} expression") from None
+            raise CellError(f"{where}: {name} {key}={value} is not a SPICE number") from None
         if size <= 0:
             raise CellError(f"{where}: {name} {key}={value} is not positive")
     model = positional[4]
@@ -209,23 +212,37 @@ def spice_number(text):
     """Value of a SPICE number such as 150000u or 0.15."""
     scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
              "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?", text.lower())
+    match = spice.NUMBER.fullmatch(text.lower())
     if not match:
         raise CellError(f"'{text}' is not a SPICE number")
     return float(match.group(1)) * scale.get(match.group(2) or "", 1.0)
 
 
-def scaled_netlist(cell, parameter="lscale"):
-    """The subcircuit with each device's drawn length multiplied by a parameter."""
-    lines = [f".subckt {cell.name} {' '.join(cell.ports)}"]
-    for device in cell.devices:
-        params = dict(device.params)
-        params["l"] = "{" + params["l"] + "*" + parameter + "}"
-        words = [device.name, *device.nodes, device.model]
-        words += [f"{key}={value}" for key, value in params.items()]
+def length_copy(cell, k):
+    """(subcircuit name, text) of the cell with every device's drawn length times k.
+
+    Each length stays a plain number in the netlist's own notation (150000u at k = 1.0667
+    becomes 160005u). At k = 1 it is the netlist's own text under its own name."""
+    if k == 1:
+        return cell.name, cell.netlist
+    name = f"{cell.name}__k{k:.9g}".replace(".", "p")
+    lines = []
+    for line in cell.netlist.splitlines():
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            words[1] = name
+        elif words[0].lower() != ".ends":
+            words = [_scaled_length(word, k) if word.lower().startswith("l=") else word for word in words]
         lines.append(" ".join(words))
-    lines.append(".ends")
-    return "\n".join(lines) + "\n"
+    return name, "\n".join(lines) + "\n"
+
+
+def _scaled_length(word, k):
+    key, _, value = word.partition("=")
+    match = spice.NUMBER.fullmatch(value)
+    if not match:
+        raise CellError(f"length {word} is not a SPICE number")
+    return f"{key}={float(match.group(1)) * k:.9g}{match.group(2) or ''}"
 
 
 def lef_area(name, lef=None):
@@ -473,17 +490,9 @@ def flavour_pairs(cells):
 
 
 def fets(cells):
-    """(model, W um, L um) of every device the cells draw, sorted; a drawn size that is an
-    expression is refused, because the sweeps need numbers."""
-    sizes = set()
-    for cell in cells:
-        for device in cell.devices:
-            try:
-                sizes.add((device.model, spice_number(device.params["w"]), spice_number(device.params["l"])))
-            except CellError:
-                raise CellError(f"{cell.name}: {device.name} is drawn at w={device.params['w']} "
-                                f"l={device.params['l']}, not at numbers") from None
-    return sorted(sizes)
+    """(model, W um, L um) of every device the cells draw, sorted."""
+    return sorted({(device.model, spice_number(device.params["w"]), spice_number(device.params["l"]))
+                   for cell in cells for device in cell.devices})
 
 
 def pull_up_models(cell):

@@ -1,127 +1,10 @@
-import math
 import sys
 
 from . import cells as cellmod
 from . import corners as cornermod
 from . import pending as pendingmod
-from . import checks, kitleakage, leakage, liberty, mapping, paths, readcheck, records, rough, spice, surface
+from . import checks, kitleakage, liberty, mapping, paths, readcheck, records, resimulation, rough
 from . import timedpaths, validate, vt
-
-
-# STATE RE-SIMULATION
-
-def resimulation_jobs(path, corner, cells):
-    """One session per cell of a written library, simulating every when string at its corner.
-
-    A high-impedance state is simulated held at 0, held at VDD and with its output free."""
-    written = liberty.read_leakage(path)
-    known = {cell.name: cell for cell in cells}
-    plans = []
-    for name, entry in written["cells"].items():
-        if name not in known:
-            raise ValueError(f"{path}: cell {name} is not in the cell list")
-        cell = known[name]
-        point = (written["voltage"], written["temperature"], 1.0)
-        job = leakage.job(cell, corner.process, [point],
-                          f"resim/{corner.name}/{name}", "state re-simulation", floating=True)
-        plans.append((cell, entry, job))
-    return written, plans
-
-
-def simulated_variants(cell, simulated):
-    """{input vector: {state key: supply current}} of one re-simulated point."""
-    grouped = {}
-    for key, rails in simulated["states"].items():
-        when = cellmod.split_key(key)[0]
-        grouped.setdefault(cellmod.parse_when(when, cell.inputs), {})[key] = surface.drawn(key, rails)
-    return grouped
-
-
-def _greatest(values):
-    values = list(values)
-    return max(values) if values and all(math.isfinite(value) for value in values) else math.nan
-
-
-def resimulation_pairs(cell, entry, voltage, simulated):
-    """(when, ngspice current, Liberty current) per leakage_power group; unparsable whens fail.
-
-    A high-impedance state is compared with the greater of its two held variants."""
-    grouped = simulated_variants(cell, simulated)
-    keys = {}
-    for variant in cellmod.variants(cell):
-        keys.setdefault(variant.state.values, []).append(variant.key)
-    pairs = []
-    for when, watts in entry["states"]:
-        try:
-            vector = cellmod.parse_when(when, cell.inputs)
-        except cellmod.CellError:
-            pairs.append((when, math.nan, watts / voltage))
-            continue
-        found = grouped.get(vector, {})
-        pairs.append((when, _greatest(found.get(key, math.nan) for key in keys[vector]), watts / voltage))
-    return pairs
-
-
-def held_rows(cell, entry, voltage, simulated):
-    """(when, free, held at 0, held at VDD, written) supply currents of each high-impedance
-    state, and which held value lies nearest the written one."""
-    grouped = simulated_variants(cell, simulated)
-    written = dict(entry["states"])
-    rows = []
-    for state in cellmod.states(cell):
-        if not state.high_z:
-            continue
-        found = grouped.get(state.values, {})
-        free, low, high = (found.get(cellmod.Variant(state, cell.outputs[0], level).key, math.nan)
-                           for level in (None, 0, 1))
-        when = state.when
-        value = written.get(when, math.nan) / voltage
-        nearest = "neither"
-        if abs(high - value) < abs(low - value):
-            nearest = "held at VDD"
-        elif abs(low - value) <= abs(high - value):
-            nearest = "held at 0"
-        rows.append((when, free, low, high, value, nearest))
-    return rows
-
-
-def held_report(rows):
-    """Markdown of (cell, corner, when, free, held at 0, held at VDD, written, nearest) rows."""
-    lines = ["# Held outputs of three-state cells", "",
-             "Each high-impedance state is simulated at its written corner with the output free and "
-             "held at 0 and at VDD. The library takes the greater held value. Values are power over VDD, "
-             "which is the current from VPWR and VPB and, with the output held at VDD, from the hold source.", ""]
-    if not rows:
-        return "\n".join(lines + ["No written library holds a high-impedance state."]) + "\n"
-    lines += ["| cell | corner | state | free (pA) | held at 0 (pA) | held at VDD (pA) | written (pA) | "
-              "written value nearest |", "|---|---|---|---|---|---|---|---|"]
-    for cell_name, corner_name, when, free, low, high, value, nearest in rows:
-        figures = " | ".join(f"{number * 1e12:.4g}" for number in (free, low, high, value))
-        lines.append(f"| {cell_name} | {corner_name} | {when} | {figures} | {nearest} |")
-    return "\n".join(lines) + "\n"
-
-
-def run_resimulation(libraries, cells):
-    """State re-simulation of every (corner, set name, path) library."""
-    results, held = [], []
-    for corner, name, path in libraries:
-        label = f"{corner.name}" + (f" {name}" if name != "ufleak" else "")
-        written, plans = resimulation_jobs(path, corner, cells)
-        outputs = spice.run_jobs([job for _, _, job in plans])
-        for (cell, entry, _), output in zip(plans, outputs):
-            pairs = resimulation_pairs(cell, entry, written["voltage"], output[0])
-            results.append(checks.compare_states(f"resim {cell.name} {label}", pairs))
-            rows = held_rows(cell, entry, written["voltage"], output[0])
-            if rows:
-                listed = checks.Result(f"held {cell.name} {label}")
-                for when, free, low, high, value, nearest in rows:
-                    listed.add(when, f"free {free:.4g} A, held at 0 {low:.4g} A, held at VDD {high:.4g} A, "
-                                     f"written {value:.4g} A (nearest {nearest})",
-                               all(math.isfinite(number) for number in (free, low, high, value)))
-                results.append(listed)
-            held += [(cell.name, label, *row) for row in rows]
-    paths.write_text(paths.BUILD / "reports" / "held.md", held_report(held))
-    return results
 
 
 # KIT LEAKAGE REFERENCE
@@ -222,7 +105,7 @@ def run_checks(cells, corners, chosen_sets=None):
     results += validate.run_unseen_check(cells, corners)
     if corners:
         results += vt.run_vt_checks()
-    results += run_resimulation([(corner, name, path) for corner, name, path, _ in fresh], cells)
+    results += resimulation.run([(corner, name, path) for corner, name, path, _ in fresh], cells)
     results += run_kit_leakage(cells, [(corner, name, path) for corner, name, path, _ in fresh])
     missing = sorted({(cell.name, corner.name) for corner, _, path, members in fresh for cell in cells
                       if cell.name in members and cell.name not in liberty.read_leakage(path)["cells"]})

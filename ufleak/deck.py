@@ -47,11 +47,18 @@ def node(prefix, pin):
     return f"{prefix}_{pin.lower()}"
 
 
-def instance(cell):
-    """The cell's instance line, rails on rail_* nodes and signals on pin_* nodes."""
+def instance(cell, name="xdut", local=None, subckt=None):
+    """The cell's instance line, rails on rail_* nodes and signals on pin_* nodes.
+
+    With local, the rails and outputs go on nodes of that prefix instead (copy0_vpwr,
+    copy0_y), so that copies of a cell can share the input nodes."""
     for port in cell.ports:
         if port.lower() in ("gnd", "0"):
             raise cellmod.CellError(f"{cell.name}: port {port} would be node 0 in ngspice")
-    connections = [node("rail", port) if port in cellmod.RAILS else node("pin", port)
-                   for port in cell.ports]
-    return f"xdut {' '.join(connections)} {cell.name}"
+    connections = []
+    for port in cell.ports:
+        if local and (port in cellmod.RAILS or port in cell.outputs):
+            connections.append(node(local, port))
+        else:
+            connections.append(node("rail", port) if port in cellmod.RAILS else node("pin", port))
+    return f"{name} {' '.join(connections)} {subckt or cell.name}"

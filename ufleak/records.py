@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import cells as cellmod
 from . import corners as cornermod
-from . import grids, kitlib, paths, spice
+from . import deck, grids, kitlib, paths, spice
 
 KEY = "made_from"
 
@@ -65,6 +65,11 @@ def header_source(corner):
     return {f"header {corner.name}": digest(json.loads(json.dumps(header, default=str)))}
 
 
+def deck_source(kind):
+    """The deck templates of a step, so that a result simulated from other decks is stale."""
+    return {f"decks {kind}": digest({path.name: path.read_text() for path in sorted(deck.DECKS.glob(f"{kind}*.sp"))})}
+
+
 def set_source(name, members, corners):
     return {f"set {name}": digest({"cells": list(members), "corners": corners})}
 
@@ -85,6 +90,8 @@ def current(name):
         return cell_sources(cell)[name]
     if kind == "models":
         return model_source(words[0])[name]
+    if kind == "decks":
+        return deck_source(words[0])[name]
     if kind == "header":
         return header_source(cornermod.parse(words[0]))[name]
     if kind == "set":

@@ -21,8 +21,12 @@ OPTIONS = "gmin=1e-18 abstol=1e-16"
 # small" on an input source's branch (see the README for the points tried).
 DELAY_OPTIONS = "gmin=1e-18 abstol=1e-15"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+# An op that needed gmin or source stepping, or fell back to a transient op, is refused: ngspice
+# exits 0 from a transient op whose currents can be far off (25 copies of o22ai_1 at tt, -24 C).
+STEPPING = r"gmin stepping|source stepping|transient op"
 ERROR = re.compile(r"^\s*(error|.*\berror:)|could not find a valid modelname|"
-                   r"singular matrix|timestep too small|no convergence", re.I | re.M)
+                   r"singular matrix|timestep too small|no convergence|" + STEPPING, re.I | re.M)
 
 # A run that exits non-zero can also stop on these lines, which carry no "error"
 FATAL = re.compile(rf"{ERROR.pattern}|undefined parameter|expression err|too few parameters|"
@@ -53,6 +57,38 @@ def header(process, title, pdk=None):
     return (f"* {title}\n"
             f".lib \"{library}\" {process}\n"
             f".option {OPTIONS}\n")
+
+
+# SIZES
+
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?", re.I)
+SIZE = re.compile(r"^([wl])=(.*)$", re.I)
+
+
+def expression_sizes(deck):
+    """(line number, card) of every device card above .control whose W or L is not a plain number.
+
+    ngspice evaluates a size in braces, quotes or a parameter name with its parameter code,
+    which puts a 1 um sky130 device in the width bin below the one the plain number selects."""
+    cards = []
+    for number, line in enumerate(deck.splitlines(), 1):
+        if line.startswith("+") and cards:
+            cards[-1] = (cards[-1][0], cards[-1][1] + " " + line[1:])
+        elif line.strip().lower().startswith(".control"):
+            break
+        else:
+            cards.append((number, line))
+    found = []
+    for number, card in cards:
+        words = re.sub(r"\s*=\s*", "=", card).split()
+        if not words or words[0][0].lower() not in "xm":
+            continue
+        for word in words[1:]:
+            size = SIZE.match(word)
+            if size and not NUMBER.fullmatch(size.group(2)):
+                found.append((number, " ".join(card.split())))
+                break
+    return found
 
 
 # CACHE KEY
@@ -319,6 +355,11 @@ class Job:
     """One ngspice session: a deck, the parser of its output and its run folder name."""
 
     def __init__(self, name, deck, process, parser, label):
+        expressions = expression_sizes(deck)
+        if expressions:
+            number, card = expressions[0]
+            raise SimulationError(f"{label}: deck line {number} '{card}' gives a size that is not a plain number, "
+                                  f"so ngspice would evaluate it and could pick another model bin")
         self.name = name
         self.deck = deck
         self.process = process
@@ -351,7 +392,11 @@ def execute(job):
     (run_dir / "deck.sp").write_text(job.deck)
     (run_dir / "ngspice.log").write_text(log)
 
+    # A log stored before a rule was added is judged by today's rules too
     try:
+        problem = _problem(log, job.deck, 0)
+        if problem:
+            raise SimulationError(f"{job.label}: {problem}(see {run_dir}/ngspice.log)")
         result = job.parser(log, job.label)
     except Exception:
         stored.clear()

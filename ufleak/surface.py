@@ -127,6 +127,11 @@ K = (1.0, 1.0667)
 VALIDATION_SEED = 20261219
 
 
+# Length factors of the interior validation points: fixed levels that are not design levels, so
+# that a validation session holds six copies of the cell with the vertices' 1.0 and 1.0667.
+VALIDATION_K = (1.011, 1.022, 1.044, 1.056)
+
+
 INTERIOR_POINTS = 12
 
 
@@ -177,14 +182,19 @@ def design_points():
 
 
 def validation_points(corners=()):
-    """Unseen points: cube vertices and seeded interior points per band, and written corners."""
+    """Unseen points: cube vertices and seeded interior points per band, and written corners.
+
+    An interior point takes its VDD and temperature from the seeded draw and its length factor
+    from VALIDATION_K, so that each lies off every design point."""
     rng = np.random.default_rng(VALIDATION_SEED)
     points = []
     for band in range(len(BANDS)):
         for coded in itertools.product((-1, 1), repeat=3):
             points.append(("vertex", band, decode(coded, band)))
-        for coded in rng.uniform(-1, 1, size=(INTERIOR_POINTS, 3)):
-            points.append(("interior", band, decode(tuple(coded), band)))
+        for coded, k in zip(rng.uniform(-1, 1, size=(INTERIOR_POINTS, 2)),
+                            rng.choice(VALIDATION_K, size=INTERIOR_POINTS)):
+            vdd, temp, _ = decode((*coded, -1), band)
+            points.append(("interior", band, (vdd, temp, float(k))))
     for corner in corners:
         points.append((f"corner {corner.name}", band_of(corner.temp), (corner.vdd, corner.temp, 1.0)))
     return points

@@ -17,14 +17,15 @@ def run_validation(cells, corners):
         plans.append(plan)
         jobs.append(leakage.job(cell, process, [point for _, _, point in plan],
                                 f"validation/{process}/{cell.name}", "leakage validation"))
-    print(f"validation: {len(jobs)} sessions, {sum(len(plan) for plan in plans)} unseen points and "
-          f"{sum(len(plan) * len(cellmod.variants(cell)) for (cell, _), plan in zip(work, plans))} op points")
+    sessions = [(cell, [point for _, _, point in plan]) for (cell, _), plan in zip(work, plans)]
+    print(f"validation: {leakage.summary(sessions)}")
     for (cell, process), plan, results in zip(work, plans, spice.run_jobs(jobs)):
         for (kind, band, _), point in zip(plan, results):
             point["kind"], point["band"] = kind, band
         records.write_json(records.validation_path(process, cell.name),
                    {"cell": cell.name, "process": process, "points": results},
-                   records.make({**records.cell_sources(cell), **records.model_source(process)}))
+                   records.make({**records.cell_sources(cell), **records.model_source(process),
+                                 **records.deck_source("leakage")}))
 
 
 # UNSEEN-POINT CHECK

@@ -1,1 +1,1 @@
-alter rhold = 1e20
+alter rhold_$index = 1e20

@@ -1,2 +1,1 @@
-alter rhold = 1
-alter vhold dc = $level
+alter rhold_$index = 1

@@ -1,5 +1,3 @@
-alterparam lscale=$k
-reset
 option temp=$temp
 alter vvpwr dc=$vdd
 alter vvpb dc=$vdd

@@ -1,0 +1,1 @@
+alter vhold dc = $level

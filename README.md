@@ -6,7 +6,7 @@ ufleak characterises a small set of custom sky130A standard cells with ngspice a
 
 A Python package (`ufleak`) writes ngspice decks from templates, runs them in a joblib pool and fits, checks and writes Liberty. make drives the steps, and every step runs in the project folder (the current directory, or the one given by `--root`).
 
-Every deck is a SPICE template in `ufleak/decks/`, filled by `string.Template`: `delay*.sp` for timing, `leakage*.sp` for the leakage design, validation and state re-simulation runs, `capacitance*.sp` for the transient and AC pin-capacitance runs, `rough*.sp` for the own check of energy, disable delay and capacitance, and `path*.sp` for the timed paths. A template that names a value the code does not give, or lacks one it gives, stops the run with an error naming the file and line.
+Every deck is a SPICE template in `ufleak/decks/`, filled by `string.Template`: `delay*.sp` for timing, `leakage*.sp` for the leakage design and validation runs, `resimulation*.sp` for the state re-simulation of a written library, `capacitance*.sp` for the transient and AC pin-capacitance runs, `rough*.sp` for the own check of energy, disable delay and capacitance, and `path*.sp` for the timed paths. A template that names a value the code does not give, or lacks one it gives, stops the run with an error naming the file and line.
 
 | step | what it does | output |
 |---|---|---|
@@ -29,12 +29,14 @@ Every deck is a SPICE template in `ufleak/decks/`, filled by `string.Template`: 
 
 ### Leakage
 
-- Each design point sets the length factor with `alterparam` and `reset` first, then the temperature and every source, because `reset` restores the netlist's values. Each op echoes its temperature, length factor and node voltages, and the parser refuses any point whose echo differs from the intent.
-- Every deck sets `gmin=1e-18` and `abstol=1e-16` as `.option` cards and `set num_threads=1`. The rails VPWR, VPB, VGND and VNB are separate sources, and the cell's ground is never node 0.
-- The length factor k multiplies each device's own drawn length, from 1.0 to 1.0667. Written corners take k = 1.
+- Every device line of every deck gives W and L as plain numbers, exactly as the cell's netlist writes them. A size in braces goes through ngspice's parameter code, which puts a 1 um sky130 device in another width bin: the kit nand3_1 in A&B&C at ff_100C_1v95 draws 0.569 nA as written and 0.732 nA with `l={150000u*lscale}`. `make cells` refuses a netlist with a braced size, and a deck with a W or L that is not a plain number is refused before it runs.
+- The length factor k multiplies each device's own drawn length, from 1.0 to 1.0667, and is carried by copies of the cell, one per k level of the session, each with its lengths written as numbers (150000u at k = 1.0667 is 160005u). The k = 1 copy is the netlist's own text. The design session holds the three design levels. The validation takes the interior points' k from four fixed levels that are not design levels (1.011, 1.022, 1.044 and 1.056), so its session holds six copies with the vertices' 1.0 and 1.0667. Written corners take k = 1.
+- One source per rail and input level feeds every copy, and each copy reads its rail currents through 0 V sources of its own, so one op gives every copy. Per VDD and temperature the session sets `option temp` and `alter`s the supplies, and per state it `alter`s the inputs, with no `reset`. `destroy all` follows each print, because an `alter` slows with the plots a session keeps. Each op echoes its temperature and node voltages, and the parser refuses any point whose echo differs from the intent.
+- Every deck sets `gmin=1e-18` and `abstol=1e-16` as `.option` cards and `set num_threads=1`. The leakage decks also allow 400 Newton iterations (`itl1`), because an op starts from the last state's solution. In a trial of the design and validation sessions of nand3_1, o22ai_1 and ufl_ebuf_1 at tt, ss and ff, seven of the 18 fell back to gmin stepping at the default 100 and none at 400. A log that shows gmin or source stepping or a transient op is refused like an error, in every deck: 25 copies of o22ai_1 in one op at tt and -24 C fail every stepping method, and ngspice takes a transient op and exits 0 with currents that fail the supply balance. The rails VPWR, VPB, VGND and VNB are separate sources, and the cell's ground is never node 0.
 - Temperature is split into four bands (-40, 1.25, 42.5, 83.75 and 125 C), each with the 13-point Box-Behnken layout in VDD (1.60 to 1.95 V), temperature and k. The log of each rail current is fitted separately, after flooring at 1 fA. A rail below 1 fA at every point of a band is dropped for that band.
 - State leakage power is the sum of each terminal's voltage times the current into it, which is VDD times the current drawn from VPWR and VPB.
 - A three-state cell's high-impedance states are simulated with the output held through its own source, once at 0 and once at VDD, because on a bus another driver holds it. Each held variant is a state of the deck (`A&!TE Z=0`, `A&!TE Z=1`) with its own surfaces. Held at VDD, the hold source's current adds to the power, and the supply balance counts it with the rails. The written value is the greater of the two predictions at the written corner. The state re-simulation compares it with the greater simulated variant and writes build/reports/held.md, which gives the free output's value beside the two held ones.
+- The state re-simulation of a written library is a second route: its own deck (`ufleak/decks/resimulation.sp`) and parser in `ufleak/resimulation.py` simulate the cell's netlist text as written at k = 1, one state an op, at the library's own voltage and temperature, and share no deck code with the leakage writer.
 - A corner or sweep point outside 1.60 to 1.95 V, -40 to 125 C or k 1.0 to 1.0667 is refused, because the surfaces are not fitted there.
 
 `python3 -m ufleak sweep --cell ufl_nand3_svt_1 --process tt --vdd 1.6:1.95:0.05 --temp -40,25,125 --k 1.0,1.05 --plot sweep.png` prints state leakage from the surfaces.
@@ -146,7 +148,8 @@ The package follows the make steps. Each step's run function sits in the module 
 | refine | `make grids` |
 | vt | `make vt` and its checks |
 | lib | `make lib`: per-cell Liberty and the merged library sets |
-| check | `make check`: the own checks and the state re-simulation, and `make paths` and `make map` |
+| check | `make check`: the own checks, and `make paths` and `make map` |
+| resimulation | the state re-simulation of a written library, with a deck and parser of its own |
 | rough | energy, disable delay and capacitance against direct runs at points off the grid |
 | timedpaths | the timed paths: case files, SPEF, the chain deck, OpenSTA, SDF and iverilog |
 | mapping | the techmap from a library, Yosys's mapping and proofs, and the exhaustive simulation |
