@@ -1,4 +1,5 @@
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -22,6 +23,15 @@ def project(tmp_path):
     paths.set_root(tmp_path)
     yield tmp_path
     paths.set_root(ROOT)
+
+
+def patched_package(folder, patch):
+    """A copy of the ufleak package in folder with a planted test patch applied, for PYTHONPATH."""
+    assert patch.read_text().startswith("This patch is a deliberate test bug.")
+    shutil.copytree(ROOT / "ufleak", folder / "ufleak", ignore=shutil.ignore_patterns("__pycache__"))
+    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=folder, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    return folder
 
 
 def timing_log(points, values, vdd=1.8):

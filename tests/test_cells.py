@@ -38,14 +38,18 @@ def test_three_state_vectors_are_high_impedance():
     assert high_z == ["!A&!TE", "A&!TE"]
 
 
-def test_length_copy_keeps_each_drawn_length():
+def test_length_copy_keeps_each_drawn_length_and_its_notation():
     text = (".subckt c A Y VGND VNB VPB VPWR\n"
             "X0 VPWR A Y VPB sky130_fd_pr__pfet_01v8 w=1e+06u l=300000u\n"
-            "X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n.ends\n")
+            "X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n.ends\n")
     ports, devices = cells.parse_subckt(text)
     cell = cells.Cell("c", ["A"], ["Y"], "!A", 1.0, text, ports, devices)
+    assert cells.length_copy(cell, 1.0) == ("c", text)
     name, copied = cells.length_copy(cell, 1.05)
-    assert name == "c__k1p05" and "l=315000u" in copied and "l=157500u" in copied and "{" not in copied
+    assert name == "c__k1p05"
+    assert copied.splitlines() == [".subckt c__k1p05 A Y VGND VNB VPB VPWR",
+                                   "X0 VPWR A Y VPB sky130_fd_pr__pfet_01v8 w=1e+06u l=315000u",
+                                   "X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.1575", ".ends"]
 
 
 def test_garbled_netlists_fail():

@@ -7,7 +7,7 @@ import time
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, patched_package
 from ufleak import kitlib, mapping, paths
 
 TT = ROOT / "lib" / "ufleak__tt_025C_1v80.lib"
@@ -139,11 +139,7 @@ def test_wrong_netlists_fail_their_proofs(mapped_project):
 
 
 def test_planted_fault_is_caught(mapped_project, tmp_path):
-    assert FAULT.read_text().startswith("This patch is a deliberate test bug.")
-    package = tmp_path / "package"
-    shutil.copytree(ROOT / "ufleak", package / "ufleak", ignore=shutil.ignore_patterns("__pycache__"))
-    applied = subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=package, capture_output=True, text=True)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
+    package = patched_package(tmp_path / "package", FAULT)
     program = ("import json, sys\n"
                "from ufleak import mapping\n"
                "assert mapping.__file__.startswith(sys.argv[1]), mapping.__file__\n"

@@ -1,12 +1,11 @@
 import json
 import os
-import shutil
 import subprocess
 import sys
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, patched_package
 from ufleak import cells, leakage, paths, resimulation, spice, surface
 from ufleak import corners as cornermod
 
@@ -76,20 +75,6 @@ def test_other_copies_change_only_the_length(built):
                 assert cells.spice_number(length) == pytest.approx(k * cells.spice_number(drawn_length), rel=1e-9)
 
 
-def test_length_copy_keeps_the_notation():
-    text = (".subckt c A Y VGND VNB VPB VPWR\n"
-            "X0 VPWR A Y VPB sky130_fd_pr__pfet_01v8 w=1e+06u l=300000u\n"
-            "X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n.ends\n")
-    ports, devices = cells.parse_subckt(text)
-    cell = cells.Cell("c", ["A"], ["Y"], "!A", 1.0, text, ports, devices)
-    assert cells.length_copy(cell, 1.0) == ("c", text)
-    name, copied = cells.length_copy(cell, 1.0667)
-    assert name == "c__k1p0667"
-    assert copied.splitlines() == [".subckt c__k1p0667 A Y VGND VNB VPB VPWR",
-                                   "X0 VPWR A Y VPB sky130_fd_pr__pfet_01v8 w=1e+06u l=320010u",
-                                   "X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.160005", ".ends"]
-
-
 # THE SIZE RULE
 
 @pytest.mark.parametrize("card", [
@@ -133,11 +118,7 @@ def test_resimulation_reads_the_netlist_as_written_at_ff_hot(built):
 
 
 def test_planted_braced_writer_fails_the_resimulation(tmp_path):
-    assert PLANTED.read_text().startswith("This patch is a deliberate test bug.")
-    package = tmp_path / "package"
-    shutil.copytree(ROOT / "ufleak", package / "ufleak", ignore=shutil.ignore_patterns("__pycache__"))
-    applied = subprocess.run(["patch", "-p1", "-i", str(PLANTED)], cwd=package, capture_output=True, text=True)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
+    package = patched_package(tmp_path / "package", PLANTED)
 
     # The planted deck runs through run_ngspice, because Job refuses its braced sizes before
     # any simulation; the figure shows what the re-simulation would read without that refusal.

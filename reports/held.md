@@ -8,7 +8,7 @@ Each high-impedance state is simulated at its written corner with the output fre
 |---|---|---|---|---|---|---|---|
 | ufl_ebuf_1 | tt_025C_1v80 | !A&!TE | 0.132 | 1.593 | 0.1962 | 1.59 | held at 0 |
 | ufl_ebuf_1 | tt_025C_1v80 | A&!TE | 1.515 | 1.58 | 1.517 | 1.576 | held at 0 |
-| ufl_ebuf_1 | ss_100C_1v60 | !A&!TE | 0.5186 | 0.5939 | 2.374 | 2.372 | held at VDD |
-| ufl_ebuf_1 | ss_100C_1v60 | A&!TE | 1.171 | 1.272 | 1.247 | 1.274 | held at 0 |
-| ufl_ebuf_1 | ss_100C_1v60 ufleak_hot | !A&!TE | 0.5186 | 0.5939 | 2.374 | 2.372 | held at VDD |
-| ufl_ebuf_1 | ss_100C_1v60 ufleak_hot | A&!TE | 1.171 | 1.272 | 1.247 | 1.274 | held at 0 |
+| ufl_ebuf_1 | ss_100C_1v60 | !A&!TE | 0.5125 | 0.5828 | 2.374 | 2.372 | held at VDD |
+| ufl_ebuf_1 | ss_100C_1v60 | A&!TE | 1.17 | 1.266 | 1.247 | 1.267 | held at 0 |
+| ufl_ebuf_1 | ss_100C_1v60 ufleak_hot | !A&!TE | 0.5125 | 0.5828 | 2.374 | 2.372 | held at VDD |
+| ufl_ebuf_1 | ss_100C_1v60 ufleak_hot | A&!TE | 1.17 | 1.266 | 1.247 | 1.267 | held at 0 |

@@ -6,15 +6,15 @@ Bound: 5% or 1 pA, whichever is larger, on the current drawn from VPWR and VPB a
 
 | cell | process | state-points | misses | worst (of the bound) | floored rail points | dropped band rails |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__nand3_1 | ss | 648 | 0 | 0.016 | 539 | 37 |
-| sky130_fd_sc_hd__nand3_1 | tt | 648 | 0 | 0.078 | 513 | 37 |
-| ufl_nand3_svt_1 | ss | 648 | 0 | 0.225 | 517 | 36 |
+| sky130_fd_sc_hd__nand3_1 | ss | 648 | 0 | 0.019 | 539 | 37 |
+| sky130_fd_sc_hd__nand3_1 | tt | 648 | 0 | 0.079 | 513 | 37 |
+| ufl_nand3_svt_1 | ss | 648 | 0 | 0.231 | 517 | 36 |
 | ufl_nand3_svt_1 | tt | 648 | 0 | 0.337 | 496 | 36 |
-| sky130_fd_sc_hd__inv_8 | ss | 162 | 0 | 0.043 | 127 | 9 |
-| sky130_fd_sc_hd__inv_8 | tt | 162 | 0 | 0.078 | 117 | 8 |
+| sky130_fd_sc_hd__inv_8 | ss | 162 | 0 | 0.050 | 126 | 9 |
+| sky130_fd_sc_hd__inv_8 | tt | 162 | 0 | 0.079 | 117 | 8 |
 | sky130_fd_sc_hd__o22ai_1 | ss | 1296 | 0 | 0.026 | 1088 | 75 |
-| sky130_fd_sc_hd__o22ai_1 | tt | 1296 | 0 | 0.078 | 1027 | 73 |
-| ufl_mux2_tg_1 | ss | 648 | 0 | 0.114 | 0 | 0 |
+| sky130_fd_sc_hd__o22ai_1 | tt | 1296 | 0 | 0.083 | 1027 | 73 |
+| ufl_mux2_tg_1 | ss | 648 | 0 | 0.109 | 0 | 0 |
 | ufl_mux2_tg_1 | tt | 648 | 0 | 0.105 | 0 | 0 |
 | ufl_ebuf_1 | ss | 486 | 0 | 0.045 | 189 | 13 |
 | ufl_ebuf_1 | tt | 486 | 0 | 0.100 | 168 | 12 |
@@ -23,11 +23,11 @@ Bound: 5% or 1 pA, whichever is larger, on the current drawn from VPWR and VPB a
 
 | relative error (%) | points |
 |---|---|
-| 0 to 0.5 | 446 |
-| 0.5 to 1 | 141 |
-| 1 to 2 | 51 |
-| 2 to 3 | 8 |
-| 3 to 4 | 2 |
+| 0 to 0.5 | 456 |
+| 0.5 to 1 | 125 |
+| 1 to 2 | 52 |
+| 2 to 3 | 12 |
+| 3 to 4 | 3 |
 | 4 to 5 | 0 |
 | 5 to 10 | 0 |
 | 10 to 20 | 0 |
@@ -38,10 +38,10 @@ Bound: 5% or 1 pA, whichever is larger, on the current drawn from VPWR and VPB a
 
 | relative error (%) | points |
 |---|---|
-| 0 to 0.5 | 398 |
-| 0.5 to 1 | 114 |
-| 1 to 2 | 112 |
-| 2 to 3 | 22 |
+| 0 to 0.5 | 390 |
+| 0.5 to 1 | 132 |
+| 1 to 2 | 100 |
+| 2 to 3 | 24 |
 | 3 to 4 | 2 |
 | 4 to 5 | 0 |
 | 5 to 10 | 0 |
@@ -53,11 +53,11 @@ Bound: 5% or 1 pA, whichever is larger, on the current drawn from VPWR and VPB a
 
 | relative error (%) | points |
 |---|---|
-| 0 to 0.5 | 424 |
-| 0.5 to 1 | 145 |
-| 1 to 2 | 69 |
-| 2 to 3 | 8 |
-| 3 to 4 | 2 |
+| 0 to 0.5 | 425 |
+| 0.5 to 1 | 138 |
+| 1 to 2 | 73 |
+| 2 to 3 | 9 |
+| 3 to 4 | 3 |
 | 4 to 5 | 0 |
 | 5 to 10 | 0 |
 | 10 to 20 | 0 |
@@ -68,10 +68,10 @@ Bound: 5% or 1 pA, whichever is larger, on the current drawn from VPWR and VPB a
 
 | relative error (%) | points |
 |---|---|
-| 0 to 0.5 | 377 |
-| 0.5 to 1 | 119 |
-| 1 to 2 | 130 |
-| 2 to 3 | 22 |
+| 0 to 0.5 | 366 |
+| 0.5 to 1 | 133 |
+| 1 to 2 | 126 |
+| 2 to 3 | 23 |
 | 3 to 4 | 0 |
 | 4 to 5 | 0 |
 | 5 to 10 | 0 |
@@ -83,11 +83,11 @@ Bound: 5% or 1 pA, whichever is larger, on the current drawn from VPWR and VPB a
 
 | relative error (%) | points |
 |---|---|
-| 0 to 0.5 | 125 |
-| 0.5 to 1 | 8 |
-| 1 to 2 | 19 |
-| 2 to 3 | 7 |
-| 3 to 4 | 3 |
+| 0 to 0.5 | 124 |
+| 0.5 to 1 | 9 |
+| 1 to 2 | 21 |
+| 2 to 3 | 4 |
+| 3 to 4 | 4 |
 | 4 to 5 | 0 |
 | 5 to 10 | 0 |
 | 10 to 20 | 0 |
@@ -113,12 +113,12 @@ Bound: 5% or 1 pA, whichever is larger, on the current drawn from VPWR and VPB a
 
 | relative error (%) | points |
 |---|---|
-| 0 to 0.5 | 958 |
-| 0.5 to 1 | 189 |
-| 1 to 2 | 117 |
-| 2 to 3 | 23 |
-| 3 to 4 | 8 |
-| 4 to 5 | 0 |
+| 0 to 0.5 | 917 |
+| 0.5 to 1 | 244 |
+| 1 to 2 | 97 |
+| 2 to 3 | 29 |
+| 3 to 4 | 6 |
+| 4 to 5 | 2 |
 | 5 to 10 | 1 |
 | 10 to 20 | 0 |
 | 20 to 50 | 0 |
@@ -128,10 +128,10 @@ Bound: 5% or 1 pA, whichever is larger, on the current drawn from VPWR and VPB a
 
 | relative error (%) | points |
 |---|---|
-| 0 to 0.5 | 954 |
-| 0.5 to 1 | 157 |
-| 1 to 2 | 139 |
-| 2 to 3 | 40 |
+| 0 to 0.5 | 939 |
+| 0.5 to 1 | 186 |
+| 1 to 2 | 118 |
+| 2 to 3 | 47 |
 | 3 to 4 | 2 |
 | 4 to 5 | 2 |
 | 5 to 10 | 2 |
@@ -143,9 +143,9 @@ Bound: 5% or 1 pA, whichever is larger, on the current drawn from VPWR and VPB a
 
 | relative error (%) | points |
 |---|---|
-| 0 to 0.5 | 637 |
-| 0.5 to 1 | 8 |
-| 1 to 2 | 3 |
+| 0 to 0.5 | 623 |
+| 0.5 to 1 | 18 |
+| 1 to 2 | 7 |
 | 2 to 3 | 0 |
 | 3 to 4 | 0 |
 | 4 to 5 | 0 |
@@ -173,9 +173,9 @@ Bound: 5% or 1 pA, whichever is larger, on the current drawn from VPWR and VPB a
 
 | relative error (%) | points |
 |---|---|
-| 0 to 0.5 | 445 |
-| 0.5 to 1 | 40 |
-| 1 to 2 | 1 |
+| 0 to 0.5 | 443 |
+| 0.5 to 1 | 41 |
+| 1 to 2 | 2 |
 | 2 to 3 | 0 |
 | 3 to 4 | 0 |
 | 4 to 5 | 0 |
@@ -189,9 +189,9 @@ Bound: 5% or 1 pA, whichever is larger, on the current drawn from VPWR and VPB a
 | relative error (%) | points |
 |---|---|
 | 0 to 0.5 | 437 |
-| 0.5 to 1 | 24 |
-| 1 to 2 | 15 |
-| 2 to 3 | 9 |
+| 0.5 to 1 | 22 |
+| 1 to 2 | 18 |
+| 2 to 3 | 8 |
 | 3 to 4 | 1 |
 | 4 to 5 | 0 |
 | 5 to 10 | 0 |
