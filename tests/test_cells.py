@@ -50,6 +50,10 @@ def test_length_copy_keeps_each_drawn_length_and_its_notation():
     assert copied.splitlines() == [".subckt c__k1p05 A Y VGND VNB VPB VPWR",
                                    "X0 VPWR A Y VPB sky130_fd_pr__pfet_01v8 w=1e+06u l=315000u",
                                    "X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.1575", ".ends"]
+    named = text.replace(".ends\n", ".ends c\n")
+    ports, devices = cells.parse_subckt(named)
+    cell = cells.Cell("c", ["A"], ["Y"], "!A", 1.0, named, ports, devices)
+    assert cells.length_copy(cell, 1.05)[1].splitlines()[-1] == ".ends c__k1p05"
 
 
 def test_garbled_netlists_fail():

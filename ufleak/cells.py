@@ -229,7 +229,7 @@ def length_copy(cell, k):
     lines = []
     for line in cell.netlist.splitlines():
         words = line.split()
-        if words[0].lower() == ".subckt":
+        if words[0].lower() in (".subckt", ".ends") and len(words) > 1:
             words[1] = name
         elif words[0].lower() != ".ends":
             words = [_scaled_length(word, k) if word.lower().startswith("l=") else word for word in words]

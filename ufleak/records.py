@@ -67,7 +67,8 @@ def header_source(corner):
 
 def deck_source(kind):
     """The deck templates of a step, so that a result simulated from other decks is stale."""
-    return {f"decks {kind}": digest({path.name: path.read_text() for path in sorted(deck.DECKS.glob(f"{kind}*.sp"))})}
+    templates = sorted(deck.DECKS.glob(f"{kind}*.sp"))
+    return {f"decks {kind}": digest({path.name: path.read_text() for path in templates})}
 
 
 def set_source(name, members, corners):
