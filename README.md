@@ -172,11 +172,11 @@ The time of `make lib` from an empty build/ folder, in the runs named below:
 
 | command | cells | 2 cores | 8 cores |
 |---|---|---|---|
-| `make lib CORNERS=tt_025C_1v80` | all 6 (with `make vt` for tt, ss and ff) | 818 s (CI on a clean clone, commit a869752) | 360 s (commit 0c60706) |
+| `make lib CORNERS=tt_025C_1v80` | all 6 (with `make vt` for tt, ss and ff) | 1,142 s (CI on a clean clone, commit 627b58d) | 310 s (commit a9ba81b) |
 | `make lib CORNERS=ss_100C_1v60` | all 6, after the tt run | not run | 514 s (commit 0c60706) |
-| `make lib CORNERS=ss_100C_1v60 SETS=ufleak_hot` | the 3 of the hot sample, after the tt run | 534 s (CI on a clean clone, commit a869752) | not run |
+| `make lib CORNERS=ss_100C_1v60 SETS=ufleak_hot` | the 3 of the hot sample, after the tt run | 750 s (CI on a clean clone, commit 627b58d) | 218 s (commit a9ba81b) |
 
-The 8-core runs shared the machine with test runs, so they are upper bounds.
+The 8-core runs shared the machine with test runs, so they are upper bounds. Timing takes most of each run (1,030 of the 1,142 s at tt in the CI run of 627b58d). Its decks are the same as in a869752, whose whole tt build took 818 s, so these figures vary between runs on this machine.
 
 ## Sign-off
 
