@@ -361,7 +361,7 @@ R5-7 was found by a seeded score of the leakage surfaces against plain decks, an
      - One source per rail and input level feeds every copy, each copy reads its rails through 0 V sources of its own, and ``destroy all`` follows each print.
      - ``tests/test_leakage.py`` (``test_deck_sets_each_condition_without_reset``, ``test_copies_share_the_sources_and_read_their_own_rails``). Session times are in the closing note of the change.
    * - D-1
-     - Without ``reset`` each op starts from the last state's solution. In a trial of the design and validation sessions of nand3_1, o22ai_1 and ufl_ebuf_1 at tt, ss and ff, seven of the 18 fell back to gmin stepping at ngspice's default of 100 Newton iterations (six copies of o22ai_1 at ff, 1.95 V and -40 C, state 2, among them).
+     - Without ``reset`` each op starts from the last state's solution. In a trial of the design and validation sessions of nand3_1, o22ai_1 and ufl_ebuf_1 at tt, ss and ff, seven of the 18 fell back to gmin stepping at ngspice's default of 100 Newton iterations. A deck of the six validation copies of o22ai_1 at ff, 1.95 V and -40 C alone stepped in its third state.
      - moderate
      - The leakage decks set ``.option itl1=400``. The same trial showed no stepping at 400.
      - Every leakage and validation session of ``make lib``, whose logs are refused on stepping.

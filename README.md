@@ -29,7 +29,7 @@ Every deck is a SPICE template in `ufleak/decks/`, filled by `string.Template`: 
 
 ### Leakage
 
-- Every device line of every deck gives W and L as plain numbers, exactly as the cell's netlist writes them. A size in braces goes through ngspice's parameter code, which puts a 1 um sky130 device in another width bin: the kit nand3_1 in A&B&C at ff_100C_1v95 draws 0.569 nA as written and 0.732 nA with `l={150000u*lscale}`. `make cells` refuses a netlist with a braced size, and a deck with a W or L that is not a plain number is refused before it runs.
+- Every device line of every deck gives W and L as plain numbers, and at k = 1 exactly as the cell's netlist writes them. A size in braces goes through ngspice's parameter code, which puts a 1 um sky130 device in another width bin: the kit nand3_1 in A&B&C at ff_100C_1v95 draws 0.569 nA as written and 0.732 nA with `l={150000u*lscale}` (tests/test_plain_sizes.py). `make cells` refuses a netlist with a braced size, and a deck with a W or L that is not a plain number is refused before it runs.
 - The length factor k multiplies each device's own drawn length, from 1.0 to 1.0667, and is carried by copies of the cell, one per k level of the session, each with its lengths written as numbers (150000u at k = 1.0667 is 160005u). The k = 1 copy is the netlist's own text. The design session holds the three design levels. The validation takes the interior points' k from four fixed levels that are not design levels (1.011, 1.022, 1.044 and 1.056), so its session holds six copies with the vertices' 1.0 and 1.0667. Written corners take k = 1.
 - One source per rail and input level feeds every copy, and each copy reads its rail currents through 0 V sources of its own, so one op gives every copy. Per VDD and temperature the session sets `option temp` and `alter`s the supplies, and per state it `alter`s the inputs, with no `reset`. `destroy all` follows each print, because an `alter` slows with the plots a session keeps. Each op echoes its temperature and node voltages, and the parser refuses any point whose echo differs from the intent.
 - Every deck sets `gmin=1e-18` and `abstol=1e-16` as `.option` cards and `set num_threads=1`. The leakage decks also allow 400 Newton iterations (`itl1`), because an op starts from the last state's solution. In a trial of the design and validation sessions of nand3_1, o22ai_1 and ufl_ebuf_1 at tt, ss and ff, seven of the 18 fell back to gmin stepping at the default 100 and none at 400. A log that shows gmin or source stepping or a transient op is refused like an error, in every deck: 25 copies of o22ai_1 in one op at tt and -24 C fail every stepping method, and ngspice takes a transient op and exits 0 with currents that fail the supply balance. The rails VPWR, VPB, VGND and VNB are separate sources, and the cell's ground is never node 0.
