@@ -1,4 +1,5 @@
 import math
+import re
 
 import pytest
 
@@ -144,6 +145,20 @@ def test_held_echo_and_current_are_checked(hot_run, hot_resimulation):
         job.parser(short, "held resim")
     with pytest.raises(spice.SimulationError, match="no operating point"):
         job.parser("", "held resim")
+    garbled = re.sub(r"^i\(vtie\) = \S+$", "i(vtie) = 1.5.2e-12", log, count=1, flags=re.M)
+    with pytest.raises(spice.SimulationError, match="does not parse"):
+        job.parser(garbled, "held resim")
+
+
+@pytest.mark.parametrize("fixture, name", [("hot_run", "v(node_hold)"), ("hot_resimulation", "v(node_tie)")])
+def test_held_echo_just_inside_and_past_its_tolerance(fixture, name, request):
+    """2e-6 relative of 1.6 V is 3.2 uV: 3 uV off passes and 4 uV off fails, in both writers' parsers."""
+    job, log = request.getfixturevalue(fixture)
+    inside = log.replace(f"{name} = 1.600000e+00", f"{name} = 1.600003e+00", 1)
+    job.parser(inside, "tolerance test")
+    past = log.replace(f"{name} = 1.600000e+00", f"{name} = 1.600004e+00", 1)
+    with pytest.raises(spice.SimulationError, match=rf"echoed {re.escape(name)} = 1.6, intended 1.6"):
+        job.parser(past, "tolerance test")
 
 
 def hand_deck(cell):

@@ -19,6 +19,8 @@ def deck(cell, process, vdd, temp):
     devices shows here. A high-impedance state is run with its output free, held at 0 and held
     at VDD."""
     output = cell.outputs[0] if cell.three_state else None
+    nodes = " ".join(f"v({node('pin', pin)})" for pin in [*cell.inputs, *([output] if output else [])])
+    nodes += " v(node_tie)" if output else ""
     states = []
     for number, variant in enumerate(cellmod.variants(cell, floating=True)):
         inputs = [f"alter vdrive_{pin.lower()} dc={_number(vdd * level)}" for pin, level in variant.state.values]
@@ -27,10 +29,8 @@ def deck(cell, process, vdd, temp):
             tie = ["alter rtie = 1e20"]
         elif output:
             tie = ["alter rtie = 1", f"alter vtie dc={_number(vdd * variant.hold)}"]
-        nodes = " ".join(f"v({node('pin', pin)})" for pin in cell.inputs)
         states.append(fill("resimulation_state.sp", inputs="\n".join(inputs), output="\n".join(tie), number=number,
-                           nodes=nodes + (f" v({node('pin', output)}) v(node_tie)" if output else ""),
-                           tie=" i(vtie)" if output else "").rstrip("\n"))
+                           nodes=nodes, tie=" i(vtie)" if output else "").rstrip("\n"))
     drives = [f"vdrive_{pin.lower()} {node('pin', pin)} 0 dc 0" for pin in cell.inputs]
     ports = [node("rail" if port in cellmod.RAILS else "pin", port) for port in cell.ports]
     tied = fill("resimulation_output.sp", output=node("pin", output)).rstrip("\n") if output else ""
