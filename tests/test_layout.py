@@ -3,9 +3,9 @@ from pathlib import Path
 
 PACKAGE = Path(__file__).resolve().parent.parent / "ufleak"
 
-# Modules that run a make step, and the command line over them
-STEPS = {"leakage", "validate", "fit", "timing", "refine", "vt", "lib", "check", "sweep", "timedpaths", "mapping", "rough",
-         "cli", "__main__"}
+# Modules of a make step, and the command line over them
+STEPS = {"leakage", "validate", "fit", "timing", "refine", "vt", "lib", "check", "sweep", "timedpaths", "pathcase",
+         "pathdeck", "pathsta", "sdf", "spef", "mapping", "rough", "cli", "__main__"}
 
 
 def imports():

@@ -9,7 +9,7 @@ import sys
 import pytest
 
 from conftest import CASES, ROOT
-from ufleak import cells, spice, timedpaths
+from ufleak import cells, pathcase, pathdeck, pathsta, sdf, spef, spice, timedpaths
 from ufleak.corners import Corner
 
 HOT = ROOT / "lib" / "ufleak_hot__ss_100C_1v60.lib"
@@ -32,7 +32,7 @@ def built():
 
 @pytest.fixture(scope="module")
 def hot(built):
-    return timedpaths.read_case(ROOT / "paths" / "chain_hot", built)
+    return pathcase.read_case(ROOT / "paths" / "chain_hot", built)
 
 
 @pytest.fixture
@@ -50,8 +50,8 @@ def edit(path, old, new):
 
 
 def refused(folder, message):
-    with pytest.raises(timedpaths.PathError, match=message):
-        timedpaths.read_case(folder, cells.load())
+    with pytest.raises(pathcase.PathError, match=message):
+        pathcase.read_case(folder, cells.load())
 
 
 # GATES
@@ -212,41 +212,41 @@ def report_lines(queries, kind="output_delay"):
 
 
 def test_report_of_both_edges_is_read():
-    found = timedpaths.sta_report(report_lines([RISE, FALL]), [RISE, FALL], "test")
+    found = pathsta.sta_report(report_lines([RISE, FALL]), [RISE, FALL], "test")
     assert found[RISE]["delay"] == pytest.approx(200 * PS)
     assert found[FALL]["arrivals"] == pytest.approx({"in": 0.0, "u1/Y": 150 * PS, "out": 200 * PS})
 
 
 def test_report_missing_an_edge_is_refused():
-    with pytest.raises(timedpaths.PathError, match="reported nothing for in fall out fall"):
-        timedpaths.sta_report(report_lines([RISE]), [RISE, FALL], "test")
+    with pytest.raises(pathcase.PathError, match="reported nothing for in fall out fall"):
+        pathsta.sta_report(report_lines([RISE]), [RISE, FALL], "test")
 
 
 def test_report_cut_short_is_refused():
     lines = report_lines([RISE, FALL])
-    with pytest.raises(timedpaths.PathError, match="reported nothing for in fall out fall"):
-        timedpaths.sta_report(lines[:-1], [RISE, FALL], "test")
+    with pytest.raises(pathcase.PathError, match="reported nothing for in fall out fall"):
+        pathsta.sta_report(lines[:-1], [RISE, FALL], "test")
 
 
 def test_report_that_does_not_parse_is_refused():
     lines = report_lines([RISE, FALL])
     lines[1] = lines[1] + ","
-    with pytest.raises(timedpaths.PathError, match="report for in rise out rise does not parse"):
-        timedpaths.sta_report(lines, [RISE, FALL], "test")
+    with pytest.raises(pathcase.PathError, match="report for in rise out rise does not parse"):
+        pathsta.sta_report(lines, [RISE, FALL], "test")
 
 
 def test_report_with_a_warning_is_refused():
     lines = ["Warning 1647: chain_hot.spef line 23, pin u2:Q not found."] + report_lines([RISE, FALL])
-    with pytest.raises(timedpaths.PathError, match="(?s)OpenSTA printed.*pin u2:Q not found"):
-        timedpaths.sta_report(lines, [RISE, FALL], "test")
+    with pytest.raises(pathcase.PathError, match="(?s)OpenSTA printed.*pin u2:Q not found"):
+        pathsta.sta_report(lines, [RISE, FALL], "test")
 
 
 def test_path_without_its_endpoint_is_refused():
     lines = report_lines([RISE])
     lines[1:-1] = json.dumps({"checks": [{"type": "output_delay", "source_path": [
         {"pin": "in", "arrival": 0.0}, {"pin": "u1/Y", "arrival": 1.5e-10}]}]}).splitlines()
-    with pytest.raises(timedpaths.PathError, match="path for in rise out rise has no in or out"):
-        timedpaths.sta_report(lines, [RISE], "test")
+    with pytest.raises(pathcase.PathError, match="path for in rise out rise has no in or out"):
+        pathsta.sta_report(lines, [RISE], "test")
 
 
 @pytest.mark.parametrize("point", [{"arrival": 2e-10}, {"pin": "out"}, {"pin": "out", "arrival": "late"}])
@@ -254,8 +254,8 @@ def test_report_point_without_a_pin_or_arrival_is_refused(point):
     lines = report_lines([RISE])
     lines[1:-1] = json.dumps({"checks": [{"type": "output_delay", "source_path": [
         {"pin": "in", "arrival": 0.0}, point]}]}).splitlines()
-    with pytest.raises(timedpaths.PathError, match="in rise out rise"):
-        timedpaths.sta_report(lines, [RISE], "test")
+    with pytest.raises(pathcase.PathError, match="in rise out rise"):
+        pathsta.sta_report(lines, [RISE], "test")
 
 
 @pytest.mark.parametrize("found, text", [
@@ -282,7 +282,7 @@ def test_unconstrained_path_fails_the_check(monkeypatch, tmp_path, hot):
 
 def test_opensta_reports_an_edge_the_chain_cannot_make_as_no_path(hot, tmp_path):
     case = dataclasses.replace(hot, runs=[dataclasses.replace(hot.runs[0], output="fall")])
-    found = timedpaths.sta(case, HOT, tmp_path)
+    found = pathsta.sta(case, HOT, tmp_path)
     assert found[("in", "rise", "out", "fall")] is None
     assert timedpaths.path_row(None, HOT_SPICE[RISE][1])[1] is False
 
@@ -290,7 +290,7 @@ def test_opensta_reports_an_edge_the_chain_cannot_make_as_no_path(hot, tmp_path)
 def test_opensta_path_without_output_delay_is_unconstrained_and_fails(hot, tmp_path):
     sdc = (hot.folder / "chain_hot.sdc").read_text()
     (tmp_path / "chain_hot.sdc").write_text(sdc.replace("set_output_delay", "# set_output_delay"))
-    found = timedpaths.sta(dataclasses.replace(hot, folder=tmp_path), HOT, tmp_path)
+    found = pathsta.sta(dataclasses.replace(hot, folder=tmp_path), HOT, tmp_path)
     for query, (_, spice_bare) in HOT_SPICE.items():
         assert found[query]["type"] == "unconstrained"
         assert timedpaths.within_limit(found[query]["delay"], spice_bare)
@@ -303,20 +303,20 @@ def test_opensta_path_without_output_delay_is_unconstrained_and_fails(hot, tmp_p
     ("*D_NET n2", "*D_NET n9", r"OpenSTA printed\n.*net n9 not found"),
 ])
 def test_garbled_spef_is_refused(hot, tmp_path, old, new, message):
-    text = timedpaths.spef(hot.netlist, hot.nets, hot.wires)
+    text = spef.spef(hot.netlist, hot.nets, hot.wires)
     assert old in text
     garbled = tmp_path / "chain_hot.spef"
     garbled.write_text(text.replace(old, new, 1))
-    with pytest.raises(timedpaths.PathError, match="(?s)OpenSTA timing chain_hot with SPEF: " + message):
-        timedpaths.sta(hot, HOT, tmp_path, spef_path=garbled)
+    with pytest.raises(pathcase.PathError, match="(?s)OpenSTA timing chain_hot with SPEF: " + message):
+        pathsta.sta(hot, HOT, tmp_path, spef_path=garbled)
 
 
 def test_spef_left_unread_fails_the_spef_gate(hot, tmp_path):
     spef_path = tmp_path / "chain_hot.spef"
-    spef_path.write_text(timedpaths.spef(hot.netlist, hot.nets, hot.wires))
-    bare = timedpaths.sta(hot, HOT, tmp_path)
-    wired = timedpaths.sta(hot, HOT, tmp_path, spef_path=spef_path)
-    unread = timedpaths.sta(hot, HOT, tmp_path)
+    spef_path.write_text(spef.spef(hot.netlist, hot.nets, hot.wires))
+    bare = pathsta.sta(hot, HOT, tmp_path)
+    wired = pathsta.sta(hot, HOT, tmp_path, spef_path=spef_path)
+    unread = pathsta.sta(hot, HOT, tmp_path)
     for query, (spice_wired, spice_bare) in HOT_SPICE.items():
         assert timedpaths.wire_effect(wired[query]["delay"], bare[query]["delay"], spice_wired, spice_bare)[2]
         assert unread[query]["delay"] == bare[query]["delay"]
@@ -328,17 +328,17 @@ def test_spef_left_unread_fails_the_spef_gate(hot, tmp_path):
 # SPEF WRITER
 
 def test_spef_of_two_nets_is_written_out_exactly(built):
-    netlist = timedpaths.read_netlist(TWO_NET / "path_two_net.v")
-    nets = timedpaths.connectivity(netlist, built)
-    wires = timedpaths.read_wires(TWO_NET / "wires.txt", nets)
-    assert timedpaths.spef(netlist, nets, wires) == (TWO_NET / "path_two_net.spef").read_text()
+    netlist = pathcase.read_netlist(TWO_NET / "path_two_net.v")
+    nets = pathcase.connectivity(netlist, built)
+    wires = pathcase.read_wires(TWO_NET / "wires.txt", nets)
+    assert spef.spef(netlist, nets, wires) == (TWO_NET / "path_two_net.spef").read_text()
 
 
 def test_two_net_spef_slows_both_edges_in_opensta(built, tmp_path):
-    case = timedpaths.read_case(TWO_NET, built)
-    bare = timedpaths.sta(case, TT, tmp_path)
-    wired = timedpaths.sta(case, TT, tmp_path, spef_path=TWO_NET / "path_two_net.spef")
-    for query in timedpaths.queries(case):
+    case = pathcase.read_case(TWO_NET, built)
+    bare = pathsta.sta(case, TT, tmp_path)
+    wired = pathsta.sta(case, TT, tmp_path, spef_path=TWO_NET / "path_two_net.spef")
+    for query in pathsta.queries(case):
         assert wired[query]["delay"] > bare[query]["delay"]
 
 
@@ -346,10 +346,10 @@ def test_two_net_spef_slows_both_edges_in_opensta(built, tmp_path):
 
 PATH_CHECK = """import json
 from pathlib import Path
-from ufleak import cells, corners, paths, timedpaths
+from ufleak import cells, corners, pathcase, paths, timedpaths
 assert Path(timedpaths.__file__).is_relative_to(paths.ROOT), timedpaths.__file__
 built = cells.load()
-case = timedpaths.read_case(paths.ROOT / "paths" / "chain_hot", built)
+case = pathcase.read_case(paths.ROOT / "paths" / "chain_hot", built)
 folder = paths.BUILD / "paths" / "chain_hot"
 folder.mkdir(parents=True, exist_ok=True)
 results, _ = timedpaths.check_case(case, built, corners.parse(case.corner),
@@ -507,7 +507,7 @@ def spice_log(case, vdd, temp, changes=None):
 
 
 def parse(case, log):
-    return timedpaths.parse(log, "test", case, SS.vdd, SS.temp)
+    return pathdeck.parse(log, "test", case, SS.vdd, SS.temp)
 
 
 def test_settled_log_is_read(hot):
@@ -588,7 +588,7 @@ def header_message(line):
 
 def test_sdf_header_messages_pass():
     lines = [header_message(9), header_message(11), "ufleak run 0 edge 10.0000", "ufleak output out 1 10.5154"]
-    assert timedpaths.sdf_messages(lines, SDF_TEXT) == []
+    assert sdf.sdf_messages(lines, SDF_TEXT) == []
 
 
 @pytest.mark.parametrize("line", [
@@ -603,7 +603,7 @@ def test_sdf_header_messages_pass():
     "SDF ERROR: /build/paths/chain_hot/chain_hot.sdf: Too many errors: syntax error",
 ])
 def test_other_sdf_messages_are_kept(line):
-    assert timedpaths.sdf_messages([header_message(9), line, header_message(11)], SDF_TEXT) == [line]
+    assert sdf.sdf_messages([header_message(9), line, header_message(11)], SDF_TEXT) == [line]
 
 
 VVP_LINES = ["ufleak output out 0 0.3506", "ufleak run 0 edge 10.0000", "ufleak output out 1 10.5154",
@@ -611,14 +611,14 @@ VVP_LINES = ["ufleak output out 0 0.3506", "ufleak run 0 edge 10.0000", "ufleak 
 
 
 def test_edge_times_are_read(hot):
-    times = timedpaths.edge_times(VVP_LINES, hot)
+    times = sdf.edge_times(VVP_LINES, hot)
     assert times == pytest.approx({0: 515.4 * PS, 1: 469.7 * PS})
 
 
 def test_run_with_no_printed_edge_is_refused(hot):
     lines = [line for line in VVP_LINES if not line.startswith("ufleak run 1")]
-    with pytest.raises(timedpaths.PathError, match="iverilog chain_hot: run 1 printed no edge"):
-        timedpaths.edge_times(lines, hot)
+    with pytest.raises(pathcase.PathError, match="iverilog chain_hot: run 1 printed no edge"):
+        sdf.edge_times(lines, hot)
 
 
 @pytest.mark.parametrize("lines, run", [
@@ -629,5 +629,5 @@ def test_run_with_no_printed_edge_is_refused(hot):
 ])
 def test_output_that_does_not_change_after_the_edge_is_refused(hot, lines, run):
     output = hot.runs[run].output
-    with pytest.raises(timedpaths.PathError, match=f"out has no {output} after run {run}'s edge"):
-        timedpaths.edge_times(lines, hot)
+    with pytest.raises(pathcase.PathError, match=f"out has no {output} after run {run}'s edge"):
+        sdf.edge_times(lines, hot)
