@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before the first build (DR-1 to DR-11), read again later (the second review, cases R2-1 to R2-4), and its changed form was reviewed once more (R3-1 to R3-5). The leakage flow as built was then reviewed on a clean clone (cases 1 to 16), and the whole flow a second time (cases S2-1 to S2-13). The plan of the timed paths, the mapping and the own energy, disable and capacitance checks was reviewed in turn (R4-1 to R4-3 and R4-7, last section, with two cases found while building them). Each design-review row gives the failing case in short, its severity, the fix that is in the code, and the test or run that covers it. A row marked pending belongs to a part that is not built yet and stands in ``signoff/pending``.
+The plan was reviewed before the first build (DR-1 to DR-11), read again later (the second review, cases R2-1 to R2-4), and its changed form was reviewed once more (R3-1 to R3-5). The leakage flow as built was then reviewed on a clean clone (cases 1 to 16), and the whole flow a second time (cases S2-1 to S2-13). The plan of the timed paths, the mapping and the own energy, disable and capacitance checks was reviewed in turn (R4-1 to R4-3 and R4-7, with two cases found while building them). The fourth review (R5-1 to R5-7), the review of the deck change (R6-1 and R6-2) and the cases of the fourth review's probe (P4-1 to P4-12) are in the last two sections. Each design-review row gives the failing case in short, its severity, the fix that is in the code, and the test or run that covers it. A row marked pending belongs to a part that is not built yet and stands in ``signoff/pending``.
 
 First review
 ------------
@@ -134,8 +134,8 @@ Review of the changed plan
    * - R3-4
      - The cells' ratio was 61,009 against the devices' 61,021, so a factor-2 gate passed the doubled-length fault (1.5 times). Beta, theta and the swing had no second simulation, and the constant-current check reused its own target.
      - moderate
-     - The gate is 5%. Beta and theta are checked by an op at VGS = 1.8 V (20%), the swing by two ops one swing apart (ten times within 20%), and the constant-current VT by an op whose target comes from the W and L that ngspice reports for the device (2%).
-     - Fault ``svt_x0_double_length_vt`` in ``signoff/ufleak.toml`` must print ``FAIL  vt cross-check ufl_nand3_svt_1``. ``tests/test_vt.py`` (``test_constant_current_two_percent_both_ways``, ``test_swing_decade_twenty_percent_both_ways``, ``test_linear_current_twenty_percent_both_ways``), and checks ``vt tt``, ``vt ss``, ``vt ff`` of ``make check``.
+     - The gate is 5%. Beta and theta are checked by an op at VGS = 1.8 V (20%, then 10% after the fourth review, case P4-9), the swing by two ops one swing apart (ten times within 20%), and the constant-current VT by an op whose target comes from the W and L that ngspice reports for the device (2%).
+     - Fault ``svt_x0_double_length_vt`` in ``signoff/ufleak.toml`` must print ``FAIL  vt cross-check ufl_nand3_svt_1``. ``tests/test_vt.py`` (``test_constant_current_two_percent_both_ways``, ``test_swing_decade_twenty_percent_both_ways``, ``test_linear_current_ten_percent_both_ways``), and checks ``vt tt``, ``vt ss``, ``vt ff`` of ``make check``.
    * - R3-5
      - After a full ``make lib``, the ss library holds every built cell while ``signoff/ufleak_hot.toml`` lists fewer, so signoff's liberty check fails. ``make lib CELLS=ufl_nand3_svt_1`` rewrote the merged corner library with that one cell (first review of the leakage flow, case 4).
      - moderate
@@ -334,7 +334,7 @@ R4-4 to R4-6 belong to the release and the bench, which are not built yet. P-1 a
 Fourth review and the deck change
 ---------------------------------
 
-R5-7 was found by a seeded score of the leakage surfaces against plain decks, and R6-1 and R6-2 by the review of the deck change that fixed it. D-1 was found while that change was built. The other rows of the fourth review (R5-1 to R5-6) belong to the three-state SDF arcs and the IHP kit, which later parts build.
+R5-7 was found by a seeded score of the leakage surfaces against plain decks, and R6-1 and R6-2 by the review of the deck change that fixed it. D-1 was found while that change was built. The other rows of the fourth review (R5-1 to R5-6) are in the next section.
 
 .. list-table::
    :header-rows: 1
@@ -365,3 +365,108 @@ R5-7 was found by a seeded score of the leakage surfaces against plain decks, an
      - moderate
      - The leakage decks set ``.option itl1=400``. The same trial showed no stepping at 400.
      - Every leakage and validation session of ``make lib``, whose logs are refused on stepping.
+
+Fourth review: SDF arcs, path inputs and probabilities
+------------------------------------------------------
+
+The reviewer's rows R5-1 to R5-6 are listed first. R5-2, R5-3, R5-4 and R5-6 belong to the IHP kit and the Monte Carlo sigma, which are not built yet and stand in ``signoff/pending`` as ``plan:kit:ihp_sg13g2``, ``plan:mc:sky130A`` and ``plan:mc:ihp_sg13g2``. P4-1 to P4-12 were found by a bad-input probe on fresh clones and by reading the package, and each has a test that fails without its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R5-1
+     - Z's capacitance is required in every library, but OpenSTA adds the driving pin's own capacitance to its net while Z's tables already hold it. Written under signoff's convention it put select_tt 18.3% above ngspice, and shifted to OpenSTA's convention signoff's arcs missed by up to 29%.
+     - serious, no fix
+     - No tolerance is widened. Z's capacitance stays out of the written library and ``plan:liberty:ufl_ebuf_1/Z/capacitance`` stands in ``signoff/pending`` with these figures, so no release is cut.
+     - ``tests/test_checks.py`` (``test_three_state_output_left_without_capacitance_must_be_listed``), and the check ``output capacitance left out`` of ``make check``.
+   * - R5-2
+     - A Box-Behnken fit of sg13g2_nand3_1 over 1.08 to 1.65 V missed the unseen-point bound by 11.2%.
+     - serious, pending
+     - The corner rule reads the kit's fitted voltage range (1.08 to 1.32 V for ihp-sg13g2).
+     - Pending with the IHP kit (``plan:kit:ihp_sg13g2``).
+   * - R5-3
+     - ``setseed`` in the control block runs after the mismatch is drawn, so one deck gave three different currents in three runs.
+     - serious, pending
+     - setseed, one ``reset``, then states by ``alter`` only.
+     - Pending with the Monte Carlo sigma (``plan:mc:sky130A``).
+   * - R5-4
+     - An IHP transient costs 2.7 times a sky130 one, so an IHP timing sample of three cells would push CI past its budget.
+     - serious, pending
+     - The IHP CI sample times only sg13g2_nand3_1 and its hv twin.
+     - Pending with the IHP kit. The .ci/run step times on 2 cores are in each closing note.
+   * - R5-5
+     - OpenSTA 3.1.0 writes TE to Z of ufl_ebuf_1 as a two-value IOPATH, and its own ``read_sdf`` looks the enable arcs up in the fourth and sixth values, so neither TE arc was annotated and both enable runs of select_tt stood in ``signoff/pending``. Rewriting every IOPATH into Z as six values would put the enable delays on A to Z while ``report_annotated_delay`` still counts every arc annotated.
+     - serious
+     - Only the enable pin's IOPATH is rewritten as six values (01, 10, 0Z, Z1, 1Z, Z0): Z1 and Z0 as OpenSTA wrote them, 0Z and 1Z from the disable edges that OpenSTA reports in the same session, 01 and 10 equal to Z1 and Z0 (``ufleak/sdf.py``). The read-back compares every edge that OpenSTA reports from the SDF with the one from Liberty and SPEF within 1 ps, requires no unannotated arc, and then compares the path delays of every run.
+     - ``tests/test_paths.py`` (``test_enable_iopath_is_written_in_six_values_and_the_data_iopath_is_left``, ``test_select_tt_sdf_annotates_every_arc_and_each_agrees``, ``test_opensta_own_sdf_leaves_the_enable_arcs_unannotated``, and ``test_planted_rewrite_of_the_data_arc_fails_the_read_back``, which applies ``tests/cases/sdf_data_arc_rewritten.patch`` to a copy). ``make paths`` at tt_025C_1v80: all 52 edges of select_tt agree within 0.02 ps and both enable runs read 193.9 and 76.0 ps from the SDF, as from Liberty. The two ``plan:check:sdf:select_tt`` rows are gone.
+   * - R5-6
+     - No IHP model file names the OSDI binaries, so the cache key's walk of ``.lib`` and ``.include`` never hashes them.
+     - minor, pending
+     - The OSDI files are hashed into the key.
+     - Pending with the IHP kit.
+   * - P4-1
+     - A case whose corner was misspelt (``tt_25C_1v80``) was dropped without a word, and ``ufleak paths`` printed "6 of 8 checks pass".
+     - serious
+     - ``pathcase.read_case`` refuses a corner that ``conditions/corners.txt`` does not list, and a library set not built at the case's corner, naming the key's line and value. Every entry under paths/ is read or refused.
+     - ``tests/test_path_cases.py`` (``test_case_at_an_unlisted_corner_is_refused_not_dropped``, ``test_case_folder_without_a_case_file_is_refused``, ``test_case_library_not_built_at_its_corner_is_refused``)
+   * - P4-2
+     - A stage not on its run's path (``u2/X`` in a run from s to out_p) was reported as OpenSTA "none" beside an ngspice figure from the other branch.
+     - moderate
+     - Each stage must be a cell output reached from the run's source, from which the target is reached, in path order.
+     - ``tests/test_path_cases.py`` (``test_stage_off_its_run_path_is_refused``, ``test_stages_out_of_path_order_are_refused``, ``test_run_whose_target_its_source_does_not_reach_is_refused``)
+   * - P4-3
+     - A refused paths run after a good one left build/reports/paths.md with the old passing tables and build/paths/CASE with the old SPEF and SDF.
+     - serious
+     - ``make paths`` removes the report and each case's folder first. A case that fails is listed at the head of the new report.
+     - ``tests/test_paths.py`` (``test_refused_run_leaves_no_old_report_or_case_files``)
+   * - P4-4
+     - ``set_input_transition 0`` was refused only by ngspice ("TSTEP is invalid"), and ``window = 3e-10`` only by the output level check after simulation, neither naming the input.
+     - moderate
+     - A transition must be greater than 0 (``pathcase.read_sdc``). OpenSTA times each case with its SPEF before ngspice runs, and a window shorter than OpenSTA's delay and three output slews is refused at its line of case.toml.
+     - ``tests/test_path_cases.py`` (``test_input_transition_must_be_greater_than_zero``), ``tests/test_paths.py`` (``test_window_must_hold_the_delay_and_three_output_slews``, ``test_window_too_short_is_refused_before_ngspice_runs``)
+   * - P4-5
+     - Messages about case.toml cited the ``[[run]]`` line, counted runs from 0, and in three cases named neither the key nor the value.
+     - minor
+     - Each message names the key's own line and its value, and runs are counted from 1.
+     - ``tests/test_path_cases.py`` (``test_run_fault_names_its_key_line_and_value``, 17 kinds, ``test_held_level_in_a_subtable_names_its_own_line``, ``test_window_not_a_number_names_its_line_and_value``)
+   * - P4-6
+     - ``--corners`` took any corner name that parses, so a corner not listed in ``conditions/corners.txt`` ran or was told to run ``make lib``.
+     - minor
+     - Every step refuses a corner that is not listed, before it runs.
+     - ``tests/test_path_cases.py`` (``test_unlisted_corner_is_refused_by_the_selection``, ``test_every_step_refuses_an_unlisted_corner``)
+   * - P4-7
+     - A state table that left out states, probabilities that summed to 0.9 and a negative probability were refused only at the lib or fit step, after the leakage simulation.
+     - serious
+     - Every step checks the probability file whole before it runs (``cli._run``), ``make cells`` included.
+     - ``tests/test_cli.py`` (``test_bad_probabilities_stop_the_cells_step``, ``test_probabilities_just_inside_the_rules_pass_the_cells_step``, ``test_leakage_step_refuses_a_short_state_table_before_any_deck``)
+   * - P4-8
+     - ``pip install ".[test]"`` built in the project's own build/ and left build/lib/ufleak/*.py beside the Liberty files.
+     - minor
+     - ``setup.cfg`` moves setuptools' build folder to .setuptools/build, and .ci/run fails if the install writes build/lib or build/bdist.
+     - ``tests/test_install.py``, and the install step of .ci/run.
+   * - P4-9
+     - The beta-and-theta second simulation allowed 20%, so a fit with theta halved (18.4% at ff, pfet_01v8_hvt 0.64/0.15 um, 125 C) passed. The worst error on correct models is 1.43% (pfet_01v8_lvt 1/0.35 um at ss, -40 C).
+     - moderate
+     - The bound is 10%.
+     - ``tests/test_vt.py`` (``test_linear_current_ten_percent_both_ways``, ``test_halved_theta_of_a_simulated_row_fails_beta_and_theta``, on the row of ``tests/cases/vt_pfet_01v8_hvt_ff_125C_row.json``)
+   * - P4-10
+     - ``make check`` printed a listed miss as "FAIL ... (listed in signoff/pending)", and the skip of the kit leakage check in ``check_hot`` was printed but not written to checks.md.
+     - minor
+     - A listed miss is printed and written as a listed miss, and a skipped check is written under Skipped with its reason.
+     - ``tests/test_checks.py`` (``test_listed_miss_printed_as_such_and_counted_apart``, ``test_skip_written_to_the_report_and_leaves_the_exit_status``)
+   * - P4-11
+     - timedpaths.py had grown to 886 lines holding the case files, the SPEF writer, the deck, the OpenSTA runs and the SDF handling.
+     - minor
+     - Split into pathcase, spef, pathdeck, pathsta, sdf and the step, timedpaths.
+     - ``tests/test_layout.py``
+   * - P4-12
+     - A long step printed jobs done and the elapsed time with no estimate of the time left, and ``paths`` printed nothing while ngspice ran.
+     - minor
+     - The progress line gives the time left from the mean time of the jobs done, and ``paths`` prints it.
+     - ``tests/test_spice.py`` (``test_time_left_from_the_mean_time_of_the_jobs_done``, ``test_progress_line_gives_the_time_left_until_the_last_job``)

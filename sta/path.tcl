@@ -12,6 +12,7 @@ if {$env(SDF) ne ""} {
   report_annotated_delay -report_unannotated
   puts "ufleak end"
 }
+set_cmd_units -time ns
 
 foreach query $env(QUERIES) {
   lassign $query from from_edge to to_edge
@@ -21,6 +22,13 @@ foreach query $env(QUERIES) {
   puts "ufleak end"
 }
 
+# Every timing edge out of every input port and instance pin, cell arcs and wires
+foreach pin [concat [get_ports -quiet -filter "direction == input"] [get_pins -quiet */*]] {
+  puts "ufleak edges [get_full_name $pin]"
+  report_edges -from $pin -digits 6
+  puts "ufleak end"
+}
+
 if {$env(WRITE_SDF) ne ""} {
-  write_sdf -digits 4 -include_typ $env(WRITE_SDF)
+  write_sdf -digits $env(SDF_DIGITS) -include_typ $env(WRITE_SDF)
 }

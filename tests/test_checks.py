@@ -137,7 +137,52 @@ def test_unlisted_or_other_key_still_fails():
 def test_listed_miss_reads_as_listed_in_the_report():
     result = keyed("c", False)
     checks.mark_listed([result], [("plan:check:kit_leakage:c", "reason")])
-    assert "FAIL, listed in signoff/pending" in checks.markdown([result])
+    assert "listed miss (signoff/pending)" in checks.markdown([result])
+
+
+def test_listed_miss_printed_as_such_and_counted_apart(tmp_path, capsys):
+    from ufleak import check
+    rows = [("plan:check:kit_leakage:c", "reason")]
+    results = [keyed("listed", False), keyed("good", True, key=""), keyed("bad", False, key="")]
+    assert check.conclude(results, rows, "check", "Own checks", tmp_path / "checks.md") == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "check: listed miss  listed (in signoff/pending)"
+    assert "check: pass  good" in lines and "check: FAIL  bad" in lines
+    assert not any(line.startswith("check: FAIL  listed") for line in lines)
+    assert lines[-1].startswith("check: 1 of 3 checks pass and 1 fail as listed misses, report in ")
+    assert check.conclude(results[:2], rows, "check", "Own checks", tmp_path / "checks.md") == 0
+
+
+# SKIPPED CHECKS
+
+SKIP = ("kit leakage", "made from ufleak__tt_025C_1v80, which this run does not check")
+
+
+def test_kit_leakage_skipped_without_the_tt_ufleak_library():
+    from ufleak import check
+    from ufleak.corners import Corner
+    tt = Corner("tt_025C_1v80", "tt", 25.0, 1.8)
+    ss = Corner("ss_100C_1v60", "ss", 100.0, 1.6)
+    assert check.kit_leakage_skip([(ss, "ufleak_hot", "x.lib"), (tt, "ufleak", "y.lib")]) == ""
+    assert check.kit_leakage_skip([(ss, "ufleak_hot", "x.lib")]) == SKIP[1]
+    assert check.kit_leakage_skip([(ss, "ufleak", "x.lib"), (tt, "ufleak_hot", "y.lib")]) == SKIP[1]
+    assert check.kit_leakage_skip([]) == SKIP[1]
+
+
+def test_skip_written_to_the_report_and_leaves_the_exit_status(tmp_path, capsys):
+    from ufleak import check
+    report = tmp_path / "checks.md"
+    for passed, status in ((True, 0), (False, 1)):
+        assert check.conclude([keyed("c", passed, key="")], [], "check", "Own checks", report, [SKIP]) == status
+        text = report.read_text()
+        assert "## Skipped" in text and f"| {SKIP[0]} | {SKIP[1]} |" in text
+        assert text.count("| pass |") == passed and text.count("| FAIL |") == (not passed)
+        summary = capsys.readouterr().out.splitlines()[-1]
+        assert summary.startswith(f"check: {int(passed)} of 1 checks pass and 0 fail as listed misses, "
+                                  "1 skipped (kit leakage), report in ")
+    assert check.conclude([keyed("c", True, key="")], [], "check", "Own checks", report) == 0
+    assert "Skipped" not in report.read_text()
+    assert check.conclude([], [], "check", "Own checks", report, [SKIP]) == 1
 
 
 # OUTPUT CAPACITANCE LEFT OUT

@@ -278,3 +278,90 @@ def test_a_bad_library_set_stops_the_first_step(project, capsys, text, message):
     assert re.search(message, capsys.readouterr().err)
     assert not (project / "build" / "cells").exists()
     os.chdir(ROOT)
+
+
+# PROBABILITIES READ FIRST
+
+MUX_INPUTS = "[ufl_mux2_tg_1]\nA0 = 0.5\nA1 = 0.5\nS = 0.3\n"
+
+
+def mux_whens():
+    return [state.when for state in cells.states(cells.load(["ufl_mux2_tg_1"])[0])]
+
+
+def mux_table(shares):
+    words = ", ".join(f'"{when}" = {value!r}' for when, value in shares.items())
+    return "[ufl_mux2_tg_1]\nstates = { " + words + " }\n"
+
+
+def left_out():
+    shares = dict.fromkeys(mux_whens(), 0.125)
+    shares["!A0&!A1&!S"] += shares.pop("A0&A1&S")
+    return mux_table(shares)
+
+
+def summing_to(total):
+    shares = dict.fromkeys(mux_whens(), 0.125)
+    shares["A0&A1&S"] -= 1 - total
+    return mux_table(shares)
+
+
+def with_mux_section(project, section, key="states"):
+    """Replace the mux section of the project copy's probability file, and give the line of
+    the section's key."""
+    path = project / "conditions" / "state_probability.toml"
+    text = path.read_text()
+    assert MUX_INPUTS in text
+    path.write_text(text.replace(MUX_INPUTS, section))
+    header = text[:text.index(MUX_INPUTS)].count("\n") + 1
+    own = [number for number, line in enumerate(section.splitlines()) if line.startswith(f"{key} = ")]
+    assert len(own) == 1 and own[0] > 0
+    return header + own[0]
+
+
+@pytest.mark.parametrize("section, fault, message", [
+    (left_out, "states", "ufl_mux2_tg_1 state table leaves out A0&A1&S"),
+    (lambda: summing_to(0.9), "states", "ufl_mux2_tg_1 state probabilities sum to 0.9, not 1"),
+    (lambda: summing_to(1 - 2e-9), "states", "ufl_mux2_tg_1 state probabilities sum to 0.999999998, not 1"),
+    (lambda: MUX_INPUTS.replace("S = 0.3", "S = -0.3"), "S", "ufl_mux2_tg_1.S = -0.3 is not a probability"),
+])
+def test_bad_probabilities_stop_the_cells_step(project, monkeypatch, capsys, section, fault, message):
+    """Review case: each was refused only at lib or fit, after the leakage runs."""
+    monkeypatch.chdir(ROOT)
+    line = with_mux_section(project, section(), fault)
+    assert cli.main(["--root", str(project), "cells"]) == 1
+    assert capsys.readouterr().err == f"ufleak cells: conditions/state_probability.toml:{line}: {message}\n"
+    assert not (project / "build").exists()
+
+
+@pytest.mark.parametrize("section, key", [(lambda: summing_to(1 - 5e-10), "states"),
+                                          (lambda: MUX_INPUTS.replace("S = 0.3", "S = 0"), "S")])
+def test_probabilities_just_inside_the_rules_pass_the_cells_step(project, monkeypatch, section, key):
+    monkeypatch.chdir(ROOT)
+    with_mux_section(project, section(), key)
+    assert cli.main(["--root", str(project), "cells", "--cells", "ufl_mux2_tg_1"]) == 0
+    assert (project / "build" / "cells" / "ufl_mux2_tg_1.spice").is_file()
+
+
+def test_missing_or_garbled_probability_file_stops_the_cells_step(project, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    path = project / "conditions" / "state_probability.toml"
+    text = path.read_text()
+    path.write_text(text.replace("[ufl_mux2_tg_1]", "[ufl_mux2_tg_1", 1))
+    assert cli.main(["--root", str(project), "cells"]) == 1
+    assert capsys.readouterr().err.startswith("ufleak cells: conditions/state_probability.toml: ")
+    path.unlink()
+    assert cli.main(["--root", str(project), "cells"]) == 1
+    assert capsys.readouterr().err == ("ufleak cells: conditions/state_probability.toml is missing; "
+                                       "it gives each input's probability of being high\n")
+    assert not (project / "build").exists()
+
+
+def test_leakage_step_refuses_a_short_state_table_before_any_deck(project, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    line = with_mux_section(project, left_out())
+    assert cli.main(["--root", str(project), "leakage", "--cells", "ufl_mux2_tg_1", "--corners", "tt_025C_1v80"]) == 1
+    assert capsys.readouterr().err == (f"ufleak leakage: conditions/state_probability.toml:{line}: "
+                                       f"ufl_mux2_tg_1 state table leaves out A0&A1&S\n")
+    assert not (project / "build" / "runs").exists()
+    assert not (project / "build").exists()

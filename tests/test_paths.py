@@ -8,7 +8,7 @@ import sys
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, patched_package
 from ufleak import cells, pathcase, pathdeck, pathsta, sdf, spef, spice, timedpaths
 from ufleak.corners import Corner
 
@@ -95,14 +95,17 @@ def test_one_picosecond_gate_just_inside_and_past(offset, passes):
 # GATES AS CHECK_CASE APPLIES THEM
 
 # Figures in ps, alike for every run. sdf and iverilog are offsets from OpenSTA's delay with the SPEF.
-PASSING = {"spice_bare": 300.0, "spice_wired": 500.0, "bare": 300.0, "wired": 500.0, "sdf": 0.0, "iverilog": 0.0}
+# edge is the offset of the one reported edge's delay in the SDF session.
+PASSING = {"spice_bare": 300.0, "spice_wired": 500.0, "bare": 300.0, "wired": 500.0, "sdf": 0.0, "iverilog": 0.0,
+           "edge": 0.0}
+EDGE = pathsta.Edge("u3/A", "A -> Z combinational", "", "^ -> ^")
 
 
 def fake_found(delay, stages, kind):
     if delay is None:
         return None
     arrivals = {stage: delay * PS * (number + 1) / len(stages) for number, stage in enumerate(stages)}
-    return {"type": kind, "delay": delay * PS, "arrivals": arrivals}
+    return {"type": kind, "delay": delay * PS, "slew": 50 * PS, "arrivals": arrivals}
 
 
 def figure(figures, name, index):
@@ -126,7 +129,8 @@ def check_with(monkeypatch, tmp_path, case, kinds=None, **changes):
         return found
 
     def sta(case, library, folder, spef_path=None, sdf_in=None, sdf_out=None):
-        report = {"unannotated": []}
+        delay = (200 + (figures["edge"] if sdf_in else 0)) * PS
+        report = {"unannotated": [], "edges": {EDGE: (delay, delay)}}
         for index, run in enumerate(case.runs):
             delay = figure(figures, "wired" if spef_path or sdf_in else "bare", index)
             if sdf_in and delay is not None:
@@ -140,6 +144,7 @@ def check_with(monkeypatch, tmp_path, case, kinds=None, **changes):
                 for index in range(len(case.runs))}
 
     monkeypatch.setattr(timedpaths, "simulate", simulate)
+    monkeypatch.setattr(timedpaths, "time_case", lambda case, *_: sta(case, None, None, spef_path=True))
     monkeypatch.setattr(timedpaths, "sta", sta)
     monkeypatch.setattr(timedpaths, "iverilog", iverilog)
     results, _ = timedpaths.check_case(case, [], SS, HOT, tmp_path)
@@ -178,6 +183,10 @@ GATE_CASES = [
     ({"sdf": 1.001}, {"SDF"}),
     ({"sdf": -0.999}, set()),
     ({"sdf": -1.001}, {"SDF"}),
+    ({"edge": 0.999}, set()),
+    ({"edge": 1.001}, {"SDF"}),
+    ({"edge": -0.999}, set()),
+    ({"edge": -1.001}, {"SDF"}),
     ({"iverilog": 0.999}, set()),
     ({"iverilog": 1.001}, {"iverilog"}),
     ({"iverilog": -0.999}, set()),
@@ -204,7 +213,7 @@ def report_lines(queries, kind="output_delay"):
     lines = []
     for source, source_edge, target, target_edge in queries:
         points = [{"pin": source, "arrival": 0.0}, {"pin": "u1/Y", "arrival": 1.5e-10},
-                  {"pin": target, "arrival": 2e-10}]
+                  {"pin": target, "arrival": 2e-10, "slew": 5e-11}]
         lines.append(f"ufleak path {source} {source_edge} {target} {target_edge}")
         lines += json.dumps({"checks": [{"type": kind, "source_path": points}]}, indent=2).splitlines()
         lines.append("ufleak end")
@@ -456,22 +465,6 @@ def test_garbled_case_file_names_its_line(cases):
     refused(cases / "chain_hot", r"^paths/chain_hot/case.toml: .*line 3")
 
 
-@pytest.mark.parametrize("run, line, other", [(0, 6, "te"), (4, 41, "s")])
-def test_run_not_holding_every_other_input_names_its_line(cases, run, line, other):
-    path = cases / "select_tt" / "case.toml"
-    lines = path.read_text().splitlines(keepends=True)
-    held = [number for number, text in enumerate(lines) if text.startswith("held")][run]
-    assert lines[line - 1] == "[[run]]\n"
-    path.write_text("".join(lines[:held] + lines[held + 1:]))
-    refused(cases / "select_tt", f"^paths/select_tt/case.toml:{line}: run {run} must hold each other input "
-                                 rf"\({other}\) at 0 or 1")
-
-
-def test_run_holding_an_input_at_a_bad_level_names_its_line(cases):
-    edit(cases / "select_tt" / "case.toml", "held = { te = 1 }", "held = { te = 2 }")
-    refused(cases / "select_tt", r"^paths/select_tt/case.toml:6: run 0 must hold each other input \(te\)")
-
-
 # WORST STAGE
 
 @pytest.mark.parametrize("errors", [(3.0, -7.0), (-7.0, 3.0), (-3.0, 7.0), (7.0, -3.0)])
@@ -631,3 +624,238 @@ def test_output_that_does_not_change_after_the_edge_is_refused(hot, lines, run):
     output = hot.runs[run].output
     with pytest.raises(pathcase.PathError, match=f"out has no {output} after run {run}'s edge"):
         sdf.edge_times(lines, hot)
+
+
+# THREE-STATE SDF ARCS
+
+SDF_FAULT = CASES / "sdf_data_arc_rewritten.patch"
+
+EDGE_REPORT = """ufleak edges u3/TE
+TE -> Z tristate disable
+  v -> 0Z 0.249766:0.249766
+  v -> 1Z 0.293842:0.293842
+TE -> Z tristate enable
+  ^ -> Z1 0.193641:0.193641
+  ^ -> Z0 0.075692:0.075692
+ufleak end
+ufleak edges u1/S
+S -> X combinational
+  Disabled by constant
+  Condition: A0*!A1
+  v -> v 0.157860:0.157860
+  ^ -> v 0.157860:0.157860 disabled
+S -> X combinational
+  Condition: !A0*A1
+  v -> v 0.169072:0.169072
+ufleak end
+ufleak edges u3/A
+A -> Z combinational
+  ^ -> ^ 0.205371:0.205435
+  v -> v 0.130709:0.130851
+ufleak end""".splitlines()
+
+
+@pytest.fixture(scope="module")
+def select(built):
+    return pathcase.read_case(ROOT / "paths" / "select_tt", built)
+
+
+def test_edges_are_read_with_their_condition_and_both_delays():
+    found = pathsta.edges(EDGE_REPORT, "test")
+    assert len(found) == 9
+    disable = pathsta.Edge("u3/TE", "TE -> Z tristate disable", "", "v -> 1Z")
+    assert found[disable] == pytest.approx((293.842 * PS, 293.842 * PS))
+    assert disable.label == "u3/TE -> Z tristate disable v -> 1Z"
+    second = pathsta.Edge("u1/S", "S -> X combinational", "!A0*A1", "v -> v")
+    assert found[second] == pytest.approx((169.072 * PS, 169.072 * PS))
+    assert found[pathsta.Edge("u3/A", "A -> Z combinational", "", "v -> v")] == pytest.approx(
+        (130.709 * PS, 130.851 * PS))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: lines[:3] + ["  v -> 1Z 0.29"] + lines[4:], "is not read"),
+    (lambda lines: lines[:-1], "cut short"),
+    (lambda lines: lines + lines[-5:], "twice"),
+])
+def test_garbled_edge_report_is_refused(change, message):
+    with pytest.raises(pathcase.PathError, match=message):
+        pathsta.edges(change(EDGE_REPORT), "test")
+
+
+SELECT_SDF = """ (CELL
+  (CELLTYPE "ufl_ebuf_1")
+  (INSTANCE u3)
+  (DELAY
+   (ABSOLUTE
+    (IOPATH A Z (0.2054:0.2054:0.2054) (0.1307:0.1308:0.1309))
+    (IOPATH TE Z (0.1936:0.1936:0.1936) (0.0757:0.0757:0.0757))
+   )
+  )
+ )
+ (CELL
+  (CELLTYPE "ufl_ebuf_1")
+  (INSTANCE u4)
+  (DELAY
+   (ABSOLUTE
+    (IOPATH A Z (0.2033:0.2033:0.2033) (0.1290:0.1290:0.1291))
+    (IOPATH TE Z (0.1000:0.1000:0.1000))
+   )
+  )
+ )
+"""
+
+
+def select_edges(skip=None):
+    found = {}
+    for instance, zero, one in (("u3", 249.8, 293.8), ("u4", 250.0, 294.0)):
+        for target, delay in (("0Z", zero), ("1Z", one)):
+            edge = pathsta.Edge(f"{instance}/TE", "TE -> Z tristate disable", "", f"v -> {target}")
+            if edge != skip:
+                found[edge] = (delay * PS, (delay + 0.2) * PS)
+    return found
+
+
+def test_enable_iopath_is_written_in_six_values_and_the_data_iopath_is_left(built, select):
+    text = sdf.enable_rewrite(SELECT_SDF, select, built, select_edges(), "test.sdf")
+    lines = text.splitlines()
+    assert lines[5] == SELECT_SDF.splitlines()[5]
+    assert lines[6] == ("    (IOPATH TE Z (0.1936:0.1936:0.1936) (0.0757:0.0757:0.0757) (0.2498:0.2499:0.2500) "
+                        "(0.1936:0.1936:0.1936) (0.2938:0.2939:0.2940) (0.0757:0.0757:0.0757))")
+    assert lines[15] == SELECT_SDF.splitlines()[15]
+    assert lines[16] == ("    (IOPATH TE Z (0.1000:0.1000:0.1000) (0.1000:0.1000:0.1000) (0.2500:0.2501:0.2502) "
+                         "(0.1000:0.1000:0.1000) (0.2940:0.2941:0.2942) (0.1000:0.1000:0.1000))")
+    assert [line for number, line in enumerate(lines) if number not in (6, 16)] == \
+        [line for number, line in enumerate(SELECT_SDF.splitlines()) if number not in (6, 16)]
+
+
+def test_enable_iopath_without_its_disable_edge_is_refused(built, select):
+    missing = pathsta.Edge("u4/TE", "TE -> Z tristate disable", "", "v -> 1Z")
+    with pytest.raises(pathcase.PathError, match="0 1Z disable edges of u4/TE"):
+        sdf.enable_rewrite(SELECT_SDF, select, built, select_edges(skip=missing), "test.sdf")
+
+
+def test_sdf_without_an_enable_iopath_is_refused(built, select):
+    text = SELECT_SDF.replace("    (IOPATH TE Z (0.1000:0.1000:0.1000))\n", "")
+    with pytest.raises(pathcase.PathError, match="no IOPATH for the enable u4/TE"):
+        sdf.enable_rewrite(text, select, built, select_edges(), "test.sdf")
+
+
+@pytest.mark.parametrize("offset, passes", [(0.999, True), (1.001, False), (-0.999, True), (-1.001, False)])
+def test_each_edge_read_back_within_one_picosecond_in_both_orders(offset, passes):
+    edge = pathsta.Edge("u3/A", "A -> Z combinational", "", "^ -> ^")
+    liberty = {edge: (205.0 * PS, 206.0 * PS)}
+    for changed in ((205.0 + offset, 206.0), (205.0, 206.0 + offset)):
+        rows = sdf.compare_edges(liberty, {edge: tuple(value * PS for value in changed)})
+        assert [row[3] for row in rows] == [passes]
+
+
+def test_edge_missing_from_either_session_fails():
+    one = pathsta.Edge("u3/A", "A -> Z combinational", "", "^ -> ^")
+    other = pathsta.Edge("u3/A", "A -> Z combinational", "", "v -> v")
+    rows = sdf.compare_edges({one: (PS, PS)}, {other: (PS, PS)})
+    assert [(row[0], row[3]) for row in rows] == [(one.label, False), (other.label, False)]
+
+
+def read_back_select(library, folder):
+    """(edge check, Liberty session, SDF session) of select_tt from OpenSTA alone."""
+    built = cells.load()
+    case = pathcase.read_case(ROOT / "paths" / "select_tt", built)
+    annotated = timedpaths.time_case(case, built, library, folder)
+    from_sdf = pathsta.sta(case, library, folder, sdf_in=folder / "select_tt.sdf")
+    result = timedpaths.checks.Result("edges")
+    timedpaths.read_back(case, annotated, from_sdf, result)
+    return result, annotated, from_sdf
+
+
+def test_select_tt_sdf_annotates_every_arc_and_each_agrees(tmp_path):
+    result, annotated, from_sdf = read_back_select(TT, tmp_path)
+    assert result.passed, result.failures()
+    assert from_sdf["unannotated"] == []
+    assert len(result.rows) == len(annotated["edges"]) + 1
+    enable = [label for label, *_ in result.rows if "tristate" in label]
+    assert len(enable) == 8
+    for query in (("te", "rise", "out_p", "rise"), ("te", "rise", "out_p", "fall")):
+        assert abs(from_sdf[query]["delay"] - annotated[query]["delay"]) <= PS
+
+
+def test_opensta_own_sdf_leaves_the_enable_arcs_unannotated(tmp_path):
+    """The case that the six-value rewrite repairs: OpenSTA's SDF as written."""
+    result, annotated, _ = read_back_select(TT, tmp_path)
+    case = pathcase.read_case(ROOT / "paths" / "select_tt", cells.load())
+    own = pathsta.sta(case, TT, tmp_path, sdf_in=tmp_path / "select_tt.opensta.sdf")
+    assert ("u3/TE", "u3/Z") in own["unannotated"]
+    rows = sdf.compare_edges(annotated["edges"], own["edges"])
+    assert not all(row[3] for row in rows)
+
+
+READ_BACK = """import json
+from pathlib import Path
+from ufleak import cells, checks, pathcase, paths, pathsta, sdf, timedpaths
+assert Path(sdf.__file__).is_relative_to({package!r}), sdf.__file__
+built = cells.load()
+case = pathcase.read_case(paths.ROOT / "paths" / "select_tt", built)
+folder = Path({folder!r})
+annotated = timedpaths.time_case(case, built, paths.ROOT / "lib" / "ufleak__tt_025C_1v80.lib", folder)
+from_sdf = pathsta.sta(case, paths.ROOT / "lib" / "ufleak__tt_025C_1v80.lib", folder, sdf_in=folder / "select_tt.sdf")
+result = checks.Result("edges")
+timedpaths.read_back(case, annotated, from_sdf, result)
+query = ("s", "rise", "out_p", "rise")
+print(json.dumps({{"rows": result.rows, "sdf": from_sdf[query]["delay"], "liberty": annotated[query]["delay"]}}))
+"""
+
+
+def test_planted_rewrite_of_the_data_arc_fails_the_read_back(tmp_path):
+    package = patched_package(tmp_path / "package", SDF_FAULT)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    # -P keeps the project folder, which is the current directory, off the module path
+    run = subprocess.run([sys.executable, "-P", "-c", READ_BACK.format(folder=str(folder), package=str(package))],
+                         cwd=ROOT,
+                         capture_output=True, text=True, env={**os.environ, "PYTHONPATH": str(package)}, timeout=300)
+    assert run.returncode == 0, run.stderr
+    found = json.loads(run.stdout.splitlines()[-1])
+    failed = sorted(item for item, _, passed in found["rows"] if not passed)
+    assert failed == ["u3/A -> Z combinational ^ -> ^", "u3/A -> Z combinational v -> v",
+                      "u4/A -> Z combinational ^ -> ^", "u4/A -> Z combinational v -> v"]
+    assert [passed for item, _, passed in found["rows"] if item == "annotation"] == [True]
+    assert found["sdf"] < found["liberty"] - PS
+
+
+# WINDOW AND STALE REPORTS
+
+@pytest.mark.parametrize("window, passes", [(350.001e-12, True), (349.999e-12, False)])
+def test_window_must_hold_the_delay_and_three_output_slews(select, window, passes):
+    case = dataclasses.replace(select, window=window)
+    annotated = {query: fake_found(200.0, ["u3/Z"], "output_delay") for query in pathsta.queries(case)}
+    problem = timedpaths.window_problem(case, annotated)
+    assert (problem is None) is passes
+    if not passes:
+        assert problem.startswith("paths/select_tt/case.toml:3: window = 3.49999e-10 s cannot hold s rise to out_p rise")
+
+
+def test_window_too_short_is_refused_before_ngspice_runs(cases, monkeypatch):
+    edit(cases / "select_tt" / "case.toml", "window = 3e-9", "window = 3e-10")
+    shutil.rmtree(cases / "chain_hot")
+    monkeypatch.setattr(timedpaths.records, "library_path", lambda corner, name: TT)
+    monkeypatch.setattr(timedpaths.records, "stale", lambda path: None)
+    queued = []
+    monkeypatch.setattr(timedpaths.spice, "run_jobs", lambda jobs, **_: queued.extend(jobs) or [])
+    results = timedpaths.run_paths([Corner("tt_025C_1v80", "tt", 25.0, 1.8)])
+    assert queued == []
+    assert [result.name for result in results] == ["path select_tt tt_025C_1v80"]
+    assert results[0].rows[0][1].startswith("paths/select_tt/case.toml:3: window = 3e-10 s cannot hold")
+    report = (cases.parent / "build" / "reports" / "paths.md").read_text()
+    assert "- Failed: path select_tt tt_025C_1v80: paths/select_tt/case.toml:3: window = 3e-10 s" in report
+
+
+def test_refused_run_leaves_no_old_report_or_case_files(cases):
+    report = cases.parent / "build" / "reports" / "paths.md"
+    old = cases.parent / "build" / "paths" / "select_tt" / "select_tt.sdf"
+    for path in (report, old):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("from an earlier run\n")
+    edit(cases / "chain_hot" / "case.toml", 'window = 3e-9', 'window = [3e-9')
+    results = timedpaths.run_paths([Corner("tt_025C_1v80", "tt", 25.0, 1.8)])
+    assert [result.passed for result in results] == [False]
+    assert not report.exists()
+    assert not (cases.parent / "build" / "paths").exists()

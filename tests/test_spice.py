@@ -305,3 +305,32 @@ def test_adjacent_includes_are_both_walked(tmp_path, monkeypatch):
     spice.model_digest.cache_clear()
     spice.model_texts.cache_clear()
     cells.model_names.cache_clear()
+
+
+# PROGRESS
+
+def test_time_left_from_the_mean_time_of_the_jobs_done():
+    assert spice.time_left(30.0, 0, 12) is None
+    assert spice.time_left(30.0, 3, 12) == pytest.approx(90.0)
+    assert spice.time_left(30.0, 12, 12) == 0
+
+
+def test_progress_line_gives_the_time_left_until_the_last_job():
+    assert spice.progress(3, 12, 30.0) == "3 of 12 jobs done, 30.0 s, about 90 s left"
+    assert spice.progress(1, 12, 30.0) == "1 of 12 jobs done, 30.0 s, about 6 min left"
+    assert spice.progress(1, 1000, 30.0) == "1 of 1000 jobs done, 30.0 s, about 8.3 h left"
+    assert spice.progress(12, 12, 30.0) == "12 of 12 jobs done, 30.0 s"
+    assert spice.progress(0, 12, 0.5) == "0 of 12 jobs done, 0.5 s"
+
+
+def test_progress_lines_named_by_step_or_kept_quiet(monkeypatch, capsys):
+    monkeypatch.setenv("UFLEAK_JOBS", "1")
+    monkeypatch.setattr(spice, "execute", lambda job: job.upper())
+    assert spice.run_jobs(["a", "b", "c"], step="paths") == ["A", "B", "C"]
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(",")[0] for line in lines] == [f"  paths: {done} of 3 jobs done" for done in (1, 2, 3)]
+    assert all("left" in line for line in lines[:2]) and "left" not in lines[2]
+    assert spice.run_jobs(["a"]) == ["A"]
+    assert capsys.readouterr().out.startswith("  1 of 1 jobs done, ")
+    assert spice.run_jobs(["a", "b"], quiet=True) == ["A", "B"]
+    assert capsys.readouterr().out == ""

@@ -1,8 +1,11 @@
+import json
 import math
+import os
 
 import numpy as np
 import pytest
 
+from conftest import CASES
 from ufleak import cells, corners, lib, paths, records, spice, vt
 
 NFET = vt.Fet("d0", "sky130_fd_pr__nfet_01v8", 1.0, 0.15)
@@ -238,9 +241,46 @@ def test_peak_tangent_five_millivolts_both_ways():
         assert passes(with_ops(linear_row(), tangent=tangent))["peak-gm VT"] is passed
 
 
-def test_linear_current_twenty_percent_both_ways():
-    for error, passed in ((0.19, True), (-0.19, True), (0.21, False), (-0.21, False)):
+def test_linear_current_ten_percent_both_ways():
+    for error, passed in ((0.0999, True), (-0.0999, True), (0.1001, False), (-0.1001, False)):
         assert passes(with_ops(linear_row(), linear=error))["beta and theta"] is passed
+
+
+HVT_ROW = CASES / "vt_pfet_01v8_hvt_ff_125C_row.json"
+HVT_SIZE = ("sky130_fd_pr__pfet_01v8_hvt", 0.64, 0.15, 125.0)
+HVT_MADE_BY = ("Written by write_hvt_row in tests/test_vt.py from build/vt/ff.json of `python3 -m ufleak vt`, "
+               "with UFLEAK_WRITE_CASES=1 python3 -m pytest -q tests/test_vt.py -k halved_theta")
+
+
+def write_hvt_row():
+    """The linear-VDS row of pfet_01v8_hvt 0.64/0.15 at ff and 125 C, with its linear op, as the vt step wrote it."""
+    model, w, l, temp = HVT_SIZE
+    row = vt.sweep_row(records.read_json(records.vt_path("ff"))["rows"], model, w, l, temp, vt.LINEAR_VDS)
+    kept = {key: value for key, value in row.items() if key != "ops"}
+    kept["ops"] = {"linear": row["ops"]["linear"]}
+    paths.write_text(HVT_ROW, json.dumps({"made_by": HVT_MADE_BY, "process": "ff", "row": kept}, indent=1) + "\n")
+
+
+def linear_error(row):
+    model = vt.miniset_current(vt.VDD, row["vds"], row["vt_miniset"], row["beta"], row["theta"])
+    return 100 * (model / row["ops"]["linear"]["current"] - 1)
+
+
+def test_halved_theta_of_a_simulated_row_fails_beta_and_theta():
+    """On the row the vt step extracted, the fit meets its op within 0.6%, and halving theta
+    moves the fit 18.4% above the op."""
+    if os.environ.get("UFLEAK_WRITE_CASES"):
+        write_hvt_row()
+    case = json.loads(HVT_ROW.read_text())
+    row = case["row"]
+    assert case["made_by"] == HVT_MADE_BY
+    assert (row["model"], row["w"], row["l"], row["temp"], row["vds"]) == (*HVT_SIZE, vt.LINEAR_VDS)
+    assert abs(linear_error(row)) < 1.0
+    assert passes(row)["beta and theta"] is True
+
+    halved = {**row, "theta": row["theta"] / 2}
+    assert linear_error(halved) == pytest.approx(18.43, abs=0.01)
+    assert passes(halved)["beta and theta"] is False
 
 
 def test_nan_op_values_fail():

@@ -740,9 +740,13 @@ def _check_probabilities(name, entry, inputs, where):
 
 
 def check_probability_file(path=None, cell_list=None):
-    """The probability table, after every section is checked against the whole cell list."""
+    """The probability table, after every section is checked against the whole cell list.
+
+    A missing file is refused, because every input would silently take 0.5."""
     path = Path(path or probabilities_path())
     cell_list = Path(cell_list or cell_list_path())
+    if not path.is_file():
+        raise CellError(f"{paths.relative(path)} is missing; it gives each input's probability of being high")
     text, table = read_toml(path)
     cell_list_text, known = read_toml(cell_list)
     for name, entry in table.items():
@@ -762,12 +766,9 @@ def check_probability_file(path=None, cell_list=None):
 def state_probabilities(cell, table=None, path=None):
     """Probability of each state by when string, from input probabilities or a state table.
 
-    With no table the probability file is read and checked whole. A missing file is refused,
-    because every input would silently take 0.5."""
+    With no table the probability file is read and checked whole."""
     if table is None:
         path = Path(path or probabilities_path())
-        if not path.is_file():
-            raise CellError(f"{paths.relative(path)} is missing; it gives each input's probability of being high")
         table = check_probability_file(path)
     source = paths.relative(path) if path else "probability table"
     entry = table.get(cell.name, {})

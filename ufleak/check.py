@@ -9,13 +9,21 @@ from . import timedpaths, validate, vt
 
 # KIT LEAKAGE REFERENCE
 
+def kit_leakage_skip(libraries):
+    """Why the kit leakage check does not run on these libraries, or an empty string."""
+    if any(corner.name == kitleakage.CORNER and name == "ufleak" for corner, name, _ in libraries):
+        return ""
+    return f"made from ufleak__{kitleakage.CORNER}, which this run does not check"
+
+
 def run_kit_leakage(cells, libraries):
     """Every state of each kit-topology cell against the kit's shipped tt_025C_1v80 table,
     from the chosen ufleak library at that corner; build/reports/kit_leakage.md."""
-    chosen = [path for corner, name, path in libraries if corner.name == kitleakage.CORNER and name == "ufleak"]
-    if not chosen:
-        print(f"check: skip  kit leakage: made from ufleak__{kitleakage.CORNER}, which this run does not check")
+    skip = kit_leakage_skip(libraries)
+    if skip:
+        print(f"check: skip  kit leakage: {skip}")
         return []
+    chosen = [path for corner, name, path in libraries if corner.name == kitleakage.CORNER and name == "ufleak"]
     written = liberty.read_leakage(chosen[0])
     try:
         rows = records.read_json(records.vt_path(vt.CROSS_PROCESS))["rows"]
@@ -106,7 +114,9 @@ def run_checks(cells, corners, chosen_sets=None):
     if corners:
         results += vt.run_vt_checks()
     results += resimulation.run([(corner, name, path) for corner, name, path, _ in fresh], cells)
-    results += run_kit_leakage(cells, [(corner, name, path) for corner, name, path, _ in fresh])
+    checked = [(corner, name, path) for corner, name, path, _ in fresh]
+    results += run_kit_leakage(cells, checked)
+    skipped = [("kit leakage", skip)] if (skip := kit_leakage_skip(checked)) else []
     missing = sorted({(cell.name, corner.name) for corner, _, path, members in fresh for cell in cells
                       if cell.name in members and cell.name not in liberty.read_leakage(path)["cells"]})
     listed = checks.Result("left out")
@@ -123,7 +133,7 @@ def run_checks(cells, corners, chosen_sets=None):
     if fresh:
         results += rough.run_rough(cells, fresh)
         results += mapping.run_mapping([(corner.name, name, path) for corner, name, path, _ in fresh])
-    return conclude(results, rows, "check", "Own checks", paths.BUILD / "reports" / "checks.md")
+    return conclude(results, rows, "check", "Own checks", paths.BUILD / "reports" / "checks.md", skipped)
 
 
 def own_capacitance_left_out(cells, fresh, rows):
@@ -144,21 +154,26 @@ def own_capacitance_left_out(cells, fresh, rows):
     return [result] if result.rows else []
 
 
-def conclude(results, rows, step, title, report_path):
-    """Mark listed misses, write the report, print each result; the step's exit status."""
+def conclude(results, rows, step, title, report_path, skipped=()):
+    """Mark listed misses, write the report, print each result; the step's exit status.
+    skipped holds (check, reason) of checks that this run does not make, which neither pass nor fail."""
     if not results:
         print(f"{step}: no check ran, so nothing is checked", file=sys.stderr)
         return 1
     failed = checks.mark_listed(results, rows)
-    paths.write_text(report_path, f"# {title}\n\n" + checks.markdown(results))
+    paths.write_text(report_path, f"# {title}\n\n" + checks.markdown(results, skipped))
     for result in results:
-        print(f"{step}: {'pass' if result.passed else 'FAIL'}  {result.name}"
-              + (" (listed in signoff/pending)" if result.listed else ""))
+        if result.listed is not None:
+            print(f"{step}: listed miss  {result.name} (in signoff/pending)")
+        else:
+            print(f"{step}: {'pass' if result.passed else 'FAIL'}  {result.name}")
         for item, figure, _ in result.failures()[:5]:
             print(f"         {item}: {figure}")
     listed_misses = sum(result.listed is not None for result in results)
     print(f"{step}: {sum(result.passed for result in results)} of {len(results)} checks pass and "
-          f"{listed_misses} fail as listed misses, report in {paths.relative(report_path)}")
+          f"{listed_misses} fail as listed misses"
+          + (f", {len(skipped)} skipped ({', '.join(name for name, _ in skipped)})" if skipped else "")
+          + f", report in {paths.relative(report_path)}")
     return 1 if failed else 0
 
 

@@ -157,10 +157,15 @@ def mark_listed(results, rows):
 
 # REPORT
 
-def markdown(results):
+def markdown(results, skipped=()):
+    """The results as a table, and below it a Skipped section of (check, reason) if any."""
     lines = ["| check | item | figure | verdict |", "|---|---|---|---|"]
     for result in results:
         for item, text, passed in result.rows:
-            verdict = "pass" if passed else "FAIL, listed in signoff/pending" if result.listed else "FAIL"
+            verdict = "pass" if passed else "listed miss (signoff/pending)" if result.listed else "FAIL"
             lines.append(f"| {result.name} | {item} | {text} | {verdict} |")
+    if skipped:
+        lines += ["", "## Skipped", "", "These checks did not run, so they neither pass nor fail.", "",
+                  "| check | reason |", "|---|---|"]
+        lines += [f"| {name} | {reason} |" for name, reason in skipped]
     return "\n".join(lines) + "\n"

@@ -10,7 +10,13 @@ from . import check, fit, leakage, lib, paths, records, refine, sweep, timing, v
 
 def selected(cell_names=None, corner_names=None):
     chosen_cells = cellmod.load(cell_names or None)
-    chosen_corners = cornermod.read(paths.ROOT / "conditions" / "corners.txt", corner_names or None)
+    corner_list = paths.ROOT / "conditions" / "corners.txt"
+    listed = [corner.name for corner in cornermod.read(corner_list)]
+    unlisted = [name for name in corner_names or [] if name not in listed]
+    if unlisted:
+        raise cornermod.CornerError(f"--corners names {', '.join(unlisted)}, not listed in "
+                                    f"{paths.relative(corner_list)} ({', '.join(listed)})")
+    chosen_corners = cornermod.read(corner_list, corner_names or None)
     return chosen_cells, chosen_corners
 
 
@@ -171,8 +177,10 @@ def _run(options):
     chosen_sets = _list(getattr(options, "sets", ""))
     names = _list(getattr(options, "cells", ""))
 
-    # Library sets are read before any step runs, so a bad one stops the flow at its start
+    # Library sets and state probabilities are read before any step runs, so a bad one stops
+    # the flow at its start rather than at lib or fit, after the simulations
     sets = cornermod.library_sets(cellmod.load())
+    cellmod.check_probability_file()
     if chosen_sets:
         unknown = [name for name in chosen_sets if name not in sets]
         if unknown:

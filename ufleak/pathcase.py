@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cells as cellmod
+from . import corners as cornermod
 from . import paths
 
 TIES = {"1'b1": "tie_hi", "1'b0": "tie_lo"}
@@ -203,7 +204,7 @@ def read_wires(path, nets):
     return wires
 
 
-SDC_LINE = re.compile(r"(\w+)((?:\s+-\w+(?:\s+[\w.]+)?)*)\s*(\S+)?\s*(\[get_ports\s+\{?(\w+)\}?\])?")
+OPTION = re.compile(r"-[A-Za-z_]\w*")
 
 
 def read_sdc(path, netlist):
@@ -227,8 +228,8 @@ def read_sdc(path, netlist):
         if command not in ("set_input_transition", "set_load", "set_input_delay", "set_output_delay") \
                 or port is None:
             raise PathError(f"{at}: '{line}' is not a command the path deck models")
-        values = [word for word in words[1:-4] if not word.startswith("-")]
-        options = [word for word in words[1:-4] if word.startswith("-")]
+        options = [word for word in words[1:-4] if OPTION.fullmatch(word)]
+        values = [word for word in words[1:-4] if word not in options]
         if command in ("set_input_delay", "set_output_delay"):
             if options != ["-clock"] or len(values) != 2:
                 raise PathError(f"{at}: expected {command} VALUE -clock CLOCK [get_ports PORT]")
@@ -238,6 +239,10 @@ def read_sdc(path, netlist):
         else:
             value = _number(values[0], at, "value")
         key = {"set_input_transition": "transition", "set_load": "load"}.get(command, command[4:])
+
+        # ngspice stops on a zero rise time ("TSTEP is invalid") without naming the SDC
+        if key == "transition" and value <= 0:
+            raise PathError(f"{at}: input transition {values[0]} is not greater than 0")
         ports = netlist.inputs if key in ("transition", "input_delay") else netlist.outputs
         if port not in ports:
             raise PathError(f"{at}: {port} is not an {'input' if ports is netlist.inputs else 'output'} "
@@ -251,32 +256,129 @@ def read_sdc(path, netlist):
     return found
 
 
+RUN_HEADER = re.compile(r"\s*\[\[\s*run\s*\]\]\s*(#.*)?")
+
+
+def run_line(text, number, *keys):
+    """Line of a key path within the number-th [[run]] table (from 1), else of the table's header."""
+    lines = text.splitlines()
+    headers = [index for index, line in enumerate(lines) if RUN_HEADER.fullmatch(line)]
+    if number > len(headers):
+        return cellmod.toml_line(text, "run", *keys) or 1
+    start = headers[number - 1]
+    end = headers[number] if number < len(headers) else len(lines)
+    return start + cellmod.toml_line("\n".join(lines[start:end]), "run", *keys)
+
+
+def shown(value):
+    """A TOML value as case.toml would write it."""
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, str):
+        return f'"{value}"'
+    if isinstance(value, list):
+        return "[" + ", ".join(shown(item) for item in value) + "]"
+    if isinstance(value, dict):
+        return "{ " + ", ".join(f"{key} = {shown(item)}" for key, item in value.items()) + " }" if value else "{}"
+    return str(value)
+
+
+def _level(value):
+    return type(value) is int and value in (0, 1)
+
+
+def reach(nets):
+    """{net: nets that an edge on it reaches through one or more cells}. A tied pin is in no net,
+    so a constant input carries no edge."""
+    driven = {}
+    for net, ends in nets.items():
+        if ends["driver"][0] is not None:
+            driven.setdefault(ends["driver"][0], []).append(net)
+    reached = {}
+    for start in nets:
+        found, queue = set(), [start]
+        while queue:
+            for instance, _ in nets[queue.pop()]["loads"]:
+                for net in driven.get(instance, []):
+                    if net not in found:
+                        found.add(net)
+                        queue.append(net)
+        reached[start] = found
+    return reached
+
+
 def _run(entry, number, text, where, netlist, nets):
-    headers = [index for index, line in enumerate(text.splitlines(), 1) if line.strip() == "[[run]]"]
-    at = f"{where}:{headers[number] if number < len(headers) else cellmod.toml_line(text, 'run') or 1}"
+    """One [[run]] table, number counted from 1 as messages give it."""
+    at = lambda *keys: f"{where}:{run_line(text, number, *keys)}"
+    run = f"run {number}"
     unknown = sorted(set(entry) - RUN_KEYS)
     if unknown:
-        raise PathError(f"{at}: run {number} has unknown keys {', '.join(unknown)}")
+        raise PathError(f"{at(unknown[0])}: {run} has unknown key {unknown[0]}")
     for key in ("from", "edge", "to", "output", "stages"):
         if key not in entry:
-            raise PathError(f"{at}: run {number} has no '{key}'")
-    if entry["from"] not in netlist.inputs or entry["to"] not in netlist.outputs:
-        raise PathError(f"{at}: run {number} must go from an input to an output of {netlist.top}")
+            raise PathError(f"{at()}: {run} has no '{key}'")
+
+    # Ports and edges
+    source, target = entry["from"], entry["to"]
+    if not isinstance(source, str) or source not in netlist.inputs:
+        raise PathError(f"{at('from')}: {run} from {shown(source)} is not an input of {netlist.top} "
+                        f"({', '.join(netlist.inputs)})")
+    if not isinstance(target, str) or target not in netlist.outputs:
+        raise PathError(f"{at('to')}: {run} to {shown(target)} is not an output of {netlist.top} "
+                        f"({', '.join(netlist.outputs)})")
     for key in ("edge", "output"):
         if entry[key] not in EDGES:
-            raise PathError(f"{at}: run {number} {key} '{entry[key]}' is neither rise nor fall")
-    held = dict(entry.get("held", {}))
-    others = sorted(port for port in netlist.inputs if port != entry["from"])
-    if sorted(held) != others or any(level not in (0, 1) for level in held.values()):
-        raise PathError(f"{at}: run {number} must hold each other input ({', '.join(others) or 'none'}) at 0 or 1")
-    hold = dict(entry.get("hold", {}))
-    if any(port not in netlist.outputs or level not in (0, 1) for port, level in hold.items()):
-        raise PathError(f"{at}: run {number} hold names an output that is not {netlist.top}'s, or a level not 0 or 1")
-    drivers = {f"{ends['driver'][0]}/{ends['driver'][1]}" for ends in nets.values() if ends["driver"][0]}
-    stages = list(entry["stages"])
-    if not stages or any(stage not in drivers for stage in stages):
-        raise PathError(f"{at}: run {number} stages must be cell outputs of {netlist.top}, as INSTANCE/PIN")
-    return Run(entry["from"], entry["edge"], entry["to"], entry["output"], stages, held, hold, number)
+            raise PathError(f"{at(key)}: {run} {key} {shown(entry[key])} is neither rise nor fall")
+
+    # Held inputs and outputs
+    others = [port for port in netlist.inputs if port != source]
+    held = entry.get("held", {})
+    if not isinstance(held, dict):
+        raise PathError(f"{at('held')}: {run} held {shown(held)} is not a table of input levels")
+    for port, level in held.items():
+        if port not in others:
+            raise PathError(f"{at('held', port)}: {run} held names {port}, not another input of {netlist.top} "
+                            f"({', '.join(others) or 'none'})")
+        if not _level(level):
+            raise PathError(f"{at('held', port)}: {run} held {port} = {shown(level)} is neither 0 nor 1")
+    missing = [port for port in others if port not in held]
+    if missing:
+        raise PathError(f"{at('held')}: {run} must hold each other input ({', '.join(others)}) at 0 or 1, "
+                        f"and holds no level for {', '.join(missing)}")
+    hold = entry.get("hold", {})
+    if not isinstance(hold, dict):
+        raise PathError(f"{at('hold')}: {run} hold {shown(hold)} is not a table of output levels")
+    for port, level in hold.items():
+        if port not in netlist.outputs:
+            raise PathError(f"{at('hold', port)}: {run} hold names {port}, not an output of {netlist.top} "
+                            f"({', '.join(netlist.outputs)})")
+        if not _level(level):
+            raise PathError(f"{at('hold', port)}: {run} hold {port} = {shown(level)} is neither 0 nor 1")
+
+    # Stages along the path
+    reached = reach(nets)
+    if target not in reached[source]:
+        raise PathError(f"{at('to')}: {run} to {target} is not reached from {source} through the cells of "
+                        f"{netlist.top}")
+    stages = entry["stages"]
+    if not isinstance(stages, list) or not all(isinstance(stage, str) for stage in stages):
+        raise PathError(f"{at('stages')}: {run} stages {shown(stages)} is not a list of INSTANCE/PIN")
+    if not stages:
+        raise PathError(f"{at('stages')}: {run} has no stage")
+    driven = {f"{ends['driver'][0]}/{ends['driver'][1]}": net for net, ends in nets.items() if ends["driver"][0]}
+    for index, stage in enumerate(stages):
+        if stage not in driven:
+            raise PathError(f"{at('stages')}: {run} stage {stage} is not a cell output of {netlist.top}, "
+                            "as INSTANCE/PIN")
+        if stage in stages[:index]:
+            raise PathError(f"{at('stages')}: {run} names stage {stage} twice")
+        net = driven[stage]
+        if net not in reached[source] or (net != target and target not in reached[net]):
+            raise PathError(f"{at('stages')}: {run} stage {stage} is not on the path from {source} to {target}")
+        if index and net not in reached[driven[stages[index - 1]]]:
+            raise PathError(f"{at('stages')}: {run} stage {stage} is not reached from {stages[index - 1]}, "
+                            "the stage before it")
+    return Run(source, entry["edge"], target, entry["output"], list(stages), dict(held), dict(hold), number - 1)
 
 
 def read_case(folder, cells):
@@ -296,22 +398,55 @@ def read_case(folder, cells):
     for key in ("corner", "library", "window", "run"):
         if key not in table:
             raise PathError(f"{where}: no '{key}'")
+    at = lambda key: f"{where}:{cellmod.toml_line(text, key)}"
+
+    # Corner and library set, both as conditions/ lists them
+    corner_list = paths.ROOT / "conditions" / "corners.txt"
+    listed = [corner.name for corner in cornermod.read(corner_list)]
+    corner, library = table["corner"], table["library"]
+    if not isinstance(corner, str) or corner not in listed:
+        raise PathError(f"{at('corner')}: corner {shown(corner)} is not a corner of {paths.relative(corner_list)}, "
+                        f"which lists {', '.join(listed)}")
+    sets = cornermod.library_sets(cellmod.load())
+    if not isinstance(library, str) or library not in sets:
+        raise PathError(f"{at('library')}: library {shown(library)} is not a set of conditions/libraries.toml "
+                        f"({', '.join(sets)})")
+    set_corners = sets[library][1]
+    if set_corners is not None and corner not in set_corners:
+        raise PathError(f"{at('library')}: library set {library} is not built at {corner}, only at "
+                        f"{', '.join(set_corners)} (conditions/libraries.toml)")
+
+    window = table["window"]
+    if isinstance(window, bool) or not isinstance(window, (int, float)):
+        raise PathError(f"{at('window')}: window {shown(window)} is not a number")
+    window = _number(str(window), at("window"), "window")
+    simulate_sdf = table.get("simulate_sdf", False)
+    if not isinstance(simulate_sdf, bool):
+        raise PathError(f"{at('simulate_sdf')}: simulate_sdf {shown(simulate_sdf)} is neither true nor false")
+    entries = table["run"]
+    if not isinstance(entries, list) or not entries or not all(isinstance(entry, dict) for entry in entries):
+        raise PathError(f"{at('run')}: run must be one or more [[run]] tables")
+
     netlist = read_netlist(folder / f"{folder.name}.v")
     if netlist.top != folder.name:
         raise PathError(f"{paths.relative(netlist.path)}: module {netlist.top} is not named for its case {folder.name}")
     nets = connectivity(netlist, cells)
-    runs = [_run(entry, number, text, where, netlist, nets) for number, entry in enumerate(table["run"])]
-    window = _number(str(table["window"]), f"{where}:{cellmod.toml_line(text, 'window')}", "window")
-    return Case(folder.name, folder, table["corner"], table["library"], window,
-                bool(table.get("simulate_sdf", False)), runs, netlist,
+    runs = [_run(entry, number, text, where, netlist, nets) for number, entry in enumerate(entries, 1)]
+    return Case(folder.name, folder, corner, library, window, simulate_sdf, runs, netlist,
                 read_sdc(folder / f"{folder.name}.sdc", netlist), read_wires(folder / "wires.txt", nets), nets)
 
 
 def read_cases(cells, corner_names=None, set_names=None):
+    """Every case folder under paths/ is read, so a bad one stops the step rather than dropping out
+    of it, and the cases at the chosen corners and sets are returned."""
     folder = cases_folder()
     if not folder.is_dir():
         raise PathError(f"{paths.relative(folder)}: no path cases")
-    cases = [read_case(case, cells) for case in sorted(folder.iterdir()) if case.is_dir()]
+    cases = []
+    for entry in sorted(folder.iterdir()):
+        if not entry.is_dir():
+            raise PathError(f"{paths.relative(entry)}: not a case folder, and paths/ holds only case folders")
+        cases.append(read_case(entry, cells))
     return [case for case in cases if (corner_names is None or case.corner in corner_names)
             and (set_names is None or case.library in set_names)]
 

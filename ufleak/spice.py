@@ -411,8 +411,9 @@ def workers():
     return int(os.environ.get("UFLEAK_JOBS", len(os.sched_getaffinity(0))))
 
 
-def run_jobs(jobs, quiet=False):
-    """Run jobs in a joblib pool, one ngspice thread each, and return results in order."""
+def run_jobs(jobs, quiet=False, step=""):
+    """Run jobs in a joblib pool, one ngspice thread each, and return results in order.
+    Unless quiet, a progress line is printed as each job ends, led by step if given."""
     jobs = list(jobs)
     if not jobs:
         return []
@@ -423,9 +424,35 @@ def run_jobs(jobs, quiet=False):
     for done, (index, result) in enumerate(pool(calls), 1):
         results[index] = result
         if not quiet:
-            print(f"  {done} of {len(jobs)} jobs done, {time.monotonic() - start:.1f} s", flush=True)
+            line = progress(done, len(jobs), time.monotonic() - start)
+            print(f"  {step}: {line}" if step else f"  {line}", flush=True)
     return results
 
 
 def _indexed(index, job):
     return index, execute(job)
+
+
+# PROGRESS
+
+def time_left(elapsed, done, total):
+    """Seconds left if the jobs still queued take the mean time of those done; None before the first."""
+    if done <= 0:
+        return None
+    return elapsed / done * (total - done)
+
+
+def duration(seconds):
+    if seconds < 120:
+        return f"{seconds:.0f} s"
+    if seconds < 7200:
+        return f"{seconds / 60:.0f} min"
+    return f"{seconds / 3600:.1f} h"
+
+
+def progress(done, total, elapsed):
+    line = f"{done} of {total} jobs done, {elapsed:.1f} s"
+    left = time_left(elapsed, done, total)
+    if left is not None and done < total:
+        line += f", about {duration(left)} left"
+    return line

@@ -1,3 +1,4 @@
+import shutil
 import subprocess
 
 from . import cells as cellmod
@@ -5,13 +6,13 @@ from . import checks, kitlib, paths, records, spice
 from .pathcase import PathError, read_cases
 from .pathdeck import by_run, job, simulate
 from .pathsta import sta
-from .sdf import iverilog
+from .sdf import SDF_LIMIT, compare_edges, enable_rewrite, iverilog
 from .spef import spef
 
 LIMIT_PERCENT = 10.0            # OpenSTA's path delay against ngspice's, per path, edge and wiring
 WIRE_MOVE_PERCENT = 20.0        # least move of ngspice's path delay by the wires, so the SPEF half can fail
 SPEF_SHARE = 0.5                # least share of ngspice's wire move that OpenSTA's SPEF figure must show
-SDF_LIMIT = 1e-12               # SDF-annotated delay against Liberty, and iverilog against OpenSTA
+SETTLE_SLEWS = 3                # output slews after OpenSTA's arrival that a case's window must hold
 
 
 def percent(figure, reference):
@@ -60,22 +61,86 @@ def _ps(seconds):
     return f"{seconds * 1e12:.1f}"
 
 
-def check_case(case, cells, corner, library, folder, simulated=None):
-    """Results of one case and its report section; simulated holds the case's ngspice results where
-    they were run with other cases' in one pool."""
-    name = f"{case.name} {corner.name}"
-    timed, wired_check = checks.Result(f"path {name}"), checks.Result(f"path SPEF {name}")
-    results = [timed, wired_check]
-    header = kitlib.read_header(library)
+def time_case(case, cells, library, folder):
+    """OpenSTA's figures from Liberty with the case's SPEF, and the case's SDF written from them with
+    each three-state enable arc in six values."""
     spef_path = folder / f"{case.name}.spef"
     paths.write_text(spef_path, spef(case.netlist, case.nets, case.wires))
-    sdf_path = folder / f"{case.name}.sdf"
+    written = folder / f"{case.name}.opensta.sdf"
+    annotated = sta(case, library, folder, spef_path=spef_path, sdf_out=written)
+    if not written.is_file():
+        raise PathError(f"OpenSTA timing {case.name} with SPEF: wrote no {paths.relative(written)}")
+    paths.write_text(folder / f"{case.name}.sdf", enable_rewrite(written.read_text(), case, cells, annotated["edges"],
+                                                                 paths.relative(written)))
+    return annotated
+
+
+def window_problem(case, annotated):
+    """Why the case's window cannot hold a run's output edge by OpenSTA's figures, or None."""
+    text = (case.folder / "case.toml").read_text()
+    where = f"{paths.relative(case.folder / 'case.toml')}:{cellmod.toml_line(text, 'window') or 1}"
+    for run in case.runs:
+        found = annotated.get((run.source, run.edge, run.target, run.output))
+        if not constrained(found):
+            continue
+        need = found["delay"] + SETTLE_SLEWS * found["slew"]
+        if case.window < need:
+            return (f"{where}: window = {case.window:g} s cannot hold {run.label}: OpenSTA gives {_ps(found['delay'])} "
+                    f"ps and an output slew of {_ps(found['slew'])} ps, so the window must be at least "
+                    f"{_ps(need)} ps (the delay and {SETTLE_SLEWS} slews)")
+    return None
+
+
+def read_back(case, annotated, from_sdf, result):
+    """Every edge that OpenSTA annotates from the SDF against its own from Liberty and SPEF, and
+    every arc that read_sdf left unannotated; the rows of the report."""
+    rows = compare_edges(annotated["edges"], from_sdf["edges"])
+    if not rows:
+        result.add("edges", "OpenSTA reports no edge", False)
+    for label, liberty, found, passed in rows:
+        if liberty is None:
+            result.add(label, "reported from the SDF only", False)
+        elif found is None:
+            result.add(label, f"Liberty {_range(liberty)} ps, none from the SDF", False)
+        else:
+            worst = max(abs(a - b) for a, b in zip(liberty, found))
+            result.add(label, f"Liberty {_range(liberty)} ps, SDF {_range(found)} ps, {worst * 1e12:.2f} ps apart",
+                       passed)
+    missed = list(dict.fromkeys(f"{start} -> {end}" for start, end in from_sdf["unannotated"]))
+    result.add("annotation", f"read_sdf left {', '.join(missed)} unannotated" if missed
+               else "read_sdf annotated every arc", not missed)
+    return rows
+
+
+def _range(delays):
+    least, greatest = (value * 1e12 for value in delays)
+    return f"{least:.2f}" if abs(greatest - least) < 0.005 else f"{least:.2f} to {greatest:.2f}"
+
+
+def run_arcs(found, reference):
+    """[(from pin, to pin, SDF s, Liberty s)] of each step along one run's path."""
+    pins = list(reference["arrivals"])
+    return [(start, end, found["arrivals"].get(end, float("nan")) - found["arrivals"].get(start, float("nan")),
+             reference["arrivals"][end] - reference["arrivals"][start]) for start, end in zip(pins, pins[1:])]
+
+
+def check_case(case, cells, corner, library, folder, simulated=None, annotated=None):
+    """Results of one case and its report section; simulated holds the case's ngspice results and
+    annotated its OpenSTA figures with SPEF where they were run before."""
+    name = f"{case.name} {corner.name}"
+    timed, wired_check = checks.Result(f"path {name}"), checks.Result(f"path SPEF {name}")
+    edge_check = checks.Result(f"path SDF edges {name}")
+    results = [timed, wired_check, edge_check]
+    header = kitlib.read_header(library)
+    if annotated is None:
+        annotated = time_case(case, cells, library, folder)
     if simulated is None:
         simulated = simulate(case, cells, corner, header)
+    sdf_path = folder / f"{case.name}.sdf"
     bare = sta(case, library, folder)
-    annotated = sta(case, library, folder, spef_path=spef_path, sdf_out=sdf_path)
     from_sdf = sta(case, library, folder, sdf_in=sdf_path)
-    rows, stage_rows, effect_rows, sdf_rows = [], [], [], []
+    edge_rows = read_back(case, annotated, from_sdf, edge_check)
+    rows, stage_rows, effect_rows, sdf_rows, arc_rows = [], [], [], [], []
     for index, run in enumerate(case.runs):
         query = (run.source, run.edge, run.target, run.output)
         figures = {}
@@ -109,13 +174,10 @@ def check_case(case, cells, corner, library, folder, simulated=None):
             sdf_rows.append((run.label, figures.get(1, (None,))[0], None, None))
             continue
         difference = found["delay"] - figures[1][0]
-        missed = list(dict.fromkeys(f"{start} -> {end}" for start, end in from_sdf["unannotated"]
-                                    if start in found["arrivals"] and end in found["arrivals"]))
         sdf_check.add(run.label, f"SDF {_ps(found['delay'])} ps, Liberty with SPEF {_ps(figures[1][0])} ps, "
-                                 f"{difference * 1e12:+.2f} ps"
-                                 + (f"; read_sdf left {', '.join(missed)} unannotated" if missed else ""),
-                      sdf_agrees(found["delay"], figures[1][0]) and not missed)
+                                 f"{difference * 1e12:+.2f} ps", sdf_agrees(found["delay"], figures[1][0]))
         sdf_rows.append((run.label, figures[1][0], found["delay"], None))
+        arc_rows += [(run.label, *arc) for arc in run_arcs(found, annotated[query])]
     if case.simulate_sdf:
         simulation = checks.Result(f"path iverilog {name}")
         results.append(simulation)
@@ -129,14 +191,15 @@ def check_case(case, cells, corner, library, folder, simulated=None):
             simulation.add(run.label, f"iverilog {_ps(times[index])} ps, OpenSTA {_ps(reference['delay'])} ps, "
                                       f"{difference * 1e12:+.2f} ps", sdf_agrees(times[index], reference["delay"]))
             sdf_rows[index] = sdf_rows[index][:3] + (times[index],)
-    return results, report_section(case, corner, rows, stage_rows, effect_rows, sdf_rows)
+    section = report_section(case, corner, rows, stage_rows, effect_rows, sdf_rows, arc_rows, edge_check)
+    return results, section
 
 
 def _text(seconds, none="none"):
     return none if seconds is None else _ps(seconds)
 
 
-def report_section(case, corner, rows, stage_rows, effect_rows, sdf_rows):
+def report_section(case, corner, rows, stage_rows, effect_rows, sdf_rows, arc_rows=(), edge_check=None):
     lines = [f"## {case.name} at {corner.name}", "",
              "| run | wiring | OpenSTA ps | ngspice ps | error |", "|---|---|---|---|---|"]
     lines += [f"| {label} | {wiring} | {_ps(delay)} | {_ps(reference)} | {error:+.1f}% |"
@@ -157,52 +220,82 @@ def report_section(case, corner, rows, stage_rows, effect_rows, sdf_rows):
     lines += ["", "| run | Liberty with SPEF ps | from SDF ps | iverilog ps |", "|---|---|---|---|"]
     lines += [f"| {label} | {_text(liberty)} | {_text(from_sdf)} | {_text(simulated, 'not run')} |"
               for label, liberty, from_sdf, simulated in sdf_rows]
+    if arc_rows:
+        lines += ["", "Each step of each run's path, from the SDF and from Liberty with SPEF:", "",
+                  "| run | from | to | Liberty ps | from SDF ps | difference ps |", "|---|---|---|---|---|---|"]
+        lines += [f"| {label} | {start} | {end} | {_ps(liberty)} | {_ps(found)} | {(found - liberty) * 1e12:+.2f} |"
+                  for label, start, end, found, liberty in arc_rows]
+    if edge_check is not None:
+        edges = [row for row in edge_check.rows if row[0] != "annotation"]
+        misses = [row for row in edges if not row[2]]
+        lines += ["", f"SDF read-back: {len(edges) - len(misses)} of {len(edges)} edges that OpenSTA reports agree "
+                      f"within {SDF_LIMIT * 1e12:g} ps; "
+                  + "; ".join(text for item, text, _ in edge_check.rows if item == "annotation") + "."]
+        lines += [f"- {item}: {text}" for item, text, _ in misses]
     return "\n".join(lines) + "\n"
 
 
+def _clear(folder):
+    if folder.is_dir():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+
+
 def run_paths(corners, chosen_sets=None):
-    """Results of every path case at the chosen corners and library sets, and the report."""
+    """Results of every path case at the chosen corners and library sets, and the report. The report
+    and each case's folder are removed first, so a refused run leaves none that reads as current."""
     corner_names = [corner.name for corner in corners]
-    results, sections = [], []
+    report = paths.BUILD / "reports" / "paths.md"
+    report.unlink(missing_ok=True)
+    results, sections, notes = [], [], []
     try:
         all_cells = cellmod.load()
-        cases = read_cases(all_cells, corner_names, chosen_sets)
+        every = read_cases(all_cells)
     except (PathError, cellmod.CellError) as error:
+        shutil.rmtree(paths.BUILD / "paths", ignore_errors=True)
         result = checks.Result("path cases")
         result.add("paths/", str(error), False)
         return [result]
+    cases = [case for case in every if case.corner in corner_names
+             and (chosen_sets is None or case.library in chosen_sets)]
+    notes += [f"{case.name} times {case.library}__{case.corner}, which this run does not check"
+              for case in every if case not in cases]
     if not cases:
         print(f"paths: no path case at {', '.join(corner_names)}, so no path is timed there")
     by_name = {corner.name: corner for corner in corners}
 
-    # Every case's ngspice session runs in one pool, and OpenSTA then times each case
+    # OpenSTA times each case with its SPEF first, so a window too short is refused before ngspice runs
     ready = []
     for case in cases:
         corner = by_name[case.corner]
+        failed = checks.Result(f"path {case.name} {corner.name}")
+        folder = paths.BUILD / "paths" / case.name
+        _clear(folder)
         library = records.library_path(corner.name, case.library)
         reason = records.stale(library)
         if reason:
-            result = checks.Result(f"path {case.name} {corner.name}")
-            result.add(paths.relative(library), reason, False)
-            results.append(result)
+            failed.add(paths.relative(library), reason, False)
+            results.append(failed)
             continue
         try:
-            ready.append((case, corner, library, job(case, all_cells, corner, kitlib.read_header(library))))
-        except ValueError as error:
-            result = checks.Result(f"path {case.name} {corner.name}")
-            result.add(case.name, str(error), False)
-            results.append(result)
+            annotated = time_case(case, all_cells, library, folder)
+            problem = window_problem(case, annotated)
+            if problem:
+                raise PathError(problem)
+            ready.append((case, corner, library, folder, annotated,
+                          job(case, all_cells, corner, kitlib.read_header(library))))
+        except (ValueError, subprocess.TimeoutExpired, OSError) as error:
+            failed.add(case.name, str(error), False)
+            results.append(failed)
     try:
-        simulated = spice.run_jobs([ready_job for *_, ready_job in ready], quiet=True)
+        simulated = spice.run_jobs([ready_job for *_, ready_job in ready], step="paths")
     except spice.SimulationError as error:
         result = checks.Result("path simulation")
         result.add("ngspice", str(error), False)
         return results + [result]
-    for (case, corner, library, _), outputs in zip(ready, simulated):
-        folder = paths.BUILD / "paths" / case.name
-        folder.mkdir(parents=True, exist_ok=True)
+    for (case, corner, library, folder, annotated, _), outputs in zip(ready, simulated):
         try:
-            found, section = check_case(case, all_cells, corner, library, folder, by_run(outputs))
+            found, section = check_case(case, all_cells, corner, library, folder, by_run(outputs), annotated)
         except (ValueError, spice.SimulationError, subprocess.TimeoutExpired, OSError) as error:
             result = checks.Result(f"path {case.name} {corner.name}")
             result.add(case.name, str(error), False)
@@ -210,10 +303,15 @@ def run_paths(corners, chosen_sets=None):
             continue
         results += found
         sections.append(section)
-    if sections:
+    failures = [f"{result.name}: {result.failures()[0][1].splitlines()[0]}" for result in results
+                if result.failures()]
+    if sections or failures:
         text = ("# Timed paths\n\n"
                 f"Made by `make paths` (or `make check`) at {', '.join(corner_names)}. Each OpenSTA path delay, input "
                 f"50% to output 50%, against the ngspice run of the same wiring, bound {LIMIT_PERCENT:g}%.\n\n"
+                + "".join(f"- Not run: {note}.\n" for note in notes)
+                + "".join(f"- Failed: {failure}\n" for failure in failures)
+                + ("\n" if notes or failures else "")
                 + "\n".join(sections))
-        paths.write_text(paths.BUILD / "reports" / "paths.md", text)
+        paths.write_text(report, text)
     return results

@@ -33,7 +33,7 @@ CROSS_PERCENT = 5.0
 # Second simulations
 CONSTANT_PERCENT = 2.0
 TANGENT_VOLTS = 0.005
-MINISET_PERCENT = 20.0
+MINISET_PERCENT = 10.0
 DECADE_PERCENT = 20.0
 
 
@@ -428,7 +428,7 @@ def second_simulation(row):
         model = miniset_current(VDD, row["vds"], row["vt_miniset"], row["beta"], row["theta"])
         error = 100 * (model / op["current"] - 1) if op and op["current"] > 0 else math.nan
         found.append(("beta and theta", f"{model:.4g} A from the fit against {op['current'] if op else math.nan:.4g} A "
-                      f"at VGS {VDD:g} V, {error:+.1f}%", abs(error) <= MINISET_PERCENT))
+                      f"at VGS {VDD:g} V, {error:+.2f}%", abs(error) <= MINISET_PERCENT))
     return found
 
 

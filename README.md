@@ -65,10 +65,12 @@ signoff judges one arc at a time, so whole paths are checked here. Each case in 
 
 - `make paths` writes each case's SPEF from its wire list, and OpenSTA (`sta/path.tcl`) times each run twice, with and without it. ngspice simulates each case in one session (`ufleak/decks/path.sp`), every run with the wires and without them (each resistor then 1 ohm, because a milliohm stopped ngspice with "timestep too small"). The input is the library's driver waveform at the SDC's transition, and each run starts from the DC operating point of its held levels. An enable run holds the output at the other rail through 1 kOhm, released between 0.5 and 0.75 ns of the 1 ns lead.
 - Each OpenSTA path delay, input 50% to output 50%, must lie within 10% of the ngspice run of the same wiring. The wires must move ngspice's delay by more than 20%, and OpenSTA's two figures must differ by at least half of ngspice's difference, so a SPEF that OpenSTA does not read fails. A run that OpenSTA does not report, or reports as unconstrained, fails. The arrival at each stage output is reported beside ngspice's and is not gated.
-- Every arc written with a `when` carries the same string as `sdf_cond`. Without it OpenSTA writes one unconditional IOPATH per state, and a reader keeps the last one. OpenSTA writes each case's SDF (`write_sdf -digits 4 -include_typ`, with the SPEF read), and a fresh session reads it with no warning. Each annotated path delay must equal the Liberty one within 1 ps, and an arc of the path that `report_annotated_delay` lists as unannotated fails it.
+- Every arc written with a `when` carries the same string as `sdf_cond`. Without it OpenSTA writes one unconditional IOPATH per state, and a reader keeps the last one. OpenSTA writes each case's SDF with the SPEF read (`write_sdf -digits 4 -include_typ`, build/paths/CASE/CASE.opensta.sdf).
+- OpenSTA 3.1.0 writes the TE to Z arc of ufl_ebuf_1 as a two-value IOPATH, while its own `read_sdf` takes a Z-to-1 arc from the fourth value and a Z-to-0 arc from the sixth, so neither enable arc would be annotated. The enable pin's IOPATH is therefore rewritten as the SDF's six values (01, 10, 0Z, Z1, 1Z, Z0) in CASE.sdf (`ufleak/sdf.py`). Z1 and Z0 are the values that OpenSTA wrote, 0Z and 1Z are the disable delays that OpenSTA reports (`report_edges`) in the same session, and 01 and 10 repeat Z1 and Z0. The data pin's IOPATH (A to Z) is left as written, because the same rewrite there would put the enable delays on the data arc.
+- A fresh OpenSTA session reads CASE.sdf with no warning. Every timing edge that it reports out of every input port and instance pin, cell arcs and wires, must equal the edge from Liberty and SPEF within 1 ps, and `report_annotated_delay` must list no arc as unannotated. A count of annotated arcs alone would pass a wrong rewrite, so the edges are compared first. Then each run's path delay from the SDF must equal the Liberty one within 1 ps, and the report lists each step of each run's path from both.
 - chain_hot's arcs carry no `when`, so iverilog (`-gspecify -ginterconnect`) can read its SDF, which iverilog refuses with COND in it. The annotated simulation of verilog/ must put each output edge within 1 ps of OpenSTA's. vvp's two messages about the SDF header's VOLTAGE and TEMPERATURE triples are expected, and any other SDF message fails. The models' timescale is 1 ns / 10 fs, because at 1 ps iverilog rounds every IOPATH and INTERCONNECT value and chain_hot's rise came out 1.0 ps early.
 - OpenSTA adds an output pin's own capacitance to the net that it drives, rise_capacitance for a rising output and fall_capacitance for a falling one. The tables of a three-state output already hold that capacitance, because the drains on Z are in the simulated netlist, so with ufl_ebuf_1's Z capacitance written OpenSTA put select_tt up to 18.3% above ngspice. It is left out of every written library and stands in signoff/pending. signoff simulates each table entry with index_2 as the load outside the cell, so shifting the tables' loads instead would fail its arc check.
-- OpenSTA 3.1.0 writes the TE to Z arc of ufl_ebuf_1 as a two-value IOPATH, and its own `read_sdf` then annotates neither TE arc. The two enable runs of select_tt fail the SDF check and stand in signoff/pending.
+- Each case is read whole before anything runs, and a case that cannot run is refused with its file and line: a corner that conditions/corners.txt does not list, a stage off its run's path, an input transition of 0, or a bad key or value in case.toml. OpenSTA times each case with its SPEF before ngspice runs, and a `window` shorter than OpenSTA's path delay plus three output slews is refused at its line of case.toml. `make paths` first removes build/reports/paths.md and each case's folder under build/paths, so a refused run leaves nothing that reads as current.
 
 | run (make paths, commit aa497df) | OpenSTA with SPEF | ngspice with wires | OpenSTA without | ngspice without |
 |---|---|---|---|---|
@@ -110,13 +112,13 @@ signoff does not simulate three_state_disable arcs, and it compares capacitance 
 | VT, peak gm | tangent at the greatest gm at 50 mV, extrapolated to zero current, less VDS/2 (Jeppson, section 2.1) | an op at the peak gate voltage, tangent from the model's drain current and the terminal gm of a 1 Hz AC run | 5 mV |
 | VT, constant current | gate voltage at 100 nA times W/L, interpolated in log current, never extrapolated | an op at that VT, against 100 nA times the W/L that ngspice reports for the device | 2% |
 | swing | least gate step that raises the current tenfold, between 10 fA and the constant-current level | two ops one swing apart | ten times, within 20% |
-| VT, beta and theta | I = beta (VGS - VT - VDS/2) VDS / (1 + theta (VGS - VT)) fitted from the peak-gm gate voltage to 1.8 V at 50 mV (Jeppson, section 2.4) | an op at VGS = 1.8 V and VDS = 50 mV | 20% |
+| VT, beta and theta | I = beta (VGS - VT - VDS/2) VDS / (1 + theta (VGS - VT)) fitted from the peak-gm gate voltage to 1.8 V at 50 mV (Jeppson, section 2.4) | an op at VGS = 1.8 V and VDS = 50 mV | 10% |
 
 The model's own gm (`@m[gm]`) is intrinsic. The sheet-resistance source and drain resistors of the kit's devices lie outside it, so it is 3 to 9% above the terminal gm, and a tangent drawn with it misses the sweep's by 6 to 64 mV on correct models (first `make vt` run of this tree). The AC run gives the terminal gm. BSIM4's own threshold (`@m[vth]`) is listed beside the VT as a reference only. For pfet_01v8_lvt at tt and 25 C it lies 197 mV below the peak-gm VT.
 
 The flavour cross-check takes the cell list's `flavour_check` entry of ufl_nand3_svt_1. In state A&B&C at tt, 25 C and 1.8 V, the three pull-ups carry all of VPWR's current, so the VPWR current of ufl_nand3_svt_1 over that of its hvt twin must equal, within 5%, the ratio of the pfet_01v8 and pfet_01v8_hvt source currents at VGS = 0, VDS = 1.8 V, W 1 um and L 0.15 um. The cells are simulated by the leakage deck writer. In the first run the cells gave 61,009 and the devices 61,012. Every VT method must also order the two flavours as the leakage does. The ratio that a VT difference and one swing predict is reported beside them and gates nothing, because it misses by 37 to 3,000 times on correct models: the pfet_01v8 off current rises 164 times from VDS = 50 mV to 1.8 V, against 10 times for pfet_01v8_hvt, and no VT taken at one drain voltage describes that.
 
-The kit-topology cells (`kit_reference = true`) are compared state by state with the kit's shipped tt_025C_1v80 Liberty, read in its own `leakage_power_unit`, in build/reports/kit_leakage.md (committed as reports/kit_leakage.md) with the single-device off currents of their flavours beside them. This is a reference and not an accuracy bound, because the kit's tables come from other models than the installed ones. In the first `make check` with it, our nand3_1 read 0.65 to 2.48 times the kit's values (1.13 in A&B&C, where junction and GIDL current to the well carries it) and inv_8 0.46 and 2.63 times. A check that every state lies within a factor of 10 of the kit's value catches a unit or sense error in the comparison. o22ai_1 misses it in two states (17.1 and 11.2 times) because the kit's o22ai_1 entries disagree with its own nand3_1 entries, and it stands in signoff/pending. A check keyed there (`plan:check:kit_leakage:CELL`) is printed as a listed miss and does not fail `make check`, and once it passes its row must go, or the check fails.
+The kit-topology cells (`kit_reference = true`) are compared state by state with the kit's shipped tt_025C_1v80 Liberty, read in its own `leakage_power_unit`, in build/reports/kit_leakage.md (committed as reports/kit_leakage.md) with the single-device off currents of their flavours beside them. This is a reference and not an accuracy bound, because the kit's tables come from other models than the installed ones. In the first `make check` with it, our nand3_1 read 0.65 to 2.48 times the kit's values (1.13 in A&B&C, where junction and GIDL current to the well carries it) and inv_8 0.46 and 2.63 times. A check that every state lies within a factor of 10 of the kit's value catches a unit or sense error in the comparison. o22ai_1 misses it in two states (17.1 and 11.2 times) because the kit's o22ai_1 entries disagree with its own nand3_1 entries, and it stands in signoff/pending. A check keyed there (`plan:check:kit_leakage:CELL`) is printed as a listed miss and does not fail `make check`, and once it passes its row must go, or the check fails. The check reads the ufleak library at tt_025C_1v80, so a run that does not check it (CI's `make check CORNERS=ss_100C_1v60 SETS=ufleak_hot`) lists it under Skipped in build/reports/checks.md with that reason.
 
 ### Library sets
 
@@ -151,7 +153,8 @@ The package follows the make steps. Each step's run function sits in the module 
 | check | `make check`: the own checks, and `make paths` and `make map` |
 | resimulation | the state re-simulation of a written library, with a deck and parser of its own |
 | rough | energy, disable delay and capacitance against direct runs at points off the grid |
-| timedpaths | the timed paths: case files, SPEF, the chain deck, OpenSTA, SDF and iverilog |
+| timedpaths | `make paths`: the timed paths, their gates and report |
+| pathcase, pathdeck, pathsta, spef, sdf | the case files, the chain deck, the OpenSTA runs and their reports, the SPEF writer, and the SDF rewrite, read-back and iverilog run |
 | mapping | the techmap from a library, Yosys's mapping and proofs, and the exhaustive simulation |
 | sweep | `python3 -m ufleak sweep` |
 | verilog | `make verilog` |
