@@ -404,7 +404,7 @@ The reviewer's rows R5-1 to R5-6 are listed first. R5-2, R5-3, R5-4 and R5-6 bel
      - OpenSTA 3.1.0 writes TE to Z of ufl_ebuf_1 as a two-value IOPATH, and its own ``read_sdf`` looks the enable arcs up in the fourth and sixth values, so neither TE arc was annotated and both enable runs of select_tt stood in ``signoff/pending``. Rewriting every IOPATH into Z as six values would put the enable delays on A to Z while ``report_annotated_delay`` still counts every arc annotated.
      - serious
      - Only the enable pin's IOPATH is rewritten as six values (01, 10, 0Z, Z1, 1Z, Z0): Z1 and Z0 as OpenSTA wrote them, 0Z and 1Z from the disable edges that OpenSTA reports in the same session, 01 and 10 equal to Z1 and Z0 (``ufleak/sdf.py``). The read-back compares every edge that OpenSTA reports from the SDF with the one from Liberty and SPEF within 1 ps, requires no unannotated arc, and then compares the path delays of every run.
-     - ``tests/test_paths.py`` (``test_enable_iopath_is_written_in_six_values_and_the_data_iopath_is_left``, ``test_select_tt_sdf_annotates_every_arc_and_each_agrees``, ``test_opensta_own_sdf_leaves_the_enable_arcs_unannotated``, and ``test_planted_rewrite_of_the_data_arc_fails_the_read_back``, which applies ``tests/cases/sdf_data_arc_rewritten.patch`` to a copy). ``make paths`` at tt_025C_1v80: all 52 edges of select_tt agree within 0.02 ps and both enable runs read 193.9 and 76.0 ps from the SDF, as from Liberty. The two ``plan:check:sdf:select_tt`` rows are gone.
+     - ``tests/test_paths.py`` (``test_enable_iopath_is_written_in_six_values_and_the_data_iopath_is_left``, ``test_select_tt_sdf_annotates_every_arc_and_each_agrees``, ``test_opensta_own_sdf_leaves_the_enable_arcs_unannotated``, and ``test_planted_rewrite_of_the_data_arc_fails_the_read_back``, which applies ``tests/cases/sdf_data_arc_rewritten.patch`` to a copy). ``make paths`` at commit 125c5b0: all 52 edges of select_tt agree within 0.05 ps and both enable runs read 193.9 and 76.0 ps from the SDF, as from Liberty. The two ``plan:check:sdf:select_tt`` rows are gone.
    * - R5-6
      - No IHP model file names the OSDI binaries, so the cache key's walk of ``.lib`` and ``.include`` never hashes them.
      - minor, pending

@@ -25,7 +25,7 @@ Every deck is a SPICE template in `ufleak/decks/`, filled by `string.Template`: 
 | `make signoff` | `signoff run signoff/ufleak.toml` | build/signoff/ufleak/ |
 | `make test` | pytest | |
 
-`CORNERS="tt_025C_1v80 ss_100C_1v60"` and `CELLS=...` narrow any step. Without them every corner in `conditions/corners.txt` and every built cell of `cells/cells.toml` is made. `SETS=ufleak_hot` makes `make lib` merge only the named sets of `conditions/libraries.toml` and `make check` read only their libraries, and without `CELLS` it takes the sets' cells. CI builds every cell at tt_025C_1v80 and only the hot sample at ss_100C_1v60 this way.
+`CORNERS="tt_025C_1v80 ss_100C_1v60"` and `CELLS=...` narrow any step. Without them every corner in `conditions/corners.txt` and every built cell of `cells/cells.toml` is made. A corner named in `CORNERS` must be listed in `conditions/corners.txt`, and every step refuses one that is not before it runs. Each step with a pool prints the jobs done of those queued, the elapsed time and an estimate of the time left. `SETS=ufleak_hot` makes `make lib` merge only the named sets of `conditions/libraries.toml` and `make check` read only their libraries, and without `CELLS` it takes the sets' cells. CI builds every cell at tt_025C_1v80 and only the hot sample at ss_100C_1v60 this way.
 
 ### Leakage
 
@@ -72,14 +72,14 @@ signoff judges one arc at a time, so whole paths are checked here. Each case in 
 - OpenSTA adds an output pin's own capacitance to the net that it drives, rise_capacitance for a rising output and fall_capacitance for a falling one. The tables of a three-state output already hold that capacitance, because the drains on Z are in the simulated netlist, so with ufl_ebuf_1's Z capacitance written OpenSTA put select_tt up to 18.3% above ngspice. It is left out of every written library and stands in signoff/pending. signoff simulates each table entry with index_2 as the load outside the cell, so shifting the tables' loads instead would fail its arc check.
 - Each case is read whole before anything runs, and a case that cannot run is refused with its file and line: a corner that conditions/corners.txt does not list, a stage off its run's path, an input transition of 0, or a bad key or value in case.toml. OpenSTA times each case with its SPEF before ngspice runs, and a `window` shorter than OpenSTA's path delay plus three output slews is refused at its line of case.toml. `make paths` first removes build/reports/paths.md and each case's folder under build/paths, so a refused run leaves nothing that reads as current.
 
-| run (make paths, commit aa497df) | OpenSTA with SPEF | ngspice with wires | OpenSTA without | ngspice without |
+| run (make paths at commit 125c5b0, libraries of 627b58d) | OpenSTA with SPEF | ngspice with wires | OpenSTA without | ngspice without |
 |---|---|---|---|---|
 | chain_tt in rise | 711.9 ps | 724.0 ps (-1.7%) | 424.0 ps | 428.9 ps (-1.1%) |
 | chain_tt in fall | 586.2 ps | 605.1 ps (-3.1%) | 392.6 ps | 396.9 ps (-1.1%) |
 | chain_hot in rise | 515.3 ps | 527.4 ps (-2.3%) | 320.3 ps | 325.5 ps (-1.6%) |
 | chain_hot in fall | 469.6 ps | 489.8 ps (-4.1%) | 289.2 ps | 298.1 ps (-3.0%) |
 
-build/reports/paths.md (committed as reports/paths.md) gives every run, stage and figure.
+In the same run the SDF of select_tt gave its two enable runs 193.9 and 76.0 ps, as Liberty with SPEF does, and its 52 edges agreed within 0.05 ps, the rounding of the SDF's four decimals. build/reports/paths.md (committed as reports/paths.md) gives every run, stage and figure.
 
 ### Mapping
 

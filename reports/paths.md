@@ -40,6 +40,27 @@ Worst stage error: 6.2% (u1/Y, in rise to out rise, without SPEF).
 | in rise to out rise | 515.3 | 515.4 | 515.4 |
 | in fall to out fall | 469.6 | 469.7 | 469.7 |
 
+Each step of each run's path, from the SDF and from Liberty with SPEF:
+
+| run | from | to | Liberty ps | from SDF ps | difference ps |
+|---|---|---|---|---|---|
+| in rise to out rise | in | u1/A | 0.0 | 0.0 | +0.00 |
+| in rise to out rise | u1/A | u1/Y | 137.2 | 137.2 | +0.00 |
+| in rise to out rise | u1/Y | u2/B | 0.4 | 0.4 | +0.00 |
+| in rise to out rise | u2/B | u2/Y | 117.8 | 117.8 | +0.00 |
+| in rise to out rise | u2/Y | u3/A | 0.2 | 0.2 | +0.00 |
+| in rise to out rise | u3/A | u3/Z | 259.5 | 259.6 | +0.10 |
+| in rise to out rise | u3/Z | out | 0.2 | 0.2 | +0.00 |
+| in fall to out fall | in | u1/A | 0.0 | 0.0 | +0.00 |
+| in fall to out fall | u1/A | u1/Y | 119.1 | 119.1 | +0.00 |
+| in fall to out fall | u1/Y | u2/B | 0.4 | 0.4 | +0.00 |
+| in fall to out fall | u2/B | u2/Y | 146.0 | 146.1 | +0.10 |
+| in fall to out fall | u2/Y | u3/A | 0.2 | 0.2 | +0.00 |
+| in fall to out fall | u3/A | u3/Z | 203.8 | 203.7 | -0.10 |
+| in fall to out fall | u3/Z | out | 0.1 | 0.2 | +0.10 |
+
+SDF read-back: 26 of 26 edges that OpenSTA reports agree within 1 ps; read_sdf annotated every arc.
+
 ## chain_tt at tt_025C_1v80
 
 | run | wiring | OpenSTA ps | ngspice ps | error |
@@ -89,6 +110,39 @@ Worst stage error: 4.6% (u1/Y, in rise to out rise, without SPEF).
 |---|---|---|---|
 | in rise to out rise | 711.9 | 711.8 | not run |
 | in fall to out fall | 586.2 | 586.1 | not run |
+
+Each step of each run's path, from the SDF and from Liberty with SPEF:
+
+| run | from | to | Liberty ps | from SDF ps | difference ps |
+|---|---|---|---|---|---|
+| in rise to out rise | in | u1/A | 0.0 | 0.0 | +0.00 |
+| in rise to out rise | u1/A | u1/Y | 19.7 | 19.7 | +0.02 |
+| in rise to out rise | u1/Y | u2/A | 0.2 | 0.2 | -0.04 |
+| in rise to out rise | u2/A | u2/Y | 74.1 | 74.1 | -0.04 |
+| in rise to out rise | u2/Y | u3/B | 0.4 | 0.4 | -0.01 |
+| in rise to out rise | u3/B | u3/Y | 85.0 | 85.0 | -0.03 |
+| in rise to out rise | u3/Y | u4/A1 | 0.1 | 0.2 | +0.10 |
+| in rise to out rise | u4/A1 | u4/Y | 201.5 | 201.5 | +0.00 |
+| in rise to out rise | u4/Y | u5/A0 | 0.5 | 0.5 | +0.00 |
+| in rise to out rise | u5/A0 | u5/X | 157.2 | 157.1 | -0.10 |
+| in rise to out rise | u5/X | u6/A | 0.2 | 0.2 | +0.00 |
+| in rise to out rise | u6/A | u6/Z | 172.7 | 172.7 | +0.00 |
+| in rise to out rise | u6/Z | out | 0.2 | 0.2 | +0.00 |
+| in fall to out fall | in | u1/A | 0.0 | 0.0 | +0.00 |
+| in fall to out fall | u1/A | u1/Y | 36.5 | 36.5 | -0.03 |
+| in fall to out fall | u1/Y | u2/A | 0.2 | 0.2 | -0.05 |
+| in fall to out fall | u2/A | u2/Y | 75.9 | 75.9 | -0.02 |
+| in fall to out fall | u2/Y | u3/B | 0.4 | 0.4 | -0.00 |
+| in fall to out fall | u3/B | u3/Y | 77.4 | 77.4 | +0.00 |
+| in fall to out fall | u3/Y | u4/A1 | 0.2 | 0.2 | -0.00 |
+| in fall to out fall | u4/A1 | u4/Y | 89.8 | 89.8 | -0.00 |
+| in fall to out fall | u4/Y | u5/A0 | 0.5 | 0.5 | +0.00 |
+| in fall to out fall | u5/A0 | u5/X | 186.4 | 186.5 | +0.10 |
+| in fall to out fall | u5/X | u6/A | 0.3 | 0.2 | -0.10 |
+| in fall to out fall | u6/A | u6/Z | 118.3 | 118.3 | +0.00 |
+| in fall to out fall | u6/Z | out | 0.2 | 0.2 | +0.00 |
+
+SDF read-back: 70 of 70 edges that OpenSTA reports agree within 1 ps; read_sdf annotated every arc.
 
 ## select_tt at tt_025C_1v80
 
@@ -149,5 +203,38 @@ Worst stage error: 2.6% (u2/X, s rise to out_n fall, without SPEF).
 | s fall to out_p fall | 300.5 | 300.6 | not run |
 | s rise to out_n fall | 281.4 | 281.4 | not run |
 | s fall to out_n rise | 354.1 | 354.0 | not run |
-| te rise to out_p rise | 193.9 | 133.5 | not run |
-| te rise to out_p fall | 76.0 | 54.3 | not run |
+| te rise to out_p rise | 193.9 | 193.9 | not run |
+| te rise to out_p fall | 76.0 | 76.0 | not run |
+
+Each step of each run's path, from the SDF and from Liberty with SPEF:
+
+| run | from | to | Liberty ps | from SDF ps | difference ps |
+|---|---|---|---|---|---|
+| s rise to out_p rise | s | u1/S | 0.0 | 0.0 | +0.00 |
+| s rise to out_p rise | u1/S | u1/X | 116.3 | 116.3 | +0.00 |
+| s rise to out_p rise | u1/X | u3/A | 0.4 | 0.3 | -0.10 |
+| s rise to out_p rise | u3/A | u3/Z | 205.4 | 205.4 | +0.00 |
+| s rise to out_p rise | u3/Z | out_p | 0.3 | 0.3 | +0.00 |
+| s fall to out_p fall | s | u1/S | 0.0 | 0.0 | +0.00 |
+| s fall to out_p fall | u1/S | u1/X | 169.1 | 169.1 | +0.00 |
+| s fall to out_p fall | u1/X | u3/A | 0.3 | 0.3 | +0.00 |
+| s fall to out_p fall | u3/A | u3/Z | 130.9 | 130.9 | +0.00 |
+| s fall to out_p fall | u3/Z | out_p | 0.2 | 0.3 | +0.10 |
+| s rise to out_n fall | s | u2/S | 0.0 | 0.0 | +0.00 |
+| s rise to out_n fall | u2/S | u2/X | 151.8 | 151.8 | +0.00 |
+| s rise to out_n fall | u2/X | u4/A | 0.2 | 0.2 | +0.00 |
+| s rise to out_n fall | u4/A | u4/Z | 129.1 | 129.1 | +0.00 |
+| s rise to out_n fall | u4/Z | out_n | 0.3 | 0.3 | +0.00 |
+| s fall to out_n rise | s | u2/S | 0.0 | 0.0 | +0.00 |
+| s fall to out_n rise | u2/S | u2/X | 150.2 | 150.2 | +0.00 |
+| s fall to out_n rise | u2/X | u4/A | 0.2 | 0.2 | +0.00 |
+| s fall to out_n rise | u4/A | u4/Z | 203.4 | 203.3 | -0.10 |
+| s fall to out_n rise | u4/Z | out_n | 0.3 | 0.3 | +0.00 |
+| te rise to out_p rise | te | u3/TE | 0.0 | 0.0 | +0.00 |
+| te rise to out_p rise | u3/TE | u3/Z | 193.6 | 193.6 | +0.00 |
+| te rise to out_p rise | u3/Z | out_p | 0.3 | 0.3 | +0.00 |
+| te rise to out_p fall | te | u3/TE | 0.0 | 0.0 | +0.00 |
+| te rise to out_p fall | u3/TE | u3/Z | 75.7 | 75.7 | +0.01 |
+| te rise to out_p fall | u3/Z | out_p | 0.3 | 0.3 | +0.02 |
+
+SDF read-back: 52 of 52 edges that OpenSTA reports agree within 1 ps; read_sdf annotated every arc.
