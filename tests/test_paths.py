@@ -267,6 +267,16 @@ def test_report_point_without_a_pin_or_arrival_is_refused(point):
         pathsta.sta_report(lines, [RISE], "test")
 
 
+@pytest.mark.parametrize("slew", [None, "fast"])
+def test_report_without_the_output_slew_is_refused(slew):
+    lines = report_lines([RISE])
+    target = {"pin": "out", "arrival": 2e-10} if slew is None else {"pin": "out", "arrival": 2e-10, "slew": slew}
+    lines[1:-1] = json.dumps({"checks": [{"type": "output_delay", "source_path": [
+        {"pin": "in", "arrival": 0.0}, target]}]}).splitlines()
+    with pytest.raises(pathcase.PathError, match="gives no slew at out"):
+        pathsta.sta_report(lines, [RISE], "test")
+
+
 @pytest.mark.parametrize("found, text", [
     (None, "OpenSTA reports no path for this edge"),
     ({"type": "unconstrained", "delay": 500 * PS, "arrivals": {}}, "OpenSTA reports the path as unconstrained"),
