@@ -407,7 +407,7 @@ def read_case(folder, cells):
     if not isinstance(corner, str) or corner not in listed:
         raise PathError(f"{at('corner')}: corner {shown(corner)} is not a corner of {paths.relative(corner_list)}, "
                         f"which lists {', '.join(listed)}")
-    sets = cornermod.library_sets(cellmod.load())
+    sets = cornermod.library_sets(cells)
     if not isinstance(library, str) or library not in sets:
         raise PathError(f"{at('library')}: library {shown(library)} is not a set of conditions/libraries.toml "
                         f"({', '.join(sets)})")
