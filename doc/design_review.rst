@@ -451,7 +451,7 @@ The reviewer's rows R5-1 to R5-6 are listed first. R5-2, R5-3, R5-4 and R5-6 bel
      - ``setup.cfg`` moves setuptools' build folder to .setuptools/build, and .ci/run fails if the install writes build/lib or build/bdist.
      - ``tests/test_install.py``, and the install step of .ci/run.
    * - P4-9
-     - The beta-and-theta second simulation allowed 20%, so a fit with theta halved (18.4% at ff, pfet_01v8_hvt 0.64/0.15 um, 125 C) passed. The worst error on correct models is 1.43% (pfet_01v8_lvt 1/0.35 um at ss, -40 C).
+     - The beta-and-theta second simulation allowed 20%, so a fit with theta halved (18.4% at ff, pfet_01v8_hvt 0.64/0.15 um, 125 C) passed. The worst error on correct models is 1.43% (pfet_01v8_lvt 1/0.35 um at ss, -40 C), and the halved-theta row reads 18.43%, both from ``python3 -m ufleak vt`` on the inputs of 125c5b0, also run on an empty cache with byte-identical results.
      - moderate
      - The bound is 10%.
      - ``tests/test_vt.py`` (``test_linear_current_ten_percent_both_ways``, ``test_halved_theta_of_a_simulated_row_fails_beta_and_theta``, on the row of ``tests/cases/vt_pfet_01v8_hvt_ff_125C_row.json``)
