@@ -2,10 +2,10 @@ PYTHON ?= python3
 CORNERS ?=
 CELLS ?=
 SETS ?=
-SELECT = $(if $(CORNERS),--corners "$(CORNERS)") $(if $(CELLS),--cells "$(CELLS)") $(if $(SETS),--sets "$(SETS)")
+# RELEASE=1 takes every corner of conditions/corners.txt, those marked release included
+RELEASE ?=
+SELECT = $(if $(CORNERS),--corners "$(CORNERS)") $(if $(RELEASE),--release) $(if $(CELLS),--cells "$(CELLS)") $(if $(SETS),--sets "$(SETS)")
 UFLEAK = $(PYTHON) -m ufleak
-
-RELEASE_CORNERS = tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 tt_100C_1v80 ss_n40C_1v60 ff_100C_1v95
 
 .PHONY: all cells leakage validate fit timing grids verilog vt lib check paths map signoff signoff-hot test release clean
 
@@ -41,7 +41,7 @@ verilog:
 check: lib
 	$(UFLEAK) check $(SELECT)
 
-CHECKED = $(if $(CORNERS),--corners "$(CORNERS)") $(if $(SETS),--sets "$(SETS)")
+CHECKED = $(if $(CORNERS),--corners "$(CORNERS)") $(if $(RELEASE),--release) $(if $(SETS),--sets "$(SETS)")
 
 paths: lib
 	$(UFLEAK) paths $(CHECKED)
@@ -62,10 +62,14 @@ signoff-hot:
 test:
 	$(PYTHON) -m pytest -q
 
-# A release builds and checks every release corner, then signs off.
+# A release first refuses a corner without committed grids, then builds and checks every listed
+# corner, signs off and collects build/release/. The collection reads signoff's report and decides
+# whether the release is cut, so signoff's own exit status does not stop make here.
 release:
-	$(MAKE) check CORNERS="$(RELEASE_CORNERS)" CELLS=
-	signoff run signoff/ufleak_release.toml --release
+	$(UFLEAK) release --plan
+	$(MAKE) check RELEASE=1 CORNERS= CELLS= SETS=
+	-signoff run signoff/ufleak_release.toml --release
+	$(UFLEAK) release
 
 clean:
 	rm -rf build

@@ -58,7 +58,7 @@ First review
    * - DR-9
      - Grid refinement had no margin and looked at one axis only.
      - serious
-     - ``make grids`` checks the committed grids at grid-cell centres and refines to half signoff's bound (2.5% or 1 ps) there, off the grid in both axes, for at most three passes a run, and records every check and what still misses in ``cells/grids/``.
+     - ``make grids`` checks the committed grids at grid-cell centres and refines to half signoff's bound (2.5% or 1 ps) there, off the grid in both axes, for at most three passes a run (six since the release corners), and records every check and what still misses in ``cells/grids/``.
      - ``tests/test_interpolate.py``: lookup off the grid in both axes and in the last interval on tables whose corners all differ, the miss rule just inside and just past 2.5% and 1 ps, the axis choice in both orders. ``reports/grids.md`` gives each check of the committed grids.
    * - DR-10
      - The MUX2 as described inverted its output.

@@ -155,18 +155,43 @@ def test_listed_miss_printed_as_such_and_counted_apart(tmp_path, capsys):
 
 # SKIPPED CHECKS
 
-SKIP = ("kit leakage", "made from ufleak__tt_025C_1v80, which this run does not check")
+SKIP = ("kit leakage", "no checked library holds a cell with kit_reference = true at a corner the kit ships a "
+                       "Liberty for")
+LIBRARIES = Path(__file__).resolve().parent.parent / "lib"
+CASES = Path(__file__).resolve().parent / "cases"
 
 
-def test_kit_leakage_skipped_without_the_tt_ufleak_library():
+def test_kit_leakage_skip_at_every_shipped_corner_in_either_order():
     from ufleak import check
     from ufleak.corners import Corner
-    tt = Corner("tt_025C_1v80", "tt", 25.0, 1.8)
-    ss = Corner("ss_100C_1v60", "ss", 100.0, 1.6)
-    assert check.kit_leakage_skip([(ss, "ufleak_hot", "x.lib"), (tt, "ufleak", "y.lib")]) == ""
-    assert check.kit_leakage_skip([(ss, "ufleak_hot", "x.lib")]) == SKIP[1]
-    assert check.kit_leakage_skip([(ss, "ufleak", "x.lib"), (tt, "ufleak_hot", "y.lib")]) == SKIP[1]
-    assert check.kit_leakage_skip([]) == SKIP[1]
+    tt = (Corner("tt_025C_1v80", "tt", 25.0, 1.8), "ufleak", LIBRARIES / "ufleak__tt_025C_1v80.lib")
+    ss = (Corner("ss_100C_1v60", "ss", 100.0, 1.6), "ufleak_hot", LIBRARIES / "ufleak_hot__ss_100C_1v60.lib")
+    tt_other = (tt[0], "ufleak_hot", CASES / "one_cell.lib")
+    assert check.kit_leakage_skip([ss, tt]) == []
+    assert check.kit_leakage_skip([tt, ss]) == []
+    assert check.kit_leakage_skip([ss]) == []
+    assert check.kit_leakage_skip([tt_other, tt]) == []
+    assert check.kit_leakage_skip([tt, tt_other]) == []
+    assert check.kit_leakage_skip([tt_other]) == [SKIP]
+    assert check.kit_leakage_skip([]) == [SKIP]
+    assert check.kit_leakage_skip([ss, tt], cells.load(["ufl_nand3_svt_1"])) == [
+        ("kit leakage", "no chosen cell has kit_reference = true")]
+
+
+def test_kit_leakage_skip_where_the_kit_ships_no_liberty(tmp_path, monkeypatch):
+    from ufleak import check, paths
+    from ufleak.corners import Corner
+    prefix = "sky130_fd_sc_hd__"
+    (tmp_path / f"{prefix}tt_025C_1v80.lib").symlink_to(paths.kit_liberty_dir() / f"{prefix}tt_025C_1v80.lib")
+    monkeypatch.setattr(paths, "kit_liberty_dir", lambda pdk=None: tmp_path)
+    tt = (Corner("tt_025C_1v80", "tt", 25.0, 1.8), "ufleak", LIBRARIES / "ufleak__tt_025C_1v80.lib")
+    ss = (Corner("ss_100C_1v60", "ss", 100.0, 1.6), "ufleak_hot", LIBRARIES / "ufleak_hot__ss_100C_1v60.lib")
+    reason = f"the kit ships no Liberty at ss_100C_1v60 ({prefix}ss_100C_1v60.lib is not in {tmp_path})"
+    assert check.kit_leakage_skip([ss, tt]) == [("kit leakage ss_100C_1v60", reason)]
+    assert check.kit_leakage_skip([tt, ss]) == [("kit leakage ss_100C_1v60", reason)]
+    assert check.kit_leakage_skip([ss]) == [(SKIP[0], f"{SKIP[1]}, and the kit ships none at ss_100C_1v60")]
+    tt_other = (tt[0], "ufleak_hot", CASES / "one_cell.lib")
+    assert check.kit_leakage_skip([ss, tt_other]) == [(SKIP[0], f"{SKIP[1]}, and the kit ships none at ss_100C_1v60")]
 
 
 def test_skip_written_to_the_report_and_leaves_the_exit_status(tmp_path, capsys):

@@ -8,7 +8,7 @@ import sys
 import pytest
 
 from conftest import ROOT
-from ufleak import cells, check, cli, corners, fit, leakage, lib, records, refine, sweep, timing, validate, vt
+from ufleak import cells, check, cli, corners, fit, leakage, lib, records, refine, release, sweep, timing, validate, vt
 
 
 def readme_sweep():
@@ -106,20 +106,23 @@ def test_sets_give_their_cells_and_an_unknown_set_is_refused():
 # STEP COMMANDS
 
 INV = "sky130_fd_sc_hd__inv_8"
-SELECTION = {"--root", "--cells", "--corners", "--sets"}
+SELECTION = {"--root", "--cells", "--corners", "--release", "--sets"}
 OWN_OPTIONS = {
     "cells": SELECTION, "leakage": SELECTION, "validate": SELECTION, "fit": SELECTION, "timing": SELECTION,
     "refine": SELECTION, "lib": SELECTION, "check": SELECTION,
-    "paths": {"--root", "--corners", "--sets"}, "map": {"--root", "--corners", "--sets"},
+    "paths": {"--root", "--corners", "--release", "--sets"}, "map": {"--root", "--corners", "--release", "--sets"},
     "vt": {"--root"},
     "verilog": {"--root", "--cells"},
     "sweep": {"--root", "--cell", "--process", "--vdd", "--temp", "--k", "--plot"},
     "records": {"--root", "--libs", "--corners"},
+    "release": {"--root", "--plan"},
 }
+FLAGS = {"--release", "--plan"}
 
 # Defaults of the former single parser, which every step keeps
 OLD_DEFAULTS = {"root": None, "cells": "", "corners": "", "sets": "", "cell": None, "process": None,
-                "vdd": "1.6:1.95:0.05", "temp": "-40,0,25,85,125", "k": "1.0", "plot": None, "libs": ""}
+                "vdd": "1.6:1.95:0.05", "temp": "-40,0,25,85,125", "k": "1.0", "plot": None, "libs": "",
+                "release": False, "plan": False}
 
 
 def help_text(words, capsys):
@@ -165,7 +168,7 @@ def make_commands(values):
     commands = []
     for line in re.findall(r"^\t\$\(UFLEAK\) (.*)$", text, flags=re.M):
         line = line.replace("$(SELECT)", select).replace("$(CHECKED)", checked)
-        line = re.sub(r"\$\(if \$\((\w+)\),([^()]*\$\(\1\)[^()]*)\)",
+        line = re.sub(r"\$\(if \$\((\w+)\),([^()]*(?:\$\(\1\)[^()]*)?)\)",
                       lambda match: match.group(2) if values[match.group(1)] else "", line)
         line = re.sub(r"\$\((\w+)\)", lambda match: values[match.group(1)], line)
         commands.append(shlex.split(line))
@@ -184,7 +187,9 @@ def given(words):
     step, values, words = None, {}, list(words)
     while words:
         word = words.pop(0)
-        if word.startswith("--"):
+        if word in FLAGS:
+            values[word[2:]] = True
+        elif word.startswith("--"):
             name, joined, value = word.partition("=")
             values[name[2:]] = value if joined else words.pop(0)
         else:
@@ -194,8 +199,10 @@ def given(words):
 
 def test_command_forms_in_use_parse_as_before():
     narrowed = make_commands({"CORNERS": "tt_025C_1v80 ss_100C_1v60", "CELLS": f"{INV} ufl_ebuf_1",
-                              "SETS": "ufleak_hot"})
-    plain = make_commands({"CORNERS": "", "CELLS": "", "SETS": ""})
+                              "SETS": "ufleak_hot", "RELEASE": ""})
+    plain = make_commands({"CORNERS": "", "CELLS": "", "SETS": "", "RELEASE": ""})
+    released = make_commands({"CORNERS": "", "CELLS": "", "SETS": "", "RELEASE": "1"})
+    assert ["check", "--release"] in released and ["release", "--plan"] in released
     assert {words[0] for words in narrowed} == set(cli.STEPS) - {"sweep", "records"}
     assert ["lib", "--corners", "tt_025C_1v80 ss_100C_1v60", "--cells", f"{INV} ufl_ebuf_1",
             "--sets", "ufleak_hot"] in narrowed
@@ -206,7 +213,7 @@ def test_command_forms_in_use_parse_as_before():
     tests = [["cells", "--cells", INV, "--root", "/project"], ["--root", "/project", "cells"],
              ["records", "--root", "/project", "--libs", "build/lib/none.lib"], ["cells", "--sets", "nokit_set"],
              ["sweep", "--temp=-40", "--k", "1.0"]]
-    for words in narrowed + plain + written + tests:
+    for words in narrowed + plain + released + written + tests:
         options = vars(cli.parse_arguments(words))
         step, values = given(words)
         assert options.pop("step") == step, words
@@ -229,6 +236,7 @@ INTERRUPTED = {
     "map": (["map", "--corners", "tt_025C_1v80"], check, "run_map"),
     "sweep": (readme_sweep(), sweep, "sweep"),
     "records": (["records", "--libs", "build/lib/none.lib"], records, "stale"),
+    "release": (["release", "--plan"], release, "plan"),
 }
 
 

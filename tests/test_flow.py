@@ -116,8 +116,8 @@ def test_refinement_keeps_a_nan_ratio_as_the_worst():
 @pytest.mark.parametrize("text, line, message", [
     ('[ufleak]\ncells = "built"\n[hot]\ncells = ["ufl_ebuf_1"]\ncorners = ["tt_025C_1V80"]\n', 5,
      "tt_025C_1V80, not a corner of conditions/corners.txt"),
-    ('[ufleak]\ncells = "built"\n[hot]\ncells = ["ufl_ebuf_1"]\ncorners = ["tt_100C_1v80"]\n', 5,
-     "tt_100C_1v80, not a corner of conditions/corners.txt"),
+    ('[ufleak]\ncells = "built"\n[hot]\ncells = ["ufl_ebuf_1"]\ncorners = ["ff_100C_1v65"]\n', 5,
+     "ff_100C_1v65, not a corner of conditions/corners.txt"),
     ('[ufleak]\ncells = "built"\n[hot]\ncells = ["ufl_ebuf_1"]\ncorners = ["ss_100C_1v60", "ss_100C_1v60"]\n', 5,
      "ss_100C_1v60 twice"),
     ('[ufleak]\ncells = "built"\n[hot]\ncells = ["ufl_ebuf_1", "ufl_ebuf_1"]\n', 4, "ufl_ebuf_1 twice"),
@@ -130,7 +130,7 @@ def test_set_corners_and_garbled_sets_are_refused_with_their_line(tmp_path, text
     where = re.escape(f"{path}:{line}: [hot] ") + ".*" if line else ""
     with pytest.raises(cells.CellError, match=where + message):
         corners.library_sets(cells.load(), path)
-    path.write_text(text.replace('"tt_025C_1V80"', '"ss_100C_1v60"').replace('"tt_100C_1v80"', '"ss_100C_1v60"'))
+    path.write_text(text.replace('"tt_025C_1V80"', '"ss_100C_1v60"').replace('"ff_100C_1v65"', '"ss_100C_1v60"'))
     if "twice" not in message and "list" not in message and line == 5:
         assert corners.library_sets(cells.load(), path)["hot"] == (["ufl_ebuf_1"], ["ss_100C_1v60"])
 

@@ -5,7 +5,7 @@ PACKAGE = Path(__file__).resolve().parent.parent / "ufleak"
 
 # Modules of a make step, and the command line over them
 STEPS = {"leakage", "validate", "fit", "timing", "refine", "vt", "lib", "check", "sweep", "timedpaths", "pathcase",
-         "pathdeck", "pathsta", "sdf", "spef", "mapping", "rough", "cli", "__main__"}
+         "pathdeck", "pathsta", "sdf", "spef", "mapping", "rough", "release", "cli", "__main__"}
 
 
 def imports():

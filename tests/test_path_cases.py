@@ -6,7 +6,7 @@ import pytest
 from conftest import ROOT
 from ufleak import cells, cli, corners, lib, pathcase, timedpaths
 
-LISTED = "tt_025C_1v80, ss_100C_1v60"
+LISTED = "tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, tt_100C_1v80, ss_n40C_1v60, ff_100C_1v95"
 
 
 @pytest.fixture
@@ -268,8 +268,8 @@ def test_case_key_of_the_wrong_kind_names_its_line_and_value(cases, old, new, li
 # CORNERS ON THE COMMAND LINE
 
 @pytest.mark.parametrize("names, unlisted", [(["tt_25C_1v80"], "tt_25C_1v80"),
-                                             (["ss_100C_1v60", "ff_n40C_1v95", "tt_100C_1v80"],
-                                              "ff_n40C_1v95, tt_100C_1v80")])
+                                             (["ss_100C_1v60", "ff_100C_1v65", "tt_100C_1v70"],
+                                              "ff_100C_1v65, tt_100C_1v70")])
 def test_unlisted_corner_is_refused_by_the_selection(project, names, unlisted):
     with pytest.raises(corners.CornerError, match=f"^--corners names {unlisted}, not listed in "
                                                   f"conditions/corners.txt \\({LISTED}\\)$"):

@@ -147,7 +147,7 @@ def check_with(monkeypatch, tmp_path, case, kinds=None, **changes):
     monkeypatch.setattr(timedpaths, "time_case", lambda case, *_: sta(case, None, None, spef_path=True))
     monkeypatch.setattr(timedpaths, "sta", sta)
     monkeypatch.setattr(timedpaths, "iverilog", iverilog)
-    results, _ = timedpaths.check_case(case, [], SS, HOT, tmp_path)
+    results, _, _ = timedpaths.check_case(case, [], SS, HOT, tmp_path)
     gates = {}
     for result in results:
         gate = result.name.split()[1] if result.name.split()[1] in ("SPEF", "SDF", "iverilog") else "path"
@@ -371,7 +371,7 @@ built = cells.load()
 case = pathcase.read_case(paths.ROOT / "paths" / "chain_hot", built)
 folder = paths.BUILD / "paths" / "chain_hot"
 folder.mkdir(parents=True, exist_ok=True)
-results, _ = timedpaths.check_case(case, built, corners.parse(case.corner),
+results, _, _ = timedpaths.check_case(case, built, corners.parse(case.corner),
                                    paths.ROOT / "lib" / "ufleak_hot__ss_100C_1v60.lib", folder)
 print(json.dumps({result.name: [result.passed, result.rows] for result in results}))
 """

@@ -9,44 +9,49 @@ from . import timedpaths, validate, vt
 
 # KIT LEAKAGE REFERENCE
 
-def kit_leakage_skip(libraries):
-    """Why the kit leakage check does not run on these libraries, or an empty string."""
-    if any(corner.name == kitleakage.CORNER and name == "ufleak" for corner, name, _ in libraries):
-        return ""
-    return f"made from ufleak__{kitleakage.CORNER}, which this run does not check"
+def kit_leakage_skip(libraries, cells=None):
+    """(check, reason) of the kit leakage comparisons that these libraries of (corner, set name,
+    path) leave out, one a corner, or one for the whole check when none is made."""
+    return kitleakage.choose(cellmod.load() if cells is None else cells, libraries)[1]
 
 
 def run_kit_leakage(cells, libraries):
-    """Every state of each kit-topology cell against the kit's shipped tt_025C_1v80 table,
-    from the chosen ufleak library at that corner; build/reports/kit_leakage.md."""
-    skip = kit_leakage_skip(libraries)
-    if skip:
-        print(f"check: skip  kit leakage: {skip}")
+    """Every state of each kit-topology cell against the kit's shipped Liberty of each checked
+    corner, from the first checked library holding it there; build/reports/kit_leakage.md."""
+    chosen, skipped, results = kitleakage.choose(cells, libraries)
+    for name, reason in skipped:
+        print(f"check: skip  {name}: {reason}")
+    if not chosen and not results:
         return []
-    chosen = [path for corner, name, path in libraries if corner.name == kitleakage.CORNER and name == "ufleak"]
-    written = liberty.read_leakage(chosen[0])
-    try:
-        rows = records.read_json(records.vt_path(vt.CROSS_PROCESS))["rows"]
-    except (records.StaleError, FileNotFoundError) as error:
-        result = checks.Result("kit leakage")
-        result.add("off currents", str(error), False)
-        return [result]
-    results, sections = [], []
-    for cell in cells:
-        if not cell.kit_reference:
+
+    # Off currents of the corner's process at the nearest swept temperature
+    sections, sweeps = [], {}
+    for corner, cell, library, ours in chosen:
+        if corner.process not in sweeps:
+            where = records.vt_path(corner.process)
+            try:
+                sweeps[corner.process] = records.read_json(where)["rows"]
+            except (records.StaleError, FileNotFoundError) as error:
+                sweeps[corner.process] = None
+                results.append(checks.Result(f"kit leakage off currents {corner.process}"))
+                results[-1].add(paths.relative(where), str(error), False)
+        rows = sweeps[corner.process]
+        if rows is None:
             continue
+        temp = kitleakage.vt_temperature(corner.temp, vt.TEMPS)
         try:
-            entry = written["cells"][cell.name]
-            compared = kitleakage.pairs(cell, dict(entry["states"]), kitleakage.kit_states(cell.name))
-            off = [(model.removeprefix("sky130_fd_pr__"), f"{w:g}/{l:g}", vt.off_current(rows, model, w, l))
+            compared = kitleakage.pairs(cell, ours, kitleakage.kit_states(cell.name, corner.name), corner.name)
+            off = [(model.removeprefix("sky130_fd_pr__"), f"{w:g}/{l:g}", vt.off_current(rows, model, w, l, temp))
                    for model, w, l in cellmod.fets([cell])]
         except (KeyError, ValueError) as error:
-            results.append(checks.Result(f"kit leakage {cell.name}"))
+            results.append(checks.Result(f"kit leakage {cell.name} {corner.name}"))
             results[-1].add(cell.name, str(error), False)
             continue
-        results.append(kitleakage.check(cell.name, compared))
-        sections.append((cell.name, compared, off))
-    paths.write_text(paths.BUILD / "reports" / "kit_leakage.md", kitleakage.report(sections))
+        results.append(kitleakage.check(cell.name, corner.name, compared))
+        sections.append(kitleakage.Section(cell.name, corner, library, compared, temp, vt.VDD, off))
+
+    checked = list(dict.fromkeys(corner.name for corner, _, _ in libraries))
+    paths.write_text(paths.BUILD / "reports" / "kit_leakage.md", kitleakage.report(sections, checked, skipped))
     return results
 
 
@@ -61,9 +66,9 @@ def present_sets(corner, chosen_sets=None):
             if set_corners is None or corner.name in set_corners]
 
 
-def run_checks(cells, corners, chosen_sets=None):
+def run_checks(cells, corners, chosen_sets=None, release=False):
     """The project's own checks of the chosen library sets (default: every set) at each corner,
-    and of the leakage results of the cells."""
+    and of the leakage results of the cells. A release times each path case at every corner."""
     results = []
     fresh = []
     for corner in corners:
@@ -116,7 +121,7 @@ def run_checks(cells, corners, chosen_sets=None):
     results += resimulation.run([(corner, name, path) for corner, name, path, _ in fresh], cells)
     checked = [(corner, name, path) for corner, name, path, _ in fresh]
     results += run_kit_leakage(cells, checked)
-    skipped = [("kit leakage", skip)] if (skip := kit_leakage_skip(checked)) else []
+    skipped = kit_leakage_skip(checked, cells)
     missing = sorted({(cell.name, corner.name) for corner, _, path, members in fresh for cell in cells
                       if cell.name in members and cell.name not in liberty.read_leakage(path)["cells"]})
     listed = checks.Result("left out")
@@ -129,7 +134,7 @@ def run_checks(cells, corners, chosen_sets=None):
         results.append(listed)
     results += own_capacitance_left_out(cells, fresh, rows)
     if corners:
-        results += timedpaths.run_paths(corners, chosen_sets)
+        results += timedpaths.run_paths(corners, chosen_sets, every_corner=release)
     if fresh:
         results += rough.run_rough(cells, fresh)
         results += mapping.run_mapping([(corner.name, name, path) for corner, name, path, _ in fresh])
@@ -177,8 +182,8 @@ def conclude(results, rows, step, title, report_path, skipped=()):
     return 1 if failed else 0
 
 
-def run_paths(corners, chosen_sets=None):
-    results = timedpaths.run_paths(corners, chosen_sets)
+def run_paths(corners, chosen_sets=None, release=False):
+    results = timedpaths.run_paths(corners, chosen_sets, every_corner=release)
     return conclude(results, pendingmod.read(), "paths", "Timed path checks",
                     paths.BUILD / "reports" / "path_checks.md")
 

@@ -5,18 +5,22 @@ import time
 
 from . import cells as cellmod
 from . import corners as cornermod
-from . import check, fit, leakage, lib, paths, records, refine, sweep, timing, validate, verilog, vt
+from . import check, fit, leakage, lib, paths, records, refine, release, sweep, timing, validate, verilog, vt
 
 
-def selected(cell_names=None, corner_names=None):
+def selected(cell_names=None, corner_names=None, release=False):
+    """The chosen cells and corners. With no corner names, the corners of conditions/corners.txt
+    that a first run builds, or with release every listed corner."""
+    if release and corner_names:
+        raise cornermod.CornerError("--release takes every listed corner, so --corners cannot narrow it")
     chosen_cells = cellmod.load(cell_names or None)
     corner_list = paths.ROOT / "conditions" / "corners.txt"
-    listed = [corner.name for corner in cornermod.read(corner_list)]
+    listed = [corner.name for corner in cornermod.read(corner_list, release=True)]
     unlisted = [name for name in corner_names or [] if name not in listed]
     if unlisted:
         raise cornermod.CornerError(f"--corners names {', '.join(unlisted)}, not listed in "
                                     f"{paths.relative(corner_list)} ({', '.join(listed)})")
-    chosen_corners = cornermod.read(corner_list, corner_names or None)
+    chosen_corners = cornermod.read(corner_list, corner_names or None, release=release)
     return chosen_cells, chosen_corners
 
 
@@ -71,6 +75,7 @@ STEPS = {
     "map": "map rtl/ onto each written library and prove it equal",
     "sweep": "print state leakage over supply, temperature and length factor",
     "records": "report which libraries no longer match their inputs",
+    "release": "collect a signed-off release in build/release",
 }
 
 SETS_HELP = {
@@ -87,19 +92,27 @@ def _add_root(parser, default):
     parser.add_argument("--root", default=default, help="the project folder (default: the current directory)")
 
 
+RELEASE_HELP = ("every corner of conditions/corners.txt, those marked release included, in place of --corners; "
+                "check times each path case at every one of them")
+
+
 def _add_selection(parser, step):
     parser.add_argument("--cells", default="", help="cell names (default: every built cell)")
+    parser.add_argument("--release", action="store_true", help=RELEASE_HELP)
     if step == "cells":
         parser.add_argument("--corners", default="", help="corner names, checked against conditions/corners.txt "
                                                           "and otherwise unused")
     else:
-        parser.add_argument("--corners", default="", help="corner names (default: conditions/corners.txt)")
+        parser.add_argument("--corners", default="", help="corner names (default: the unmarked corners of "
+                                                          "conditions/corners.txt)")
     parser.add_argument("--sets", default="", help=SETS_HELP.get(
         step, "library sets of conditions/libraries.toml whose cells are taken when --cells is not given"))
 
 
 def _add_checked_sets(parser, step):
-    parser.add_argument("--corners", default="", help="corner names (default: conditions/corners.txt)")
+    parser.add_argument("--corners", default="", help="corner names (default: the unmarked corners of "
+                                                      "conditions/corners.txt)")
+    parser.add_argument("--release", action="store_true", help=RELEASE_HELP)
     parser.add_argument("--sets", default="", help=SETS_HELP[step])
 
 
@@ -135,6 +148,9 @@ def make_parser():
             _add_records(subparser)
         elif step in ("paths", "map"):
             _add_checked_sets(subparser, step)
+        elif step == "release":
+            subparser.add_argument("--plan", action="store_true", help="only check that every built cell has a "
+                                   "committed grid at every listed corner, and count the transients")
         elif step == "verilog":
             subparser.add_argument("--cells", default="", help="cell names (default: every built cell)")
         elif step != "vt":
@@ -187,7 +203,8 @@ def _run(options):
             raise ValueError(f"conditions/libraries.toml has no set {', '.join(unknown)}")
         if not names:
             names = list(dict.fromkeys(member for name in chosen_sets for member in sets[name][0]))
-    cells, corners = selected(names, _list(getattr(options, "corners", "")))
+    release = getattr(options, "release", False) or options.step == "release"
+    cells, corners = selected(names, _list(getattr(options, "corners", "")), release)
     step = options.step
     if step == "cells":
         cellmod.write_cells(cells)
@@ -212,12 +229,21 @@ def _run(options):
     elif step == "lib":
         lib.run_lib(cells, corners, chosen_sets or None)
     elif step == "check":
-        return check.run_checks(cells, corners, chosen_sets or None)
+        return check.run_checks(cells, corners, chosen_sets or None, release)
     elif step == "paths":
-        return check.run_paths(corners, chosen_sets or None)
+        return check.run_paths(corners, chosen_sets or None, release)
     elif step == "map":
         return check.run_map(corners, chosen_sets or None)
+    elif step == "release":
+        return _release(cells, corners, options.plan)
     return 0
+
+
+def _release(cells, corners, plan_only):
+    if plan_only:
+        release.print_plan(release.plan(cells, corners))
+        return 0
+    return release.collect(cells, corners)
 
 
 def _sweep(options):

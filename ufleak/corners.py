@@ -61,8 +61,14 @@ def parse(name, sections=None, where=None):
     return Corner(name, process, temp, vdd)
 
 
-def read(path, names=None):
-    """Corners of a corners file, or the named corners in its place."""
+# A corner line may end in this word: `make release` builds the corner, and a run that names
+# no corners leaves it out, so a first `make lib` builds only the unmarked corners.
+RELEASE_ONLY = "release"
+
+
+def read(path, names=None, release=False):
+    """Corners of a corners file, or the named corners in its place. With no names, the
+    unmarked corners, or with release=True every listed corner."""
     path = Path(path)
     sections = process_sections()
     if names:
@@ -70,17 +76,26 @@ def read(path, names=None):
         if twice:
             raise CornerError(f"corner {', '.join(twice)} is named twice")
         return [parse(name, sections, where=f"corner {name}") for name in names]
-    corners = []
+    corners, first = [], []
     for number, line in enumerate(path.read_text().splitlines(), 1):
-        text = line.split("#")[0].strip()
-        if text:
-            corner = parse(text, sections, where=f"{path}:{number}")
-            if corner.name in [known.name for known in corners]:
-                raise CornerError(f"{path}:{number}: {corner.name} is listed twice")
-            corners.append(corner)
+        words = line.split("#")[0].split()
+        if not words:
+            continue
+        if len(words) > 2 or words[1:] not in ([], [RELEASE_ONLY]):
+            raise CornerError(f"{path}:{number}: '{' '.join(words)}' is not a corner name, "
+                              f"optionally followed by '{RELEASE_ONLY}'")
+        corner = parse(words[0], sections, where=f"{path}:{number}")
+        if corner.name in [known.name for known in corners]:
+            raise CornerError(f"{path}:{number}: {corner.name} is listed twice")
+        corners.append(corner)
+        if len(words) == 1:
+            first.append(corner)
     if not corners:
         raise CornerError(f"{path}: names no corner, so there is nothing to build or check")
-    return corners
+    if not first:
+        raise CornerError(f"{path}: every corner is marked '{RELEASE_ONLY}', so a run that names no "
+                          f"corners has nothing to build")
+    return corners if release else first
 
 
 def processes(corners):
@@ -93,7 +108,7 @@ def library_sets(built, path=None, corner_list=None):
     A set's corners must be corners of conditions/corners.txt, because only those are built."""
     path = Path(path or paths.ROOT / "conditions" / "libraries.toml")
     text, table = cellmod.read_toml(path)
-    listed = [corner.name for corner in read(corner_list or paths.ROOT / "conditions" / "corners.txt")]
+    listed = [corner.name for corner in read(corner_list or paths.ROOT / "conditions" / "corners.txt", release=True)]
     known = [cell.name for cell in built]
     sets = {}
     for name, entry in table.items():

@@ -7,6 +7,10 @@ class GridError(ValueError):
     pass
 
 
+class MissingGrid(GridError):
+    pass
+
+
 def grid_path(cell_name):
     return paths.ROOT / "cells" / "grids" / f"{cell_name}.json"
 
@@ -16,22 +20,42 @@ def read_grid(cell, corner):
     path = grid_path(cell.name)
     command = f'make grids CORNERS={corner.name} CELLS={cell.name}'
     if not path.is_file():
-        raise GridError(f"{path}: no committed grid for {cell.name}; {command} refines one from the kit's grid")
+        raise MissingGrid(f"{paths.relative(path)}: no committed grid for {cell.name}; {command} refines one "
+                          f"from the kit's grid")
     try:
         corners = json.loads(path.read_text())["corners"]
         if corner.name not in corners:
-            raise GridError(f"{path}: no committed grid for {corner.name}; {command} refines one from the kit's grid")
+            raise MissingGrid(f"{paths.relative(path)}: no committed grid for {corner.name}; {command} refines one "
+                              f"from the kit's grid")
         entry = corners[corner.name]
         grid = {"index_1": [value * 1e-9 for value in entry["input_transition_ns"]],
                 "index_2": [value * 1e-12 for value in entry["load_pf"]]}
     except GridError:
         raise
     except (KeyError, TypeError, ValueError) as error:
-        raise GridError(f"{path}: no usable grid for {corner.name} ({error})") from None
+        raise GridError(f"{paths.relative(path)}: no usable grid for {corner.name} ({error})") from None
     for name, values in grid.items():
         if len(values) < 2 or not all(0 < low < high for low, high in zip(values, values[1:])):
-            raise GridError(f"{path}: {corner.name} {name} is not a rising list of positive values")
+            raise GridError(f"{paths.relative(path)}: {corner.name} {name} is not a rising list of positive values")
     return grid
+
+
+def still_missing(cell, corner):
+    """The centres that the last recorded check of the committed grid still misses after the
+    last refinement pass, as the refinement wrote them; empty for a finished grid."""
+    path = grid_path(cell.name)
+    read_grid(cell, corner)
+    try:
+        checks = json.loads(path.read_text())["corners"][corner.name]["checks"]
+        last = checks[-1]
+        left, misses = last.get("left", []), last["misses"]
+    except (KeyError, IndexError, TypeError, AttributeError, ValueError) as error:
+        raise GridError(f"{paths.relative(path)}: {corner.name} has no usable checks ({error})") from None
+    if not isinstance(left, list) or not isinstance(misses, int) or len(left) != misses:
+        raise GridError(f"{paths.relative(path)}: {corner.name} records {misses!r} centre misses in its last check "
+                        f"and {len(left) if isinstance(left, list) else left!r} left, so its refinement stopped "
+                        f"before the last pass; make grids CORNERS={corner.name} CELLS={cell.name} goes on from it")
+    return left
 
 
 def write_grid(cell, refined):

@@ -32,6 +32,12 @@ def run_lib(cells, corners, chosen_sets=None):
                 print(f"lib: {cell.name} left out of {corner.name}: its {corner.process} surface "
                       f"misses unseen points by {misses[(cell.name, corner.process)]:.3g} of the bound")
                 continue
+            left = grids.still_missing(cell, corner)
+            if left:
+                path.unlink(missing_ok=True)
+                print(f"lib: {cell.name} left out of {corner.name}: its committed grid still misses "
+                      f"{len(left)} grid-cell centres after the last refinement pass ({left[0]})")
+                continue
             results = [records.fit_path(corner.process, cell.name), records.validation_path(corner.process, cell.name),
                        records.timing_path(corner.name, cell.name)]
             result = records.read_json(results[2])

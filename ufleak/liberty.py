@@ -396,3 +396,18 @@ def read_capacitance(path):
                                      for edge, node in edges.items()}
     return result
 
+
+
+def read_arcs(path):
+    """{cell: (related pin, pin, timing_type or 'combinational') of each timing group}."""
+    library, path = _library(path)
+    result = {}
+    for cell in library.groups("cell"):
+        arcs = result.setdefault(cell.args[0], [])
+        for pin in cell.groups("pin"):
+            for timing in pin.groups("timing"):
+                related, kind = timing.find("related_pin"), timing.find("timing_type")
+                if related is None:
+                    raise ValueError(f"{path}:{timing.line}: timing group without related_pin")
+                arcs.append((related.value, pin.args[0], kind.value if kind is not None else "combinational"))
+    return result

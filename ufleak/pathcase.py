@@ -402,7 +402,7 @@ def read_case(folder, cells):
 
     # Corner and library set, both as conditions/ lists them
     corner_list = paths.ROOT / "conditions" / "corners.txt"
-    listed = [corner.name for corner in cornermod.read(corner_list)]
+    listed = [corner.name for corner in cornermod.read(corner_list, release=True)]
     corner, library = table["corner"], table["library"]
     if not isinstance(corner, str) or corner not in listed:
         raise PathError(f"{at('corner')}: corner {shown(corner)} is not a corner of {paths.relative(corner_list)}, "

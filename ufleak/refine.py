@@ -40,7 +40,11 @@ def kit_grid(cell, corner):
 
 # REFINEMENT
 
-def run_refine(cells, corners, passes=3):
+# Refinement passes after the first check, as the design states
+PASSES = 6
+
+
+def run_refine(cells, corners, passes=PASSES):
     """Check each cell's committed grid at grid-cell centres, refine it where a centre misses,
     and write cells/grids/CELL.json. A corner with no committed grid starts from the kit's.
 
@@ -84,7 +88,7 @@ def run_refine(cells, corners, passes=3):
                         misses[key].append((name, table, *miss, axes))
         for key in sorted(open_keys):
             found = misses[key]
-            worst, rows, columns = refinement(found)
+            worst, _, _ = refinement(found)
             size = [len(index_grids[key]["index_1"]), len(index_grids[key]["index_2"])]
             history[key].append({"check": len(earlier[key]) + number, "size": size, "misses": len(found),
                                  "worst": round(worst, 4)})
@@ -92,17 +96,25 @@ def run_refine(cells, corners, passes=3):
                 history[key][-1]["start"] = "committed" if earlier[key] else "kit"
             print(f"refine: {key[0]} {key[1]} {size[0]}x{size[1]}: {len(found)} centre misses, "
                   f"worst {worst:.3g} of half the bound")
-            if not found:
-                open_keys.discard(key)
-            elif number == passes:
+            if number == passes and found:
                 history[key][-1]["left"] = [f"{pin} {table} cell ({i}, {j}) {ratio:.3g}"
                                             for pin, table, i, j, _, _, ratio, _ in found]
-            else:
+        # Each checked grid is written with its checks before it is refined, so an interrupted
+        # run keeps what it has checked, and the next run starts from it
+        for cell in chosen_cells:
+            grids.write_grid(cell, {corner.name: (index_grids[(cell.name, corner.name)],
+                                                   history[(cell.name, corner.name)])
+                                    for corner in corners if (cell.name, corner.name) in open_keys})
+        for key in sorted(open_keys):
+            found = misses[key]
+            if not found:
+                open_keys.discard(key)
+            elif number < passes:
+                _, rows, columns = refinement(found)
                 index_grids[key]["index_1"], index_grids[key]["index_2"] = interpolate.refined_by_axis(
                     index_grids[key]["index_1"], index_grids[key]["index_2"], rows, columns)
-    for cell in cells:
-        grids.write_grid(cell, {corner.name: (index_grids[(cell.name, corner.name)],
-                                               history[(cell.name, corner.name)]) for corner in corners})
+        if not open_keys:
+            break
     grid_report(cells)
     return sorted(open_keys)
 

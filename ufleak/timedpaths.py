@@ -1,7 +1,10 @@
+import hashlib
+import json
 import shutil
 import subprocess
 
 from . import cells as cellmod
+from . import corners as cornermod
 from . import checks, kitlib, paths, records, spice
 from .pathcase import PathError, read_cases
 from .pathdeck import by_run, job, simulate
@@ -75,7 +78,7 @@ def time_case(case, cells, library, folder):
     return annotated
 
 
-def window_problem(case, annotated):
+def window_problem(case, annotated, corner_name=None):
     """Why the case's window cannot hold a run's output edge by OpenSTA's figures, or None."""
     text = (case.folder / "case.toml").read_text()
     where = f"{paths.relative(case.folder / 'case.toml')}:{cellmod.toml_line(text, 'window') or 1}"
@@ -85,7 +88,8 @@ def window_problem(case, annotated):
             continue
         need = found["delay"] + SETTLE_SLEWS * found["slew"]
         if case.window < need:
-            return (f"{where}: window = {case.window:g} s cannot hold {run.label}: OpenSTA gives {_ps(found['delay'])} "
+            at = f" at {corner_name}" if corner_name and corner_name != case.corner else ""
+            return (f"{where}: window = {case.window:g} s cannot hold {run.label}{at}: OpenSTA gives {_ps(found['delay'])} "
                     f"ps and an output slew of {_ps(found['slew'])} ps, so the window must be at least "
                     f"{_ps(need)} ps (the delay and {SETTLE_SLEWS} slews)")
     return None
@@ -192,7 +196,7 @@ def check_case(case, cells, corner, library, folder, simulated=None, annotated=N
                                       f"{difference * 1e12:+.2f} ps", sdf_agrees(times[index], reference["delay"]))
             sdf_rows[index] = sdf_rows[index][:3] + (times[index],)
     section = report_section(case, corner, rows, stage_rows, effect_rows, sdf_rows, arc_rows, edge_check)
-    return results, section
+    return results, section, rows
 
 
 def _text(seconds, none="none"):
@@ -241,35 +245,58 @@ def _clear(folder):
     folder.mkdir(parents=True)
 
 
-def run_paths(corners, chosen_sets=None):
-    """Results of every path case at the chosen corners and library sets, and the report. The report
-    and each case's folder are removed first, so a refused run leaves none that reads as current."""
+def case_folder(case, corner):
+    """build/paths/CASE at the case's own corner, and build/paths/CASE__CORNER at another."""
+    name = case.name if corner.name == case.corner else f"{case.name}__{corner.name}"
+    return paths.BUILD / "paths" / name
+
+
+def case_corners(cases, corners, sets, chosen_sets=None, every_corner=False):
+    """(case, corner) of each run: a case of a chosen set at its own corner, or with every_corner
+    at each chosen corner where its library set is built."""
+    chosen = [case for case in cases if chosen_sets is None or case.library in chosen_sets]
+    if every_corner:
+        return [(case, corner) for case in chosen for corner in corners
+                if sets[case.library][1] is None or corner.name in sets[case.library][1]]
+    by_name = {corner.name: corner for corner in corners}
+    return [(case, by_name[case.corner]) for case in chosen if case.corner in by_name]
+
+
+def run_paths(corners, chosen_sets=None, every_corner=False):
+    """Results of every path case at the chosen corners and library sets, and the report. Each case
+    runs at its own corner, or with every_corner (a release) at each chosen corner where its library
+    set is built. The report and the case folders are removed first, so a refused run leaves none
+    that reads as current."""
     corner_names = [corner.name for corner in corners]
     report = paths.BUILD / "reports" / "paths.md"
+    summary = paths.BUILD / "reports" / "paths.json"
     report.unlink(missing_ok=True)
+    summary.unlink(missing_ok=True)
     results, sections, notes = [], [], []
     try:
         all_cells = cellmod.load()
         every = read_cases(all_cells)
-    except (PathError, cellmod.CellError) as error:
+        sets = cornermod.library_sets(all_cells)
+    except (PathError, cellmod.CellError, cornermod.CornerError) as error:
         shutil.rmtree(paths.BUILD / "paths", ignore_errors=True)
         result = checks.Result("path cases")
         result.add("paths/", str(error), False)
         return [result]
-    cases = [case for case in every if case.corner in corner_names
-             and (chosen_sets is None or case.library in chosen_sets)]
+    pairs = case_corners(every, corners, sets, chosen_sets, every_corner)
+    timed = {case.name for case, _ in pairs}
     notes += [f"{case.name} times {case.library}__{case.corner}, which this run does not check"
-              for case in every if case not in cases]
-    if not cases:
+              for case in every if case.name not in timed]
+    if not pairs:
         print(f"paths: no path case at {', '.join(corner_names)}, so no path is timed there")
-    by_name = {corner.name: corner for corner in corners}
+    for folder in (paths.BUILD / "paths").glob("*"):
+        if folder.is_dir():
+            shutil.rmtree(folder)
 
     # OpenSTA times each case with its SPEF first, so a window too short is refused before ngspice runs
     ready = []
-    for case in cases:
-        corner = by_name[case.corner]
+    for case, corner in pairs:
         failed = checks.Result(f"path {case.name} {corner.name}")
-        folder = paths.BUILD / "paths" / case.name
+        folder = case_folder(case, corner)
         _clear(folder)
         library = records.library_path(corner.name, case.library)
         reason = records.stale(library)
@@ -279,7 +306,7 @@ def run_paths(corners, chosen_sets=None):
             continue
         try:
             annotated = time_case(case, all_cells, library, folder)
-            problem = window_problem(case, annotated)
+            problem = window_problem(case, annotated, corner.name)
             if problem:
                 raise PathError(problem)
             ready.append((case, corner, library, folder, annotated,
@@ -293,9 +320,10 @@ def run_paths(corners, chosen_sets=None):
         result = checks.Result("path simulation")
         result.add("ngspice", str(error), False)
         return results + [result]
+    worst = {}
     for (case, corner, library, folder, annotated, _), outputs in zip(ready, simulated):
         try:
-            found, section = check_case(case, all_cells, corner, library, folder, by_run(outputs), annotated)
+            found, section, rows = check_case(case, all_cells, corner, library, folder, by_run(outputs), annotated)
         except (ValueError, spice.SimulationError, subprocess.TimeoutExpired, OSError) as error:
             result = checks.Result(f"path {case.name} {corner.name}")
             result.add(case.name, str(error), False)
@@ -303,6 +331,7 @@ def run_paths(corners, chosen_sets=None):
             continue
         results += found
         sections.append(section)
+        worst_errors(worst, case, corner, library, rows)
     failures = [f"{result.name}: {result.failures()[0][1].splitlines()[0]}" for result in results
                 if result.failures()]
     if sections or failures:
@@ -314,4 +343,17 @@ def run_paths(corners, chosen_sets=None):
                 + ("\n" if notes or failures else "")
                 + "\n".join(sections))
         paths.write_text(report, text)
+    if worst:
+        paths.write_text(summary, json.dumps({"made_by": "make paths (or make check)", "corners": worst},
+                                             indent=1, sort_keys=True) + "\n")
     return results
+
+
+def worst_errors(worst, case, corner, library, rows):
+    """Keep the largest path error of each corner and wiring, with the SHA-256 of the library it timed."""
+    entry = worst.setdefault(corner.name, {"libraries": {}})
+    entry["libraries"][paths.relative(library)] = hashlib.sha256(library.read_bytes()).hexdigest()
+    for label, wiring, _, _, error in rows:
+        kept = entry.get(wiring)
+        if kept is None or abs(error) > abs(kept["percent"]):
+            entry[wiring] = {"percent": round(error, 3), "run": f"{case.name} {label}"}

@@ -1,0 +1,278 @@
+import hashlib
+import json
+import os
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+from . import checks, grids, liberty, paths, records, timing, validate
+from . import pending as pendingmod
+
+CONFIG = Path("signoff") / "ufleak_release.toml"
+SIGNOFF_REPORT = Path("build") / "signoff" / "ufleak_release" / "report.json"
+ARC_PERCENT = 5.0                   # signoff's arc bound, 5% or 2 ps
+ARC_PS = 2.0
+TABLES = ("delay", "slew")
+
+
+class ReleaseError(ValueError):
+    pass
+
+
+# PLAN
+
+def plan(cells, corners):
+    """[(corner, cell, grid size, transients, centres still missing)] of every built cell at every
+    release corner. A cell or corner without a committed grid stops the release here, before any
+    simulation, with the command that makes the grid."""
+    problems, rows = [], []
+    for corner in corners:
+        missing = []
+        for cell in cells:
+            try:
+                grid = grids.read_grid(cell, corner)
+                left = grids.still_missing(cell, corner)
+            except grids.MissingGrid:
+                missing.append(cell.name)
+                continue
+            except grids.GridError as error:
+                problems.append(str(error))
+                continue
+            work = timing.timing_jobs([cell], [corner], {(cell.name, corner.name): grid}, "plan")
+            points = sum(len(job.parser.keywords["points"]) for _, sides in work for _, jobs in sides for job in jobs)
+            rows.append((corner.name, cell.name, (len(grid["index_1"]), len(grid["index_2"])),
+                         len(timing.EDGES) * points, left))
+        if missing:
+            problems.append(f"{corner.name}: cells/grids/ holds no grid of {', '.join(missing)} at this corner; "
+                            f"make grids CORNERS={corner.name} refines "
+                            f"{'it' if len(missing) == 1 else 'them'} from the kit's grids")
+    if problems:
+        raise ReleaseError("a release corner has no usable committed grid, so nothing is simulated:\n  "
+                           + "\n  ".join(problems))
+    return rows
+
+
+def print_plan(rows):
+    print("release: corner, cell, grid (slews x loads), timing transients")
+    for corner in dict.fromkeys(row[0] for row in rows):
+        mine = [row for row in rows if row[0] == corner]
+        for _, cell, size, transients, left in mine:
+            out = f", left out: {len(left)} centres still miss after the last pass" if left else ""
+            print(f"release: {corner} {cell} {size[0]}x{size[1]} {transients}{out}")
+        print(f"release: {corner} {sum(row[3] for row in mine)} transients in all")
+
+
+# RELEASE CONFIGURATION AND SIGNOFF REPORT
+
+def read_config(path=None):
+    """{corner name: library path or None} of the release configuration; None is a corner whose
+    lib was dropped because it misses."""
+    path = Path(path or paths.ROOT / CONFIG)
+    try:
+        table = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ReleaseError(f"{paths.relative(path)}: {error}") from None
+    corners = {}
+    for entry in table.get("corner", []):
+        name, libraries = entry.get("name"), entry.get("lib", [])
+        if not isinstance(name, str) or name in corners:
+            raise ReleaseError(f"{paths.relative(path)}: [[corner]] name {name!r} is missing or given twice")
+        if not isinstance(libraries, list) or len(libraries) > 1:
+            raise ReleaseError(f"{paths.relative(path)}: corner {name} must name one merged library or none")
+        corners[name] = paths.ROOT / libraries[0] if libraries else None
+    return corners
+
+
+def read_signoff(path=None):
+    path = Path(path or paths.ROOT / SIGNOFF_REPORT)
+    if not path.is_file():
+        raise ReleaseError(f"{paths.relative(path)}: no signoff report; signoff run {CONFIG} --release makes it")
+    try:
+        report = json.loads(path.read_text())
+        report["verdict"], report["checks"], report["inputs"], report["figures"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise ReleaseError(f"{paths.relative(path)}: not a signoff report ({error})") from None
+    if report.get("name") != CONFIG.stem:
+        raise ReleaseError(f"{paths.relative(path)}: a report of {report.get('name')!r}, not of {CONFIG.stem}")
+    return report
+
+
+def arc_ratio(item):
+    """Distance of signoff's table value from its ngspice range, as a share of 5% or 2 ps."""
+    table, simulated = item["table_ps"], item["ngspice_ps"]
+    low, high = min(simulated), max(simulated)
+    nearest = min(max(table, low), high)
+    return abs(table - nearest) / max(ARC_PERCENT / 100 * abs(nearest), ARC_PS)
+
+
+def worst_arcs(report, corner_name):
+    """{'grid' | 'between': (ratio, item name)} of signoff's delay and slew items at a corner."""
+    worst = {}
+    for item in report["checks"].get("arcs", {}).get("items", []):
+        parts = item["name"].split("/")
+        if len(parts) < 3 or parts[1] != corner_name or parts[2] not in TABLES:
+            continue
+        if "table_ps" not in item:
+            raise ReleaseError(f"{SIGNOFF_REPORT}: arcs item {item['name']} gives no table_ps")
+        place = "between" if parts[-1] == "between" else "grid"
+        ratio = arc_ratio(item)
+        if place not in worst or ratio > worst[place][0]:
+            worst[place] = (ratio, item["name"])
+    return worst
+
+
+# COLLECTION
+
+def sha256(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def run_name():
+    """The commit the release was made from, marked where the working tree differs from it."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                                cwd=paths.ROOT, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                               text=True, cwd=paths.ROOT, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "a tree outside git"
+    return f"commit {commit}" + (" with uncommitted changes" if dirty else "")
+
+
+def corner_figures(cells, corner, library, report, summary):
+    """Figures of one release corner for reports/release.md."""
+    written = liberty.read_arcs(library)
+    unseen = max(checks.worst_ratio(validate.unseen_pairs(cell.name, corner.process)) for cell in cells)
+    median = report["figures"].get(f"kit_median_error_{corner.name}_plain_pct")
+    timed = summary.get(corner.name, {})
+    for name, digest in timed.get("libraries", {}).items():
+        if sha256(paths.ROOT / name) != digest:
+            raise ReleaseError(f"build/reports/paths.json: {name} changed since the paths were timed; "
+                               f"make check --release times them again")
+    return {"cells": sorted(written), "arcs": sum(len(arcs) for arcs in written.values()), "unseen": unseen,
+            "median": median, "with SPEF": timed.get("with SPEF"), "without SPEF": timed.get("without SPEF"),
+            "signoff": worst_arcs(report, corner.name)}
+
+
+def problems_of(corners, config, report):
+    """Why the built libraries cannot be the release, apart from signoff's verdict and pending rows."""
+    found = []
+    names = [corner.name for corner in corners]
+    if sorted(config) != sorted(names):
+        found.append(f"{CONFIG} has corners {', '.join(config)}, conditions/corners.txt lists {', '.join(names)}")
+    for name, library in config.items():
+        if library is None:
+            found.append(f"{name} is left out of the release: its lib is dropped in {CONFIG}")
+            continue
+        reason = records.stale(library) if library.is_file() else "not built"
+        if reason:
+            found.append(f"{paths.relative(library)}: {reason}")
+        elif report["inputs"].get(paths.relative(library)) != sha256(library):
+            found.append(f"{paths.relative(library)} is not the file that signoff judged")
+    if not report.get("release"):
+        found.append(f"{SIGNOFF_REPORT} was not a --release run")
+    return found
+
+
+def figure_text(value, form):
+    return "none" if value is None else form.format(value)
+
+
+def path_text(worst):
+    return "no path case" if worst is None else f"{worst['percent']:+.1f}% ({worst['run']})"
+
+
+def signoff_misses(report):
+    """signoff's failed reference and arcs items by corner, each to be left out and listed."""
+    found = []
+    for check in ("reference", "arcs"):
+        for item in report["checks"].get(check, {}).get("items", []):
+            if item.get("status") == "fail":
+                parts = item["name"].split("/")
+                corner = parts[0] if check == "reference" else parts[1] if len(parts) > 1 else "?"
+                found.append(f"{corner}: signoff {check} {item['name']} fails ({item.get('text', '')}); "
+                             f"leave the corner or cell out of {CONFIG} and list it in signoff/pending "
+                             f"with this figure")
+    return found
+
+
+def release_report(corners, figures, plan_rows, verdict, run, cut, held):
+    lines = ["# Release", "",
+             f"Made by `make release` from {run}, on {os.cpu_count()} cores. signoff's verdict on "
+             f"{CONFIG} with --release: {verdict}. " + ("The release is cut." if cut else
+                                                         "No release is cut, held by:"), ""]
+    lines += [f"- {reason}" for reason in held] + ([""] if held else [])
+    lines += ["| corner | cells | arcs | grids (slews x loads) | transients | worst unseen point (of 5% or 1 pA) "
+              "| kit median (signoff) | worst path, with SPEF | worst path, without SPEF "
+              "| signoff worst arc on the grid (of 5% or 2 ps) | between points |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for corner in corners:
+        entry = figures.get(corner.name)
+        rows = [row for row in plan_rows if row[0] == corner.name]
+        sizes = ", ".join(f"{size[0]}x{size[1]}" for _, _, size, _, _ in rows)
+        transients = sum(row[3] for row in rows)
+        if entry is None:
+            lines.append(f"| {corner.name} | not in the release | | {sizes} | {transients} | | | | | | |")
+            continue
+        paths_text = [path_text(entry[key]) for key in ("with SPEF", "without SPEF")]
+        arcs = [f"{entry['signoff'][place][0]:.2f} ({entry['signoff'][place][1]})" if place in entry["signoff"]
+                else "none" for place in ("grid", "between")]
+        lines.append(f"| {corner.name} | {len(entry['cells'])} | {entry['arcs']} | {sizes} | {transients} | "
+                     f"{entry['unseen']:.3f} ({corner.process}) | {figure_text(entry['median'], '{:.2f}%')} | "
+                     f"{paths_text[0]} | {paths_text[1]} | {arcs[0]} | {arcs[1]} |")
+    lines += ["", "The grids are listed cell by cell in the order of cells/cells.toml. The unseen-point figure is "
+              "the worst of every cell at the corner's process section, over its validation points "
+              "(build/reports/unseen.md). The path figures are the largest OpenSTA error against ngspice of any "
+              "case at the corner (build/reports/paths.md). The arc figures are computed from table_ps and "
+              "ngspice_ps of signoff's report.json items, as the distance from the ngspice range over "
+              "5% or 2 ps, whichever is larger."]
+    return "\n".join(lines) + "\n"
+
+
+def collect(cells, corners):
+    """build/release/: the release libraries, their VT tables, the reports, signoff's report and a
+    SHA-256 list, with reports/release.md's text; exit status 0 only when the release is cut."""
+    plan_rows = plan(cells, corners)
+    config = read_config()
+    report = read_signoff()
+    rows = pendingmod.read()
+    summary_path = paths.BUILD / "reports" / "paths.json"
+    summary = json.loads(summary_path.read_text())["corners"] if summary_path.is_file() else {}
+    held = problems_of(corners, config, report)
+    figures = {}
+    for corner in corners:
+        library = config.get(corner.name)
+        if library is not None and library.is_file():
+            figures[corner.name] = corner_figures(cells, corner, library, report, summary)
+    held += signoff_misses(report)
+    if report["verdict"] != "PASS":
+        held.append(f"signoff's verdict is {report['verdict']}")
+    held += [f"signoff/pending: {key}" for key, _ in rows]
+    cut = not held
+    text = release_report(corners, figures, plan_rows, report["verdict"], run_name(), cut, held)
+
+    out = paths.BUILD / "release"
+    if out.exists():
+        shutil.rmtree(out)
+    (out / "lib").mkdir(parents=True)
+    (out / "reports").mkdir()
+    for library in (library for library in config.values() if library is not None and library.is_file()):
+        shutil.copy2(library, out / "lib" / library.name)
+        table = library.with_suffix(".vt.md")
+        if table.is_file():
+            shutil.copy2(table, out / "lib" / table.name)
+    for report_file in sorted((paths.BUILD / "reports").iterdir()):
+        if report_file.is_file() and report_file.suffix in (".md", ".png", ".json"):
+            shutil.copy2(report_file, out / "reports" / report_file.name)
+    shutil.copy2(paths.ROOT / SIGNOFF_REPORT, out / "reports" / "signoff_report.json")
+    paths.write_text(out / "release.md", text)
+    paths.write_text(paths.BUILD / "reports" / "release.md", text)
+    listing = [f"{sha256(path)}  {path.relative_to(out)}" for path in sorted(out.rglob("*")) if path.is_file()]
+    paths.write_text(out / "SHA256SUMS", "\n".join(listing) + "\n")
+    print(text)
+    if cut:
+        print(f"release: cut, {len(listing)} files in {paths.relative(out)}")
+        return 0
+    print(f"release: not cut ({len(held)} reasons above); {paths.relative(out)} holds the candidate")
+    return 1

@@ -51,7 +51,7 @@ Every deck is a SPICE template in `ufleak/decks/`, filled by `string.Template`: 
 - Internal energy is the energy drawn from VPWR over the edge's window, less leakage over the window, and less C VDD^2 of the load on a rising output. Each input pin also gets `internal_power` for a toggle that leaves the output unchanged, with the other inputs at the level that holds it. Where no such level holds a driven output, as for ufl_ebuf_1's A, the toggle is taken with the output high impedance, and its level is not checked because a released output settles at no rail. TE has no such toggle.
 - Delay decks set `abstol=1e-15` instead of `1e-16`, because at `1e-16` ngspice stops some points with "timestep too small" on an input source's branch. On the two points where it stopped (inv_8 at 10 ps and 0.5 fF, and a ufl_nand3_svt_1 B-pin centre point, both at tt), single-point decks at `1e-15` and `1e-14` gave the same delays and slews to 7 digits.
 - Pin capacitance is the charge drawn over the swing of a ramped input, rise and fall apart, at the side state that lets the pin switch the output. Each edge is a transient of its own that starts from the DC operating point and holds its levels for 1 ns before the ramp. (A trial of the ufl_ebuf_1 deck at tt_025C_1v80 with a 0.1 ns hold stopped every run with "timestep too small" 75 ps in, at a corner of the hold source's waveform.) An enable pin never switches the function. The edge that drives the output starts with the output held through 1 kOhm at the level its data drives, released between 0.5 and 0.75 ns, because a high-impedance output keeps the level last driven onto it. The edge that releases it starts from the driven output. A run in which the output moves more than 10% of VDD from the data's level fails. An enable edge couples about 47 mV onto the released output on the 5 fF load. A three-state output's capacitance is measured with the enable low, on a second, unloaded copy of the cell whose output is ramped by its own source, and the greater over the data levels is kept in the timing result. A test compares it with the mean small-signal capacitance from an AC run swept over 0 to VDD, within 10%. It is not written, because STA adds an output pin's capacitance to the net that the pin drives while the output's own tables hold it already (see Timed paths).
-- Index grids start from the kit's own grid of the grid cell at the nearest shipped corner. `make grids` checks each committed grid (or the kit's, where none is committed) at every grid-cell centre, and adds points where bilinear interpolation misses ngspice there by more than 2.5% or 1 ps, half of signoff's bound, for at most three passes. A missed cell is split on the axis whose curvature explains the miss, or on both. The grids are committed in cells/grids/, so CI simulates the final grids only, and cells/grids/README.md says how they were made.
+- Index grids start from the kit's own grid of the grid cell at the nearest shipped corner. `make grids` checks each committed grid (or the kit's, where none is committed) at every grid-cell centre, and adds points where bilinear interpolation misses ngspice there by more than 2.5% or 1 ps, half of signoff's bound, for at most six passes. A missed cell is split on the axis whose curvature explains the miss, or on both. Each checked grid is written before it is refined, so an interrupted `make grids` goes on from its last check. The grids are committed in cells/grids/, so CI and `make release` simulate the final grids only, and cells/grids/README.md says how they were made. A cell whose grid still misses after the last pass is left out of its corner's libraries by `make lib`, and it must stand in signoff/pending as `liberty:CELL/CORNER/present`.
 
 ### Timed paths, SPEF and SDF
 
