@@ -4,7 +4,7 @@ import re
 import pytest
 
 from conftest import ROOT
-from ufleak import cells, cli, corners, grids, paths, release, spice, timedpaths
+from ufleak import cells, cli, corners, grids, lib, paths, release, spice, timedpaths
 
 RELEASE_CORNERS = ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95", "tt_100C_1v80", "ss_n40C_1v60", "ff_100C_1v95"]
 INV = "sky130_fd_sc_hd__inv_8"
@@ -278,3 +278,79 @@ def test_worst_path_error_keeps_the_largest_magnitude_in_either_order(tmp_path):
         assert entry["with SPEF"] == {"percent": -4.2, "run": "chain_tt in rise to out rise"}
         assert entry["without SPEF"] == {"percent": -2.5, "run": "chain_tt in fall to out fall"}
         assert entry["libraries"] == {paths.relative(library): release.sha256(library)}
+
+
+# COLLECTION
+
+def test_collection_cuts_only_a_clean_release_and_lists_every_file(project, monkeypatch, capsys):
+    tt = corners.parse("tt_025C_1v80")
+    library = project / "build" / "lib" / "ufleak__tt_025C_1v80.lib"
+    library.parent.mkdir(parents=True)
+    library.write_text("library (x) { }\n")
+    library.with_suffix(".vt.md").write_text("# VT\n")
+    (project / "build" / "reports").mkdir()
+    (project / "build" / "reports" / "checks.md").write_text("# Own checks\n")
+    (project / "signoff" / "ufleak_release.toml").write_text(
+        '[[corner]]\nname = "tt_025C_1v80"\nlib = ["build/lib/ufleak__tt_025C_1v80.lib"]\n')
+    report_file(project, inputs={"build/lib/ufleak__tt_025C_1v80.lib": release.sha256(library)})
+    monkeypatch.setattr(release, "plan", lambda cells, corners: [("tt_025C_1v80", INV, (2, 2), 8, [])])
+    monkeypatch.setattr(release.records, "stale", lambda path: None)
+    figures = {"cells": [INV], "arcs": 1, "unseen": 0.5, "median": 9.17, "with SPEF": None,
+               "without SPEF": {"percent": -3.0, "run": "chain_tt in rise"}, "signoff": {}}
+    monkeypatch.setattr(release, "corner_figures", lambda *arguments: figures)
+    (project / "signoff" / "pending").write_text("# none\n")
+
+    assert release.collect([], [tt]) == 0
+    out = project / "build" / "release"
+    listed = (out / "SHA256SUMS").read_text().splitlines()
+    files = sorted(str(path.relative_to(out)) for path in out.rglob("*") if path.is_file() and path.name != "SHA256SUMS")
+    assert sorted(line.split("  ")[1] for line in listed) == files
+    assert "lib/ufleak__tt_025C_1v80.lib" in files and "lib/ufleak__tt_025C_1v80.vt.md" in files
+    assert "reports/checks.md" in files and "reports/signoff_report.json" in files and "release.md" in files
+    for line in listed:
+        digest, name = line.split("  ")
+        assert digest == release.sha256(out / name)
+    assert "release: cut" in capsys.readouterr().out
+    text = (out / "release.md").read_text()
+    assert "| tt_025C_1v80 | 1 | 1 | 2x2 | 8 | 0.500 (tt) | 9.17% | no path case | -3.0% (chain_tt in rise) |" in text
+
+    (project / "signoff" / "pending").write_text("plan:kit:x  not built yet\n")
+    assert release.collect([], [tt]) == 1
+    assert "release: not cut (1 reasons above)" in capsys.readouterr().out
+    assert "- signoff/pending: plan:kit:x" in (out / "release.md").read_text()
+
+    (project / "signoff" / "pending").write_text("# none\n")
+    report_file(project, verdict="FAIL", inputs={"build/lib/ufleak__tt_025C_1v80.lib": release.sha256(library)})
+    assert release.collect([], [tt]) == 1
+    assert "- signoff's verdict is FAIL" in (out / "release.md").read_text()
+
+
+def test_path_figures_of_a_changed_library_are_refused(project):
+    library = project / "build" / "lib" / "ufleak__ff_100C_1v95.lib"
+    library.parent.mkdir(parents=True)
+    library.write_text("library (x) { }\n")
+    worst = {}
+    rows = [("in rise to out rise", "with SPEF", 1, 1, 2.5)]
+    timedpaths.worst_errors(worst, type("Case", (), {"name": "chain_tt"})(), corners.parse("ff_100C_1v95"), library, rows)
+    assert release.timed_paths(worst, "ff_100C_1v95")["with SPEF"]["percent"] == 2.5
+    assert release.timed_paths(worst, "tt_025C_1v80") == {}
+    library.write_text("library (y) { }\n")
+    with pytest.raises(release.ReleaseError, match="build/lib/ufleak__ff_100C_1v95.lib changed since the paths"):
+        release.timed_paths(worst, "ff_100C_1v95")
+    library.unlink()
+    with pytest.raises(release.ReleaseError, match="changed since the paths were timed"):
+        release.timed_paths(worst, "ff_100C_1v95")
+
+
+def test_a_cell_whose_grid_still_misses_is_left_out_of_its_corner(project):
+    inverter = cells.load([INV])[0]
+    corner = corners.parse("ff_100C_1v95")
+    write_grid_file(project, corner.name, FINISHED)
+    assert lib.left_out(inverter, corner, {}) is None
+    assert lib.left_out(inverter, corner, {(INV, "ff"): 1.25}) == "its ff surface misses unseen points by 1.25 of the bound"
+    write_grid_file(project, corner.name, EXHAUSTED)
+    assert lib.left_out(inverter, corner, {}) == ("its committed grid still misses 2 grid-cell centres after the "
+                                                  "last refinement pass (A cell_rise cell (1, 2) 1.2)")
+    write_grid_file(project, corner.name, STOPPED)
+    with pytest.raises(grids.GridError, match="stopped before the last pass"):
+        lib.left_out(inverter, corner, {})

@@ -13,6 +13,19 @@ def remove_stale_libraries():
             print(f"lib: removed {paths.relative(path)}: {reason}")
 
 
+def left_out(cell, corner, misses):
+    """Why a cell is left out of a corner's libraries, or None. misses maps (cell, process) to
+    the worst unseen-point ratio of each surface that misses."""
+    if (cell.name, corner.process) in misses:
+        return (f"its {corner.process} surface misses unseen points by {misses[(cell.name, corner.process)]:.3g} "
+                f"of the bound")
+    left = grids.still_missing(cell, corner)
+    if left:
+        return (f"its committed grid still misses {len(left)} grid-cell centres after the last refinement "
+                f"pass ({left[0]})")
+    return None
+
+
 def run_lib(cells, corners, chosen_sets=None):
     """Per-cell libraries of the selection, then the merged libraries of the chosen sets (default: all)."""
     built = cellmod.load()
@@ -27,16 +40,10 @@ def run_lib(cells, corners, chosen_sets=None):
         templates = liberty.templates(sizes, header)
         for cell in cells:
             path = records.cell_library_path(corner.name, cell.name)
-            if (cell.name, corner.process) in misses:
+            reason = left_out(cell, corner, misses)
+            if reason:
                 path.unlink(missing_ok=True)
-                print(f"lib: {cell.name} left out of {corner.name}: its {corner.process} surface "
-                      f"misses unseen points by {misses[(cell.name, corner.process)]:.3g} of the bound")
-                continue
-            left = grids.still_missing(cell, corner)
-            if left:
-                path.unlink(missing_ok=True)
-                print(f"lib: {cell.name} left out of {corner.name}: its committed grid still misses "
-                      f"{len(left)} grid-cell centres after the last refinement pass ({left[0]})")
+                print(f"lib: {cell.name} left out of {corner.name}: {reason}")
                 continue
             results = [records.fit_path(corner.process, cell.name), records.validation_path(corner.process, cell.name),
                        records.timing_path(corner.name, cell.name)]

@@ -140,16 +140,24 @@ def run_name():
     return f"commit {commit}" + (" with uncommitted changes" if dirty else "")
 
 
+def timed_paths(summary, corner_name):
+    """The worst path errors of a corner from build/reports/paths.json, refused where a library
+    has changed since its paths were timed."""
+    timed = summary.get(corner_name, {})
+    for name, digest in timed.get("libraries", {}).items():
+        path = paths.ROOT / name
+        if not path.is_file() or sha256(path) != digest:
+            raise ReleaseError(f"build/reports/paths.json: {name} changed since the paths were timed; "
+                               f"make check RELEASE=1 times them again")
+    return timed
+
+
 def corner_figures(cells, corner, library, report, summary):
     """Figures of one release corner for reports/release.md."""
     written = liberty.read_arcs(library)
     unseen = max(checks.worst_ratio(validate.unseen_pairs(cell.name, corner.process)) for cell in cells)
     median = report["figures"].get(f"kit_median_error_{corner.name}_plain_pct")
-    timed = summary.get(corner.name, {})
-    for name, digest in timed.get("libraries", {}).items():
-        if sha256(paths.ROOT / name) != digest:
-            raise ReleaseError(f"build/reports/paths.json: {name} changed since the paths were timed; "
-                               f"make check --release times them again")
+    timed = timed_paths(summary, corner.name)
     return {"cells": sorted(written), "arcs": sum(len(arcs) for arcs in written.values()), "unseen": unseen,
             "median": median, "with SPEF": timed.get("with SPEF"), "without SPEF": timed.get("without SPEF"),
             "signoff": worst_arcs(report, corner.name)}

@@ -23,9 +23,10 @@ Every deck is a SPICE template in `ufleak/decks/`, filled by `string.Template`: 
 | `make paths` | the timed paths alone: OpenSTA with and without SPEF, and its SDF read back, against ngspice | build/reports/paths.md, path_checks.md |
 | `make map` | the mapping alone: Yosys maps rtl/ onto each written library, proven equal to the RTL | build/reports/mapping.md, map_checks.md |
 | `make signoff` | `signoff run signoff/ufleak.toml` | build/signoff/ufleak/ |
+| `make release` | every listed corner built, checked and signed off, then collected (see Release) | build/release/ |
 | `make test` | pytest | |
 
-`CORNERS="tt_025C_1v80 ss_100C_1v60"` and `CELLS=...` narrow any step. Without them every corner in `conditions/corners.txt` and every built cell of `cells/cells.toml` is made. A corner named in `CORNERS` must be listed in `conditions/corners.txt`, and every step refuses one that is not before it runs. Each step with a pool prints the jobs done of those queued, the elapsed time and an estimate of the time left. `SETS=ufleak_hot` makes `make lib` merge only the named sets of `conditions/libraries.toml` and `make check` read only their libraries, and without `CELLS` it takes the sets' cells. CI builds every cell at tt_025C_1v80 and only the hot sample at ss_100C_1v60 this way.
+`CORNERS="tt_025C_1v80 ss_100C_1v60"` and `CELLS=...` narrow any step. Without them the unmarked corners of `conditions/corners.txt` (tt_025C_1v80 and ss_100C_1v60) and every built cell of `cells/cells.toml` are made. A corner marked `release` there is built only when named in `CORNERS` or with `RELEASE=1`, which takes every listed corner. A corner named in `CORNERS` must be listed in `conditions/corners.txt`, and every step refuses one that is not before it runs. Each step with a pool prints the jobs done of those queued, the elapsed time and an estimate of the time left. `SETS=ufleak_hot` makes `make lib` merge only the named sets of `conditions/libraries.toml` and `make check` read only their libraries, and without `CELLS` it takes the sets' cells. CI builds every cell at tt_025C_1v80 and only the hot sample at ss_100C_1v60 this way.
 
 ### Leakage
 
@@ -118,7 +119,7 @@ The model's own gm (`@m[gm]`) is intrinsic. The sheet-resistance source and drai
 
 The flavour cross-check takes the cell list's `flavour_check` entry of ufl_nand3_svt_1. In state A&B&C at tt, 25 C and 1.8 V, the three pull-ups carry all of VPWR's current, so the VPWR current of ufl_nand3_svt_1 over that of its hvt twin must equal, within 5%, the ratio of the pfet_01v8 and pfet_01v8_hvt source currents at VGS = 0, VDS = 1.8 V, W 1 um and L 0.15 um. The cells are simulated by the leakage deck writer. In the first run the cells gave 61,009 and the devices 61,012. Every VT method must also order the two flavours as the leakage does. The ratio that a VT difference and one swing predict is reported beside them and gates nothing, because it misses by 37 to 3,000 times on correct models: the pfet_01v8 off current rises 164 times from VDS = 50 mV to 1.8 V, against 10 times for pfet_01v8_hvt, and no VT taken at one drain voltage describes that.
 
-The kit-topology cells (`kit_reference = true`) are compared state by state with the kit's shipped tt_025C_1v80 Liberty, read in its own `leakage_power_unit`, in build/reports/kit_leakage.md (committed as reports/kit_leakage.md) with the single-device off currents of their flavours beside them. This is a reference and not an accuracy bound, because the kit's tables come from other models than the installed ones. In the first `make check` with it, our nand3_1 read 0.65 to 2.48 times the kit's values (1.13 in A&B&C, where junction and GIDL current to the well carries it) and inv_8 0.46 and 2.63 times. A check that every state lies within a factor of 10 of the kit's value catches a unit or sense error in the comparison. o22ai_1 misses it in two states (17.1 and 11.2 times) because the kit's o22ai_1 entries disagree with its own nand3_1 entries, and it stands in signoff/pending. A check keyed there (`plan:check:kit_leakage:CELL`) is printed as a listed miss and does not fail `make check`, and once it passes its row must go, or the check fails. The check reads the ufleak library at tt_025C_1v80, so a run that does not check it (CI's `make check CORNERS=ss_100C_1v60 SETS=ufleak_hot`) lists it under Skipped in build/reports/checks.md with that reason.
+The kit-topology cells (`kit_reference = true`) are compared state by state with the kit's shipped Liberty of each checked corner (never a ccsnoise file), read in its own `leakage_power_unit`, in build/reports/kit_leakage.md (committed as reports/kit_leakage.md). Each cell is taken once a corner, from the ufleak library where the run checks it and otherwise from the first checked set that holds it. Beside each section are the single-device off currents of its flavours at the corner's process and the swept VT temperature nearest the corner's. This is a reference and not an accuracy bound, because the kit's tables come from other models than the installed ones. In the first `make check` with it, our nand3_1 read 0.65 to 2.48 times the kit's tt_025C_1v80 values (1.13 in A&B&C, where junction and GIDL current to the well carries it) and inv_8 0.46 and 2.63 times. A check that every state lies within a factor of 10 of the kit's value catches a unit or sense error in the comparison. At tt_025C_1v80 o22ai_1 misses it in two states (17.1 and 11.2 times), because the kit's o22ai_1 entries disagree with its own nand3_1 entries. At ss_100C_1v60 every state of nand3_1 lies 70 to 2,550 times below the kit's, whose ss table stands about 1,000 times above its own tt table. Both stand in signoff/pending. A check keyed there (`plan:check:kit_leakage:CELL/CORNER`) is printed as a listed miss and does not fail `make check`, and once it passes its row must go, or the check fails. A checked corner for which the kit ships no Liberty is listed under Skipped in build/reports/checks.md with that reason.
 
 ### Library sets
 
@@ -187,13 +188,26 @@ The project needs the `signoff` command, which judges the written libraries agai
 
 The limits files in signoff/ are unchanged copies of the locked ones. Committed Liberty samples in lib/ are generated by `make lib` and compared with each fresh build by signoff's rebuilt check. The Verilog models in verilog/ are generated by `make verilog` from the tt library, and a test compares them with the generator's output from the committed sample.
 
+## Release
+
+A release is the merged `ufleak` library of all six cells at each corner of `conditions/corners.txt`: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, tt_100C_1v80, ss_n40C_1v60 and ff_100C_1v95. `make release` builds it from the committed inputs in four steps.
+
+1. `python3 -m ufleak release --plan` reads the committed grid of every built cell at every listed corner before anything is simulated. A corner without one stops the release with the corner's name and the `make grids CORNERS=...` command that refines it, and so does a grid whose refinement stopped before its last pass. The plan prints each grid's size and its count of timing transients.
+2. `make check RELEASE=1` builds every listed corner and runs the own checks at each: the state re-simulation, the unseen points, VT, the kit leakage reference, energy, disable delay and capacitance against direct runs, the mapping, and the timed paths. In a release each path case is timed at every listed corner where its library set is built, in build/paths/CASE__CORNER beside the case's own corner in build/paths/CASE.
+3. `signoff run signoff/ufleak_release.toml --release` signs off the six libraries.
+4. `python3 -m ufleak release` writes build/release/: lib/ with the six libraries and their VT tables, reports/ with build/reports and signoff's report.json, release.md, and SHA256SUMS listing every file. The release is cut only when signoff's verdict is PASS, each library is fresh by its record and is the file that signoff judged (by SHA-256), and signoff/pending holds no row. Otherwise the step lists what holds the release and exits 1, and build/release/ holds the candidate.
+
+signoff's arcs and reference checks cannot stand in signoff/pending. A corner whose kit median or any arc misses is named by step 4 with signoff's item and figure. It is then left out by dropping its `lib` in signoff/ufleak_release.toml and listing `ufleak_release:liberty:CORNER/present` with the measured error, which holds the release until it passes. A cell whose grid still misses after the last refinement pass is left out of its corner by `make lib` and listed as `liberty:CELL/CORNER/present`.
+
+reports/release.md is step 4's release.md from the run it names, committed.
+
 ## Inputs
 
 | file | contents |
 |---|---|
 | cells/cells.toml | per cell: netlist source, pins, function, three_state, area, kit reference, grid cell, and where needed `side_states = "split"` and the three-state disable resistor in ohms |
 | cells/*.spice | subcircuits of the project's own cells |
-| conditions/corners.txt | corner names, PROCESS_TEMPC_VvMM |
+| conditions/corners.txt | corner names, PROCESS_TEMPC_VvMM, each marked `release` where only a release or a run naming it builds it |
 | conditions/state_probability.toml | per cell, each input's probability of being high, or a state table |
 | conditions/libraries.toml | merged library sets, each with its cells and corners |
 | cells/grids/*.json | refined index grids per cell and corner, generated by `make grids` |
