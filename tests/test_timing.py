@@ -134,6 +134,7 @@ def test_points_cover_the_grid_then_hidden_power():
         assert times["ramp"] == pytest.approx(point["slew"] / 0.6, rel=1e-5, abs=0)
         assert 0 < times["tedge"] < times["stop"]["rise"] <= times["stop"]["fall"]
         assert times["step"] <= times["ramp"] / timing.STEPS_PER_EDGE
+        assert timing.LEAD / times["step"] == pytest.approx(round(timing.LEAD / times["step"]), abs=1e-9)
 
 
 def test_window_grows_with_the_load():
@@ -366,3 +367,17 @@ def test_o22ai_b2_written_entry_agrees_with_a_single_edge_reference_deck():
         written = table["values"][0][0] * 1e-9
         print(f"{name}: written {written * 1e12:.2f} ps, reference deck {printed[measured] * 1e12:.2f} ps")
         assert written == pytest.approx(printed[measured], rel=0.01, abs=0)
+
+
+def test_point_that_stopped_ngspice_at_the_edge_breakpoint_runs(tmp_path, monkeypatch):
+    """nand3_1's A at ss_n40C_1v60, 53.77 ps slew and 3.86 fF: with a step of ramp/40 ngspice
+    stopped with "Timestep too small" at 19.99999 ps, just short of the edge."""
+    monkeypatch.setattr(paths, "BUILD", tmp_path)
+    nand3 = cells.load(["sky130_fd_sc_hd__nand3_1"])[0]
+    corner = Corner("ss_n40C_1v60", "ss", -40.0, 1.6)
+    header = kitlib.read_header(kitlib.nearest_shipped(corner))
+    grid = {"index_1": [8.96190027e-11 / timing.ramp_factor(header)], "index_2": [3.86206e-15]}
+    job = timing.job(nand3, corner, "A", header, grid, "refine/ss_n40C_1v60/nand3_1/A")
+    assert "tedge=2e-11" in job.deck and "ramp=8.9619" in job.deck
+    [points] = spice.run_jobs([job], quiet=True)
+    assert 70e-12 < points[0]["cell_fall"] < 90e-12 and points[0]["cell_rise"] > 0
