@@ -122,8 +122,9 @@ def run_checks(cells, corners, chosen_sets=None, release=False):
     checked = [(corner, name, path) for corner, name, path, _ in fresh]
     results += run_kit_leakage(cells, checked)
     skipped = kit_leakage_skip(checked, cells)
+    written = {path: liberty.read_leakage(path)["cells"] for _, _, path, _ in fresh}
     missing = sorted({(cell.name, corner.name) for corner, _, path, members in fresh for cell in cells
-                      if cell.name in members and cell.name not in liberty.read_leakage(path)["cells"]})
+                      if cell.name in members and cell.name not in written[path]})
     listed = checks.Result("left out")
     rows = pendingmod.read()
     for cell_name, corner_name in missing:
