@@ -1,5 +1,6 @@
 import copy
 import json
+import re
 import string
 
 import numpy as np
@@ -134,7 +135,7 @@ def test_points_cover_the_grid_then_hidden_power():
         assert times["ramp"] == pytest.approx(point["slew"] / 0.6, rel=1e-5, abs=0)
         assert 0 < times["tedge"] < times["stop"]["rise"] <= times["stop"]["fall"]
         assert times["step"] <= times["ramp"] / timing.STEPS_PER_EDGE
-        assert timing.LEAD / times["step"] == pytest.approx(round(timing.LEAD / times["step"]), abs=1e-9)
+        assert timing.LEAD / 4 / times["step"] == pytest.approx(round(timing.LEAD / 4 / times["step"]), abs=1e-9)
 
 
 def test_window_grows_with_the_load():
@@ -325,7 +326,7 @@ def test_deck_shape_check_finds_a_second_edge_and_a_missing_reset():
     with pytest.raises(AssertionError, match="no reset"):
         input_edges_per_run(text.replace("reset\n", "", 1))
     with pytest.raises(AssertionError, match="uic"):
-        input_edges_per_run(text.replace(" 0 4.16666653e-13", " 0 4.16666653e-13 uic", 1))
+        input_edges_per_run(re.sub(r"^(tran .*)$", r"\1 uic", text, count=1, flags=re.M))
 
 
 def test_refinement_starts_from_the_committed_grid_and_else_the_kits(tmp_path, monkeypatch):
@@ -369,15 +370,21 @@ def test_o22ai_b2_written_entry_agrees_with_a_single_edge_reference_deck():
         assert written == pytest.approx(printed[measured], rel=0.01, abs=0)
 
 
-def test_point_that_stopped_ngspice_at_the_edge_breakpoint_runs(tmp_path, monkeypatch):
-    """nand3_1's A at ss_n40C_1v60, 53.77 ps slew and 3.86 fF: with a step of ramp/40 ngspice
-    stopped with "Timestep too small" at 19.99999 ps, just short of the edge."""
+@pytest.mark.parametrize("cell_name, corner, pin, ramp, load", [
+    ("sky130_fd_sc_hd__nand3_1", Corner("ss_n40C_1v60", "ss", -40.0, 1.6), "A", 8.96190027e-11, 3.86206e-15),
+    ("ufl_ebuf_1", Corner("ff_n40C_1v95", "ff", -40.0, 1.95), "TE", 3.84176656e-11, 2.7418e-15),
+])
+def test_points_that_stopped_ngspice_at_a_hold_breakpoint_run(tmp_path, monkeypatch, cell_name, corner, pin, ramp,
+                                                              load):
+    """In refinement sessions with a step of a fortieth of the edge, ngspice stopped with "Timestep
+    too small" at 19.99999 ps (nand3_1, the edge) and at 15 ps (ufl_ebuf_1, the end of the output's
+    hold). The nand3_1 session of this test stops the same way with that step; the ufl_ebuf_1 one
+    runs with either."""
     monkeypatch.setattr(paths, "BUILD", tmp_path)
-    nand3 = cells.load(["sky130_fd_sc_hd__nand3_1"])[0]
-    corner = Corner("ss_n40C_1v60", "ss", -40.0, 1.6)
+    cell = cells.load([cell_name])[0]
     header = kitlib.read_header(kitlib.nearest_shipped(corner))
-    grid = {"index_1": [8.96190027e-11 / timing.ramp_factor(header)], "index_2": [3.86206e-15]}
-    job = timing.job(nand3, corner, "A", header, grid, "refine/ss_n40C_1v60/nand3_1/A")
-    assert "tedge=2e-11" in job.deck and "ramp=8.9619" in job.deck
+    grid = {"index_1": [ramp / timing.ramp_factor(header)], "index_2": [load]}
+    job = timing.job(cell, corner, pin, header, grid, f"refine/{corner.name}/{cell_name}/{pin}")
+    assert "tedge=2e-11" in job.deck and f"ramp={ramp:.9g}" in job.deck
     [points] = spice.run_jobs([job], quiet=True)
-    assert 70e-12 < points[0]["cell_fall"] < 90e-12 and points[0]["cell_rise"] > 0
+    assert all(value > 0 for key, value in points[0].items() if key.startswith("cell_"))

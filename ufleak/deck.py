@@ -1,3 +1,4 @@
+import math
 import re
 import string
 from pathlib import Path
@@ -10,6 +11,15 @@ DECKS = Path(__file__).resolve().parent / "decks"
 
 class DeckError(ValueError):
     pass
+
+
+def hold_step(largest, spacing):
+    """The longest time step up to largest that puts every multiple of spacing on the step grid.
+
+    The sources of a deck change only at multiples of spacing while the levels are held before
+    the edge. At -40 C ngspice stopped with "Timestep too small" where a step ended just short of
+    such a breakpoint (timing decks of nand3_1 at ss_n40C_1v60 and ufl_ebuf_1 at ff_n40C_1v95)."""
+    return spacing / math.ceil(spacing / largest)
 
 
 _LONE = re.compile(r"\$(?:\{(\w+)\}|(\w+))")

@@ -3,7 +3,7 @@ import math
 
 from . import cells as cellmod
 from . import kitlib, spice, timing
-from .deck import fill
+from .deck import fill, hold_step
 from .pathcase import TIES, PathError, fixed
 
 LEAD = 1e-9                     # inputs held before the edge
@@ -54,7 +54,7 @@ def schedule(case, header):
     if any(not math.isclose(value, ramp, rel_tol=1e-9) for value in ramps.values()):
         raise PathError(f"{case.name}: every input must have the same input transition")
     end = LEAD + ramp + case.window
-    return {"ramp": ramp, "tedge": LEAD, "end": end, "stop": end + 0.1e-9, "step": ramp / STEPS_PER_RAMP}
+    return {"ramp": ramp, "tedge": LEAD, "end": end, "stop": end + 0.1e-9, "step": hold_step(ramp / STEPS_PER_RAMP, LEAD / 4)}
 
 
 def deck(case, cells, corner, header):

@@ -6,7 +6,7 @@ import numpy as np
 
 from . import cells as cellmod
 from . import capacitance, checks, interpolate, kitlib, liberty, paths, records, spice, timing
-from .deck import fill, instance, node
+from .deck import fill, hold_step, instance, node
 
 ENERGY_PERCENT = 5.0
 ENERGY_FLOOR = 0.1e-15          # J
@@ -272,7 +272,7 @@ def schedule(run, delays, units, factor, resistor):
         edge = min(ramp, transition) if transition > 0 else ramp
         if run["kind"] == "disable":
             end += 0.3 * resistor * (run["load"] + DISABLE_SELF)
-    step = max(edge / STEPS_PER_EDGE, 0.1e-12)
+    step = hold_step(max(edge / STEPS_PER_EDGE, 0.1e-12), LEAD / 4)
     return {"ramp": ramp, "end": end, "stop": end + 0.1e-9, "step": step}
 
 

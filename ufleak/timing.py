@@ -9,7 +9,7 @@ from pathlib import Path
 from . import cells as cellmod
 from . import capacitance, interpolate, kitlib, paths, records, spice
 from . import grids
-from .deck import instance, node
+from .deck import hold_step, instance, node
 
 
 DECKS = Path(__file__).resolve().parent / "decks"
@@ -232,11 +232,8 @@ def schedule(cell, corner, slew, load, factor, disable=None):
     delay, output = estimate(cell, corner, slew, load)
     settle = max(2 * delay + 6 * output, SETTLE_FLOOR)
     window = ramp + settle
-    # The hold before the edge is a whole number of steps. With nand3_1's A at ss_n40C_1v60
-    # (53.8 ps slew, 3.86 fF) a step of ramp/40 left ngspice short of the edge's breakpoint and
-    # stopped it with "Timestep too small" at 19.99999 ps.
-    largest = max(min(ramp, output) / STEPS_PER_EDGE, 0.1e-12)
-    step = LEAD / math.ceil(LEAD / largest)
+    # The hold's breakpoints (LEAD/2, 3 LEAD/4 and LEAD) lie on the step grid
+    step = hold_step(max(min(ramp, output) / STEPS_PER_EDGE, 0.1e-12), LEAD / 4)
     fall = window if disable is None else window + 0.25 * disable * (load + DISABLE_SELF)
     # Each run goes on past its window, because find at= the final time point fails
     return {"ramp": ramp, "tedge": LEAD, "stop": {"rise": LEAD + window, "fall": LEAD + fall},
