@@ -373,18 +373,23 @@ def test_o22ai_b2_written_entry_agrees_with_a_single_edge_reference_deck():
 @pytest.mark.parametrize("cell_name, corner, pin, ramp, load", [
     ("sky130_fd_sc_hd__nand3_1", Corner("ss_n40C_1v60", "ss", -40.0, 1.6), "A", 8.96190027e-11, 3.86206e-15),
     ("ufl_ebuf_1", Corner("ff_n40C_1v95", "ff", -40.0, 1.95), "TE", 3.84176656e-11, 2.7418e-15),
+    ("sky130_fd_sc_hd__o22ai_1", Corner("ff_100C_1v95", "ff", 100.0, 1.95), "A1", 3.37320822e-10, 5e-16),
 ])
 def test_points_that_stopped_ngspice_at_a_hold_breakpoint_run(tmp_path, monkeypatch, cell_name, corner, pin, ramp,
                                                               load):
-    """In refinement sessions with a step of a fortieth of the edge, ngspice stopped with "Timestep
-    too small" at 19.99999 ps (nand3_1, the edge) and at 15 ps (ufl_ebuf_1, the end of the output's
-    hold). The nand3_1 session of this test stops the same way with that step; the ufl_ebuf_1 one
-    runs with either."""
+    """In refinement sessions ngspice stopped with "Timestep too small" at 19.99999 ps (nand3_1, the
+    edge, with a step of a fortieth of the edge), at 15 ps (ufl_ebuf_1, the end of the output's hold)
+    and at 19.99999 ps again (o22ai_1, with a step that divided the hold but a print step ten times
+    larger). The nand3_1 session of this test stops the same way with the first step; the others
+    run with either."""
     monkeypatch.setattr(paths, "BUILD", tmp_path)
     cell = cells.load([cell_name])[0]
     header = kitlib.read_header(kitlib.nearest_shipped(corner))
     grid = {"index_1": [ramp / timing.ramp_factor(header)], "index_2": [load]}
     job = timing.job(cell, corner, pin, header, grid, f"refine/{corner.name}/{cell_name}/{pin}")
     assert "tedge=2e-11" in job.deck and f"ramp={ramp:.9g}" in job.deck
+    for line in re.findall(r"^tran .*$", job.deck, flags=re.M):
+        print_step, _, _, largest = line.split()[1:]
+        assert print_step == largest
     [points] = spice.run_jobs([job], quiet=True)
     assert all(value > 0 for key, value in points[0].items() if key.startswith("cell_"))

@@ -14,11 +14,14 @@ class DeckError(ValueError):
 
 
 def hold_step(largest, spacing):
-    """The longest time step up to largest that puts every multiple of spacing on the step grid.
+    """The longest time step up to largest of which spacing is a whole number.
 
     The sources of a deck change only at multiples of spacing while the levels are held before
-    the edge. At -40 C ngspice stopped with "Timestep too small" where a step ended just short of
-    such a breakpoint (timing decks of nand3_1 at ss_n40C_1v60 and ufl_ebuf_1 at ff_n40C_1v95)."""
+    the edge. ngspice stopped with "Timestep too small" where its time points came within 0.1 fs
+    of such a breakpoint (timing decks of nand3_1 at ss_n40C_1v60, ufl_ebuf_1 at ff_n40C_1v95
+    and o22ai_1 at ff_100C_1v95). A deck gives this step as both the print step and the largest
+    step of its tran, so ngspice starts at a hundredth of it and doubles, its time points lie
+    0.28 of a step past the step grid, and after each breakpoint half a step past it."""
     return spacing / math.ceil(spacing / largest)
 
 

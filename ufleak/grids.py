@@ -1,4 +1,5 @@
 import json
+import math
 
 from . import paths
 
@@ -23,7 +24,10 @@ def read_grid(cell, corner):
         raise MissingGrid(f"{paths.relative(path)}: no committed grid for {cell.name}; {command} refines one "
                           f"from the kit's grid")
     try:
-        corners = json.loads(path.read_text())["corners"]
+        data = json.loads(path.read_text())
+        corners = data["corners"]
+        if data.get("cell") != cell.name:
+            raise GridError(f"{paths.relative(path)}: a grid of {data.get('cell')!r}, not of {cell.name}")
         if corner.name not in corners:
             raise MissingGrid(f"{paths.relative(path)}: no committed grid for {corner.name}; {command} refines one "
                               f"from the kit's grid")
@@ -35,8 +39,10 @@ def read_grid(cell, corner):
     except (KeyError, TypeError, ValueError) as error:
         raise GridError(f"{paths.relative(path)}: no usable grid for {corner.name} ({error})") from None
     for name, values in grid.items():
-        if len(values) < 2 or not all(0 < low < high for low, high in zip(values, values[1:])):
-            raise GridError(f"{paths.relative(path)}: {corner.name} {name} is not a rising list of positive values")
+        if len(values) < 2 or not all(0 < low < high for low, high in zip(values, values[1:])) \
+                or not all(math.isfinite(value) for value in values):
+            raise GridError(f"{paths.relative(path)}: {corner.name} {name} is not a rising list of positive, "
+                            f"finite values")
     return grid
 
 
@@ -51,7 +57,14 @@ def still_missing(cell, corner):
         left, misses = last.get("left", []), last["misses"]
     except (KeyError, IndexError, TypeError, AttributeError, ValueError) as error:
         raise GridError(f"{paths.relative(path)}: {corner.name} has no usable checks ({error})") from None
-    if not isinstance(left, list) or not isinstance(misses, int) or len(left) != misses:
+    # A malformed count is refused on its own, because the message below sends the reader to make grids
+    if isinstance(misses, bool) or not isinstance(misses, int) or misses < 0:
+        raise GridError(f"{paths.relative(path)}: {corner.name} records misses = {misses!r} in its last check, "
+                        f"not a count of centres")
+    if isinstance(left, list) and not all(isinstance(centre, str) for centre in left):
+        raise GridError(f"{paths.relative(path)}: {corner.name} lists {left!r} as left in its last check, "
+                        f"not the names of centres")
+    if not isinstance(left, list) or len(left) != misses:
         raise GridError(f"{paths.relative(path)}: {corner.name} records {misses!r} centre misses in its last check "
                         f"and {len(left) if isinstance(left, list) else left!r} left, so its refinement stopped "
                         f"before the last pass; make grids CORNERS={corner.name} CELLS={cell.name} goes on from it")

@@ -103,7 +103,7 @@ def deck(case, cells, corner, header):
             names = ["echo_wired", "echo_temp"] + [line.split()[2] for line in echoes + measures]
             blocks.append(fill("path_run.sp", wired=wired, index=index,
                                levels="\n".join(f"alterparam {name}={value}" for name, value in levels.items()),
-                               print=fixed(times["step"] * 10), stop=fixed(times["stop"]),
+                               stop=fixed(times["stop"]),
                                step=fixed(times["step"]), echoes="\n".join(echoes),
                                measures="\n".join(measures), names=" ".join(names)).rstrip())
     first = run_levels(case, case.runs[0])

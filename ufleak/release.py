@@ -6,14 +6,18 @@ import subprocess
 import tomllib
 from pathlib import Path
 
-from . import checks, grids, liberty, paths, records, timing, validate
+from . import cells as cellmod
+from . import corners as cornermod
+from . import checks, grids, liberty, pathcase, paths, records, timedpaths, timing, validate
 from . import pending as pendingmod
 
 CONFIG = Path("signoff") / "ufleak_release.toml"
 SIGNOFF_REPORT = Path("build") / "signoff" / "ufleak_release" / "report.json"
+PATH_SUMMARY = Path("build") / "reports" / "paths.json"
 ARC_PERCENT = 5.0                   # signoff's arc bound, 5% or 2 ps
 ARC_PS = 2.0
 TABLES = ("delay", "slew")
+WIRINGS = ("with SPEF", "without SPEF")
 
 
 class ReleaseError(ValueError):
@@ -65,21 +69,46 @@ def print_plan(rows):
 
 # RELEASE CONFIGURATION AND SIGNOFF REPORT
 
+def corner_located(path, text, index, key):
+    """FILE:LINE of a key in the index-th [[corner]] table, else of the table's header."""
+    lines = [line.split("#")[0].strip() for line in text.splitlines()]
+    headers = [number for number, line in enumerate(lines, 1) if line.replace(" ", "") == "[[corner]]"]
+    if index >= len(headers):
+        return paths.relative(path)
+    found = headers[index]
+    for number in range(headers[index] + 1, len(lines) + 1):
+        if lines[number - 1].startswith("["):
+            break
+        if lines[number - 1].split("=")[0].strip() == key:
+            found = number
+    return f"{paths.relative(path)}:{found}"
+
+
 def read_config(path=None):
     """{corner name: library path or None} of the release configuration; None is a corner whose
     lib was dropped because it misses."""
     path = Path(path or paths.ROOT / CONFIG)
+    text = path.read_text()
     try:
-        table = tomllib.loads(path.read_text())
+        table = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise ReleaseError(f"{paths.relative(path)}: {error}") from None
+    entries = table.get("corner", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise ReleaseError(f"{cellmod.located(path, text, 'corner')}: corner must be [[corner]] tables")
     corners = {}
-    for entry in table.get("corner", []):
+    for index, entry in enumerate(entries):
+        where = lambda key: corner_located(path, text, index, key)
         name, libraries = entry.get("name"), entry.get("lib", [])
         if not isinstance(name, str) or name in corners:
-            raise ReleaseError(f"{paths.relative(path)}: [[corner]] name {name!r} is missing or given twice")
-        if not isinstance(libraries, list) or len(libraries) > 1:
-            raise ReleaseError(f"{paths.relative(path)}: corner {name} must name one merged library or none")
+            raise ReleaseError(f"{where('name')}: [[corner]] name {name!r} is missing or given twice")
+        if not isinstance(libraries, list) or len(libraries) > 1 or not all(isinstance(library, str)
+                                                                             for library in libraries):
+            raise ReleaseError(f"{where('lib')}: corner {name} must name one merged library or none")
+        own = paths.relative(records.library_path(name))
+        if libraries and Path(libraries[0]) != Path(own):
+            raise ReleaseError(f"{where('lib')}: corner {name} names {libraries[0]}, not its own merged "
+                               f"library {own}")
         corners[name] = paths.ROOT / libraries[0] if libraries else None
     return corners
 
@@ -95,7 +124,21 @@ def read_signoff(path=None):
         raise ReleaseError(f"{paths.relative(path)}: not a signoff report ({error})") from None
     if report.get("name") != CONFIG.stem:
         raise ReleaseError(f"{paths.relative(path)}: a report of {report.get('name')!r}, not of {CONFIG.stem}")
+    for key in ("checks", "inputs", "figures"):
+        if not isinstance(report[key], dict):
+            raise ReleaseError(f"{paths.relative(path)}: {key} is not a JSON object")
+    for check, entry in report["checks"].items():
+        items = entry.get("items", []) if isinstance(entry, dict) else None
+        if not isinstance(items, list):
+            raise ReleaseError(f"{paths.relative(path)}: check {check} holds no list of items")
+        for number, item in enumerate(items):
+            if not isinstance(item, dict) or not isinstance(item.get("name"), str):
+                raise ReleaseError(f"{paths.relative(path)}: {check} item {number} has no name")
     return report
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
 
 
 def arc_ratio(item):
@@ -115,6 +158,11 @@ def worst_arcs(report, corner_name):
             continue
         if "table_ps" not in item:
             raise ReleaseError(f"{SIGNOFF_REPORT}: arcs item {item['name']} gives no table_ps")
+        simulated = item.get("ngspice_ps")
+        if not is_number(item["table_ps"]) or not isinstance(simulated, list) or not simulated \
+                or not all(is_number(value) for value in simulated):
+            raise ReleaseError(f"{SIGNOFF_REPORT}: arcs item {item['name']} gives no number as table_ps or no list "
+                               f"of numbers as ngspice_ps")
         place = "between" if parts[-1] == "between" else "grid"
         ratio = arc_ratio(item)
         if place not in worst or ratio > worst[place][0]:
@@ -140,10 +188,35 @@ def run_name():
     return f"commit {commit}" + (" with uncommitted changes" if dirty else "")
 
 
-def timed_paths(summary, corner_name):
+def read_summary():
+    """Corners of build/reports/paths.json, or none where the file is missing."""
+    path = paths.ROOT / PATH_SUMMARY
+    if not path.is_file():
+        return {}
+    try:
+        summary = json.loads(path.read_text())["corners"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise ReleaseError(f"{PATH_SUMMARY}: not a path summary ({error})") from None
+    if not isinstance(summary, dict) or not all(isinstance(entry, dict) for entry in summary.values()):
+        raise ReleaseError(f"{PATH_SUMMARY}: corners is not an object of corners")
+    return summary
+
+
+def timed_paths(summary, corner_name, cases=()):
     """The worst path errors of a corner from build/reports/paths.json, refused where a library
-    has changed since its paths were timed."""
+    has changed since its paths were timed, or where the named cases are timed at the corner and
+    the file has no figures of it."""
     timed = summary.get(corner_name, {})
+    if cases and not timed:
+        raise ReleaseError(f"{PATH_SUMMARY}: no path figures at {corner_name}, where {', '.join(cases)} "
+                           f"{'is' if len(cases) == 1 else 'are'} timed; make check RELEASE=1 times them")
+    if not isinstance(timed.get("libraries", {}), dict):
+        raise ReleaseError(f"{PATH_SUMMARY}: {corner_name} libraries is not an object of SHA-256 sums")
+    for wiring in WIRINGS:
+        worst = timed.get(wiring)
+        if worst is not None and not (isinstance(worst, dict) and is_number(worst.get("percent"))
+                                      and isinstance(worst.get("run"), str)):
+            raise ReleaseError(f"{PATH_SUMMARY}: {corner_name} {wiring} gives no percent and run")
     for name, digest in timed.get("libraries", {}).items():
         path = paths.ROOT / name
         if not path.is_file() or sha256(path) != digest:
@@ -157,7 +230,10 @@ def corner_figures(cells, corner, library, report, summary):
     written = liberty.read_arcs(library)
     unseen = max(checks.worst_ratio(validate.unseen_pairs(cell.name, corner.process)) for cell in cells)
     median = report["figures"].get(f"kit_median_error_{corner.name}_plain_pct")
-    timed = timed_paths(summary, corner.name)
+    built = cellmod.load()
+    cases = [case.name for case, _ in timedpaths.case_corners(pathcase.read_cases(built), [corner],
+                                                                cornermod.library_sets(built), every_corner=True)]
+    timed = timed_paths(summary, corner.name, cases)
     return {"cells": sorted(written), "arcs": sum(len(arcs) for arcs in written.values()), "unseen": unseen,
             "median": median, "with SPEF": timed.get("with SPEF"), "without SPEF": timed.get("without SPEF"),
             "signoff": worst_arcs(report, corner.name)}
@@ -245,8 +321,7 @@ def collect(cells, corners):
     config = read_config()
     report = read_signoff()
     rows = pendingmod.read()
-    summary_path = paths.BUILD / "reports" / "paths.json"
-    summary = json.loads(summary_path.read_text())["corners"] if summary_path.is_file() else {}
+    summary = read_summary()
     held = problems_of(corners, config, report)
     figures = {}
     for corner in corners:

@@ -378,7 +378,7 @@ def deck(cell, corner, runs, delays, header):
         blocks.append(fill("rough_run.sp", ramp=_number(times["ramp"]), load=_number(run.get("load", 0.0)),
                            other=other, hold=hold, engage=engage,
                            levels="\n".join(f"alterparam {name}={value}" for name, value in levels(cell, run).items()),
-                           index=index, print=_number(10 * times["step"]), stop=_number(times["stop"]),
+                           index=index, stop=_number(times["stop"]),
                            step=_number(times["step"]),
                            moving=output if moving == "out" else node("pin", moving),
                            measures="\n".join(lines), names=" ".join(names)).rstrip())

@@ -347,7 +347,7 @@ def deck(cell, corner, pin, points, header):
             blocks.append(point_template.substitute(
                 ramp=_number(times["ramp"]), load=_number(point["load"]), start=starts_high(input_edge),
                 levels=levels, index=index, edge=number, step=_number(times["step"]),
-                print=_number(10 * times["step"]), stop=_number(times["stop"][input_edge] + LEAD),
+                stop=_number(times["stop"][input_edge] + LEAD),
                 echoes="\n".join(echoes), measures="\n".join(lines), names=" ".join(names)).rstrip())
     text = template("delay.sp").substitute(
         cell=cell.name, corner=corner.name, pin=pin, library=spice.model_library(), process=corner.process,

@@ -6,7 +6,7 @@ alterparam engage=$engage
 $levels
 reset
 echo @run $index
-tran $print $stop 0 $step
+tran $step $stop 0 $step
 meas tran at_start find v($moving) at=0
 $measures
 print at_start $names
