@@ -48,7 +48,7 @@ Every deck is a SPICE template in `ufleak/decks/`, filled by `string.Template`: 
 - A pin with one such side state has one arc. Where a pin has several, each is simulated. A cell with `side_states = "split"` in the cell list, or a pin whose sense differs between side states (the MUX2's S), gets one arc per side state, written with its full `when`. Otherwise one arc takes the slowest side state at every table entry, with the slew and energy of that state, and the levels the side states share as its `when` (the MUX2's A0 arc holds when `!S`). `python3 -m ufleak timing` writes build/reports/side_states.md, which gives how far the side states of each such pin move its delays and slews, as a ratio to the 5% or 2 ps arc bound.
 - A three-state output's enable pin has a `three_state_enable` and a `three_state_disable` arc, simulated once for each level of the other inputs. In the enable edge's transient the output is held at the other rail through 1 kOhm from the DC operating point until just before the edge, so it starts there as signoff's arc check starts it. The disable edge's transient starts from the DC point of the enabled, driven output and switches in the cell list's `disable_resistor` to that other rail as the pin starts to move, and its delay runs from the pin's 50% point until the output has moved 10% of VDD from its rail. `cell_rise` of the disable arc is an output leaving 0 and `cell_fall` one leaving 1. The disable arc has no energy tables, and its transitions are zero in the scalar template as in the kit's ebufn cells, because OpenSTA asks for them and a released output makes no edge of its own.
 - The input edge is the library's `normalized_driver_waveform`, a straight ramp whose 0 to 100% time is the slew divided by 0.6. Delay is taken at the header's 50% points and slew between its 20% and 80% points, all by `meas`. The deck templates are `ufleak/decks/delay.sp` and `delay_point.sp`.
-- Each transient holds its levels for 20 ps, and its window is the ramp plus twice the expected delay and six times the expected output slew (0.2 ns at least), with the expectations read from the kit tables of the cell's grid cell. The time step is at most a fortieth of the faster of the ramp and the output edge, shortened so that each quarter of the 20 ps hold is a whole number of steps, because the hold's sources change only there (a held output is released from 10 to 15 ps, and the edge starts at 20 ps). With the plain fortieth, ngspice stopped with "Timestep too small" where a step ended just short of such a breakpoint, in nand3_1's A at ss_n40C_1v60 (53.8 ps slew, 3.86 fF) and ufl_ebuf_1's TE at ff_n40C_1v95. The path and own-check decks put the quarters of their 1 ns hold on the step grid the same way. A point whose output has not settled within 2% of VDD at the end of its window fails.
+- Each transient holds its levels for 20 ps, and its window is the ramp plus twice the expected delay and six times the expected output slew (0.2 ns at least), with the expectations read from the kit tables of the cell's grid cell. The largest time step is at most a fortieth of the faster of the ramp and the output edge, shortened so that each quarter of the 20 ps hold is a whole number of steps, because the hold's sources change only there (a held output is released from 10 to 15 ps, and the edge starts at 20 ps). The print step of the `tran` equals it, so ngspice starts at a hundredth of it and doubles, and its time points stay at least a quarter of a step clear of those breakpoints. ngspice stopped with "Timestep too small" where its time points came within 0.1 fs of a breakpoint: with the plain fortieth in nand3_1's A at ss_n40C_1v60 (53.8 ps slew, 3.86 fF) and ufl_ebuf_1's TE at ff_n40C_1v95, and with a print step ten times the largest step in o22ai_1's A1 at ff_100C_1v95. The path and own-check decks treat the quarters of their 1 ns hold the same way. A point whose output has not settled within 2% of VDD at the end of its window fails.
 - Internal energy is the energy drawn from VPWR over the edge's window, less leakage over the window, and less C VDD^2 of the load on a rising output. Each input pin also gets `internal_power` for a toggle that leaves the output unchanged, with the other inputs at the level that holds it. Where no such level holds a driven output, as for ufl_ebuf_1's A, the toggle is taken with the output high impedance, and its level is not checked because a released output settles at no rail. TE has no such toggle.
 - Delay decks set `abstol=1e-15` instead of `1e-16`, because at `1e-16` ngspice stops some points with "timestep too small" on an input source's branch. On the two points where it stopped (inv_8 at 10 ps and 0.5 fF, and a ufl_nand3_svt_1 B-pin centre point, both at tt), single-point decks at `1e-15` and `1e-14` gave the same delays and slews to 7 digits.
 - Pin capacitance is the charge drawn over the swing of a ramped input, rise and fall apart, at the side state that lets the pin switch the output. Each edge is a transient of its own that starts from the DC operating point and holds its levels for 1 ns before the ramp. (A trial of the ufl_ebuf_1 deck at tt_025C_1v80 with a 0.1 ns hold stopped every run with "timestep too small" 75 ps in, at a corner of the hold source's waveform.) An enable pin never switches the function. The edge that drives the output starts with the output held through 1 kOhm at the level its data drives, released between 0.5 and 0.75 ns, because a high-impedance output keeps the level last driven onto it. The edge that releases it starts from the driven output. A run in which the output moves more than 10% of VDD from the data's level fails. An enable edge couples about 47 mV onto the released output on the 5 fF load. A three-state output's capacitance is measured with the enable low, on a second, unloaded copy of the cell whose output is ramped by its own source, and the greater over the data levels is kept in the timing result. A test compares it with the mean small-signal capacitance from an AC run swept over 0 to VDD, within 10%. It is not written, because STA adds an output pin's capacitance to the net that the pin drives while the output's own tables hold it already (see Timed paths).
