@@ -63,11 +63,12 @@ test:
 	$(PYTHON) -m pytest -q
 
 # A release first refuses a corner without committed grids, then builds and checks every listed
-# corner, signs off and collects build/release/. The collection reads signoff's report and decides
-# whether the release is cut, so signoff's own exit status does not stop make here.
+# corner, signs off and collects build/release/. The collection reads the own checks' report and
+# signoff's and decides whether the release is cut, so neither exit status stops make here.
 release:
 	$(UFLEAK) release --plan
-	$(MAKE) check RELEASE=1 CORNERS= CELLS= SETS=
+	rm -f build/reports/checks.md
+	-$(MAKE) check RELEASE=1 CORNERS= CELLS= SETS=
 	-signoff run signoff/ufleak_release.toml --release
 	$(UFLEAK) release
 

@@ -282,6 +282,25 @@ def test_worst_path_error_keeps_the_largest_magnitude_in_either_order(tmp_path):
 
 # COLLECTION
 
+CHECKS_PASS = ("# Own checks\n\n| check | item | figure | verdict |\n|---|---|---|---|\n"
+               "| record tt_025C_1v80 | ufleak__tt_025C_1v80 | made from the inputs as they are | pass |\n"
+               "| kit leakage sky130_fd_sc_hd__o22ai_1 tt_025C_1v80 | A1&A2&B1&B2 | ratio 17.1 | "
+               "listed miss (signoff/pending) |\n")
+
+
+def test_own_checks_hold_the_release_unless_the_report_covers_every_corner_and_passes(project):
+    tt, ff = corners.parse("tt_025C_1v80"), corners.parse("ff_100C_1v95")
+    report = project / "build" / "reports" / "checks.md"
+    assert release.own_checks([tt]) == ["build/reports/checks.md is missing, so make check RELEASE=1 did not finish"]
+    report.parent.mkdir(parents=True)
+    report.write_text(CHECKS_PASS)
+    assert release.own_checks([tt]) == []
+    assert release.own_checks([tt, ff]) == ["build/reports/checks.md holds no record check of ff_100C_1v95, so it "
+                                            "is not a report of the release's corners"]
+    report.write_text(CHECKS_PASS + "| rough ufl_ebuf_1 tt_025C_1v80 | disable | 7.1% | FAIL |\n")
+    assert release.own_checks([tt]) == ["1 own checks fail in build/reports/checks.md, the first rough ufl_ebuf_1 "
+                                        "tt_025C_1v80 disable"]
+
 def test_collection_cuts_only_a_clean_release_and_lists_every_file(project, monkeypatch, capsys):
     tt = corners.parse("tt_025C_1v80")
     library = project / "build" / "lib" / "ufleak__tt_025C_1v80.lib"
@@ -289,7 +308,7 @@ def test_collection_cuts_only_a_clean_release_and_lists_every_file(project, monk
     library.write_text("library (x) { }\n")
     library.with_suffix(".vt.md").write_text("# VT\n")
     (project / "build" / "reports").mkdir()
-    (project / "build" / "reports" / "checks.md").write_text("# Own checks\n")
+    (project / "build" / "reports" / "checks.md").write_text(CHECKS_PASS)
     (project / "signoff" / "ufleak_release.toml").write_text(
         '[[corner]]\nname = "tt_025C_1v80"\nlib = ["build/lib/ufleak__tt_025C_1v80.lib"]\n')
     report_file(project, inputs={"build/lib/ufleak__tt_025C_1v80.lib": release.sha256(library)})

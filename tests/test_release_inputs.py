@@ -194,6 +194,9 @@ def tt_release(project, monkeypatch):
     (project / "signoff" / "ufleak_release.toml").write_text(
         '[[corner]]\nname = "tt_025C_1v80"\nlib = ["build/lib/ufleak__tt_025C_1v80.lib"]\n')
     (project / "signoff" / "pending").write_text("# none\n")
+    (project / "build" / "reports" / "checks.md").write_text(
+        "# Own checks\n\n| check | item | figure | verdict |\n|---|---|---|---|\n"
+        "| record tt_025C_1v80 | ufleak__tt_025C_1v80 | made from the inputs as they are | pass |\n")
     write_report(project, inputs={"build/lib/ufleak__tt_025C_1v80.lib": release.sha256(library)})
     monkeypatch.setattr(release, "plan", lambda cells, corners: [(TT, INV, (2, 2), 8, [])])
     monkeypatch.setattr(release.records, "stale", lambda path: None)

@@ -14,6 +14,7 @@ from . import pending as pendingmod
 CONFIG = Path("signoff") / "ufleak_release.toml"
 SIGNOFF_REPORT = Path("build") / "signoff" / "ufleak_release" / "report.json"
 PATH_SUMMARY = Path("build") / "reports" / "paths.json"
+CHECKS = Path("build") / "reports" / "checks.md"
 ARC_PERCENT = 5.0                   # signoff's arc bound, 5% or 2 ps
 ARC_PS = 2.0
 TABLES = ("delay", "slew")
@@ -239,6 +240,23 @@ def corner_figures(cells, corner, library, report, summary):
             "signoff": worst_arcs(report, corner.name)}
 
 
+def own_checks(corners):
+    """Why the own checks of make check RELEASE=1 hold the release: a report that is missing, that
+    covers fewer corners, or that holds a failing row."""
+    path = paths.ROOT / CHECKS
+    if not path.is_file():
+        return [f"{CHECKS} is missing, so make check RELEASE=1 did not finish"]
+    rows = [line.split("|")[1:-1] for line in path.read_text().splitlines()
+            if line.startswith("| ") and not line.startswith("| check |")]
+    names = {row[0].strip() for row in rows if len(row) == 4}
+    found = [f"{CHECKS} holds no record check of {corner.name}, so it is not a report of the release's corners"
+             for corner in corners if f"record {corner.name}" not in names]
+    failed = [f"{row[0].strip()} {row[1].strip()}" for row in rows if len(row) == 4 and row[3].strip() == "FAIL"]
+    if failed:
+        found.append(f"{len(failed)} own checks fail in {CHECKS}, the first {failed[0]}")
+    return found
+
+
 def problems_of(corners, config, report):
     """Why the built libraries cannot be the release, apart from signoff's verdict and pending rows."""
     found = []
@@ -322,7 +340,7 @@ def collect(cells, corners):
     report = read_signoff()
     rows = pendingmod.read()
     summary = read_summary()
-    held = problems_of(corners, config, report)
+    held = own_checks(corners) + problems_of(corners, config, report)
     figures = {}
     for corner in corners:
         library = config.get(corner.name)

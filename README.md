@@ -195,7 +195,7 @@ A release is the merged `ufleak` library of all six cells at each corner of `con
 1. `python3 -m ufleak release --plan` reads the committed grid of every built cell at every listed corner before anything is simulated. A corner without one stops the release with the corner's name and the `make grids CORNERS=...` command that refines it, and so does a grid whose refinement stopped before its last pass. The plan prints each grid's size and its count of timing transients.
 2. `make check RELEASE=1` builds every listed corner and runs the own checks at each: the state re-simulation, the unseen points, VT, the kit leakage reference, energy, disable delay and capacitance against direct runs, the mapping, and the timed paths. In a release each path case is timed at every listed corner where its library set is built, in build/paths/CASE__CORNER beside the case's own corner in build/paths/CASE.
 3. `signoff run signoff/ufleak_release.toml --release` signs off the six libraries.
-4. `python3 -m ufleak release` writes build/release/: lib/ with the six libraries and their VT tables, reports/ with build/reports and signoff's report.json, release.md, and SHA256SUMS listing every file. The release is cut only when signoff's verdict is PASS, each library is fresh by its record and is the file that signoff judged (by SHA-256), and signoff/pending holds no row. Otherwise the step lists what holds the release and exits 1, and build/release/ holds the candidate. The step refuses a `[[corner]]` whose lib is not that corner's `build/lib/ufleak__CORNER.lib`, and a corner where path cases are timed but build/reports/paths.json holds no figures of it.
+4. `python3 -m ufleak release` writes build/release/: lib/ with the six libraries and their VT tables, reports/ with build/reports and signoff's report.json, release.md, and SHA256SUMS listing every file. Neither a failed check nor signoff's verdict stops make before this step, which reads both. The release is cut only when build/reports/checks.md covers every listed corner with no failing row, signoff's verdict is PASS, each library is fresh by its record and is the file that signoff judged (by SHA-256), and signoff/pending holds no row. Otherwise the step lists what holds the release and exits 1, and build/release/ holds the candidate. The step refuses a `[[corner]]` whose lib is not that corner's `build/lib/ufleak__CORNER.lib`, and a corner where path cases are timed but build/reports/paths.json holds no figures of it.
 
 signoff's arcs and reference checks cannot stand in signoff/pending. A corner whose kit median or any arc misses is named by step 4 with signoff's item and figure. It is then left out by dropping its `lib` in signoff/ufleak_release.toml and listing `ufleak_release:liberty:CORNER/present` with the measured error, which holds the release until it passes. A cell whose grid still misses after the last refinement pass is left out of its corner by `make lib` and listed as `liberty:CELL/CORNER/present`.
 
