@@ -7,6 +7,6 @@ module sky130_fd_sc_hd__inv_8 (Y, A);
     assign Y = ~A;
 
     specify
-        (A => Y) = (0.160421, 0.0759568);
+        (A => Y) = (0.160421, 0.0759629);
     endspecify
 endmodule

@@ -7,7 +7,7 @@ module ufl_ebuf_1 (Z, A, TE);
     assign Z = (~TE) ? 1'bz : (A);
 
     specify
-        (A => Z) = (0.287503, 0.238532);
-        (TE => Z) = (0.271965, 0.155243);
+        (A => Z) = (0.28749, 0.238521);
+        (TE => Z) = (0.271937, 0.155242);
     endspecify
 endmodule
