@@ -373,3 +373,18 @@ def test_a_cell_whose_grid_still_misses_is_left_out_of_its_corner(project):
     write_grid_file(project, corner.name, STOPPED)
     with pytest.raises(grids.GridError, match="stopped before the last pass"):
         lib.left_out(inverter, corner, {})
+
+
+def test_a_case_timed_at_each_corner_runs_in_a_folder_of_its_own():
+    """In the first make release, chain_tt at six corners shared build/runs/paths/chain_tt and a job found
+    its deck gone."""
+    from ufleak import kitlib, pathdeck
+    every = timedpaths.read_cases(cells.load())
+    chain = [case for case in every if case.name == "chain_tt"][0]
+    names = set()
+    for corner in corners.read(ROOT / "conditions" / "corners.txt", release=True):
+        header = kitlib.read_header(kitlib.nearest_shipped(corner))
+        job = pathdeck.job(chain, cells.load(), corner, header)
+        names.add(job.name)
+        assert job.name == "paths/chain_tt" if corner.name == chain.corner else job.name == f"paths/chain_tt__{corner.name}"
+    assert len(names) == 6

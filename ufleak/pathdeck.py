@@ -159,7 +159,9 @@ def parse(log, label, case, vdd, temp):
 def job(case, cells, corner, header):
     label = f"path {case.name} {corner.name}"
     parser = functools.partial(parse, case=case, vdd=corner.vdd, temp=corner.temp)
-    return spice.Job(f"paths/{case.name}", deck(case, cells, corner, header), corner.process, parser, label)
+    # A case timed away from its own corner runs in a folder of its own
+    folder = case.name if corner.name == case.corner else f"{case.name}__{corner.name}"
+    return spice.Job(f"paths/{folder}", deck(case, cells, corner, header), corner.process, parser, label)
 
 
 def by_run(results):
