@@ -470,3 +470,49 @@ The reviewer's rows R5-1 to R5-6 are listed first. R5-2, R5-3, R5-4 and R5-6 bel
      - minor
      - The progress line gives the time left from the mean time of the jobs done, and ``paths`` prints it.
      - ``tests/test_spice.py`` (``test_time_left_from_the_mean_time_of_the_jobs_done``, ``test_progress_line_gives_the_time_left_until_the_last_job``)
+
+Release corners
+---------------
+
+The release corners (ff_n40C_1v95, tt_100C_1v80, ss_n40C_1v60 and ff_100C_1v95, beside the two CI corners) were refined, built and signed off with ``make release``. C-1 to C-3, C-5 and C-6 were found by those runs, and C-4 by a bad-input probe of the release's inputs on copies of the project. Each fixed case has a test that fails without its fix, and C-6 stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - C-1
+     - ngspice stopped timing sessions with "Timestep too small" where its time points came within 0.1 fs of a breakpoint of the static hold before the edge: nand3_1's A at ss_n40C_1v60 (53.8 ps slew, 3.86 fF, at 19.99999 ps), ufl_ebuf_1's TE at ff_n40C_1v95 (at 15 ps, the end of the output's hold) and o22ai_1's A1 at ff_100C_1v95 (at 19.99999 ps). ngspice starts a transient at a hundredth of the smaller of a hundredth of the stop time and the print step and doubles the step up to the largest step, so the offset of its time points from the breakpoints was left to chance.
+     - serious
+     - The largest step divides a quarter of the hold, where the hold's sources change, and the print step equals it (``deck.hold_step``, the timing, path and own-check decks). ngspice's time points then lie 0.28 of a step past the step grid, and half a step past it after each breakpoint.
+     - ``tests/test_timing.py`` (``test_points_that_stopped_ngspice_at_a_hold_breakpoint_run``, whose nand3_1 case stops ngspice with the former step, and ``test_points_cover_the_grid_then_hidden_power``, which asks for a whole number of steps in each quarter of the hold).
+   * - C-2
+     - ``make grids`` wrote the refined grids only after its last pass, so the two refinement runs that C-1 stopped kept nothing of their checks.
+     - moderate
+     - Each checked grid is written with its checks before it is refined, and the next run goes on from it. A grid whose last check records misses but no ``left`` is an unfinished one, which ``make lib`` and ``ufleak release --plan`` refuse with the ``make grids`` command that finishes it. A cell whose grid still misses after six passes is left out of its corner by ``make lib``.
+     - ``tests/test_release.py`` (``test_an_unfinished_or_garbled_grid_is_refused``, ``test_a_finished_grid_leaves_nothing_and_an_exhausted_one_its_centres``, ``test_a_cell_whose_grid_still_misses_is_left_out_of_its_corner``).
+   * - C-3
+     - The kit leakage reference read only the kit's tt_025C_1v80 Liberty, so the release's other corners had no reference at all. Read at ss_100C_1v60, every state of nand3_1 lies 70 to 2,550 times below the kit's, whose ss table stands about 1,000 times above its own tt table.
+     - moderate
+     - The check compares each kit-topology cell at every checked corner that the kit ships, keyed by cell and corner, with the off currents of the corner's process beside it. A corner the kit does not ship is written under Skipped. The misses stand in ``signoff/pending`` by cell and corner with their figures.
+     - ``tests/test_kitleakage.py`` (the ss entries of nand3_1 read by hand as 8.458211 and 0.6072301 nW), ``tests/test_checks.py`` (``test_kit_leakage_skip_at_every_shipped_corner_in_either_order``, ``test_kit_leakage_skip_where_the_kit_ships_no_liberty``).
+   * - C-4
+     - Of 69 bad release inputs, 34 were accepted, stopped with a traceback or were refused without their file. Among them: a tt corner of signoff/ufleak_release.toml naming the ss library was accepted and could have been cut; a missing build/reports/paths.json gave "no path case" at corners where paths are timed; another cell's grid file was read as the cell's own.
+     - serious
+     - ``release.read_config`` refuses a lib other than the corner's own merged library, with its line; the signoff report, the path summary and the grid files are read whole, and a corner with path cases but no path figures stops the collection.
+     - ``tests/test_release_inputs.py`` (36 tests, 32 of which fail on the code before the fix).
+   * - C-5
+     - In the first ``make release`` the timed paths at every corner shared one run folder per case (build/runs/paths/chain_tt), and the check stopped with "No such file or directory" for a deck that another job had removed.
+     - serious
+     - A case timed away from its own corner runs in build/runs/paths/CASE__CORNER (``pathdeck.job``).
+     - ``tests/test_release.py`` (``test_a_case_timed_at_each_corner_runs_in_a_folder_of_its_own``), and ``make check RELEASE=1``: 13 path runs, every path within 4.8% of ngspice.
+   * - C-6
+     - The own check of energy at points off the grid misses at ff_100C_1v95 for ufl_nand3_svt_1 (10 points, worst 11.7 times the bound of 5% or 0.1 fJ), inv_8 (2.2 times) and o22ai_1 (1.13 times). It passes at the five other corners.
+     - serious, pending
+     - Not found yet. The three rows ``plan:check:rough_energy:CELL/ff_100C_1v95`` hold the figures, and the release is not cut while they stand.
+     - ``make check RELEASE=1`` at cf5efaa, build/reports/checks.md.
+
