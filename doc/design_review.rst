@@ -499,7 +499,7 @@ The release corners (ff_n40C_1v95, tt_100C_1v80, ss_n40C_1v60 and ff_100C_1v95, 
      - The kit leakage reference read only the kit's tt_025C_1v80 Liberty, so the release's other corners had no reference at all. Read at ss_100C_1v60, every state of nand3_1 lies 70 to 2,550 times below the kit's, whose ss table stands about 1,000 times above its own tt table.
      - moderate
      - The check compares each kit-topology cell at every checked corner that the kit ships, keyed by cell and corner, with the off currents of the corner's process beside it. A corner the kit does not ship is written under Skipped. The misses stand in ``signoff/pending`` by cell and corner with their figures.
-     - ``tests/test_kitleakage.py`` (the ss entries of nand3_1 read by hand as 8.458211 and 0.6072301 nW), ``tests/test_checks.py`` (``test_kit_leakage_skip_at_every_shipped_corner_in_either_order``, ``test_kit_leakage_skip_where_the_kit_ships_no_liberty``).
+     - ``tests/test_kitleakage.py`` (the ss entries of nand3_1, read from the kit's file with grep as 8.458211 and 0.6072301 nW), ``tests/test_checks.py`` (``test_kit_leakage_skip_at_every_shipped_corner_in_either_order``, ``test_kit_leakage_skip_where_the_kit_ships_no_liberty``).
    * - C-4
      - Of 69 bad release inputs, 34 were accepted, stopped with a traceback or were refused without their file. Among them: a tt corner of signoff/ufleak_release.toml naming the ss library was accepted and could have been cut; a missing build/reports/paths.json gave "no path case" at corners where paths are timed; another cell's grid file was read as the cell's own.
      - serious

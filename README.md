@@ -201,7 +201,7 @@ signoff's arcs and reference checks cannot stand in signoff/pending. A corner wh
 
 reports/release.md is step 4's release.md from the run it names, committed. In that run signoff passed all six corners with `--release` (1,551 arc items, the kit median at most 19.4% at ss_100C_1v60). The release is not cut: the own energy check misses at ff_100C_1v95 (three `plan:check:rough_energy` rows), and the kit leakage reference and the other rows stand in signoff/pending.
 
-`make release` took 2,145 s on this machine's 8 cores, while a CI run held two of them, from a cache without the six corners' timing. Timing took 1,998 s of it for 61,156 transients, about 0.26 core-seconds each. That run's check step stopped on a run folder that path cases shared (fixed since), so the check (`make check RELEASE=1`, 240 s) and the collection (`python3 -m ufleak release`, 25 s) were run again by hand on the same libraries.
+`make release` took 2,145 s on this machine's 8 cores, while a CI run held two of them, from a cache without the six corners' timing. Timing took 1,998 s of it for 61,156 transients, about 0.26 core-seconds each. That run's check step stopped on a run folder that path cases shared (fixed since), so the check (`make check RELEASE=1`, 240 s) and the collection (`python3 -m ufleak release`, 25 s) were then run as commands of their own on the same libraries.
 
 ## Inputs
 
