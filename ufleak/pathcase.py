@@ -451,5 +451,10 @@ def read_cases(cells, corner_names=None, set_names=None):
             and (set_names is None or case.library in set_names)]
 
 
+def folder_name(case, corner_name):
+    """CASE at the case's own corner, and CASE__CORNER at another."""
+    return case.name if corner_name == case.corner else f"{case.name}__{corner_name}"
+
+
 def fixed(value):
     return f"{value:.6g}"

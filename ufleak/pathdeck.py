@@ -4,7 +4,7 @@ import math
 from . import cells as cellmod
 from . import kitlib, spice, timing
 from .deck import fill, hold_step
-from .pathcase import TIES, PathError, fixed
+from .pathcase import TIES, PathError, fixed, folder_name
 
 LEAD = 1e-9                     # inputs held before the edge
 LEVEL_TOLERANCE = 0.02          # share of VDD an output may lie from its rail before and after the edge
@@ -159,9 +159,7 @@ def parse(log, label, case, vdd, temp):
 def job(case, cells, corner, header):
     label = f"path {case.name} {corner.name}"
     parser = functools.partial(parse, case=case, vdd=corner.vdd, temp=corner.temp)
-    # A case timed away from its own corner runs in a folder of its own
-    folder = case.name if corner.name == case.corner else f"{case.name}__{corner.name}"
-    return spice.Job(f"paths/{folder}", deck(case, cells, corner, header), corner.process, parser, label)
+    return spice.Job(f"paths/{folder_name(case, corner.name)}", deck(case, cells, corner, header), corner.process, parser, label)
 
 
 def by_run(results):

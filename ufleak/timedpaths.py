@@ -6,7 +6,7 @@ import subprocess
 from . import cells as cellmod
 from . import corners as cornermod
 from . import checks, kitlib, paths, records, spice
-from .pathcase import PathError, read_cases
+from .pathcase import PathError, folder_name, read_cases
 from .pathdeck import by_run, job, simulate
 from .pathsta import sta
 from .sdf import SDF_LIMIT, compare_edges, enable_rewrite, iverilog
@@ -247,8 +247,7 @@ def _clear(folder):
 
 def case_folder(case, corner):
     """build/paths/CASE at the case's own corner, and build/paths/CASE__CORNER at another."""
-    name = case.name if corner.name == case.corner else f"{case.name}__{corner.name}"
-    return paths.BUILD / "paths" / name
+    return paths.BUILD / "paths" / folder_name(case, corner.name)
 
 
 def case_corners(cases, corners, sets, chosen_sets=None, every_corner=False):
