@@ -39,16 +39,18 @@ def timing_log(points, values, vdd=1.8):
     each from its own transient.
 
     values holds each point's printed names. A name ending in _rise or _fall prints in that
-    edge's block; an echo_ name so ending prints there without the ending, and any other
-    echo_ name prints in both. echo_input, the input's level at time 0, is 0 before the rise
-    and VDD before the fall unless given. A value of None is left out."""
+    edge's block; an echo_ name or an op's first_ or last_ name so ending prints there without
+    the ending, and any other echo_ name prints in both. echo_input and first_input, the
+    input's level at time 0, are 0 before the rise and VDD before the fall unless given, and
+    last_input, its level in the final op, is the other rail. A value of None is left out."""
     lines = []
     for index, printed in enumerate(values[:len(points)]):
         for number, edge in enumerate(("rise", "fall")):
-            block = {"echo_input": 0.0 if edge == "rise" else vdd}
+            start = 0.0 if edge == "rise" else vdd
+            block = {"echo_input": start, "first_input": start, "last_input": vdd - start}
             for name, value in printed.items():
                 ending = name.rsplit("_", 1)[-1]
-                if name.startswith("echo_") and ending in ("rise", "fall"):
+                if name.startswith(("echo_", "first_", "last_")) and ending in ("rise", "fall"):
                     if ending == edge:
                         block[name[:-len(edge) - 1]] = value
                 elif name.startswith("echo_") or ending == edge:
@@ -56,6 +58,14 @@ def timing_log(points, values, vdd=1.8):
             lines.append(f"@point {index} edge {number}")
             lines += [f"{name} = {value:.9e}" for name, value in block.items() if value is not None]
     return "\n".join(lines) + "\n"
+
+
+def window_values(edge, charge, first=-1e-12, last=-1e-12, start=0.0, well=0.0):
+    """Printed names of one edge's energy in a timing log: VPWR's charge over the window, VPB's,
+    the output's level at time 0, and the VPWR currents of the initial and final ops (VPB's 0)."""
+    return {f"charge_{edge}": charge, f"well_{edge}": well, f"start_{edge}": start,
+            f"first_vpwr_{edge}": first, f"first_vpb_{edge}": 0.0,
+            f"last_vpwr_{edge}": last, f"last_vpb_{edge}": 0.0}
 
 
 def input_edges_per_run(text, prefixes=("vin_",)):

@@ -2,7 +2,7 @@ import os
 from pathlib import Path
 
 import pytest
-from conftest import timing_log
+from conftest import timing_log, window_values
 
 from ufleak import cells, kitlib, liberty, spice, timing, verilog
 from ufleak.cells import Cell
@@ -138,8 +138,7 @@ def test_released_hidden_point_takes_no_rail_but_a_driven_one_does():
                    "echo_vpwr": 1.8, "echo_vpb": 1.8, "echo_vgnd": 0.0, "echo_vnb": 0.0,
                    "echo_te": 1.8 * point["side"]["TE"]}
         for edge in timing.EDGES:
-            printed.update({f"charge_{edge}": -1e-15, f"before_{edge}": -1e-12, f"after_{edge}": -1e-12,
-                            f"level_{edge}": 0.7})
+            printed.update({**window_values(edge, -1e-15), f"level_{edge}": 0.7})
             if point["sense"] is not None:
                 printed.update({f"delay_{edge}": 50e-12, f"slew_{edge}": 30e-12,
                                 f"level_{edge}": 1.8 if edge == "rise" else 0.0})
@@ -165,9 +164,7 @@ def enable_log(points, vdd=1.8, changes=None):
                    "delay_rise": 80e-12, "slew_rise": 40e-12, "delay_fall": 150e-12,
                    "level_rise": vdd * level, "level_fall": vdd * 0.5}
         for edge in timing.EDGES:
-            printed[f"charge_{edge}"] = -1e-15
-            printed[f"before_{edge}"] = -1e-12
-            printed[f"after_{edge}"] = -1e-12
+            printed.update(window_values(edge, -1e-15))
         printed.update((changes or {}).get(index, {}))
         values.append(printed)
     return timing_log(points, values, vdd)

@@ -143,3 +143,38 @@ def test_a_corner_named_twice_is_refused(tmp_path):
     with pytest.raises(corners.CornerError, match="tt_025C_1v80 is named twice"):
         corners.read(path, ["tt_025C_1v80", "tt_025C_1v80"])
     assert [corner.name for corner in corners.read(path, ["tt_025C_1v80", "ss_100C_1v60"])] == ["tt_025C_1v80", "ss_100C_1v60"]
+
+
+# ENERGY IN GRID REFINEMENT
+
+SLEWS = [0.1e-9, 0.3e-9, 0.6e-9]
+LOADS = [1e-15, 5e-15, 20e-15]
+# every corner of each grid cell differs; bilinear gives 1.775 fJ at the first centre and 4.8 fJ at the last
+POWER_TABLE = [[1.0e-15, 2.0e-15, 5.0e-15], [1.5e-15, 2.6e-15, 6.0e-15], [2.0e-15, 3.1e-15, 7.5e-15]]
+CENTRES = {(0, 0): 1.775e-15, (0, 1): 3.9e-15, (1, 0): 2.3e-15, (1, 1): 4.8e-15}
+
+
+@pytest.mark.parametrize("cell, value, missed", [
+    # near zero the floor of 0.1 fJ holds, since 2.5% of 1.9 fJ is 0.047 fJ
+    ((0, 0), 1.775e-15 + 0.1001e-15, True),
+    ((0, 0), 1.775e-15 + 0.0999e-15, False),
+    ((0, 0), 1.775e-15 - 0.1001e-15, True),
+    # 2.5% of the simulated value holds above 4 fJ: a miss from 2.564% above the bilinear value
+    ((1, 1), 4.8e-15 * 1.0260, True),
+    ((1, 1), 4.8e-15 * 1.0253, False),
+])
+def test_energy_centre_misses_at_2_5_percent_or_0_1_fj(cell, value, missed):
+    grid = {"index_1": SLEWS, "index_2": LOADS}
+    for table in ("rise_power", "fall_power"):
+        found = refine.table_misses(table, grid, POWER_TABLE, {**CENTRES, cell: value})
+        assert [(miss[0], miss[1]) for miss in found] == ([cell] if missed else [])
+
+
+def test_delay_centres_keep_their_1_ps_floor():
+    """The same numbers read as seconds: 0.1 fs off is far inside 1 ps. Scaled to hundreds of ps,
+    3% off the 480 ps centre misses 2.5%."""
+    grid = {"index_1": SLEWS, "index_2": LOADS}
+    assert refine.table_misses("cell_rise", grid, POWER_TABLE, {**CENTRES, (0, 0): 1.8751e-15}) == []
+    found = refine.table_misses("cell_rise", grid, [[value * 1e5 for value in row] for row in POWER_TABLE],
+                                {key: value * 1e5 for key, value in {**CENTRES, (1, 1): 4.8e-15 * 1.03}.items()})
+    assert [(miss[0], miss[1]) for miss in found] == [(1, 1)]

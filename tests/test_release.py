@@ -86,6 +86,32 @@ def test_an_unfinished_or_garbled_grid_is_refused(project, checks, message):
         grids.still_missing(inverter, corners.parse("ff_100C_1v95"))
 
 
+def test_a_grid_whose_last_check_compared_energy_is_so_read(project):
+    inverter = cells.load([INV])[0]
+    corner = corners.parse("ff_100C_1v95")
+    write_grid_file(project, corner.name, [dict(FINISHED[0], energy=True), FINISHED[1]])
+    assert grids.energy_checked(inverter, corner) is False
+    write_grid_file(project, corner.name, [FINISHED[0], dict(FINISHED[1], energy=True)])
+    assert grids.energy_checked(inverter, corner) is True
+    write_grid_file(project, corner.name, [FINISHED[0], dict(FINISHED[1], energy="yes")])
+    with pytest.raises(grids.GridError, match=f"^cells/grids/{INV}.json: ff_100C_1v95 records energy = 'yes' "
+                                              f"in its last check, not true or false"):
+        grids.energy_checked(inverter, corner)
+
+
+def test_a_grid_refined_on_delay_and_slew_only_stops_the_release(project, monkeypatch):
+    monkeypatch.setattr(spice, "run_jobs", no_simulation)
+    inverter = cells.load([INV])[0]
+    corner = corners.parse("ff_100C_1v95")
+    write_grid_file(project, corner.name, FINISHED)
+    with pytest.raises(release.ReleaseError, match=re.escape(
+            f"cells/grids/{INV}.json: the last check of the ff_100C_1v95 grid compared delay and slew only; "
+            f"make grids CORNERS=ff_100C_1v95 CELLS={INV} checks its energy tables")):
+        release.plan([inverter], [corner])
+    write_grid_file(project, corner.name, [FINISHED[0], dict(FINISHED[1], energy=True)])
+    assert release.plan([inverter], [corner])[0][:3] == ("ff_100C_1v95", INV, (3, 3))
+
+
 # PLAN
 
 def no_simulation(*arguments, **keywords):

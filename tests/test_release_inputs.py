@@ -11,7 +11,7 @@ INV = "sky130_fd_sc_hd__inv_8"
 NAND3 = "sky130_fd_sc_hd__nand3_1"
 FF = "ff_100C_1v95"
 TT = "tt_025C_1v80"
-FINISHED = [{"check": 0, "size": [3, 3], "misses": 0, "worst": 0.5}]
+FINISHED = [{"check": 0, "size": [3, 3], "misses": 0, "worst": 0.5, "energy": True}]
 
 
 # CORNER LIST

@@ -161,25 +161,33 @@ def test_written_negative_toggle_energy_against_both_signs():
 
 # ENERGY
 
-def window_run(output_edge=None, load=2 * FF, end=3e-9):
-    run = {"kind": "arc" if output_edge else "toggle", "pin": "A", "load": load, "times": {"end": end}}
+def window_run(output_edge=None, load=2 * FF, end=3e-9, ramp=0.2e-9):
+    run = {"kind": "arc" if output_edge else "toggle", "pin": "A", "load": load,
+           "times": {"end": end, "ramp": ramp}}
     if output_edge:
         run["output_edge"] = output_edge
     return run
 
 
-# Printed values: 5 fC drawn from VPWR, its current -2 nA before the edge and -4 nA at the window's end
-DRAWN = {"q_vpwr": -5e-15, "i_first": -2e-9, "i_last": -4e-9}
+# Printed values: 5 fC drawn from VPWR and 1 fC from VPB; the initial state draws 0.2 uA from VPWR
+# and the final state 0.4 uA from VPWR and 0.1 uA from VPB; the output rises from 0 to VDD
+STATES = {"first_vpwr": -0.2e-6, "first_vpb": 0.0, "last_vpwr": -0.4e-6, "last_vpb": -0.1e-6}
+DRAWN = {"q_vpwr": -5e-15, "q_vpb": -1e-15, **STATES, "v_start": 0.0, "v_out": VDD}
 
 
 @pytest.mark.parametrize("output_edge, block, want", [
-    # 9 fJ drawn, 1.8 V x 3 nA x 3 ns = 0.0162 fJ of leakage, 2 fF x 1.8 V^2 = 6.48 fJ on a rising output
-    ("rise", DRAWN, 2.5038e-15),
-    ("fall", DRAWN, 8.9838e-15),
-    (None, DRAWN, 8.9838e-15),
+    # 10.8 fJ drawn; the input's 50% point lies at 1 ns + 0.1 ns, so the leakage is
+    # 1.8 V x (0.2 uA x 1.1 ns + 0.5 uA x 1.9 ns) = 2.106 fJ (the mean of the currents over
+    # the whole window would take 1.89 fJ); 2 fF x 1.8 V x 1.8 V = 6.48 fJ on a rising output
+    ("rise", DRAWN, 2.214e-15),
+    ("fall", DRAWN, 8.694e-15),
+    (None, DRAWN, 8.694e-15),
 
-    # 0.5 fC given back to VPWR: -0.9 fJ less the leakage
-    (None, dict(DRAWN, q_vpwr=0.5e-15), -0.9162e-15),
+    # an output 10 mV short of VDD that started 2 mV above 0 charged its load by 1.788 V: 6.4368 fJ
+    ("rise", dict(DRAWN, v_start=0.002, v_out=VDD - 0.01), 2.2572e-15),
+
+    # 0.5 fC given back to VPWR and 1 fC drawn from VPB: 0.9 fJ less the leakage
+    (None, dict(DRAWN, q_vpwr=0.5e-15), -1.206e-15),
 ])
 def test_energy_against_a_hand_calculation(output_edge, block, want):
     assert rough.energy(block, window_run(output_edge), VDD) == close(want)
@@ -188,7 +196,8 @@ def test_energy_against_a_hand_calculation(output_edge, block, want):
 # FIGURES AND THE GREATEST
 
 def arc_block(delay, q_vpwr, v_out=VDD):
-    return {"delay": delay, "q_vpwr": q_vpwr, "i_first": 0.0, "i_last": 0.0, "v_out": v_out}
+    return {"delay": delay, "q_vpwr": q_vpwr, "q_vpb": 0.0, **dict.fromkeys(STATES, 0.0), "v_start": 0.0,
+            "v_out": v_out}
 
 
 @pytest.mark.parametrize("slow, fast", [
@@ -311,8 +320,8 @@ def stuck_disable():
     with pytest.MonkeyPatch.context() as patch:
         disable_only(patch, 1)
         quiet_check(patch, EBUF_TIMING)
-        patch.setattr(rough, "schedule", lambda run, delays, units, factor, resistor:
-                      schedule(run, delays, units, factor, own))
+        patch.setattr(rough, "schedule", lambda cell, corner, run, delays, units, factor, resistor:
+                      schedule(cell, corner, run, delays, units, factor, own))
         return rough.run_rough([stuck], [(TT, "test_rough_stuck", LIBRARY, [EBUF])])
 
 
@@ -432,8 +441,10 @@ def test_three_state_items_take_z_from_the_timing_result():
 # PARSER
 
 ARC_RUN = {"kind": "arc", "pin": "A", "input_edge": "rise", "output_edge": "fall", "start": 0.0}
-ARC_BLOCK = {"at_start": 0.0, "v_out": 0.0, "q_vpwr": -3e-15, "q_vgnd": 2e-15, "i_first": -1e-11,
-             "i_last": -1e-11, "g_first": 1e-11, "g_last": 1e-11, "delay": 40e-12}
+ARC_BLOCK = {"at_start": 0.0, "v_out": 0.0, "v_start": VDD, "q_vpwr": -3e-15, "q_vpb": -0.1e-15,
+             "q_vgnd": 2e-15, "q_vnb": 0.1e-15, "first_vpwr": -1e-11, "first_vpb": -1e-13,
+             "first_vgnd": 1e-11, "first_vnb": 1e-13, "first_moving": 0.0, "last_vpwr": -2e-11,
+             "last_vpb": -2e-13, "last_vgnd": 2e-11, "last_vnb": 2e-13, "last_moving": VDD, "delay": 40e-12}
 CAPACITANCE_RUN = {"kind": "capacitance", "pin": "B", "edge": "fall", "start": VDD}
 CAPACITANCE_BLOCK = {"at_start": VDD, "v_out": 0.0, "q_moving": -3.6e-15}
 
@@ -473,6 +484,37 @@ def test_moving_source_must_start_at_its_level(start, passes):
     else:
         with pytest.raises(spice.SimulationError, match="the moving source starts at"):
             rough.parse(log, "nand3", [ARC_RUN], VDD)
+
+
+@pytest.mark.parametrize("state, value, passes", [
+    ("first_moving", 0.9e-6 * VDD, True), ("first_moving", 1.1e-6 * VDD, False),
+    ("last_moving", VDD * (1 - 0.9e-6), True), ("last_moving", VDD * (1 - 1.1e-6), False),
+    ("last_moving", 0.0, False),
+])
+def test_each_op_must_hold_the_moving_pin_at_its_state(state, value, passes):
+    log = log_of(dict(ARC_BLOCK, **{state: value}))
+    if passes:
+        rough.parse(log, "nand3", [ARC_RUN], VDD)
+    else:
+        with pytest.raises(spice.SimulationError, match=f"the {state.split('_')[0]} op has the moving pin at"):
+            rough.parse(log, "nand3", [ARC_RUN], VDD)
+
+
+def test_energy_runs_have_an_op_at_each_state_and_other_runs_none():
+    """An arc's final op moves the pin to its final level; an enable run's also releases the hold,
+    so that the final op has the output driven; a capacitance run needs no op."""
+    nand3 = cells.load([NAND3])[0]
+    arc = {"kind": "arc", "pin": "B", "side": {"A": 1, "C": 1}, "input_edge": "fall", "output_edge": "rise"}
+    ops = rough.state_ops(nand3, arc, "pin_b")
+    assert ops["first"].splitlines()[:2] == ["reset", "op"] and "let first_vpb = i(vvpb)" in ops["first"]
+    assert ops["last"].splitlines()[:3] == ["alterparam from_b=0", "reset", "op"]
+    assert "let last_moving = v(pin_b)" in ops["last"]
+    ebuf = cells.load([EBUF])[0]
+    enable = {"kind": "enable", "pin": "TE", "side": {"A": 1}, "input_edge": "rise", "output_edge": "rise"}
+    assert rough.state_ops(ebuf, enable, "pin_te")["last"].splitlines()[:3] == [
+        "alterparam from_te=1", "alterparam hold=0", "reset"]
+    capacitance_run = {"kind": "capacitance", "pin": "A", "edge": "rise", "before": {"A": 0, "B": 1, "C": 1}}
+    assert rough.state_ops(nand3, capacitance_run, "pin_a") == {"first": "", "last": ""}
 
 
 # REPORT

@@ -43,9 +43,8 @@ def test_inv8_rise_energy_from_vpwr_less_the_load(inverter_edges):
     moves each written energy by 324 fJ at 0.1 pF, so the bound is 5% of that."""
     _, runs, blocks = inverter_edges
     run, block = runs[0], blocks[0]
-    end = run["times"]["end"]
     load_energy = run["load"] * VDD * VDD
-    drawn = -block["q_vpwr"] * VDD + (block["i_first"] + block["i_last"]) / 2 * VDD * end
+    drawn = -VDD * rough.switching_charge(block, run, cells.SUPPLY_RAILS)
     route = drawn - load_energy
     written = written_power("rise")
     print(f"rise: VPWR less C VDD^2 {route * 1e15:.2f} fJ, written {written * 1e15:.2f} fJ")
@@ -54,13 +53,13 @@ def test_inv8_rise_energy_from_vpwr_less_the_load(inverter_edges):
 
 
 def test_inv8_fall_energy_from_the_charge_into_vgnd(inverter_edges):
-    """R4-3: on a falling output VGND carries the load's charge and the input's, and the rest is
-    what VPWR supplied. The input's charge is the written rise capacitance of A times VDD."""
+    """R4-3: on a falling output VGND and VNB carry the load's charge and the input's, and the
+    rest is what VPWR and VPB supplied. The input's charge is the written rise capacitance of A
+    times VDD."""
     _, runs, blocks = inverter_edges
     run, block = runs[1], blocks[1]
-    end = run["times"]["end"]
     load_energy = run["load"] * VDD * VDD
-    through_ground = block["q_vgnd"] * VDD - (block["g_first"] + block["g_last"]) / 2 * VDD * end
+    through_ground = VDD * rough.switching_charge(block, run, cells.GROUND_RAILS)
     pin = rough.capacitance_written(LIBRARY, INV)["A"]["rise"]
     route = through_ground - load_energy - pin * VDD * VDD
     written = written_power("fall")

@@ -6,7 +6,7 @@ import string
 import numpy as np
 import pytest
 
-from conftest import CASES, input_edges_per_run, timing_log
+from conftest import CASES, input_edges_per_run, timing_log, window_values
 
 from ufleak import cells, grids, kitlib, paths, refine, spice, timing
 from ufleak.cells import Cell
@@ -120,7 +120,10 @@ def test_delay_deck_conventions():
     assert "trig v(pin_a) val=0.9 rise=1 targ v(pin_y) val=0.9 fall=1" in text
     assert "meas tran slew_rise trig v(pin_y) val=1.44 fall=1 targ v(pin_y) val=0.36 fall=1" in text
     # two transients a point: four grid points and two of hidden power
-    assert text.count("reset") == 2 * (4 + 2)
+    assert text.count("\ntran ") == 2 * (4 + 2)
+    # an op at the initial levels before each transient and one at the final levels after it
+    assert text.count("\nop\n") == text.count("\nreset\n") == 2 * text.count("\ntran ")
+    assert text.count("alterparam start=0") == text.count("alterparam start=1") == 2 * (4 + 2)
     assert "alterparam level_b=0" in text and "alterparam level_b=1" in text
 
 
@@ -162,9 +165,7 @@ def fake_log(points, vdd=1.8, changes=None):
                 printed[f"level_{edge}"] = 0.0 if edge == "rise" else vdd
             else:
                 printed[f"level_{edge}"] = held
-            printed[f"charge_{edge}"] = -1e-15 if edge == "rise" else -(1e-15 + point["load"] * vdd)
-            printed[f"before_{edge}"] = -1e-12
-            printed[f"after_{edge}"] = -1e-12
+            printed.update(window_values(edge, -1e-15 if edge == "rise" else -(1e-15 + point["load"] * vdd)))
         printed.update((changes or {}).get(index, {}))
         values.append(printed)
     return timing_log(points, values, vdd)
@@ -202,6 +203,13 @@ def test_parse_tables_and_energy_signs():
     ({0: {"echo_input_fall": 1.8 * (1 + 3e-6)}}, "input fall: echoed echo_input"),
     ({0: {"echo_input_rise": 1e-6}}, None),
     ({0: {"echo_input_rise": 3e-6}}, "input rise: echoed echo_input"),
+    ({0: {"first_input_rise": 1.8}}, "input rise: echoed first_input"),
+    ({0: {"last_input_rise": 0.0}}, "input rise: echoed last_input"),
+    ({0: {"last_input_fall": 1.8}}, "input fall: echoed last_input"),
+    ({0: {"last_input_fall": 1e-6}}, None),
+    ({4: {"first_vpb_fall": None}}, "first_vpb_fall missing"),
+    ({1: {"well_rise": None}}, "well_rise missing"),
+    ({1: {"start_rise": None}}, "start_rise missing"),
     ({0: {"echo_temp": 27.0}}, "echoed echo_temp"),
     ({2: {"echo_b": 0.0}}, "echoed echo_b"),
     ({0: {"delay_rise": None}}, "delay_rise missing"),

@@ -71,13 +71,28 @@ def still_missing(cell, corner):
     return left
 
 
+def energy_checked(cell, corner):
+    """Whether the last recorded check of the committed grid compared the energy tables at the
+    grid-cell centres, as `make grids` has done since it records `energy` in each check."""
+    path = grid_path(cell.name)
+    read_grid(cell, corner)
+    try:
+        flag = json.loads(path.read_text())["corners"][corner.name]["checks"][-1].get("energy", False)
+    except (KeyError, IndexError, TypeError, AttributeError, ValueError) as error:
+        raise GridError(f"{paths.relative(path)}: {corner.name} has no usable checks ({error})") from None
+    if not isinstance(flag, bool):
+        raise GridError(f"{paths.relative(path)}: {corner.name} records energy = {flag!r} in its last check, "
+                        f"not true or false")
+    return flag
+
+
 def write_grid(cell, refined):
     """Merge refined grids, {corner: (grid, history)}, into the cell's grid file."""
     path = grid_path(cell.name)
     data = json.loads(path.read_text()) if path.is_file() else {}
     data["generated_by"] = ("python3 -m ufleak refine: the committed grid, or the kit grid of the cell's "
                             "grid cell where none is committed, refined at grid-cell centres to 2.5% or "
-                            "1 ps; not for editing")
+                            "1 ps on delay and slew and 2.5% or 0.1 fJ on energy; not for editing")
     data["cell"] = cell.name
     data["grid_cell"] = cell.grid_cell
     corners = data.setdefault("corners", {})

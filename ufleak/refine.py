@@ -43,14 +43,22 @@ def kit_grid(cell, corner):
 # Refinement passes after the first check, as the design states
 PASSES = 6
 
+# Half the own check's relative bound on energy, and its whole absolute floor: a 0.05 fJ floor
+# splits grid cells where the energy crosses zero
+ENERGY_PERCENT = 2.5
+ENERGY_FLOOR = 0.1e-15          # J
+BOUNDS = {**{table: (interpolate.PERCENT, interpolate.FLOOR) for table in timing.TABLES},
+          **{table: (ENERGY_PERCENT, ENERGY_FLOOR) for table in timing.POWER}}
+
 
 def run_refine(cells, corners, passes=PASSES):
     """Check each cell's committed grid at grid-cell centres, refine it where a centre misses,
     and write cells/grids/CELL.json. A corner with no committed grid starts from the kit's.
 
-    Every check simulates each arc on the grid and at every grid-cell centre.
-    A pass adds the midpoint of each missed cell's interval on the axis whose
-    curvature explains the miss, or on both."""
+    Every check simulates each arc on the grid and at every grid-cell centre, and compares
+    delay and slew with 2.5% or 1 ps and energy with 2.5% or 0.1 fJ there. A pass adds the
+    midpoint of each missed cell's interval on the axis whose curvature explains the miss,
+    or on both."""
     index_grids, earlier = {}, {}
     for cell in cells:
         for corner in corners:
@@ -78,20 +86,16 @@ def run_refine(cells, corners, passes=PASSES):
             for tables, (arc, values) in zip(arcs, simulated):
                 name = f"{pin}" + (f" {arc.kind}" if arc.kind != "combinational" else "") + (f" when {arc.when}" if arc.when else "")
                 for table, flat in values.items():
-                    if table not in timing.TABLES:
-                        continue
-                    centre_values = {(i, j): value for (i, j, _, _), value in zip(centres[key], flat)}
-                    for miss in interpolate.centre_misses(grid["index_1"], grid["index_2"], tables[table], centre_values):
-                        i, j, _, value, _ = miss
-                        bound = max(interpolate.PERCENT / 100 * abs(value), interpolate.FLOOR)
-                        axes = interpolate.split_axes(grid["index_1"], grid["index_2"], tables[table], i, j, bound)
-                        misses[key].append((name, table, *miss, axes))
+                    if table in BOUNDS:
+                        centre_values = {(i, j): value for (i, j, _, _), value in zip(centres[key], flat)}
+                        misses[key] += [(name, table, *miss)
+                                        for miss in table_misses(table, grid, tables[table], centre_values)]
         for key in sorted(open_keys):
             found = misses[key]
             worst, _, _ = refinement(found)
             size = [len(index_grids[key]["index_1"]), len(index_grids[key]["index_2"])]
             history[key].append({"check": len(earlier[key]) + number, "size": size, "misses": len(found),
-                                 "worst": round(worst, 4)})
+                                 "worst": round(worst, 4), "energy": True})
             if number == 0:
                 history[key][-1]["start"] = "committed" if earlier[key] else "kit"
             print(f"refine: {key[0]} {key[1]} {size[0]}x{size[1]}: {len(found)} centre misses, "
@@ -119,6 +123,18 @@ def run_refine(cells, corners, passes=PASSES):
     return sorted(open_keys)
 
 
+def table_misses(table, grid, values, centre_values):
+    """Centres of one table that miss its bound (BOUNDS), as (i, j, interpolated, simulated,
+    ratio, (split index_1, split index_2))."""
+    percent, floor = BOUNDS[table]
+    found = []
+    for miss in interpolate.centre_misses(grid["index_1"], grid["index_2"], values, centre_values, percent, floor):
+        i, j, _, value, _ = miss
+        bound = max(percent / 100 * abs(value), floor)
+        found.append((*miss, interpolate.split_axes(grid["index_1"], grid["index_2"], values, i, j, bound)))
+    return found
+
+
 def refinement(found):
     """Worst ratio to the bound and the index_1 and index_2 intervals to split, from misses
     given as (pin, table, i, j, interpolated, simulated, ratio, (split index_1, split index_2))."""
@@ -137,20 +153,21 @@ def refinement(found):
 def grid_report(cells, path=None):
     """build/reports/grids.md from the checks recorded in each committed grid file."""
     lines = ["# Index grid refinement", "",
-             "Bilinear interpolation at every grid-cell centre against ngspice, bound 2.5% or 1 ps "
-             "(half of signoff's), as recorded by `python3 -m ufleak refine` in cells/grids/. A run starts "
+             "Bilinear interpolation at every grid-cell centre against ngspice, bound 2.5% or 1 ps on "
+             "delay and slew (half of signoff's) and 2.5% or 0.1 fJ on energy, as recorded by `python3 -m ufleak refine` in cells/grids/. A run starts "
              "from the committed grid, marked as such in its first check, and the checks above that mark were "
              "made by earlier runs with the decks of their day.", "",
-             "| cell | corner | check | grid (slews x loads) | centre misses | worst (of the bound) |",
-             "|---|---|---|---|---|---|"]
+             "| cell | corner | check | tables compared | grid (slews x loads) | centre misses | worst (of the bound) |",
+             "|---|---|---|---|---|---|---|"]
     left = []
     for cell in cells:
         data = json.loads(grids.grid_path(cell.name).read_text())
         for corner_name, entry in data["corners"].items():
             for check in entry["checks"]:
                 start = f" ({check['start']} grid)" if "start" in check else ""
-                lines.append(f"| {cell.name} | {corner_name} | {check['check']}{start} | {check['size'][0]} x "
-                             f"{check['size'][1]} | {check['misses']} | {check['worst']:.3g} |")
+                compared = "delay, slew, energy" if check.get("energy") else "delay, slew"
+                lines.append(f"| {cell.name} | {corner_name} | {check['check']}{start} | {compared} | "
+                             f"{check['size'][0]} x {check['size'][1]} | {check['misses']} | {check['worst']:.3g} |")
                 left += [f"- {cell.name} {corner_name}: {item}" for item in check.get("left", [])]
     if left:
         lines += ["", "Centres still missing after the last pass (pin, table, cell, ratio to the bound):", ""] + left

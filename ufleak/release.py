@@ -29,8 +29,9 @@ class ReleaseError(ValueError):
 
 def plan(cells, corners):
     """[(corner, cell, grid size, transients, centres still missing)] of every built cell at every
-    release corner. A cell or corner without a committed grid stops the release here, before any
-    simulation, with the command that makes the grid."""
+    release corner. A cell or corner without a committed grid, or whose grid's last check did not
+    compare the energy tables, stops the release here, before any simulation, with the command
+    that makes or checks the grid."""
     problems, rows = [], []
     for corner in corners:
         missing = []
@@ -38,11 +39,17 @@ def plan(cells, corners):
             try:
                 grid = grids.read_grid(cell, corner)
                 left = grids.still_missing(cell, corner)
+                energy = grids.energy_checked(cell, corner)
             except grids.MissingGrid:
                 missing.append(cell.name)
                 continue
             except grids.GridError as error:
                 problems.append(str(error))
+                continue
+            if not energy:
+                problems.append(f"{paths.relative(grids.grid_path(cell.name))}: the last check of the {corner.name} "
+                                f"grid compared delay and slew only; make grids CORNERS={corner.name} "
+                                f"CELLS={cell.name} checks its energy tables")
                 continue
             work = timing.timing_jobs([cell], [corner], {(cell.name, corner.name): grid}, "plan")
             points = sum(len(job.parser.keywords["points"]) for _, sides in work for _, jobs in sides for job in jobs)

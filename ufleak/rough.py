@@ -260,18 +260,27 @@ def expected(delays, slew, load, units):
     return delay, transition
 
 
-def schedule(run, delays, units, factor, resistor):
-    """Ramp, end of the measured window, stop and step of one run."""
+ENERGY_KINDS = ("arc", "enable", "toggle")
+
+
+def schedule(cell, corner, run, delays, units, factor, resistor):
+    """Ramp, end of the measured window, stop and step of one run.
+
+    An energy run's window ends after its edge where the timing deck's does (timing.after_edge),
+    so that both count alike what the cell still draws there beyond its final DC current."""
     ramp = run["slew"] * factor
     if run["kind"] in ("capacitance", "output capacitance"):
         end = LEAD + ramp + capacitance.SETTLE
         edge = ramp
+    elif run["kind"] in ENERGY_KINDS:
+        after, transition = timing.after_edge(cell, corner, run["slew"], run["load"], ramp)
+        end = LEAD + after
+        edge = min(ramp, transition) if transition > 0 else ramp
     else:
         delay, transition = expected(delays, run["slew"], run["load"], units)
         end = LEAD + ramp + max(3 * delay + 8 * transition, 0.3e-9)
         edge = min(ramp, transition) if transition > 0 else ramp
-        if run["kind"] == "disable":
-            end += 0.3 * resistor * (run["load"] + DISABLE_SELF)
+        end += 0.3 * resistor * (run["load"] + DISABLE_SELF)
     step = hold_step(max(edge / STEPS_PER_EDGE, 0.1e-12), LEAD / 4)
     return {"ramp": ramp, "end": end, "stop": end + 0.1e-9, "step": step}
 
@@ -334,12 +343,8 @@ def measures(cell, run, times, vdd, share):
         lines += [f"if v_out {'<' if run['level'] else '>'} {moved}",
                   f"meas tran delay trig v({pin}) val={half} {run['input_edge']}=1 targ v({out}) val={moved} {away}=1",
                   "print delay", "end"]
-    lines += [f"meas tran q_vpwr integ i(vvpwr) from=0 to={end}",
-              f"meas tran q_vgnd integ i(vvgnd) from=0 to={end}",
-              f"meas tran i_first find i(vvpwr) at={_number(LEAD / 2)}",
-              f"meas tran i_last find i(vvpwr) at={end}",
-              f"meas tran g_first find i(vvgnd) at={_number(LEAD / 2)}",
-              f"meas tran g_last find i(vvgnd) at={end}"]
+    lines += [f"meas tran q_{rail.lower()} integ i(v{rail.lower()}) from=0 to={end}" for rail in cellmod.RAILS]
+    lines.append(f"meas tran v_start find v({out}) at=0")
     names = [line.split()[2] for line in lines if line.startswith("meas ") and not
              (run["kind"] == "disable" and line.split()[2] == "delay")]
     return lines, names
@@ -369,7 +374,7 @@ def deck(cell, corner, runs, delays, header):
                         f"bdisable {output} 0 i=(v({output})-{{other*vdd}})*v(switch_on)/{{resistor}}"]
     blocks = []
     for index, run in enumerate(runs):
-        times = schedule(run, delays, units, factor, resistor)
+        times = schedule(cell, corner, run, delays, units, factor, resistor)
         run["times"] = times
         other, hold, engage = outputs(run, corner.vdd)
         lines, names = measures(cell, run, times, corner.vdd, share)
@@ -381,7 +386,8 @@ def deck(cell, corner, runs, delays, header):
                            index=index, stop=_number(times["stop"]),
                            step=_number(times["step"]),
                            moving=output if moving == "out" else node("pin", moving),
-                           measures="\n".join(lines), names=" ".join(names)).rstrip())
+                           measures="\n".join(lines), names=" ".join(names),
+                           **state_ops(cell, run, node("pin", moving))).rstrip())
     return fill("rough.sp", cell=cell.name, corner=corner.name, library=spice.model_library(),
                 process=corner.process, options=spice.DELAY_OPTIONS, temp=_number(corner.temp),
                 vdd=_number(corner.vdd), ramp=_number(runs[0]["times"]["ramp"]), tedge=_number(LEAD),
@@ -389,6 +395,20 @@ def deck(cell, corner, runs, delays, header):
                 levels=" ".join(f"{name}={value}" for name, value in first.items()),
                 netlist=cell.netlist.rstrip(), instance=instance(cell), sources="\n".join(sources),
                 output="\n".join(output_lines), runs="\n".join(blocks))
+
+
+def state_ops(cell, run, moving):
+    """The ops of an energy run, at its initial levels before the transient and at its final
+    levels after it (an enabled output released from its hold), for each state's DC currents;
+    empty for other runs."""
+    if run["kind"] not in ENERGY_KINDS:
+        return {"first": "", "last": ""}
+    pin = run["pin"].lower()
+    final = [f"alterparam from_{pin}={levels(cell, run)[f'to_{pin}']}"]
+    if run["kind"] == "enable":
+        final.append("alterparam hold=0")
+    return {"first": fill("rough_op.sp", levels="", state="first", moving=moving).rstrip(),
+            "last": fill("rough_op.sp", levels="\n".join(final), state="last", moving=moving).rstrip()}
 
 
 # PARSER
@@ -403,7 +423,10 @@ def parse(log, label, runs, vdd):
         if block is None:
             raise spice.SimulationError(f"{where}: nothing printed")
         names = ["at_start", "v_out"] + (["q_moving"] if "capacitance" in run["kind"] else
-                                         ["q_vpwr", "q_vgnd", "i_first", "i_last", "g_first", "g_last"])
+                                         [f"q_{rail.lower()}" for rail in cellmod.RAILS] + ["v_start"])
+        if run["kind"] in ENERGY_KINDS:
+            names += [f"{state}_{rail.lower()}" for state in ("first", "last") for rail in cellmod.RAILS]
+            names += ["first_moving", "last_moving"]
         if run["kind"] in ("arc", "enable"):
             names.append("delay")
         missing = [name for name in names if name not in block]
@@ -412,19 +435,40 @@ def parse(log, label, runs, vdd):
         if "start" in run and abs(block["at_start"] - run["start"]) > 1e-6 * vdd:
             raise spice.SimulationError(f"{where}: the moving source starts at {block['at_start']:.6g} V, "
                                         f"intended {run['start']:.6g} V")
+        if run["kind"] in ENERGY_KINDS:
+            for state, want in (("first", run["start"]), ("last", vdd - run["start"])):
+                if abs(block[f"{state}_moving"] - want) > 1e-6 * vdd:
+                    raise spice.SimulationError(f"{where}: the {state} op has the moving pin at "
+                                                f"{block[f'{state}_moving']:.6g} V, intended {want:.6g} V")
         found.append(block)
     return found
 
 
 # FIGURES
 
+def split(run):
+    """The input's 50% point, where the initial state's DC current gives way to the final state's."""
+    return LEAD + run["times"]["ramp"] / 2
+
+
+def switching_charge(block, run, rails):
+    """Charge through the sources of rails over the run's window, less the initial state's DC
+    current through them up to the input's 50% point and the final state's after it. i() of a
+    source is negative while it supplies the cell, and positive where the cell returns current."""
+    charge = sum(block[f"q_{rail.lower()}"] for rail in rails)
+    first = sum(block[f"first_{rail.lower()}"] for rail in rails)
+    last = sum(block[f"last_{rail.lower()}"] for rail in rails)
+    end, middle = run["times"]["end"], split(run)
+    return charge - first * middle - last * (end - middle)
+
+
 def energy(block, run, vdd):
-    """Energy drawn from VPWR over the run's window, less the leakage over the window (the mean of
-    the currents before the edge and at the window's end), less C VDD^2 of the load on a rising output."""
-    end = run["times"]["end"]
-    value = -block["q_vpwr"] * vdd + (block["i_first"] + block["i_last"]) / 2 * vdd * end
+    """Energy drawn from VPWR and VPB over the run's window, less each state's DC current on its
+    side of the input's 50% point, less C VDD times the output's own change of voltage on a
+    rising output."""
+    value = -vdd * switching_charge(block, run, cellmod.SUPPLY_RAILS)
     if run.get("output_edge") == "rise":
-        value -= run["load"] * vdd * vdd
+        value -= run["load"] * vdd * (block["v_out"] - block["v_start"])
     return value
 
 

@@ -221,6 +221,17 @@ def estimate(cell, corner, slew, load):
     return delay, output
 
 
+def after_edge(cell, corner, slew, load, ramp):
+    """(time from the input's edge to the window's end, expected output slew) at a point.
+
+    The one window rule of the timing decks and of the own check's direct runs: the ramp, then
+    twice the expected delay and six output slews, at least SETTLE_FLOOR. Energy counts what
+    the cell still draws at the window's end beyond the final state's DC current, such as stack
+    nodes charging below threshold, so both decks must end their windows alike."""
+    delay, output = estimate(cell, corner, slew, load)
+    return ramp + max(2 * delay + 6 * output, SETTLE_FLOOR), output
+
+
 def schedule(cell, corner, slew, load, factor, disable=None):
     """Times of the two transients of one point, one per input edge.
 
@@ -229,9 +240,7 @@ def schedule(cell, corner, slew, load, factor, disable=None):
     disable resistance the fall's window is long enough for the released output to move
     DISABLE_MOVE of VDD through it, about a tenth of its RC time, with margin."""
     ramp = slew * factor
-    delay, output = estimate(cell, corner, slew, load)
-    settle = max(2 * delay + 6 * output, SETTLE_FLOOR)
-    window = ramp + settle
+    window, output = after_edge(cell, corner, slew, load, ramp)
     # The hold's breakpoints (LEAD/2, 3 LEAD/4 and LEAD) lie on the step grid
     step = hold_step(max(min(ramp, output) / STEPS_PER_EDGE, 0.1e-12), LEAD / 4)
     fall = window if disable is None else window + 0.25 * disable * (load + DISABLE_SELF)
@@ -268,13 +277,14 @@ def measures(cell, pin, edge_sense, times, share, vdd, input_edge):
 
 
 def _window_measures(cell, times, input_edge):
-    """Charge drawn from VPWR over the edge's window, its current before the edge and at the
-    window's end, and the output's level there."""
+    """Charge drawn from VPWR and VPB over the edge's window, and the output's level at its
+    start and end. The DC currents of the two states come from the ops around the transient."""
     end = _number(times["stop"][input_edge])
+    output = node("pin", cell.outputs[0])
     return [f"meas tran charge_{input_edge} integ i(vvpwr) from=0 to={end}",
-            f"meas tran before_{input_edge} find i(vvpwr) at={_number(times['tedge'] - LEAD / 2)}",
-            f"meas tran after_{input_edge} find i(vvpwr) at={end}",
-            f"meas tran level_{input_edge} find v({node('pin', cell.outputs[0])}) at={end}"]
+            f"meas tran well_{input_edge} integ i(vvpb) from=0 to={end}",
+            f"meas tran start_{input_edge} find v({output}) at=0",
+            f"meas tran level_{input_edge} find v({output}) at={end}"]
 
 
 def enable_measures(cell, pin, level, times, share, vdd, input_edge):
@@ -309,6 +319,8 @@ def deck(cell, corner, pin, points, header):
 
     Each transient starts at the DC operating point of its initial input levels and moves
     the pin once: 0 to VDD with start=0, VDD to 0 with start=1. No edge follows another.
+    An op at the initial levels comes before each transient and one at the final levels
+    after it, for the DC currents of the two states.
     points: dicts with slew, load, side (levels of the other inputs), sense (None where
     the output holds) and the schedule's times."""
     first = points[0]
@@ -346,6 +358,7 @@ def deck(cell, corner, pin, points, header):
             names = ["echo_ramp", "echo_load", "echo_temp"] + [line.split()[2] for line in echoes] + names
             blocks.append(point_template.substitute(
                 ramp=_number(times["ramp"]), load=_number(point["load"]), start=starts_high(input_edge),
+                final=1 - starts_high(input_edge), input=node("pin", pin),
                 levels=levels, index=index, edge=number, step=_number(times["step"]),
                 stop=_number(times["stop"][input_edge] + LEAD),
                 echoes="\n".join(echoes), measures="\n".join(lines), names=" ".join(names)).rstrip())
@@ -375,9 +388,10 @@ def parse(log, label, cell_name, pin, output, points, vdd, temp):
     """Delay, output slew and internal energy per point and input edge, each edge from its own
     transient.
 
-    Energy is drawn from VPWR over the edge's window, less the leakage over the
-    window (the mean of the currents before the edge and at the window's end).
-    The load's C V^2 is taken off where the output rises."""
+    Energy is drawn from VPWR and VPB over the edge's window, less the initial state's DC
+    current up to the input's 50% point and the final state's after it, each from an op at
+    that state's levels. Where the output rises, C VDD times the output's own change of
+    voltage over the window is taken off as well, which the load's charge drew."""
     blocks = spice.printed_blocks(log, "@point", label)
     results = []
     for index, point in enumerate(points):
@@ -398,16 +412,19 @@ def parse(log, label, cell_name, pin, output, points, vdd, temp):
             for other, level in point["side"].items():
                 _check(block, f"echo_{other.lower()}", vdd * level, at)
             _check(block, "echo_input", vdd * starts_high(input_edge), at)
+            _check(block, "first_input", vdd * starts_high(input_edge), at)
+            _check(block, "last_input", vdd * (1 - starts_high(input_edge)), at)
             if "enabled" in point:
                 # precharged to the other rail before the enabling rise, driven before the fall
                 start = 1 - point["enabled"] if input_edge == "rise" else point["enabled"]
                 _check(block, "echo_output", vdd * start, at, absolute=LEVEL_TOLERANCE * vdd)
-            values.update((name, value) for name, value in block.items() if not name.startswith("echo_"))
+            values.update((f"{name}_{input_edge}" if name.startswith(("first_", "last_")) else name, value)
+                          for name, value in block.items() if not name.startswith("echo_"))
         result = {"slew": point["slew"], "load": point["load"]}
         windows = times["stop"]
         for input_edge in EDGES:
             at = f"{where}, input {input_edge}"
-            for name in ("charge", "before", "after", "level"):
+            for name in ("charge", "well", "start", "level", "first_vpwr", "first_vpb", "last_vpwr", "last_vpb"):
                 if f"{name}_{input_edge}" not in values:
                     raise spice.SimulationError(f"{at}: {name}_{input_edge} missing from the output")
             level = values[f"level_{input_edge}"]
@@ -435,9 +452,7 @@ def parse(log, label, cell_name, pin, output, points, vdd, temp):
             if not abs(level - settled) <= LEVEL_TOLERANCE * vdd:
                 raise spice.SimulationError(f"{at}: {output} is at {level:.4g} V at the window's end, "
                                             f"not settled at {settled:g} V; the window is too short")
-            drawn = -values[f"charge_{input_edge}"] * vdd
-            leakage = -(values[f"before_{input_edge}"] + values[f"after_{input_edge}"]) / 2 * vdd * windows[input_edge]
-            energy = drawn - leakage
+            energy = state_energy(values, input_edge, vdd, times["tedge"] + times["ramp"] / 2, windows[input_edge])
             if out is not None:
                 for name in ("delay", "slew"):
                     if f"{name}_{input_edge}" not in values:
@@ -448,7 +463,7 @@ def parse(log, label, cell_name, pin, output, points, vdd, temp):
                 result[f"cell_{out}"] = values[f"delay_{input_edge}"]
                 result[f"{out}_transition"] = slew / point["derate"]
                 if out == "rise":
-                    energy -= point["load"] * vdd * vdd
+                    energy -= point["load"] * vdd * (level - values[f"start_{input_edge}"])
                 result[f"{out}_power"] = energy
             else:
                 result[f"{input_edge}_power"] = energy
@@ -456,6 +471,17 @@ def parse(log, label, cell_name, pin, output, points, vdd, temp):
                 raise spice.SimulationError(f"{at}: a measured value is not finite")
         results.append(result)
     return results
+
+
+def state_energy(values, input_edge, vdd, split, end):
+    """Energy drawn from VPWR and VPB over a window from 0 to end, less the initial state's DC
+    current up to split (the input's 50% point) and the final state's DC current after it.
+
+    i() of a source is negative while it supplies the cell."""
+    drawn = -(values[f"charge_{input_edge}"] + values[f"well_{input_edge}"]) * vdd
+    first = -(values[f"first_vpwr_{input_edge}"] + values[f"first_vpb_{input_edge}"])
+    last = -(values[f"last_vpwr_{input_edge}"] + values[f"last_vpb_{input_edge}"])
+    return drawn - vdd * (first * split + last * (end - split))
 
 
 # JOBS

@@ -49,10 +49,10 @@ Every deck is a SPICE template in `ufleak/decks/`, filled by `string.Template`: 
 - A three-state output's enable pin has a `three_state_enable` and a `three_state_disable` arc, simulated once for each level of the other inputs. In the enable edge's transient the output is held at the other rail through 1 kOhm from the DC operating point until just before the edge, so it starts there as signoff's arc check starts it. The disable edge's transient starts from the DC point of the enabled, driven output and switches in the cell list's `disable_resistor` to that other rail as the pin starts to move, and its delay runs from the pin's 50% point until the output has moved 10% of VDD from its rail. `cell_rise` of the disable arc is an output leaving 0 and `cell_fall` one leaving 1. The disable arc has no energy tables, and its transitions are zero in the scalar template as in the kit's ebufn cells, because OpenSTA asks for them and a released output makes no edge of its own.
 - The input edge is the library's `normalized_driver_waveform`, a straight ramp whose 0 to 100% time is the slew divided by 0.6. Delay is taken at the header's 50% points and slew between its 20% and 80% points, all by `meas`. The deck templates are `ufleak/decks/delay.sp` and `delay_point.sp`.
 - Each transient holds its levels for 20 ps, and its window is the ramp plus twice the expected delay and six times the expected output slew (0.2 ns at least), with the expectations read from the kit tables of the cell's grid cell. The largest time step is at most a fortieth of the faster of the ramp and the output edge, shortened so that each quarter of the 20 ps hold is a whole number of steps, because the hold's sources change only there (a held output is released from 10 to 15 ps, and the edge starts at 20 ps). The print step of the `tran` equals it, so ngspice starts at a hundredth of it and doubles, and its time points stay at least a quarter of a step clear of those breakpoints. ngspice stopped with "Timestep too small" where its time points came within 0.1 fs of a breakpoint: with the plain fortieth in nand3_1's A at ss_n40C_1v60 (53.8 ps slew, 3.86 fF) and ufl_ebuf_1's TE at ff_n40C_1v95, and with a print step ten times the largest step in o22ai_1's A1 at ff_100C_1v95. The path and own-check decks treat the quarters of their 1 ns hold the same way. A point whose output has not settled within 2% of VDD at the end of its window fails.
-- Internal energy is the energy drawn from VPWR over the edge's window, less leakage over the window, and less C VDD^2 of the load on a rising output. Each input pin also gets `internal_power` for a toggle that leaves the output unchanged, with the other inputs at the level that holds it. Where no such level holds a driven output, as for ufl_ebuf_1's A, the toggle is taken with the output high impedance, and its level is not checked because a released output settles at no rail. TE has no such toggle.
+- Internal energy is the energy drawn from VPWR and VPB over the edge's window, less the initial state's DC current up to the input's 50% point and the final state's DC current after it, each from an op at that state's levels (an op at the initial levels before the transient and one at the final levels after it). Where the output rises, C VDD times the output's own change of voltage over the window is taken off as well, the energy that charged the load (C VDD^2 on an output settled at VDD); a falling output's load draws nothing from the supplies. What the cell still draws at the window's end beyond the final state's DC current, such as stack nodes charging below threshold, is counted, so the own check's direct runs end their windows by the same rule. Each input pin also gets `internal_power` for a toggle that leaves the output unchanged, with the other inputs at the level that holds it. Where no such level holds a driven output, as for ufl_ebuf_1's A, the toggle is taken with the output high impedance, and its level is not checked because a released output settles at no rail. TE has no such toggle.
 - Delay decks set `abstol=1e-15` instead of `1e-16`, because at `1e-16` ngspice stops some points with "timestep too small" on an input source's branch. On the two points where it stopped (inv_8 at 10 ps and 0.5 fF, and a ufl_nand3_svt_1 B-pin centre point, both at tt), single-point decks at `1e-15` and `1e-14` gave the same delays and slews to 7 digits.
 - Pin capacitance is the charge drawn over the swing of a ramped input, rise and fall apart, at the side state that lets the pin switch the output. Each edge is a transient of its own that starts from the DC operating point and holds its levels for 1 ns before the ramp. (A trial of the ufl_ebuf_1 deck at tt_025C_1v80 with a 0.1 ns hold stopped every run with "timestep too small" 75 ps in, at a corner of the hold source's waveform.) An enable pin never switches the function. The edge that drives the output starts with the output held through 1 kOhm at the level its data drives, released between 0.5 and 0.75 ns, because a high-impedance output keeps the level last driven onto it. The edge that releases it starts from the driven output. A run in which the output moves more than 10% of VDD from the data's level fails. An enable edge couples about 47 mV onto the released output on the 5 fF load. A three-state output's capacitance is measured with the enable low, on a second, unloaded copy of the cell whose output is ramped by its own source, and the greater over the data levels is kept in the timing result. A test compares it with the mean small-signal capacitance from an AC run swept over 0 to VDD, within 10%. It is not written, because STA adds an output pin's capacitance to the net that the pin drives while the output's own tables hold it already (see Timed paths).
-- Index grids start from the kit's own grid of the grid cell at the nearest shipped corner. `make grids` checks each committed grid (or the kit's, where none is committed) at every grid-cell centre, and adds points where bilinear interpolation misses ngspice there by more than 2.5% or 1 ps, half of signoff's bound, for at most six passes. A missed cell is split on the axis whose curvature explains the miss, or on both. Each checked grid is written before it is refined, so an interrupted `make grids` goes on from its last check. The grids are committed in cells/grids/, so CI and `make release` simulate the final grids only, and cells/grids/README.md says how they were made. A cell whose grid still misses after the last pass is left out of its corner's libraries by `make lib`, and it must stand in signoff/pending as `liberty:CELL/CORNER/present`.
+- Index grids start from the kit's own grid of the grid cell at the nearest shipped corner. `make grids` checks each committed grid (or the kit's, where none is committed) at every grid-cell centre, and adds points where bilinear interpolation misses ngspice there by more than 2.5% or 1 ps in delay or slew (half of signoff's bound) or 2.5% or 0.1 fJ in energy (half the own check's relative bound and its whole floor), for at most six passes. A missed cell is split on the axis whose curvature explains the miss, or on both. Each checked grid is written before it is refined, so an interrupted `make grids` goes on from its last check. The grids are committed in cells/grids/, so CI and `make release` simulate the final grids only, and cells/grids/README.md says how they were made. A cell whose grid still misses after the last pass is left out of its corner's libraries by `make lib`, and it must stand in signoff/pending as `liberty:CELL/CORNER/present`.
 
 ### Timed paths, SPEF and SDF
 
@@ -98,11 +98,11 @@ signoff does not simulate three_state_disable arcs, and it compares capacitance 
 | rise_capacitance and fall_capacitance | every input, and Z with TE low | 5% |
 
 - A two-index table is compared at three points: one in the last slew interval, one in the last load interval and one drawn anywhere. A one-index table is compared at two slews, one in the last interval. Each point lies 15 to 35% or 65 to 85% into its interval, so it is never an entry or a grid-cell centre, and the draw is seeded, so every run takes the same points.
-- The deck (`ufleak/decks/rough.sp`) and its `meas` lines are written apart from the characterisation decks, with the same definitions: energy from VPWR over the window less leakage and less C VDD^2 of the load on a rising output, the disable delay from TE's 50% point until Z has moved 10% of VDD against the cell list's resistor, and capacitance as charge over swing. Each run starts from the DC operating point of its levels, and its window is sized from the written delay and slew at the point. Where an arc takes the slowest of several side states, each is simulated and the slowest one's energy is compared.
+- The deck (`ufleak/decks/rough.sp`) and its `meas` lines are written apart from the characterisation decks, with the same definitions: energy from VPWR and VPB over the window less each state's DC current on its side of the input's 50% point, from ops at the run's initial and final levels, and less C VDD times a rising output's own change of voltage, the disable delay from TE's 50% point until Z has moved 10% of VDD against the cell list's resistor, and capacitance as charge over swing. Each run starts from the DC operating point of its levels. An energy run's window ends after its edge where the timing deck's does, by the rule above from the kit's tables, and a disable run's is sized from the written delay and slew at the point. Where an arc takes the slowest of several side states, each is simulated and the slowest one's energy is compared.
 - Z's capacitance is not written (see Timed paths), so its item compares the timing result's value.
 - A disable run whose Z has not moved 10% of VDD by the window's end fails rather than giving a delay, and so does any run whose output has not settled at its rail.
 - build/reports/rough.md (committed as reports/rough.md) gives the worst ratio to the bound per cell, figure and corner.
-- A direct run by the same definitions would repeat a wrong one, so tests/test_second_route.py takes one point of each figure by another route. inv_8's rise energy at 100 ps and 0.1 pF is VPWR's charge less C VDD^2, and its fall energy is the charge into VGND less the load's and the input's. A C VDD^2 taken on the wrong edge would move each by 324 fJ. Each disable table rises by 0.105 R a unit of load at the fastest slew, within 20%. Z leaves 1 later than 0 at the least load, because TE turns the PMOS enable device off through an inverter. Z's charge with TE high is more than five times its TE-low capacitance. nand3_1's written A capacitance agrees with an AC run within 10%.
+- A direct run by the same definitions would repeat a wrong one, so tests/test_second_route.py takes one point of each figure by another route. inv_8's rise energy at 100 ps and 0.1 pF is the charge from VPWR and VPB less C VDD^2, and its fall energy is the charge into VGND and VNB less the load's and the input's. A C VDD^2 taken on the wrong edge would move each by 324 fJ. Each disable table rises by 0.105 R a unit of load at the fastest slew, within 20%. Z leaves 1 later than 0 at the least load, because TE turns the PMOS enable device off through an inverter. Z's charge with TE high is more than five times its TE-low capacitance. nand3_1's written A capacitance agrees with an AC run within 10%.
 
 ### Threshold voltages
 
@@ -192,7 +192,7 @@ The limits files in signoff/ are unchanged copies of the locked ones. Committed 
 
 A release is the merged `ufleak` library of all six cells at each corner of `conditions/corners.txt`: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, tt_100C_1v80, ss_n40C_1v60 and ff_100C_1v95. `make release` builds it from the committed inputs in four steps.
 
-1. `python3 -m ufleak release --plan` reads the committed grid of every built cell at every listed corner before anything is simulated. A corner without one stops the release with the corner's name and the `make grids CORNERS=...` command that refines it, and so does a grid whose refinement stopped before its last pass. The plan prints each grid's size and its count of timing transients.
+1. `python3 -m ufleak release --plan` reads the committed grid of every built cell at every listed corner before anything is simulated. A corner without one stops the release with the corner's name and the `make grids CORNERS=...` command that refines it, and so does a grid whose refinement stopped before its last pass or whose last check compared delay and slew but not energy. The plan prints each grid's size and its count of timing transients.
 2. `make check RELEASE=1` builds every listed corner and runs the own checks at each: the state re-simulation, the unseen points, VT, the kit leakage reference, energy, disable delay and capacitance against direct runs, the mapping, and the timed paths. In a release each path case is timed at every listed corner where its library set is built, in build/paths/CASE__CORNER beside the case's own corner in build/paths/CASE.
 3. `signoff run signoff/ufleak_release.toml --release` signs off the six libraries.
 4. `python3 -m ufleak release` writes build/release/: lib/ with the six libraries and their VT tables, reports/ with build/reports and signoff's report.json, release.md, and SHA256SUMS listing every file. Neither a failed check nor signoff's verdict stops make before this step, which reads both. The release is cut only when build/reports/checks.md covers every listed corner with no failing row, signoff's verdict is PASS, each library is fresh by its record and is the file that signoff judged (by SHA-256), and signoff/pending holds no row. Otherwise the step lists what holds the release and exits 1, and build/release/ holds the candidate. The step refuses a `[[corner]]` whose lib is not that corner's `build/lib/ufleak__CORNER.lib`, and a corner where path cases are timed but build/reports/paths.json holds no figures of it.
