@@ -6,31 +6,31 @@ Made by `make check`. Each figure of the written library at points off its grid 
 
 | cell | figure | corner | items | worst ratio to the bound | worst item |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_8 | capacitance | tt_025C_1v80 | 2 | 0.03 | A fall_capacitance: table 16.43 fF, ngspice 16.46 fF, 0.03 of the bound |
-| sky130_fd_sc_hd__inv_8 | energy | tt_025C_1v80 | 6 | 0.14 | A fall_power: table 1.024 fJ, ngspice 1.01 fJ at 1334 ps, 1.557 fF, 0.14 of the bound |
-| sky130_fd_sc_hd__nand3_1 | capacitance | ss_100C_1v60 | 6 | 0.04 | C rise_capacitance: table 1.971 fF, ngspice 1.975 fF, 0.04 of the bound |
+| sky130_fd_sc_hd__inv_8 | capacitance | tt_025C_1v80 | 2 | 0.04 | A rise_capacitance: table 16.43 fF, ngspice 16.46 fF, 0.04 of the bound |
+| sky130_fd_sc_hd__inv_8 | energy | tt_025C_1v80 | 6 | 0.14 | A fall_power: table 1.617 fJ, ngspice 1.604 fJ at 1334 ps, 1.557 fF, 0.14 of the bound |
+| sky130_fd_sc_hd__nand3_1 | capacitance | ss_100C_1v60 | 6 | 0.04 | A rise_capacitance: table 2.003 fF, ngspice 2.006 fF, 0.04 of the bound |
 | sky130_fd_sc_hd__nand3_1 | capacitance | tt_025C_1v80 | 6 | 0.04 | B rise_capacitance: table 2.027 fF, ngspice 2.03 fF, 0.04 of the bound |
-| sky130_fd_sc_hd__nand3_1 | energy | ss_100C_1v60 | 18 | 0.10 | A fall_power: table -0.04474 fJ, ngspice -0.05467 fJ at 4858 ps, 13.76 fF, 0.10 of the bound |
-| sky130_fd_sc_hd__nand3_1 | energy | tt_025C_1v80 | 18 | 0.12 | B fall_power: table -1.614 fJ, ngspice -1.626 fJ at 1342 ps, 4.041 fF, 0.12 of the bound |
-| sky130_fd_sc_hd__nand3_1 | toggle energy | ss_100C_1v60 | 12 | 0.64 | B fall_power: table 2.456 fJ, ngspice 2.38 fJ at 141.1 ps, 0.5 fF, 0.64 of the bound |
-| sky130_fd_sc_hd__nand3_1 | toggle energy | tt_025C_1v80 | 12 | 0.30 | B fall_power: table 3.384 fJ, ngspice 3.335 fJ at 112.5 ps, 0.5 fF, 0.30 of the bound |
-| sky130_fd_sc_hd__o22ai_1 | capacitance | tt_025C_1v80 | 8 | 0.04 | A2 fall_capacitance: table 1.996 fF, ngspice 1.999 fF, 0.04 of the bound |
-| sky130_fd_sc_hd__o22ai_1 | energy | tt_025C_1v80 | 72 | 0.12 | B2 !A1&A2&!B1 fall_power: table -1.634 fJ, ngspice -1.647 fJ at 28.69 ps, 1.051 fF, 0.12 of the bound |
-| sky130_fd_sc_hd__o22ai_1 | toggle energy | tt_025C_1v80 | 16 | 0.15 | B2 rise_power: table -1.715 fJ, ngspice -1.7 fJ at 1465 ps, 0.5 fF, 0.15 of the bound |
+| sky130_fd_sc_hd__nand3_1 | energy | ss_100C_1v60 | 18 | 0.10 | A fall_power: table 1.06 fJ, ngspice 1.051 fJ at 4858 ps, 13.76 fF, 0.10 of the bound |
+| sky130_fd_sc_hd__nand3_1 | energy | tt_025C_1v80 | 18 | 0.14 | B fall_power: table -0.7783 fJ, ngspice -0.792 fJ at 48.58 ps, 0.577 fF, 0.14 of the bound |
+| sky130_fd_sc_hd__nand3_1 | toggle energy | ss_100C_1v60 | 12 | 0.00 | B fall_power: table 3.17 fJ, ngspice 3.17 fJ at 4849 ps, 0.5 fF, 0.00 of the bound |
+| sky130_fd_sc_hd__nand3_1 | toggle energy | tt_025C_1v80 | 12 | 0.00 | B fall_power: table 3.953 fJ, ngspice 3.953 fJ at 112.5 ps, 0.5 fF, 0.00 of the bound |
+| sky130_fd_sc_hd__o22ai_1 | capacitance | tt_025C_1v80 | 8 | 0.04 | A1 fall_capacitance: table 1.98 fF, ngspice 1.983 fF, 0.04 of the bound |
+| sky130_fd_sc_hd__o22ai_1 | energy | tt_025C_1v80 | 72 | 0.15 | B2 !A1&A2&!B1 fall_power: table -0.9741 fJ, ngspice -0.9887 fJ at 28.69 ps, 1.051 fF, 0.15 of the bound |
+| sky130_fd_sc_hd__o22ai_1 | toggle energy | tt_025C_1v80 | 16 | 0.00 | A1 fall_power: table 3.247 fJ, ngspice 3.248 fJ at 64.34 ps, 0.5 fF, 0.00 of the bound |
 | ufl_ebuf_1 | capacitance | ss_100C_1v60 | 6 | 0.04 | TE fall_capacitance: table 2.068 fF, ngspice 2.072 fF, 0.04 of the bound |
-| ufl_ebuf_1 | capacitance | tt_025C_1v80 | 6 | 0.04 | TE fall_capacitance: table 2.143 fF, ngspice 2.147 fF, 0.04 of the bound |
-| ufl_ebuf_1 | disable delay | ss_100C_1v60 | 6 | 0.12 | TE Z leaving 0: table 295.5 ps, ngspice 297.3 ps at 4424 ps, 29.77 fF, 0.12 of the bound |
+| ufl_ebuf_1 | capacitance | tt_025C_1v80 | 6 | 0.04 | A rise_capacitance: table 1.33 fF, ngspice 1.333 fF, 0.04 of the bound |
+| ufl_ebuf_1 | disable delay | ss_100C_1v60 | 6 | 0.11 | TE Z leaving 0: table 295.6 ps, ngspice 297.3 ps at 4424 ps, 29.77 fF, 0.11 of the bound |
 | ufl_ebuf_1 | disable delay | tt_025C_1v80 | 6 | 0.08 | TE Z leaving 1: table 1348 ps, ngspice 1343 ps at 1372 ps, 73.69 fF, 0.08 of the bound |
-| ufl_ebuf_1 | energy | ss_100C_1v60 | 12 | 0.38 | A rise_power: table 4.699 fJ, ngspice 4.791 fJ at 4803 ps, 146.3 fF, 0.38 of the bound |
-| ufl_ebuf_1 | energy | tt_025C_1v80 | 12 | 0.15 | TE fall_power: table 4.687 fJ, ngspice 4.723 fJ at 1186 ps, 61.52 fF, 0.15 of the bound |
-| ufl_ebuf_1 | toggle energy | ss_100C_1v60 | 4 | 0.07 | A rise_power: table -0.9901 fJ, ngspice -0.9968 fJ at 129.9 ps, 2.77 fF, 0.07 of the bound |
-| ufl_ebuf_1 | toggle energy | tt_025C_1v80 | 4 | 0.12 | A rise_power: table -1.158 fJ, ngspice -1.171 fJ at 44.15 ps, 2.76 fF, 0.12 of the bound |
+| ufl_ebuf_1 | energy | ss_100C_1v60 | 12 | 0.18 | A rise_power: table 4.772 fJ, ngspice 4.815 fJ at 4803 ps, 146.3 fF, 0.18 of the bound |
+| ufl_ebuf_1 | energy | tt_025C_1v80 | 12 | 0.21 | TE rise_power: table 6.46 fJ, ngspice 6.392 fJ at 1370 ps, 60.23 fF, 0.21 of the bound |
+| ufl_ebuf_1 | toggle energy | ss_100C_1v60 | 4 | 0.08 | A rise_power: table 0.5867 fJ, ngspice 0.5791 fJ at 129.9 ps, 2.77 fF, 0.08 of the bound |
+| ufl_ebuf_1 | toggle energy | tt_025C_1v80 | 4 | 0.12 | A rise_power: table 0.7125 fJ, ngspice 0.7004 fJ at 44.15 ps, 2.76 fF, 0.12 of the bound |
 | ufl_mux2_tg_1 | capacitance | tt_025C_1v80 | 6 | 0.03 | A1 fall_capacitance: table 1.089 fF, ngspice 1.091 fF, 0.03 of the bound |
-| ufl_mux2_tg_1 | energy | tt_025C_1v80 | 24 | 0.16 | S !A0&A1 rise_power: table 3.709 fJ, ngspice 3.679 fJ at 98.39 ps, 8.447 fF, 0.16 of the bound |
-| ufl_mux2_tg_1 | toggle energy | tt_025C_1v80 | 12 | 0.04 | S rise_power: table -1.018 fJ, ngspice -1.021 fJ at 138.6 ps, 0.5 fF, 0.04 of the bound |
-| ufl_nand3_svt_1 | capacitance | ss_100C_1v60 | 6 | 0.04 | C rise_capacitance: table 2.068 fF, ngspice 2.072 fF, 0.04 of the bound |
-| ufl_nand3_svt_1 | capacitance | tt_025C_1v80 | 6 | 0.04 | B rise_capacitance: table 2.112 fF, ngspice 2.117 fF, 0.04 of the bound |
-| ufl_nand3_svt_1 | energy | ss_100C_1v60 | 18 | 0.11 | A rise_power: table 10.31 fJ, ngspice 10.25 fJ at 4374 ps, 72.83 fF, 0.11 of the bound |
-| ufl_nand3_svt_1 | energy | tt_025C_1v80 | 18 | 0.47 | C fall_power: table 1.952 fJ, ngspice 1.905 fJ at 1384 ps, 1.992 fF, 0.47 of the bound |
-| ufl_nand3_svt_1 | toggle energy | ss_100C_1v60 | 12 | 0.29 | B fall_power: table 2.805 fJ, ngspice 2.765 fJ at 559.3 ps, 0.5 fF, 0.29 of the bound |
-| ufl_nand3_svt_1 | toggle energy | tt_025C_1v80 | 12 | 0.28 | B fall_power: table 3.654 fJ, ngspice 3.602 fJ at 174.6 ps, 0.5 fF, 0.28 of the bound |
+| ufl_mux2_tg_1 | energy | tt_025C_1v80 | 24 | 0.17 | A1 S rise_power: table 5.684 fJ, ngspice 5.734 fJ at 715 ps, 143.5 fF, 0.17 of the bound |
+| ufl_mux2_tg_1 | toggle energy | tt_025C_1v80 | 12 | 0.03 | A0 rise_power: table 0.001842 fJ, ngspice -0.001242 fJ at 980.1 ps, 0.5 fF, 0.03 of the bound |
+| ufl_nand3_svt_1 | capacitance | ss_100C_1v60 | 6 | 0.04 | B rise_capacitance: table 2.071 fF, ngspice 2.074 fF, 0.04 of the bound |
+| ufl_nand3_svt_1 | capacitance | tt_025C_1v80 | 6 | 0.04 | C rise_capacitance: table 2.111 fF, ngspice 2.115 fF, 0.04 of the bound |
+| ufl_nand3_svt_1 | energy | ss_100C_1v60 | 18 | 0.12 | B fall_power: table -0.1179 fJ, ngspice -0.1301 fJ at 2802 ps, 160.8 fF, 0.12 of the bound |
+| ufl_nand3_svt_1 | energy | tt_025C_1v80 | 18 | 0.15 | A rise_power: table 7.917 fJ, ngspice 7.857 fJ at 1335 ps, 89.93 fF, 0.15 of the bound |
+| ufl_nand3_svt_1 | toggle energy | ss_100C_1v60 | 12 | 0.01 | B fall_power: table 3.274 fJ, ngspice 3.275 fJ at 559.3 ps, 0.5 fF, 0.01 of the bound |
+| ufl_nand3_svt_1 | toggle energy | tt_025C_1v80 | 12 | 0.01 | B fall_power: table 4.329 fJ, ngspice 4.33 fJ at 254.5 ps, 0.5 fF, 0.01 of the bound |
