@@ -172,15 +172,15 @@ On a fresh machine of the project's kind (ngspice, OpenSTA `sta`, Yosys, iverilo
 
 `make lib` builds every corner of `conditions/corners.txt` from the committed inputs. For a first run, `make lib CORNERS=tt_025C_1v80` builds one corner. The installed package takes the current directory as the project folder, so run make or `python3 -m ufleak` there, or give the folder with `--root`. `python3 -m ufleak STEP --help` describes each step and its options.
 
-The time of `make lib` from an empty build/ folder, in the runs named below:
+The time of `make lib` in the runs named below, from an empty build/ folder, or for fc9323f from one that held test and refinement results but no timing of the corner:
 
 | command | cells | 2 cores | 8 cores |
 |---|---|---|---|
-| `make lib CORNERS=tt_025C_1v80` | all 6 (with `make vt` for tt, ss and ff) | 1,142 s (CI on a clean clone, commit 627b58d) | 310 s (commit a9ba81b) |
+| `make lib CORNERS=tt_025C_1v80` | all 6 (with `make vt` for tt, ss and ff) | 1,142 s (CI on a clean clone, commit 627b58d) | 277 s (inputs of commit fc9323f) |
 | `make lib CORNERS=ss_100C_1v60` | all 6, after the tt run | not run | 514 s (commit 0c60706) |
-| `make lib CORNERS=ss_100C_1v60 SETS=ufleak_hot` | the 3 of the hot sample, after the tt run | 750 s (CI on a clean clone, commit 627b58d) | 218 s (commit a9ba81b) |
+| `make lib CORNERS=ss_100C_1v60 SETS=ufleak_hot` | the 3 of the hot sample, after the tt run | 750 s (CI on a clean clone, commit 627b58d) | 179 s (inputs of commit fc9323f) |
 
-The 8-core runs shared the machine with test runs, so they are upper bounds. Timing takes most of each run (1,030 of the 1,142 s at tt in the CI run of 627b58d). Its decks are the same as in a869752, whose whole tt build took 818 s, so these figures vary between runs on this machine.
+The 8-core runs shared the machine with a grid refinement or test runs, so they are upper bounds. The runs of 627b58d and 0c60706 had the decks and grids of their day, before each state's DC current was taken from an op and before the grids were refined on energy (9,252 timing transients at tt since, against 8,928). Timing takes most of each run (212 of the 277 s at tt for fc9323f), and these figures vary between runs on this machine.
 
 ## Sign-off
 
@@ -199,9 +199,9 @@ A release is the merged `ufleak` library of all six cells at each corner of `con
 
 signoff's arcs and reference checks cannot stand in signoff/pending. A corner whose kit median or any arc misses is named by step 4 with signoff's item and figure. It is then left out by dropping its `lib` in signoff/ufleak_release.toml and listing `ufleak_release:liberty:CORNER/present` with the measured error, which holds the release until it passes. A cell whose grid still misses after the last refinement pass is left out of its corner by `make lib` and listed as `liberty:CELL/CORNER/present`.
 
-reports/release.md is step 4's release.md from the run it names, committed. In that run signoff passed all six corners with `--release` (1,551 arc items, the kit median at most 19.4% at ss_100C_1v60). The release is not cut: the own energy check misses at ff_100C_1v95 (three `plan:check:rough_energy` rows), and the kit leakage reference and the other rows stand in signoff/pending.
+reports/release.md is step 4's release.md from the run it names, committed. In that run (commit fc9323f) signoff passed all six corners with `--release` (1,551 arc items, the kit median at most 19.3% at ss_100C_1v60), and every own check passed but the 11 kit leakage rows listed in signoff/pending. The release is not cut while those and the other rows stand in signoff/pending.
 
-`make release` took 2,145 s on this machine's 8 cores, while a CI run held two of them, from a cache without the six corners' timing. Timing took 1,998 s of it for 61,156 transients, about 0.26 core-seconds each. That run's check step stopped on a run folder that path cases shared (fixed since), so the check (`make check RELEASE=1`, 240 s) and the collection (`python3 -m ufleak release`, 25 s) were then run as commands of their own on the same libraries.
+`make release` at fc9323f took 1,470 s on this machine's 8 cores, with the tt_025C_1v80 and ss_100C_1v60 libraries already built and nothing else running. Timing took 1,100 s of it for the 46,944 transients of the four release corners, about 0.19 core-seconds each; the six corners hold 69,774.
 
 ## Inputs
 

@@ -67,7 +67,7 @@ SDF read-back: 26 of 26 edges that OpenSTA reports agree within 1 ps; read_sdf a
 |---|---|---|---|---|
 | in rise to out rise | with SPEF | 711.9 | 724.0 | -1.7% |
 | in rise to out rise | without SPEF | 424.0 | 428.9 | -1.1% |
-| in fall to out fall | with SPEF | 586.1 | 605.1 | -3.1% |
+| in fall to out fall | with SPEF | 586.2 | 605.1 | -3.1% |
 | in fall to out fall | without SPEF | 392.6 | 396.9 | -1.1% |
 
 Arrival at each stage output, from the input's crossing (not gated):
@@ -76,9 +76,9 @@ Arrival at each stage output, from the input's crossing (not gated):
 |---|---|---|---|---|---|
 | in rise to out rise | with SPEF | u1/Y | 19.7 | 19.3 | +2.2% |
 | in rise to out rise | with SPEF | u2/Y | 94.0 | 93.2 | +0.9% |
-| in rise to out rise | with SPEF | u3/Y | 179.5 | 180.1 | -0.4% |
-| in rise to out rise | with SPEF | u4/Y | 381.1 | 388.9 | -2.0% |
-| in rise to out rise | with SPEF | u5/X | 538.7 | 548.5 | -1.8% |
+| in rise to out rise | with SPEF | u3/Y | 179.6 | 180.1 | -0.3% |
+| in rise to out rise | with SPEF | u4/Y | 381.2 | 388.9 | -2.0% |
+| in rise to out rise | with SPEF | u5/X | 538.8 | 548.5 | -1.8% |
 | in rise to out rise | with SPEF | u6/Z | 711.7 | 723.8 | -1.7% |
 | in rise to out rise | without SPEF | u1/Y | 15.4 | 14.7 | +4.6% |
 | in rise to out rise | without SPEF | u2/Y | 50.7 | 48.9 | +3.8% |
@@ -88,9 +88,9 @@ Arrival at each stage output, from the input's crossing (not gated):
 | in rise to out rise | without SPEF | u6/Z | 424.0 | 428.9 | -1.1% |
 | in fall to out fall | with SPEF | u1/Y | 36.5 | 36.3 | +0.6% |
 | in fall to out fall | with SPEF | u2/Y | 112.7 | 112.2 | +0.5% |
-| in fall to out fall | with SPEF | u3/Y | 190.5 | 196.7 | -3.2% |
+| in fall to out fall | with SPEF | u3/Y | 190.6 | 196.7 | -3.1% |
 | in fall to out fall | with SPEF | u4/Y | 280.5 | 290.6 | -3.5% |
-| in fall to out fall | with SPEF | u5/X | 467.4 | 485.1 | -3.6% |
+| in fall to out fall | with SPEF | u5/X | 467.5 | 485.1 | -3.6% |
 | in fall to out fall | with SPEF | u6/Z | 586.0 | 604.9 | -3.1% |
 | in fall to out fall | without SPEF | u1/Y | 30.8 | 30.3 | +1.6% |
 | in fall to out fall | without SPEF | u2/Y | 67.2 | 65.7 | +2.2% |
@@ -104,12 +104,12 @@ Worst stage error: 4.6% (u1/Y, in rise to out rise, without SPEF).
 | run | OpenSTA without SPEF ps | OpenSTA with SPEF ps | ngspice without wires ps | ngspice with wires ps | ngspice move | OpenSTA share |
 |---|---|---|---|---|---|---|
 | in rise to out rise | 424.0 | 711.9 | 428.9 | 724.0 | +68.8% | 0.98 |
-| in fall to out fall | 392.6 | 586.1 | 396.9 | 605.1 | +52.5% | 0.93 |
+| in fall to out fall | 392.6 | 586.2 | 396.9 | 605.1 | +52.5% | 0.93 |
 
 | run | Liberty with SPEF ps | from SDF ps | iverilog ps |
 |---|---|---|---|
 | in rise to out rise | 711.9 | 711.8 | not run |
-| in fall to out fall | 586.1 | 586.1 | not run |
+| in fall to out fall | 586.2 | 586.1 | not run |
 
 Each step of each run's path, from the SDF and from Liberty with SPEF:
 
@@ -120,12 +120,12 @@ Each step of each run's path, from the SDF and from Liberty with SPEF:
 | in rise to out rise | u1/Y | u2/A | 0.2 | 0.2 | -0.04 |
 | in rise to out rise | u2/A | u2/Y | 74.1 | 74.1 | -0.03 |
 | in rise to out rise | u2/Y | u3/B | 0.4 | 0.4 | -0.02 |
-| in rise to out rise | u3/B | u3/Y | 85.0 | 85.0 | -0.03 |
+| in rise to out rise | u3/B | u3/Y | 85.1 | 85.1 | -0.03 |
 | in rise to out rise | u3/Y | u4/A1 | 0.1 | 0.2 | +0.10 |
-| in rise to out rise | u4/A1 | u4/Y | 201.5 | 201.5 | +0.00 |
-| in rise to out rise | u4/Y | u5/A0 | 0.5 | 0.5 | +0.00 |
-| in rise to out rise | u5/A0 | u5/X | 157.1 | 157.1 | +0.00 |
-| in rise to out rise | u5/X | u6/A | 0.3 | 0.2 | -0.10 |
+| in rise to out rise | u4/A1 | u4/Y | 201.5 | 201.4 | -0.10 |
+| in rise to out rise | u4/Y | u5/A0 | 0.4 | 0.5 | +0.10 |
+| in rise to out rise | u5/A0 | u5/X | 157.2 | 157.1 | -0.10 |
+| in rise to out rise | u5/X | u6/A | 0.2 | 0.2 | +0.00 |
 | in rise to out rise | u6/A | u6/Z | 172.7 | 172.7 | +0.00 |
 | in rise to out rise | u6/Z | out | 0.2 | 0.2 | +0.00 |
 | in fall to out fall | in | u1/A | 0.0 | 0.0 | +0.00 |
@@ -133,14 +133,14 @@ Each step of each run's path, from the SDF and from Liberty with SPEF:
 | in fall to out fall | u1/Y | u2/A | 0.2 | 0.2 | -0.05 |
 | in fall to out fall | u2/A | u2/Y | 75.9 | 75.9 | -0.02 |
 | in fall to out fall | u2/Y | u3/B | 0.4 | 0.4 | -0.00 |
-| in fall to out fall | u3/B | u3/Y | 77.4 | 77.4 | +0.00 |
-| in fall to out fall | u3/Y | u4/A1 | 0.2 | 0.2 | -0.00 |
-| in fall to out fall | u4/A1 | u4/Y | 89.8 | 89.8 | -0.00 |
-| in fall to out fall | u4/Y | u5/A0 | 0.4 | 0.5 | +0.10 |
+| in fall to out fall | u3/B | u3/Y | 77.5 | 77.5 | +0.00 |
+| in fall to out fall | u3/Y | u4/A1 | 0.2 | 0.2 | +0.00 |
+| in fall to out fall | u4/A1 | u4/Y | 89.7 | 89.7 | -0.00 |
+| in fall to out fall | u4/Y | u5/A0 | 0.5 | 0.5 | +0.00 |
 | in fall to out fall | u5/A0 | u5/X | 186.5 | 186.5 | +0.00 |
-| in fall to out fall | u5/X | u6/A | 0.3 | 0.2 | -0.10 |
+| in fall to out fall | u5/X | u6/A | 0.2 | 0.2 | +0.00 |
 | in fall to out fall | u6/A | u6/Z | 118.3 | 118.3 | +0.00 |
-| in fall to out fall | u6/Z | out | 0.1 | 0.2 | +0.10 |
+| in fall to out fall | u6/Z | out | 0.2 | 0.2 | +0.00 |
 
 SDF read-back: 70 of 70 edges that OpenSTA reports agree within 1 ps; read_sdf annotated every arc.
 
@@ -231,79 +231,79 @@ SDF read-back: 70 of 70 edges that OpenSTA reports agree within 1 ps; read_sdf a
 
 | run | wiring | OpenSTA ps | ngspice ps | error |
 |---|---|---|---|---|
-| in rise to out rise | with SPEF | 537.8 | 543.6 | -1.1% |
+| in rise to out rise | with SPEF | 537.9 | 543.6 | -1.0% |
 | in rise to out rise | without SPEF | 315.3 | 317.1 | -0.6% |
-| in fall to out fall | with SPEF | 407.3 | 419.3 | -2.9% |
+| in fall to out fall | with SPEF | 407.4 | 419.3 | -2.8% |
 | in fall to out fall | without SPEF | 271.9 | 274.5 | -0.9% |
 
 Arrival at each stage output, from the input's crossing (not gated):
 
 | run | wiring | stage | OpenSTA ps | ngspice ps | error |
 |---|---|---|---|---|---|
-| in rise to out rise | with SPEF | u1/Y | 11.7 | 11.5 | +1.8% |
-| in rise to out rise | with SPEF | u2/Y | 77.7 | 77.3 | +0.6% |
-| in rise to out rise | with SPEF | u3/Y | 135.9 | 135.6 | +0.2% |
-| in rise to out rise | with SPEF | u4/Y | 294.6 | 298.0 | -1.1% |
-| in rise to out rise | with SPEF | u5/X | 403.7 | 408.5 | -1.2% |
-| in rise to out rise | with SPEF | u6/Z | 537.6 | 543.4 | -1.1% |
-| in rise to out rise | without SPEF | u1/Y | 8.1 | 7.6 | +6.4% |
-| in rise to out rise | without SPEF | u2/Y | 38.9 | 37.1 | +4.8% |
+| in rise to out rise | with SPEF | u1/Y | 11.8 | 11.5 | +2.5% |
+| in rise to out rise | with SPEF | u2/Y | 77.8 | 77.3 | +0.7% |
+| in rise to out rise | with SPEF | u3/Y | 136.0 | 135.6 | +0.3% |
+| in rise to out rise | with SPEF | u4/Y | 294.7 | 298.0 | -1.1% |
+| in rise to out rise | with SPEF | u5/X | 403.8 | 408.5 | -1.2% |
+| in rise to out rise | with SPEF | u6/Z | 537.7 | 543.4 | -1.0% |
+| in rise to out rise | without SPEF | u1/Y | 8.2 | 7.6 | +6.6% |
+| in rise to out rise | without SPEF | u2/Y | 38.9 | 37.1 | +4.9% |
 | in rise to out rise | without SPEF | u3/Y | 70.6 | 68.2 | +3.4% |
 | in rise to out rise | without SPEF | u4/Y | 145.5 | 145.2 | +0.2% |
 | in rise to out rise | without SPEF | u5/X | 213.4 | 214.1 | -0.3% |
 | in rise to out rise | without SPEF | u6/Z | 315.3 | 317.1 | -0.6% |
-| in fall to out fall | with SPEF | u1/Y | 30.6 | 30.6 | -0.0% |
-| in fall to out fall | with SPEF | u2/Y | 80.9 | 80.9 | -0.0% |
-| in fall to out fall | with SPEF | u3/Y | 140.8 | 146.3 | -3.8% |
-| in fall to out fall | with SPEF | u4/Y | 201.8 | 209.8 | -3.8% |
-| in fall to out fall | with SPEF | u5/X | 324.3 | 335.8 | -3.4% |
-| in fall to out fall | with SPEF | u6/Z | 407.1 | 419.1 | -2.9% |
-| in fall to out fall | without SPEF | u1/Y | 25.1 | 24.8 | +1.5% |
+| in fall to out fall | with SPEF | u1/Y | 30.7 | 30.6 | +0.3% |
+| in fall to out fall | with SPEF | u2/Y | 81.0 | 80.9 | +0.1% |
+| in fall to out fall | with SPEF | u3/Y | 141.0 | 146.3 | -3.7% |
+| in fall to out fall | with SPEF | u4/Y | 202.0 | 209.8 | -3.7% |
+| in fall to out fall | with SPEF | u5/X | 324.4 | 335.8 | -3.4% |
+| in fall to out fall | with SPEF | u6/Z | 407.2 | 419.1 | -2.8% |
+| in fall to out fall | without SPEF | u1/Y | 25.2 | 24.8 | +1.6% |
 | in fall to out fall | without SPEF | u2/Y | 49.5 | 48.8 | +1.4% |
 | in fall to out fall | without SPEF | u3/Y | 82.4 | 84.4 | -2.4% |
 | in fall to out fall | without SPEF | u4/Y | 114.5 | 117.1 | -2.2% |
 | in fall to out fall | without SPEF | u5/X | 202.6 | 204.7 | -1.0% |
 | in fall to out fall | without SPEF | u6/Z | 271.9 | 274.5 | -0.9% |
 
-Worst stage error: 6.4% (u1/Y, in rise to out rise, without SPEF).
+Worst stage error: 6.6% (u1/Y, in rise to out rise, without SPEF).
 
 | run | OpenSTA without SPEF ps | OpenSTA with SPEF ps | ngspice without wires ps | ngspice with wires ps | ngspice move | OpenSTA share |
 |---|---|---|---|---|---|---|
-| in rise to out rise | 315.3 | 537.8 | 317.1 | 543.6 | +71.4% | 0.98 |
-| in fall to out fall | 271.9 | 407.3 | 274.5 | 419.3 | +52.8% | 0.94 |
+| in rise to out rise | 315.3 | 537.9 | 317.1 | 543.6 | +71.4% | 0.98 |
+| in fall to out fall | 271.9 | 407.4 | 274.5 | 419.3 | +52.8% | 0.94 |
 
 | run | Liberty with SPEF ps | from SDF ps | iverilog ps |
 |---|---|---|---|
-| in rise to out rise | 537.8 | 537.8 | not run |
-| in fall to out fall | 407.3 | 407.3 | not run |
+| in rise to out rise | 537.9 | 538.0 | not run |
+| in fall to out fall | 407.4 | 407.5 | not run |
 
 Each step of each run's path, from the SDF and from Liberty with SPEF:
 
 | run | from | to | Liberty ps | from SDF ps | difference ps |
 |---|---|---|---|---|---|
 | in rise to out rise | in | u1/A | 0.0 | 0.0 | +0.00 |
-| in rise to out rise | u1/A | u1/Y | 11.7 | 11.7 | -0.01 |
+| in rise to out rise | u1/A | u1/Y | 11.8 | 11.8 | +0.02 |
 | in rise to out rise | u1/Y | u2/A | 0.2 | 0.2 | -0.05 |
-| in rise to out rise | u2/A | u2/Y | 65.7 | 65.7 | -0.03 |
+| in rise to out rise | u2/A | u2/Y | 65.8 | 65.8 | +0.05 |
 | in rise to out rise | u2/Y | u3/B | 0.4 | 0.4 | -0.02 |
-| in rise to out rise | u3/B | u3/Y | 57.8 | 57.8 | +0.01 |
-| in rise to out rise | u3/Y | u4/A1 | 0.2 | 0.2 | -0.00 |
-| in rise to out rise | u4/A1 | u4/Y | 158.5 | 158.5 | +0.00 |
+| in rise to out rise | u3/B | u3/Y | 57.8 | 57.8 | +0.00 |
+| in rise to out rise | u3/Y | u4/A1 | 0.1 | 0.2 | +0.10 |
+| in rise to out rise | u4/A1 | u4/Y | 158.6 | 158.5 | -0.10 |
 | in rise to out rise | u4/Y | u5/A0 | 0.5 | 0.5 | +0.00 |
-| in rise to out rise | u5/A0 | u5/X | 108.6 | 108.6 | -0.00 |
+| in rise to out rise | u5/A0 | u5/X | 108.6 | 108.6 | +0.00 |
 | in rise to out rise | u5/X | u6/A | 0.2 | 0.3 | +0.10 |
 | in rise to out rise | u6/A | u6/Z | 133.7 | 133.7 | +0.00 |
 | in rise to out rise | u6/Z | out | 0.2 | 0.2 | +0.00 |
 | in fall to out fall | in | u1/A | 0.0 | 0.0 | +0.00 |
-| in fall to out fall | u1/A | u1/Y | 30.6 | 30.6 | -0.02 |
-| in fall to out fall | u1/Y | u2/A | 0.2 | 0.2 | -0.04 |
-| in fall to out fall | u2/A | u2/Y | 50.0 | 50.0 | -0.04 |
-| in fall to out fall | u2/Y | u3/B | 0.4 | 0.4 | -0.01 |
-| in fall to out fall | u3/B | u3/Y | 59.5 | 59.5 | +0.01 |
-| in fall to out fall | u3/Y | u4/A1 | 0.2 | 0.2 | +0.00 |
-| in fall to out fall | u4/A1 | u4/Y | 60.8 | 60.9 | +0.10 |
+| in fall to out fall | u1/A | u1/Y | 30.7 | 30.7 | -0.01 |
+| in fall to out fall | u1/Y | u2/A | 0.2 | 0.2 | -0.05 |
+| in fall to out fall | u2/A | u2/Y | 50.1 | 50.1 | +0.04 |
+| in fall to out fall | u2/Y | u3/B | 0.4 | 0.4 | -0.02 |
+| in fall to out fall | u3/B | u3/Y | 59.6 | 59.5 | -0.06 |
+| in fall to out fall | u3/Y | u4/A1 | 0.1 | 0.2 | +0.10 |
+| in fall to out fall | u4/A1 | u4/Y | 60.9 | 60.9 | +0.00 |
 | in fall to out fall | u4/Y | u5/A0 | 0.5 | 0.5 | +0.00 |
-| in fall to out fall | u5/A0 | u5/X | 122.0 | 121.9 | -0.10 |
+| in fall to out fall | u5/A0 | u5/X | 121.9 | 121.9 | +0.00 |
 | in fall to out fall | u5/X | u6/A | 0.2 | 0.3 | +0.10 |
 | in fall to out fall | u6/A | u6/Z | 82.6 | 82.6 | +0.00 |
 | in fall to out fall | u6/Z | out | 0.2 | 0.2 | +0.00 |
@@ -480,82 +480,82 @@ SDF read-back: 70 of 70 edges that OpenSTA reports agree within 1 ps; read_sdf a
 
 | run | wiring | OpenSTA ps | ngspice ps | error |
 |---|---|---|---|---|
-| in rise to out rise | with SPEF | 536.6 | 543.9 | -1.4% |
-| in rise to out rise | without SPEF | 325.3 | 328.1 | -0.9% |
-| in fall to out fall | with SPEF | 448.7 | 458.1 | -2.0% |
+| in rise to out rise | with SPEF | 536.9 | 543.9 | -1.3% |
+| in rise to out rise | without SPEF | 325.4 | 328.1 | -0.8% |
+| in fall to out fall | with SPEF | 449.0 | 458.1 | -2.0% |
 | in fall to out fall | without SPEF | 294.2 | 296.2 | -0.7% |
 
 Arrival at each stage output, from the input's crossing (not gated):
 
 | run | wiring | stage | OpenSTA ps | ngspice ps | error |
 |---|---|---|---|---|---|
-| in rise to out rise | with SPEF | u1/Y | 13.5 | 13.3 | +2.1% |
-| in rise to out rise | with SPEF | u2/Y | 79.2 | 78.3 | +1.1% |
-| in rise to out rise | with SPEF | u3/Y | 148.8 | 148.1 | +0.5% |
-| in rise to out rise | with SPEF | u4/Y | 298.7 | 302.6 | -1.3% |
-| in rise to out rise | with SPEF | u5/X | 410.2 | 416.6 | -1.5% |
-| in rise to out rise | with SPEF | u6/Z | 536.4 | 543.8 | -1.4% |
-| in rise to out rise | without SPEF | u1/Y | 9.8 | 9.3 | +5.6% |
-| in rise to out rise | without SPEF | u2/Y | 41.2 | 39.0 | +5.7% |
-| in rise to out rise | without SPEF | u3/Y | 81.0 | 77.9 | +3.9% |
-| in rise to out rise | without SPEF | u4/Y | 155.2 | 154.2 | +0.6% |
-| in rise to out rise | without SPEF | u5/X | 227.6 | 229.3 | -0.7% |
-| in rise to out rise | without SPEF | u6/Z | 325.3 | 328.1 | -0.9% |
-| in fall to out fall | with SPEF | u1/Y | 26.1 | 25.9 | +1.0% |
-| in fall to out fall | with SPEF | u2/Y | 92.8 | 92.4 | +0.4% |
-| in fall to out fall | with SPEF | u3/Y | 150.6 | 153.3 | -1.8% |
-| in fall to out fall | with SPEF | u4/Y | 227.0 | 231.6 | -2.0% |
-| in fall to out fall | with SPEF | u5/X | 356.9 | 365.5 | -2.4% |
-| in fall to out fall | with SPEF | u6/Z | 448.5 | 457.9 | -2.1% |
-| in fall to out fall | without SPEF | u1/Y | 20.6 | 20.0 | +2.7% |
-| in fall to out fall | without SPEF | u2/Y | 52.8 | 51.8 | +1.9% |
-| in fall to out fall | without SPEF | u3/Y | 84.8 | 85.6 | -1.0% |
+| in rise to out rise | with SPEF | u1/Y | 13.6 | 13.3 | +2.7% |
+| in rise to out rise | with SPEF | u2/Y | 79.3 | 78.3 | +1.2% |
+| in rise to out rise | with SPEF | u3/Y | 149.1 | 148.1 | +0.7% |
+| in rise to out rise | with SPEF | u4/Y | 299.0 | 302.6 | -1.2% |
+| in rise to out rise | with SPEF | u5/X | 410.4 | 416.6 | -1.5% |
+| in rise to out rise | with SPEF | u6/Z | 536.7 | 543.8 | -1.3% |
+| in rise to out rise | without SPEF | u1/Y | 9.8 | 9.3 | +5.8% |
+| in rise to out rise | without SPEF | u2/Y | 41.2 | 39.0 | +5.8% |
+| in rise to out rise | without SPEF | u3/Y | 81.0 | 77.9 | +4.0% |
+| in rise to out rise | without SPEF | u4/Y | 155.3 | 154.2 | +0.7% |
+| in rise to out rise | without SPEF | u5/X | 227.7 | 229.3 | -0.7% |
+| in rise to out rise | without SPEF | u6/Z | 325.4 | 328.1 | -0.8% |
+| in fall to out fall | with SPEF | u1/Y | 26.2 | 25.9 | +1.3% |
+| in fall to out fall | with SPEF | u2/Y | 92.9 | 92.4 | +0.5% |
+| in fall to out fall | with SPEF | u3/Y | 151.0 | 153.3 | -1.5% |
+| in fall to out fall | with SPEF | u4/Y | 227.4 | 231.6 | -1.8% |
+| in fall to out fall | with SPEF | u5/X | 357.2 | 365.5 | -2.3% |
+| in fall to out fall | with SPEF | u6/Z | 448.8 | 457.9 | -2.0% |
+| in fall to out fall | without SPEF | u1/Y | 20.6 | 20.0 | +2.9% |
+| in fall to out fall | without SPEF | u2/Y | 52.9 | 51.8 | +2.0% |
+| in fall to out fall | without SPEF | u3/Y | 84.8 | 85.6 | -0.9% |
 | in fall to out fall | without SPEF | u4/Y | 126.4 | 127.9 | -1.2% |
 | in fall to out fall | without SPEF | u5/X | 218.4 | 220.0 | -0.7% |
 | in fall to out fall | without SPEF | u6/Z | 294.2 | 296.2 | -0.7% |
 
-Worst stage error: 5.7% (u2/Y, in rise to out rise, without SPEF).
+Worst stage error: 5.8% (u1/Y, in rise to out rise, without SPEF).
 
 | run | OpenSTA without SPEF ps | OpenSTA with SPEF ps | ngspice without wires ps | ngspice with wires ps | ngspice move | OpenSTA share |
 |---|---|---|---|---|---|---|
-| in rise to out rise | 325.3 | 536.6 | 328.1 | 543.9 | +65.8% | 0.98 |
-| in fall to out fall | 294.2 | 448.7 | 296.2 | 458.1 | +54.6% | 0.95 |
+| in rise to out rise | 325.4 | 536.9 | 328.1 | 543.9 | +65.8% | 0.98 |
+| in fall to out fall | 294.2 | 449.0 | 296.2 | 458.1 | +54.6% | 0.96 |
 
 | run | Liberty with SPEF ps | from SDF ps | iverilog ps |
 |---|---|---|---|
-| in rise to out rise | 536.6 | 536.7 | not run |
-| in fall to out fall | 448.7 | 448.7 | not run |
+| in rise to out rise | 536.9 | 536.9 | not run |
+| in fall to out fall | 449.0 | 449.1 | not run |
 
 Each step of each run's path, from the SDF and from Liberty with SPEF:
 
 | run | from | to | Liberty ps | from SDF ps | difference ps |
 |---|---|---|---|---|---|
 | in rise to out rise | in | u1/A | 0.0 | 0.0 | +0.00 |
-| in rise to out rise | u1/A | u1/Y | 13.5 | 13.6 | +0.05 |
-| in rise to out rise | u1/Y | u2/A | 0.3 | 0.3 | +0.05 |
-| in rise to out rise | u2/A | u2/Y | 65.4 | 65.4 | -0.03 |
-| in rise to out rise | u2/Y | u3/B | 0.4 | 0.4 | -0.02 |
-| in rise to out rise | u3/B | u3/Y | 69.1 | 69.1 | -0.05 |
-| in rise to out rise | u3/Y | u4/A1 | 0.1 | 0.2 | +0.10 |
-| in rise to out rise | u4/A1 | u4/Y | 149.8 | 149.8 | -0.00 |
+| in rise to out rise | u1/A | u1/Y | 13.6 | 13.6 | -0.02 |
+| in rise to out rise | u1/Y | u2/A | 0.2 | 0.3 | +0.05 |
+| in rise to out rise | u2/A | u2/Y | 65.4 | 65.4 | -0.04 |
+| in rise to out rise | u2/Y | u3/B | 0.4 | 0.4 | -0.03 |
+| in rise to out rise | u3/B | u3/Y | 69.4 | 69.4 | +0.04 |
+| in rise to out rise | u3/Y | u4/A1 | 0.2 | 0.2 | +0.00 |
+| in rise to out rise | u4/A1 | u4/Y | 149.7 | 149.7 | +0.00 |
 | in rise to out rise | u4/Y | u5/A0 | 0.5 | 0.5 | +0.00 |
-| in rise to out rise | u5/A0 | u5/X | 111.0 | 110.9 | -0.10 |
-| in rise to out rise | u5/X | u6/A | 0.2 | 0.3 | +0.10 |
-| in rise to out rise | u6/A | u6/Z | 126.0 | 126.0 | -0.00 |
+| in rise to out rise | u5/A0 | u5/X | 110.9 | 110.9 | +0.00 |
+| in rise to out rise | u5/X | u6/A | 0.3 | 0.3 | +0.00 |
+| in rise to out rise | u6/A | u6/Z | 126.0 | 126.0 | +0.00 |
 | in rise to out rise | u6/Z | out | 0.2 | 0.2 | +0.00 |
 | in fall to out fall | in | u1/A | 0.0 | 0.0 | +0.00 |
-| in fall to out fall | u1/A | u1/Y | 26.1 | 26.1 | -0.02 |
-| in fall to out fall | u1/Y | u2/A | 0.2 | 0.3 | +0.05 |
-| in fall to out fall | u2/A | u2/Y | 66.4 | 66.4 | -0.00 |
-| in fall to out fall | u2/Y | u3/B | 0.4 | 0.4 | -0.03 |
-| in fall to out fall | u3/B | u3/Y | 57.4 | 57.4 | +0.00 |
+| in fall to out fall | u1/A | u1/Y | 26.2 | 26.2 | +0.00 |
+| in fall to out fall | u1/Y | u2/A | 0.3 | 0.3 | +0.04 |
+| in fall to out fall | u2/A | u2/Y | 66.4 | 66.4 | -0.04 |
+| in fall to out fall | u2/Y | u3/B | 0.4 | 0.4 | -0.02 |
+| in fall to out fall | u3/B | u3/Y | 57.7 | 57.7 | +0.02 |
 | in fall to out fall | u3/Y | u4/A1 | 0.2 | 0.2 | +0.00 |
 | in fall to out fall | u4/A1 | u4/Y | 76.2 | 76.2 | +0.00 |
 | in fall to out fall | u4/Y | u5/A0 | 0.5 | 0.5 | +0.00 |
-| in fall to out fall | u5/A0 | u5/X | 129.4 | 129.3 | -0.10 |
-| in fall to out fall | u5/X | u6/A | 0.2 | 0.3 | +0.10 |
-| in fall to out fall | u6/A | u6/Z | 91.4 | 91.4 | +0.00 |
-| in fall to out fall | u6/Z | out | 0.2 | 0.2 | +0.00 |
+| in fall to out fall | u5/A0 | u5/X | 129.3 | 129.3 | +0.00 |
+| in fall to out fall | u5/X | u6/A | 0.3 | 0.3 | +0.00 |
+| in fall to out fall | u6/A | u6/Z | 91.3 | 91.4 | +0.10 |
+| in fall to out fall | u6/Z | out | 0.2 | 0.2 | -0.00 |
 
 SDF read-back: 70 of 70 edges that OpenSTA reports agree within 1 ps; read_sdf annotated every arc.
 
