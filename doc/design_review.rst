@@ -314,7 +314,7 @@ R4-4 to R4-6 belong to the release and the bench, which are not built yet. P-1 a
      - The energy, disable and Z-capacitance checks compare the tables with direct runs by the same definitions. C VDD^2 taken on the falling edge instead of the rising one moves inv_8's rise energy up and its fall energy down by 324 fJ at 0.1 pF, with the sum unchanged, so signoff's rise-plus-fall comparison and a direct run both pass. Swapped disable tables and a Z capacitance taken with the driver on pass the same way.
      - serious
      - ``make check`` compares every disable delay, arc and toggle energy and pin capacitance with a deck of its own (``ufleak/decks/rough.sp``, ``ufleak/rough.py``) at seeded points off the grid. One point of each figure is taken by another route, as a test of the written library.
-     - ``tests/test_second_route.py``: ``test_inv8_rise_energy_from_vpwr_less_the_load`` (40.00 against 39.99 fJ written), ``test_inv8_fall_energy_from_the_charge_into_vgnd`` (-12.40 against -13.70 fJ, bound 16.2 fJ, while the wrong edge would be 324 fJ away), ``test_disable_slope_over_load_is_the_resistor_time_constant`` (21.06 and 20.95 ps/fF against 21.00), ``test_z_leaving_1_is_slower_than_z_leaving_0_at_the_least_load``, ``test_z_charge_with_te_high_is_several_times_the_te_low_capacitance`` (38.4 fF at least against 1.62 fF at most) and ``test_written_pin_capacitance_agrees_with_an_ac_run``; checks ``rough ...`` of ``make check`` at both CI corners.
+     - ``tests/test_second_route.py``: ``test_inv8_rise_energy_from_vpwr_less_the_load`` (39.41 against 39.39 fJ written, VPB counted beside VPWR), ``test_inv8_fall_energy_from_the_charge_into_vgnd`` (-13.00 against -13.10 fJ through VGND and VNB, bound 16.2 fJ, while the wrong edge would be 324 fJ away), ``test_disable_slope_over_load_is_the_resistor_time_constant`` (21.06 and 20.95 ps/fF against 21.00), ``test_z_leaving_1_is_slower_than_z_leaving_0_at_the_least_load``, ``test_z_charge_with_te_high_is_several_times_the_te_low_capacitance`` (38.4 fF at least against 1.62 fF at most) and ``test_written_pin_capacitance_agrees_with_an_ac_run``; checks ``rough ...`` of ``make check`` at both CI corners.
    * - R4-7
      - Yosys's ``synth`` before ``tribuf`` turns the z output into plain logic with no message.
      - minor

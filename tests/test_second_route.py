@@ -47,7 +47,7 @@ def test_inv8_rise_energy_from_vpwr_less_the_load(inverter_edges):
     drawn = -VDD * rough.switching_charge(block, run, cells.SUPPLY_RAILS)
     route = drawn - load_energy
     written = written_power("rise")
-    print(f"rise: VPWR less C VDD^2 {route * 1e15:.2f} fJ, written {written * 1e15:.2f} fJ")
+    print(f"rise: VPWR and VPB less C VDD^2 {route * 1e15:.2f} fJ, written {written * 1e15:.2f} fJ")
     assert abs(written - route) < 0.05 * load_energy
     assert abs(written + load_energy - route) > 0.05 * load_energy
 
@@ -63,7 +63,7 @@ def test_inv8_fall_energy_from_the_charge_into_vgnd(inverter_edges):
     pin = rough.capacitance_written(LIBRARY, INV)["A"]["rise"]
     route = through_ground - load_energy - pin * VDD * VDD
     written = written_power("fall")
-    print(f"fall: VGND less the load and the input {route * 1e15:.2f} fJ, written {written * 1e15:.2f} fJ")
+    print(f"fall: VGND and VNB less the load and the input {route * 1e15:.2f} fJ, written {written * 1e15:.2f} fJ")
     assert abs(written - route) < 0.05 * load_energy
     assert abs(written - load_energy - route) > 0.05 * load_energy
 

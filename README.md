@@ -176,11 +176,11 @@ The time of `make lib` in the runs named below, from an empty build/ folder, or 
 
 | command | cells | 2 cores | 8 cores |
 |---|---|---|---|
-| `make lib CORNERS=tt_025C_1v80` | all 6 (with `make vt` for tt, ss and ff) | 1,142 s (CI on a clean clone, commit 627b58d) | 277 s (inputs of commit fc9323f) |
+| `make lib CORNERS=tt_025C_1v80` | all 6 (with `make vt` for tt, ss and ff) | 1,252 s (CI on a clean clone, commit 17d20ac) | 277 s (inputs of commit fc9323f) |
 | `make lib CORNERS=ss_100C_1v60` | all 6, after the tt run | not run | 514 s (commit 0c60706) |
-| `make lib CORNERS=ss_100C_1v60 SETS=ufleak_hot` | the 3 of the hot sample, after the tt run | 750 s (CI on a clean clone, commit 627b58d) | 179 s (inputs of commit fc9323f) |
+| `make lib CORNERS=ss_100C_1v60 SETS=ufleak_hot` | the 3 of the hot sample, after the tt run | 804 s (CI on a clean clone, commit 17d20ac) | 179 s (inputs of commit fc9323f) |
 
-The 8-core runs shared the machine with a grid refinement or test runs, so they are upper bounds. The runs of 627b58d and 0c60706 had the decks and grids of their day, before each state's DC current was taken from an op and before the grids were refined on energy (9,252 timing transients at tt since, against 8,928). Timing takes most of each run (212 of the 277 s at tt for fc9323f), and these figures vary between runs on this machine.
+The 8-core runs shared the machine with a grid refinement or test runs, so they are upper bounds. The run of 0c60706 had the decks and grids of its day, before each state's DC current was taken from an op and before the grids were refined on energy (9,252 timing transients at tt since, against 8,928). Timing takes most of each run (1,158 of the 1,252 s at tt in the CI run of 17d20ac), and these figures vary between runs on this machine.
 
 ## Sign-off
 
