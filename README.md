@@ -51,7 +51,7 @@ Every deck is a SPICE template in `ufleak/decks/`, filled by `string.Template`: 
 - Each transient holds its levels for 20 ps, and its window is the ramp plus twice the expected delay and six times the expected output slew (0.2 ns at least), with the expectations read from the kit tables of the cell's grid cell. The largest time step is at most a fortieth of the faster of the ramp and the output edge, shortened so that each quarter of the 20 ps hold is a whole number of steps, because the hold's sources change only there (a held output is released from 10 to 15 ps, and the edge starts at 20 ps). The print step of the `tran` equals it, so ngspice starts at a hundredth of it and doubles, and its time points stay at least a quarter of a step clear of those breakpoints. ngspice stopped with "Timestep too small" where its time points came within 0.1 fs of a breakpoint: with the plain fortieth in nand3_1's A at ss_n40C_1v60 (53.8 ps slew, 3.86 fF) and ufl_ebuf_1's TE at ff_n40C_1v95, and with a print step ten times the largest step in o22ai_1's A1 at ff_100C_1v95. The path and own-check decks treat the quarters of their 1 ns hold the same way. A point whose output has not settled within 2% of VDD at the end of its window fails.
 - Internal energy is the energy drawn from VPWR and VPB over the edge's window, less the initial state's DC current up to the input's 50% point and the final state's DC current after it, each from an op at that state's levels (an op at the initial levels before the transient and one at the final levels after it). Where the output rises, C VDD times the output's own change of voltage over the window is taken off as well, the energy that charged the load (C VDD^2 on an output settled at VDD); a falling output's load draws nothing from the supplies. What the cell still draws at the window's end beyond the final state's DC current, such as stack nodes charging below threshold, is counted, so the own check's direct runs end their windows by the same rule. Each input pin also gets `internal_power` for a toggle that leaves the output unchanged, with the other inputs at the level that holds it. Where no such level holds a driven output, as for ufl_ebuf_1's A, the toggle is taken with the output high impedance, and its level is not checked because a released output settles at no rail. TE has no such toggle.
 - Delay decks set `abstol=1e-15` instead of `1e-16`, because at `1e-16` ngspice stops some points with "timestep too small" on an input source's branch. On the two points where it stopped (inv_8 at 10 ps and 0.5 fF, and a ufl_nand3_svt_1 B-pin centre point, both at tt), single-point decks at `1e-15` and `1e-14` gave the same delays and slews to 7 digits.
-- Pin capacitance is the charge drawn over the swing of a ramped input, rise and fall apart, at the side state that lets the pin switch the output. Each edge is a transient of its own that starts from the DC operating point and holds its levels for 1 ns before the ramp. (A trial of the ufl_ebuf_1 deck at tt_025C_1v80 with a 0.1 ns hold stopped every run with "timestep too small" 75 ps in, at a corner of the hold source's waveform.) An enable pin never switches the function. The edge that drives the output starts with the output held through 1 kOhm at the level its data drives, released between 0.5 and 0.75 ns, because a high-impedance output keeps the level last driven onto it. The edge that releases it starts from the driven output. A run in which the output moves more than 10% of VDD from the data's level fails. An enable edge couples about 47 mV onto the released output on the 5 fF load. A three-state output's capacitance is measured with the enable low, on a second, unloaded copy of the cell whose output is ramped by its own source, and the greater over the data levels is kept in the timing result. A test compares it with the mean small-signal capacitance from an AC run swept over 0 to VDD, within 10%. It is not written, because STA adds an output pin's capacitance to the net that the pin drives while the output's own tables hold it already (see Timed paths).
+- Pin capacitance is the charge drawn through the pin, over VDD, from the start of its ramp until 2 ns after the ramp ends, rise and fall apart. The ramp is the driver waveform at a 0.1 ns slew (0 to 100% in 0.167 ns). For a pin that sets the function, the side inputs sit at the state that lets the pin switch the output into 5 fF. The value, the charge through the pin's coupling to the switching output included, therefore holds for a receiving pin whose toggle switches its cell's output. A pin whose toggle leaves its output unchanged draws less, so STA overstates the delay of a net whose fanout pins do not switch (see Timed paths). Each edge is a transient of its own that starts from the DC operating point and holds its levels for 1 ns before the ramp. (A trial of the ufl_ebuf_1 deck at tt_025C_1v80 with a 0.1 ns hold stopped every run with "timestep too small" 75 ps in, at a corner of the hold source's waveform.) An enable pin never switches the function. The edge that drives the output starts with the output held through 1 kOhm at the level its data drives, released between 0.5 and 0.75 ns, because a high-impedance output keeps the level last driven onto it. The edge that releases it starts from the driven output. A run in which the output moves more than 10% of VDD from the data's level fails. An enable edge couples about 47 mV onto the released output on the 5 fF load. A three-state output's capacitance is measured with the enable low, on a second, unloaded copy of the cell whose output is ramped by its own source, and the greater over the data levels is kept in the timing result. A test compares it with the mean small-signal capacitance from an AC run swept over 0 to VDD, within 10%. It is not written, because STA adds an output pin's capacitance to the net that the pin drives while the output's own tables hold it already (see Timed paths).
 - Index grids start from the kit's own grid of the grid cell at the nearest shipped corner. `make grids` checks each committed grid (or the kit's, where none is committed) at every grid-cell centre, and adds points where bilinear interpolation misses ngspice there by more than 2.5% or 1 ps in delay or slew (half of signoff's bound) or 2.5% or 0.1 fJ in energy (half the own check's relative bound and its whole floor), for at most six passes. A missed cell is split on the axis whose curvature explains the miss, or on both. Each checked grid is written before it is refined, so an interrupted `make grids` goes on from its last check. The grids are committed in cells/grids/, so CI and `make release` simulate the final grids only, and cells/grids/README.md says how they were made. A cell whose grid still misses after the last pass is left out of its corner's libraries by `make lib`, and it must stand in signoff/pending as `liberty:CELL/CORNER/present`.
 
 ### Timed paths, SPEF and SDF
@@ -66,6 +66,7 @@ signoff judges one arc at a time, so whole paths are checked here. Each case in 
 
 - `make paths` writes each case's SPEF from its wire list, and OpenSTA (`sta/path.tcl`) times each run twice, with and without it. ngspice simulates each case in one session (`ufleak/decks/path.sp`), every run with the wires and without them (each resistor then 1 ohm, because a milliohm stopped ngspice with "timestep too small"). The input is the library's driver waveform at the SDC's transition, and each run starts from the DC operating point of its held levels. An enable run holds the output at the other rail through 1 kOhm, released between 0.5 and 0.75 ns of the 1 ns lead.
 - Each OpenSTA path delay, input 50% to output 50%, must lie within 10% of the ngspice run of the same wiring. The wires must move ngspice's delay by more than 20%, and OpenSTA's two figures must differ by at least half of ngspice's difference, so a SPEF that OpenSTA does not read fails. A run that OpenSTA does not report, or reports as unconstrained, fails. The arrival at each stage output is reported beside ngspice's and is not gated.
+- Each net that a cell drives in these cases goes to one input pin, which switches with the path, or to the SDC's 5 fF output load. Each receiving pin thus switches its cell's output, as the written capacitance assumes. OpenSTA times a path whose nets are loaded mostly by pins that do not switch longer than ngspice by more than the 10% bound, which is pessimistic for setup and optimistic for hold. No case here has such a net.
 - Every arc written with a `when` carries the same string as `sdf_cond`. Without it OpenSTA writes one unconditional IOPATH per state, and a reader keeps the last one. OpenSTA writes each case's SDF with the SPEF read (`write_sdf -digits 4 -include_typ`, build/paths/CASE/CASE.opensta.sdf).
 - OpenSTA 3.1.0 writes the TE to Z arc of ufl_ebuf_1 as a two-value IOPATH, while its own `read_sdf` takes a Z-to-1 arc from the fourth value and a Z-to-0 arc from the sixth, so neither enable arc would be annotated. The enable pin's IOPATH is therefore rewritten as the SDF's six values (01, 10, 0Z, Z1, 1Z, Z0) in CASE.sdf (`ufleak/sdf.py`). Z1 and Z0 are the values that OpenSTA wrote, 0Z and 1Z are the disable delays that OpenSTA reports (`report_edges`) in the same session, and 01 and 10 repeat Z1 and Z0. The data pin's IOPATH (A to Z) is left as written, because the same rewrite there would put the enable delays on the data arc.
 - A fresh OpenSTA session reads CASE.sdf with no warning. Every timing edge that it reports out of every input port and instance pin, cell arcs and wires, must equal the edge from Liberty and SPEF within 1 ps, and `report_annotated_delay` must list no arc as unannotated. A count of annotated arcs alone would pass a wrong rewrite, so the edges are compared first. Then each run's path delay from the SDF must equal the Liberty one within 1 ps, and the report lists each step of each run's path from both.
